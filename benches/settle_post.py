@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+from ringfit import FitError, crossings, read_table
+
+MIN_STEP_V = 0.1
+BAND = 1e-3  # of the step, around the final value
+SETTLED_TAIL = 0.02  # of the window, in band before the falling edge
+
+
+def parse_pair(text):
+    """out=COLUMN,phase=COLUMN"""
+    fields = {}
+    for part in text.split(","):
+        key, equals, value = part.partition("=")
+        if not equals or not value or key in fields:
+            raise argparse.ArgumentTypeError(f"expected out=COLUMN,phase=COLUMN, got {text!r}")
+        fields[key] = value
+    if set(fields) != {"out", "phase"}:
+        raise argparse.ArgumentTypeError(f"expected out=COLUMN,phase=COLUMN, got {text!r}")
+    return fields["out"], fields["phase"]
+
+
+def phase_windows(time, phase):
+    """(rise, fall) of every complete phase pulse."""
+    rises = crossings(time, phase, rising=True)
+    falls = crossings(time, phase, rising=False)
+    windows = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            windows.append((rise, later[0]))
+    return windows
+
+
+def window_settling(time, out, rise, fall):
+    """Settling time of the output in one window, or None below the step threshold."""
+    initial = float(np.interp(rise, time, out))
+    final = float(np.interp(fall, time, out))
+    step = final - initial
+    if abs(step) <= MIN_STEP_V:
+        return None
+    inside = (time > rise) & (time < fall)
+    times = np.concatenate([[rise], time[inside], [fall]])
+    error = np.abs(np.concatenate([[initial], out[inside], [final]]) - final)
+    band = BAND * abs(step)
+    outside = np.nonzero(error > band)[0]
+    last = outside[-1]
+
+    # The final value is taken at the falling edge, so an output that is still
+    # moving there meets it only by definition. Such a window fails.
+    if last < len(times) - 2:
+        fraction = (error[last] - band) / (error[last] - error[last + 1])
+        settled = times[last] + fraction * (times[last + 1] - times[last]) - rise
+        if settled <= (1 - SETTLED_TAIL) * (fall - rise):
+            return settled
+    raise FitError(f"output never enters the {BAND:.1%} band in the window at {rise * 1e6:.3f} us")
+
+
+def pair_settling(table, out_name, phase_name):
+    time = table["time"]
+    times = [window_settling(time, table[out_name], rise, fall)
+             for rise, fall in phase_windows(time, table[phase_name])]
+    times = [value for value in times if value is not None]
+    if not times:
+        raise FitError(f"no {phase_name} window with a step of {out_name} above {MIN_STEP_V * 1000:.0f} mV")
+    return max(times)
+
+
+def settling_times(path, pairs):
+    names = ["time"] + sorted({name for pair in pairs for name in pair})
+    table = read_table(path, names)
+    return [pair_settling(table, out_name, phase_name) for out_name, phase_name in pairs]
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="settle_post.py")
+    parser.add_argument("file", nargs="?")
+    parser.add_argument("--pair", type=parse_pair, action="append", required=True,
+                        help="out=COLUMN,phase=COLUMN, one per OTA")
+    args = parser.parse_args(argv[1:])
+    path = args.file
+    if path is None:
+        if "SIGNOFF_DIR" not in os.environ:
+            sys.stderr.write("settle_post: no FILE given and SIGNOFF_DIR is not set\n")
+            return 2
+        path = os.path.join(os.environ["SIGNOFF_DIR"], "settle.dat")
+    try:
+        times = settling_times(path, args.pair)
+    except FitError as error:
+        sys.stderr.write(f"settle_post: {error}\n")
+        return 1
+    if not all(math.isfinite(value) for value in times):
+        sys.stderr.write("settle_post: settling time is not finite\n")
+        return 1
+    print(f"t_settle_us = {max(times) * 1e6:.6g}")
+    for index, value in enumerate(times, start=1):
+        print(f"t_settle_{index}_us = {value * 1e6:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,27 @@
+echolp gain of a 200 Hz sine through the whole filter
+.include cells/echolp.spice
+.param tclk = {1/16384}
+.param trel = 20u
+.param tsine = {trel + 8*tclk}
+.include benches/frame.sp
+
+* POWER-DOWN RELEASE
+vpd pdsrc 0 pwl(0 {vdd} {trel} {vdd} {trel+20n} 0)
+rpd pdsrc pd 1k
+
+* FILTER AND ADC SAMPLING CAPACITOR
+xdut vdd 0 vin vout vag iref clk pd echolp
+xcadc vout 0 cap_cmim w=36.5u l=36.5u
+
+* 100 MV 200 HZ SINE FROM THE PREVIOUS STAGE
+vin insrc 0 sin({vdd/2} 0.1 200 {tsine})
+rin insrc vin 10k
+
+.control
+save v(clk) v(vin) v(vout) v(vag) v(xdut.rst)
+tran 0.2u 6m 0 1u
+set wr_singlescale
+set wr_vecnames
+wrdata sine.dat v(clk) v(vin) v(vout) v(vag) v(xdut.rst)
+.endc
+.end

@@ -1,0 +1,49 @@
+Design review of the plan
+=========================
+
+The plan was reviewed against the specification before any circuit was designed. Each finding below has its failing case, its severity, the fix taken into the design (or why none was needed) and the test or run that covers it. A covering item marked pending is listed in signoff/pending and is not run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The noise budget counted kT/C only. Each weak-inversion folded cascode adds sampled noise with an excess of 3 to 4, and OTA1's noise reaches vout through v1 and through the charge that Cin and Cfb carry off x1. The total of 300 to 335 uV rms left the dynamic range at 54 to 56 dB, lowest at ff_hot with bcs capacitors.
+     - high
+     - The error budget carries both OTAs' sampled noise at every corner, ff_hot with bcs capacitors included, and sizes the capacitors, swing and OTA current from it.
+     - Noise and current tables of doc/budget.md (``make budget``); the model bench's dr row (pending); the idd bench at tt.
+   * - R2
+     - A step bench cannot read the DC gain. The ring decays with 2Q/w0 = 4.2 ms, so after a few periods a large part of the step still rings, and a settled reading would need about 25 ms of transient.
+     - high
+     - vout is sampled once a clock period at the end of p2, and a constant plus one damped cosine is fitted before and after the step. The same fit gives f0, Q, DC gain and offset from 4 ms.
+     - tests/test_ringfit.py (known f0, Q, level and offset, factor of 2, swapped sign, missing and garbled files); the step bench at every corner.
+   * - R3
+     - After power-down the summing nodes and switched plates float. A reset that opens together with pd, while the bias is still settling, loses the first transfers and leaves a ring of 50 to 310 mV at 1440 Hz for about 15 ms.
+     - high
+     - clkgen holds the integrator reset for four counted clock periods after release, with the phases running and each OTA a follower, and opens it at the phase boundary before a p1.
+     - The own row release_ring (step.release_mv at most 10 mV at every corner); the ota bench's phase margin in the two reset configurations.
+   * - R4
+     - No bench started from a defined state. x1 and x2 have no DC path, so an operating point sets them through gmin and leakage. In settle, an input offset of 9 mV (3 sigma at ss_cold) ramps an open integrator by about 5 mV a period.
+     - high
+     - Every transient bench starts with pd high and the counted release. The settle bench asserts pd again before each measured step.
+     - Every deck under benches/; the settle_mc row at ss_cold.
+   * - R5
+     - A loop probe reads the loop gain, not the OTA gain. OTA1 in p1 with a feedback factor of 0.44 reads 7 dB low, and below the servo corner the probe reads the servo.
+     - medium
+     - gain_db is the ratio of OTA output to differential input at 1 Hz in an AC run at the bias point, with a servo whose corner is far below 0.1 Hz and the filter load connected. The probe gives pm_deg only, in p1, p2 and both reset configurations.
+     - The ota bench at every corner and ota_gain_mc; tests/test_loop_post.py.
+   * - R6
+     - A 200 mV step at OTA2 taken through the filter needs v1 at vag +/- 0.4 V, outside its swing, and at OTA1 it drives the closed filter to vag + 0.66 V.
+     - medium
+     - Each integrator is driven through its own sampling capacitor and switches from a bench source with a source impedance. OTA2's coupling capacitor samples the bench source in place of v1. The other OTA and the 2 pF ADC load stay connected.
+     - The settle bench and settle_mc; tests/test_settle_post.py.
+   * - R7
+     - CI could run 13 to 85 minutes on whole-filter transients, and a 25 ms settled step alone could exceed a run's limit. A fault that removes the dummies moves only the offset, a stretch row, so it catches nothing.
+     - medium
+     - Fit-based short runs (step 4 ms, offset 3 ms, sine 6 ms). The time of one clock period and of each bench is measured and kept in doc/ci_time.md. Faults are aimed at short benches and each at a binding row.
+     - doc/ci_time.md; the [[fault]] entries (pending).

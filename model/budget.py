@@ -1,0 +1,737 @@
+import math
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+from scipy import optimize, signal
+
+# PARAMETERS
+
+FCLK_HZ = 16384.0
+F0_TARGET_HZ = 1440.0
+Q_TARGET = 19.2
+F0_LIMIT = 0.03  # relative
+Q_LIMIT = 0.10  # relative
+K_RATIO = 0.5
+PUBLISHED_RATIOS = (0.5000, 0.6427, 0.05672)  # k, b, e of the section 6 example
+PASSBAND_HZ = 200.0
+
+PLAN_UNITS = {"cin": 83, "cfb": 83, "ccpl": 83, "c1": 141, "c2": 166, "cdamp": 8}  # start of the search
+UNIT_SEARCH_SPAN = 3  # units either side of the ideal count
+UNITS = {"cin": 83, "cfb": 83, "ccpl": 83, "c1": 139, "c2": 169, "cdamp": 8}  # search result, used by the cells
+
+UNIT_W_UM = 7.0
+UNIT_L_UM = 7.0
+CAP_AREA_FF_UM2 = 1.5
+CAP_PERIMETER_FF_UM = 0.040
+AREA_SIGMA_UM = 0.01  # relative sigma of the area term times sqrt(area in um2)
+MISMATCH_DRAWS = 10000
+SEED = 20240
+
+ADC_LOAD_PF = 2.0
+SUMMING_NODE_PF = 0.4  # x2 input pair and switch junctions, estimate
+BETA1 = 0.44  # OTA1 in p1
+C_EFF1_PF = 12.0  # OTA1 in p1 at typical capacitors
+
+GAMMAS = (3.0, 3.5, 4.0)
+GAMMA = 3.5
+
+SWING_PEAK_V = 0.28  # 1%-THD at 200 Hz, 1.08 V, ss_cold
+DR_LIMIT_DB = 56.0
+DR_STRETCH_DB = 62.0
+
+HALF_PERIOD_US = 30.5
+DEAD_TIME_US = 1.0
+SETTLE_STEP_V = 0.2
+SETTLE_ACCURACY = 1e-3
+SETTLE_DESIGN_US = 10.0
+SETTLE_LIMIT_US = 15.0
+SLOPE_FACTOR = 1.3
+OUTPUT_BRANCH_RATIO = 1.0  # both output branches together, relative to the tail
+OTA_BIAS_BRANCH_UA = 0.2  # mirror of the 200 nA that the bias cell sinks
+BIAS_CELL_UA = 0.5  # 0.1 uA iref included
+CLKGEN_UA = 0.1
+IDD_LIMIT_UA = 8.0
+
+BOLTZMANN = 1.380649e-23
+ELECTRON = 1.602176634e-19
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    temp_c: float
+    cap_scale: float  # cap_carea and cap_cpara factor
+
+
+CORNERS = (
+    Corner("tt", 27.0, 1.0),
+    Corner("ss_cold", 0.0, 1.1),
+    Corner("ff_hot", 70.0, 0.9),
+)
+
+
+def kelvin(corner):
+    return corner.temp_c + 273.15
+
+
+def thermal_voltage(corner):
+    return BOLTZMANN * kelvin(corner) / ELECTRON
+
+
+# UNIT CAPACITOR
+
+def unit_area_term(scale=1.0):
+    return CAP_AREA_FF_UM2 * UNIT_W_UM * UNIT_L_UM * 1e-15 * scale
+
+
+def unit_perimeter_term(scale=1.0):
+    return CAP_PERIMETER_FF_UM * 2 * (UNIT_W_UM + UNIT_L_UM) * 1e-15 * scale
+
+
+def unit_capacitance(scale=1.0):
+    return unit_area_term(scale) + unit_perimeter_term(scale)
+
+
+def unit_sigma():
+    """Relative sigma of one unit's area term."""
+    return AREA_SIGMA_UM / math.sqrt(UNIT_W_UM * UNIT_L_UM)
+
+
+def capacitances(units, scale=1.0):
+    return {name: count * unit_capacitance(scale) for name, count in units.items()}
+
+
+def ratios_of(units):
+    return {
+        "k": units["ccpl"] / units["c2"],
+        "b": units["cfb"] / units["c1"],
+        "b_in": units["cin"] / units["c1"],
+        "e": units["cdamp"] / units["c1"],
+    }
+
+
+# POLES
+
+def target_pole(f0, q, fclk=FCLK_HZ):
+    omega = 2 * math.pi * f0
+    s = complex(-omega / (2 * q), omega * math.sqrt(1 - 1 / (4 * q * q)))
+    return np.exp(s / fclk)
+
+
+def solve_ratios(f0, q, k, fclk=FCLK_HZ):
+    """b and e that place the poles at f0 and q for a given k."""
+    z = target_pole(f0, q, fclk)
+    r, theta = abs(z), np.angle(z)
+    e = (1 - r * r) / k
+    b = (2 - 2 * r * math.cos(theta) - k * e) / k
+    return b, e
+
+
+def closed_form_polynomial(k, b, e):
+    return np.array([1.0, k * b + k * e - 2, 1 - k * e])
+
+
+def period_map(k, b, e, b_in=None, gain1=math.inf, gain2=math.inf):
+    """One clock period as s[n+1] = A s + B w, vo[n] = C s + D w.
+
+    The state is the charge of the x1 island (C1 and Cdamp plates, over C1) and
+    of the x2 island (C2 plate, over C2). The inputs w are vin (sampled in the
+    previous p2), a charge into x1 in p1 (as a step of v1), an offset of the v1
+    value that Ccpl samples, and an offset of the vout sample alone.
+    """
+    b_in = b if b_in is None else b_in
+    loss1 = 1 / gain1
+    loss2 = 1 / gain2
+
+    def advance(state, inputs):
+        q1, q2 = state
+        vin, x1_charge, v1_offset, out_offset = inputs
+        vout_held = -q2 / (1 + loss2)
+
+        # p1, Cin and Cfb join x1
+        island = q1 - b_in * vin - x1_charge
+        v1 = -(island + (e + b) * vout_held) / (1 + (1 + e + b_in + b) * loss1)
+        x1 = -v1 * loss1
+        q1_next = (1 + e) * x1 - v1 - e * vout_held
+
+        # p2, Ccpl dumps into x2
+        vo = -(q2 - k * (v1 + v1_offset)) / (1 + (1 + k) * loss2)
+        q2_next = -vo * (1 + loss2)
+        return np.array([q1_next, q2_next]), vo + out_offset
+
+    a = np.zeros((2, 2))
+    c = np.zeros((1, 2))
+    for j in range(2):
+        a[:, j], c[0, j] = advance(np.eye(2)[j], np.zeros(4))
+    bm = np.zeros((2, 4))
+    d = np.zeros((1, 4))
+    for j in range(4):
+        bm[:, j], d[0, j] = advance(np.zeros(2), np.eye(4)[j])
+    return a, bm, c, d
+
+
+INPUTS = {"vin": 0, "x1": 1, "v1": 2, "out": 3}
+
+
+def pole_polynomial(k, b, e, gain1=math.inf, gain2=math.inf):
+    a, _, _, _ = period_map(k, b, e, gain1=gain1, gain2=gain2)
+    return np.poly(a)
+
+
+def poles(k, b, e, gain1=math.inf, gain2=math.inf):
+    return np.roots(pole_polynomial(k, b, e, gain1, gain2))
+
+
+def f0_q(pole, fclk=FCLK_HZ):
+    """f0 and Q of a z-plane pole (arrays welcome)."""
+    s = fclk * np.log(np.asarray(pole, dtype=complex))
+    return np.abs(s) / (2 * np.pi), np.abs(s) / (2 * np.abs(s.real))
+
+
+def f0_q_of_ratios(k, b, e, fclk=FCLK_HZ):
+    """Closed-form f0 and Q, vectorized over arrays of ratios."""
+    k, b, e = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (k, b, e)))
+    half_sum = (k * b + k * e - 2) / 2
+    product = 1 - k * e
+    pole = -half_sum + 1j * np.sqrt((product - half_sum ** 2).astype(complex))
+    return f0_q(pole, fclk)
+
+
+def f0_q_finite_gain(k, b, e, gain1, gain2, fclk=FCLK_HZ):
+    roots = poles(k, b, e, gain1, gain2)
+    return f0_q(roots[np.argmax(roots.imag)], fclk)
+
+
+# TRANSFER FUNCTIONS
+
+def transfer(k, b, e, weights, b_in=None, gain1=math.inf, gain2=math.inf):
+    """Numerator and denominator in z from a weighted sum of the inputs to vo."""
+    a, bm, c, d = period_map(k, b, e, b_in, gain1, gain2)
+    column = np.zeros((4, 1))
+    for name, weight in weights.items():
+        column[INPUTS[name], 0] = weight
+    num, den = signal.ss2tf(a, bm @ column, c, d @ column)
+    return np.atleast_1d(np.squeeze(num)), den
+
+
+def vin_transfer(k, b, e, b_in=None, gain1=math.inf, gain2=math.inf):
+    """vin[n] to vo[n], with the period that vin waits on Cin."""
+    num, den = transfer(k, b, e, {"vin": 1.0}, b_in, gain1, gain2)
+    return num, np.append(den, 0.0)
+
+
+def gain_at(num, den, freq, fclk=FCLK_HZ):
+    z = np.exp(2j * np.pi * freq / fclk)
+    return np.polyval(num, z) / np.polyval(den, z)
+
+
+def impulse_response(num, den, length):
+    impulse = np.zeros(length)
+    impulse[0] = 1.0
+    num = np.trim_zeros(np.asarray(num, dtype=float), "f")
+    den = np.asarray(den, dtype=float)
+    lag = len(den) - len(num)
+    return signal.lfilter(np.concatenate([np.zeros(lag), num]), den, impulse)
+
+
+def power_gain_sum(num, den, length=100000):
+    """Sum of the squared impulse response."""
+    return float(np.sum(impulse_response(num, den, length) ** 2))
+
+
+def z_power(order):
+    return np.concatenate([[1.0], np.zeros(order)])
+
+
+def power_gain_residue(num, den):
+    """Sum of squares of the impulse response of num/den from the residues
+    of H(z) H(1/z) / z inside the unit circle (simple poles only)."""
+    num = np.trim_zeros(np.asarray(num, dtype=float), "f")
+    den = np.trim_zeros(np.asarray(den, dtype=float), "f")
+    m, n = len(num) - 1, len(den) - 1
+    upper = np.polymul(num, num[::-1])
+    lower = np.polymul(den, den[::-1])
+    if n > m:
+        upper = np.polymul(upper, z_power(n - m - 1))
+    else:
+        lower = np.polymul(lower, z_power(m - n + 1))
+    while abs(upper[-1]) == 0 and abs(lower[-1]) == 0:
+        upper, lower = upper[:-1], lower[:-1]
+    slope = np.polyder(lower)
+    total = 0.0
+    for pole in np.roots(lower):
+        if abs(pole) < 1:
+            total += np.polyval(upper, pole) / np.polyval(slope, pole)
+    return float(np.real(total))
+
+
+# ROUNDING TO UNITS
+
+def ratio_error(units, f0=F0_TARGET_HZ, q=Q_TARGET):
+    ratios = ratios_of(units)
+    f, qq = f0_q_of_ratios(ratios["k"], ratios["b"], ratios["e"])
+    return float(f / f0 - 1), float(qq / q - 1)
+
+
+def round_to_units(b, e, k, plan=PLAN_UNITS, span=UNIT_SEARCH_SPAN):
+    """Unit counts near the plan with the smallest f0 and Q error, each
+    weighed against its limit. Cin, Cfb and Ccpl stay equal."""
+    best = None
+    shared = plan["cin"]
+    for n in range(shared - span, shared + span + 1):
+        for c1 in range(round(n / b) - span, round(n / b) + span + 1):
+            for c2 in range(round(n / k) - span, round(n / k) + span + 1):
+                for cd in range(round(e * c1) - 1, round(e * c1) + 2):
+                    units = {"cin": n, "cfb": n, "ccpl": n, "c1": c1, "c2": c2, "cdamp": cd}
+                    f0_error, q_error = ratio_error(units)
+                    cost = (f0_error / F0_LIMIT) ** 2 + (q_error / Q_LIMIT) ** 2
+                    key = (round(cost, 12), abs(sum(units.values()) - sum(plan.values())))
+                    if best is None or key < best[0]:
+                        best = (key, units)
+    return best[1]
+
+
+# MISMATCH
+
+def draw_capacitors(units, sigma, draws, seed=SEED):
+    """Each capacitor as the sum of its own unit instances."""
+    rng = np.random.default_rng(seed)
+    area = unit_area_term()
+    perimeter = unit_perimeter_term()
+    values = {}
+    for name in sorted(units):
+        spread = rng.standard_normal((draws, units[name]))
+        values[name] = np.sum(area * (1 + sigma * spread) + perimeter, axis=1)
+    return values
+
+
+def mismatch_spread(units, sigma=None, draws=MISMATCH_DRAWS, seed=SEED):
+    """Relative sigma of f0 and Q, and sigma of the DC gain in dB."""
+    sigma = unit_sigma() if sigma is None else sigma
+    caps = draw_capacitors(units, sigma, draws, seed)
+    k = caps["ccpl"] / caps["c2"]
+    b = caps["cfb"] / caps["c1"]
+    e = caps["cdamp"] / caps["c1"]
+    f0, q = f0_q_of_ratios(k, b, e)
+    dc_gain_db = 20 * np.log10(caps["cin"] / caps["cfb"])
+    return {
+        "f0_mean_hz": float(np.mean(f0)),
+        "f0": float(np.std(f0) / np.mean(f0)),
+        "q_mean": float(np.mean(q)),
+        "q": float(np.std(q) / np.mean(q)),
+        "dc_gain_db": float(np.std(dc_gain_db)),
+    }
+
+
+# SETTLING AND SIZING
+
+def ota2_loading(units, scale=1.0):
+    """Feedback factor and output load of OTA2 in p2 and in p1."""
+    caps = capacitances(units, scale)
+    node = SUMMING_NODE_PF * 1e-12
+    adc = ADC_LOAD_PF * 1e-12
+    c2 = caps["c2"]
+    x2_p2 = caps["ccpl"] + node
+    beta_p2 = c2 / (c2 + x2_p2)
+    c_eff_p2 = caps["cdamp"] + adc + c2 * x2_p2 / (c2 + x2_p2)
+    beta_p1 = c2 / (c2 + node)
+    c_eff_p1 = caps["cfb"] + caps["cdamp"] + adc + c2 * node / (c2 + node)
+    return {"beta_p2": beta_p2, "c_eff_p2": c_eff_p2, "beta_p1": beta_p1, "c_eff_p1": c_eff_p1}
+
+
+def ota_loads(units, scale=1.0):
+    """(beta, C_eff) of each OTA in its transfer phase."""
+    ota2 = ota2_loading(units, scale)
+    return {
+        "OTA1": (BETA1, C_EFF1_PF * 1e-12 * scale),
+        "OTA2": (ota2["beta_p2"], ota2["c_eff_p2"]),
+    }
+
+
+def transconductance(tail, corner):
+    """Weak inversion, half the tail in each input transistor."""
+    return tail / 2 / (SLOPE_FACTOR * thermal_voltage(corner))
+
+
+def settling_time(gm, c_eff, beta, step, accuracy, slew_current):
+    """Slewing down to the linear range, then single-pole settling."""
+    tau = c_eff / (beta * gm)
+    linear_range = slew_current * tau / c_eff
+    if step <= linear_range:
+        return tau * math.log(1 / accuracy)
+    slew_time = (step - linear_range) * c_eff / slew_current
+    return slew_time + tau * math.log(linear_range / (accuracy * step))
+
+
+def settling_error(gm, c_eff, beta, step, available, slew_current):
+    """Relative error left after the available time."""
+    tau = c_eff / (beta * gm)
+    linear_range = slew_current * tau / c_eff
+    if step <= linear_range:
+        return math.exp(-available / tau)
+    slew_time = (step - linear_range) * c_eff / slew_current
+    return linear_range / step * math.exp(-(available - slew_time) / tau)
+
+
+def ota_settling(tail, corner, beta, c_eff, step=SETTLE_STEP_V, accuracy=SETTLE_ACCURACY):
+    return settling_time(transconductance(tail, corner), c_eff, beta, step, accuracy, tail)
+
+
+def required_tail(corner, beta, c_eff, target=SETTLE_DESIGN_US * 1e-6):
+    """Tail current that settles the step in the target time; the OTA slews at its tail."""
+    return optimize.brentq(lambda tail: ota_settling(tail, corner, beta, c_eff) - target, 1e-9, 1e-3, xtol=1e-13)
+
+
+def ota_current(tail):
+    return tail * (1 + OUTPUT_BRANCH_RATIO) + OTA_BIAS_BRANCH_UA * 1e-6
+
+
+def design_tail(units, cap_multiplier=1.0):
+    """Largest tail over corners and both OTAs, with the corner of the worst case."""
+    worst = (0.0, None, None)
+    for corner in CORNERS:
+        for name, (beta, c_eff) in ota_loads(units, corner.cap_scale * cap_multiplier).items():
+            tail = required_tail(corner, beta, c_eff)
+            if tail > worst[0]:
+                worst = (tail, corner.name, name)
+    return worst
+
+
+def supply_current(tail):
+    return 2 * ota_current(tail) + (BIAS_CELL_UA + CLKGEN_UA) * 1e-6
+
+
+# NOISE
+
+def noise_sources(units, corner, gamma=GAMMA, cap_multiplier=1.0):
+    """Each white sample source as (variance, point it is referred to, weights of the model inputs)."""
+    scale = corner.cap_scale * cap_multiplier
+    caps = capacitances(units, scale)
+    ratios = ratios_of(units)
+    kt = BOLTZMANN * kelvin(corner)
+    b_pair = ratios["b_in"] + ratios["b"]
+    ota2 = ota2_loading(units, scale)
+    beta1, c_eff1 = BETA1, C_EFF1_PF * 1e-12 * scale
+    beta2, c_eff2 = ota2["beta_p2"], ota2["c_eff_p2"]
+    beta2_held, c_eff2_held = ota2["beta_p1"], ota2["c_eff_p1"]
+
+    # OTA noise is taken at its summing node, where the sample is beta times the
+    # output error. The charge that the leaving capacitors carry off stays in the
+    # loop, while the rest of the output error is seen only by the sampling capacitor.
+    return {
+        "Cin kT/C": (2 * kt / caps["cin"], "vin", {"x1": ratios["b_in"]}),
+        "Cfb kT/C": (2 * kt / caps["cfb"], "vin", {"x1": ratios["b"]}),
+        "Ccpl kT/C": (2 * kt / caps["ccpl"], "v1", {"v1": 1.0}),
+        "OTA1 in p1": (gamma * kt * beta1 / c_eff1, "x1",
+                       {"x1": b_pair, "v1": 1 / beta1 - b_pair}),
+        "OTA2 in p2": (gamma * kt * beta2 / c_eff2, "x2",
+                       {"v1": 1.0, "out": 1 / beta2 - ratios["k"]}),
+        "OTA2 in p1": (gamma * kt * beta2_held / c_eff2_held, "x2",
+                       {"x1": -ratios["b"] / beta2_held, "v1": -ratios["e"] / beta2_held}),
+    }
+
+
+def noise_gain(units, weights):
+    ratios = ratios_of(units)
+    num, den = transfer(ratios["k"], ratios["b"], ratios["e"], weights, b_in=ratios["b_in"])
+    return power_gain_residue(num, den)
+
+
+def output_noise(units, corner, gamma=GAMMA, cap_multiplier=1.0):
+    """rms contribution of each source at vout and the total, in V."""
+    rows = {}
+    for name, (variance, _, weights) in noise_sources(units, corner, gamma, cap_multiplier).items():
+        rows[name] = math.sqrt(variance * noise_gain(units, weights))
+    rows["total"] = math.sqrt(sum(value ** 2 for value in rows.values()))
+    return rows
+
+
+def dynamic_range_db(noise_rms):
+    return 20 * math.log10(SWING_PEAK_V / math.sqrt(2) / noise_rms)
+
+
+def stretch_multiplier(units, target=DR_STRETCH_DB, gamma=GAMMA):
+    """Capacitance multiplier that meets the target dynamic range at the worst corner."""
+    def shortfall(multiplier):
+        worst = min(dynamic_range_db(output_noise(units, corner, gamma, multiplier)["total"])
+                    for corner in CORNERS)
+        return worst - target
+    if shortfall(1.0) >= 0:
+        return 1.0
+    return optimize.brentq(shortfall, 1.0, 100.0, xtol=1e-4)
+
+
+# REPORT
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def ratio_section(b, e, units):
+    f0_pub, q_pub = f0_q_of_ratios(*PUBLISHED_RATIOS)
+    num, den = vin_transfer(K_RATIO, b, e)
+    passband_db = 20 * math.log10(abs(gain_at(num, den, PASSBAND_HZ)))
+    v1_over_vout = {}
+    for freq in (PASSBAND_HZ, F0_TARGET_HZ):
+        z = np.exp(2j * np.pi * freq / FCLK_HZ)
+        v1_over_vout[freq] = abs((z - 1) / (K_RATIO * z))
+    ratios = ratios_of(units)
+    plan = ratios_of(PLAN_UNITS)
+    f0, q = f0_q_of_ratios(ratios["k"], ratios["b"], ratios["e"])
+    plan_f0, plan_q = f0_q_of_ratios(plan["k"], plan["b"], plan["e"])
+    f0_error, q_error = ratio_error(units)
+    plan_f0_error, plan_q_error = ratio_error(PLAN_UNITS)
+    total = sum(units.values())
+
+    def error(value, target):
+        return f"{(value / target - 1) * 100:+.3f} %"
+
+    return [
+        "## Ratios", "",
+        "The loop is the two-integrator filter of Vittoz, \"Micropower Switched-Capacitor Circuits\", section 6, "
+        "with b = Cin/C1 = Cfb/C1, e = Cdamp/C1 and k = Ccpl/C2. The pole polynomial "
+        "z^2 + (kb + ke - 2) z + (1 - ke) is derived from the charge equations of one period. "
+        f"The published ratios place the poles at {f0_pub:.1f} Hz and Q = {q_pub:.1f}, so b and e are solved "
+        f"again for {F0_TARGET_HZ:.0f} Hz and Q = {Q_TARGET}.", "",
+        f"We keep k = {K_RATIO}. Through the second integrator v1 = vout (z - 1) / (k z), so v1 is "
+        f"{v1_over_vout[PASSBAND_HZ]:.2f} of vout at {PASSBAND_HZ:.0f} Hz and {v1_over_vout[F0_TARGET_HZ]:.2f} "
+        f"of vout at f0. OTA1 never limits the {PASSBAND_HZ:.0f} Hz swing, and a larger k would only remove its "
+        f"{20 * math.log10(v1_over_vout[F0_TARGET_HZ]):.1f} dB excess at f0.", "",
+        table(["quantity", "published", "target"],
+              [["k", f"{PUBLISHED_RATIOS[0]:.4f}", f"{K_RATIO:.4f}"],
+               ["b", f"{PUBLISHED_RATIOS[1]:.4f}", f"{b:.5f}"],
+               ["e", f"{PUBLISHED_RATIOS[2]:.5f}", f"{e:.6f}"],
+               ["f0 (Hz)", f"{f0_pub:.1f}", f"{F0_TARGET_HZ:.1f}"],
+               ["Q", f"{q_pub:.2f}", f"{Q_TARGET:.2f}"],
+               [f"gain at {PASSBAND_HZ:.0f} Hz (dB)", "", f"{passband_db:+.3f}"]]), "",
+        f"The unit counts are searched within {UNIT_SEARCH_SPAN} units of the ideal counts for the smallest f0 and "
+        f"Q error, each weighed against its limit ({F0_LIMIT:.0%} and {Q_LIMIT:.0%}). Cin, Cfb and Ccpl are kept "
+        f"equal, so the DC gain is exactly 1. The search moves k to {ratios['k']:.3f}, which brings the f0 error "
+        f"from {plan_f0_error * 100:+.2f} % with the starting counts to {f0_error * 100:+.3f} % while Q stays "
+        f"within {abs(q_error) * 100:.2f} %. The cells use these counts.", "",
+        table(["capacitor", "units", "pF at typical"],
+              [[name, units[name], f"{units[name] * unit_capacitance() * 1e12:.3f}"]
+               for name in ("cin", "cfb", "ccpl", "c1", "c2", "cdamp")]
+              + [["total", total, f"{total * unit_capacitance() * 1e12:.2f}"]]), "",
+        table(["quantity", "target", "starting counts", "chosen counts", "error"],
+              [["k", f"{K_RATIO:.5f}", f"{plan['k']:.5f}", f"{ratios['k']:.5f}", error(ratios["k"], K_RATIO)],
+               ["b", f"{b:.5f}", f"{plan['b']:.5f}", f"{ratios['b']:.5f}", error(ratios["b"], b)],
+               ["e", f"{e:.6f}", f"{plan['e']:.6f}", f"{ratios['e']:.6f}", error(ratios["e"], e)],
+               ["f0 (Hz)", f"{F0_TARGET_HZ:.1f}", f"{plan_f0:.2f}", f"{f0:.2f}", f"{f0_error * 100:+.3f} %"],
+               ["Q", f"{Q_TARGET:.2f}", f"{plan_q:.3f}", f"{q:.3f}", f"{q_error * 100:+.3f} %"]]), ""]
+
+
+def unit_section():
+    return [
+        "## Unit capacitor", "",
+        f"The unit is a cap_cmim of {UNIT_W_UM:.0f} x {UNIT_L_UM:.0f} um. The corner factors of the PDK "
+        "(cap_carea and cap_cpara) scale every capacitor alike, so the ratios do not move while the noise does. "
+        "Mismatch is drawn per unit instance on the area term.", "",
+        table(["quantity", "value"],
+              [["area term (fF/um2)", f"{CAP_AREA_FF_UM2}"],
+               ["perimeter term (aF/um)", f"{CAP_PERIMETER_FF_UM * 1000:.0f}"],
+               ["unit at typical (fF)", f"{unit_capacitance() * 1e15:.2f}"],
+               ["unit at wcs, factor 1.1 (fF)", f"{unit_capacitance(1.1) * 1e15:.2f}"],
+               ["unit at bcs, factor 0.9 (fF)", f"{unit_capacitance(0.9) * 1e15:.2f}"],
+               ["area sigma, 1 % / sqrt(area in um2)", f"{unit_sigma() * 100:.3f} %"]]), ""]
+
+
+def mismatch_section(units):
+    spread = mismatch_spread(units)
+    f0_hz = spread["f0"] * spread["f0_mean_hz"]
+    return [
+        "## Capacitor mismatch", "",
+        f"A Monte Carlo run of {MISMATCH_DRAWS} draws (seed {SEED}) sums the unit instances of every capacitor. "
+        "The spread is far inside the limits, so mismatch does not size the units.", "",
+        table(["quantity", "sigma", "3 sigma", "limit"],
+              [["f0", f"{f0_hz:.3f} Hz ({spread['f0'] * 100:.4f} %)",
+                f"{3 * f0_hz:.3f} Hz ({3 * spread['f0'] * 100:.4f} %)", f"{F0_LIMIT:.0%}"],
+               ["Q", f"{spread['q'] * 100:.4f} %", f"{3 * spread['q'] * 100:.4f} %", f"{Q_LIMIT:.0%}"],
+               ["DC gain", f"{spread['dc_gain_db'] * 1000:.2f} mdB", f"{3 * spread['dc_gain_db'] * 1000:.2f} mdB",
+                "0.25 dB"]]), ""]
+
+
+def finite_gain_section(units):
+    ratios = ratios_of(units)
+    f0_ideal, q_ideal = f0_q_of_ratios(ratios["k"], ratios["b"], ratios["e"])
+    rows = []
+    q_shift = {}
+    for gain_db in (64, 70, 74, 80):
+        gain = 10 ** (gain_db / 20)
+        f0, q = f0_q_finite_gain(ratios["k"], ratios["b"], ratios["e"], gain, gain)
+        num, den = vin_transfer(ratios["k"], ratios["b"], ratios["e"], ratios["b_in"], gain, gain)
+        dc_db = 20 * math.log10(abs(np.polyval(num, 1.0) / np.polyval(den, 1.0)))
+        q_shift[gain_db] = q / q_ideal - 1
+        rows.append([f"{gain_db}", f"{(f0 / f0_ideal - 1) * 100:+.3f}", f"{q_shift[gain_db] * 100:+.2f}",
+                     f"{dc_db * 1000:+.4f}"])
+    return [
+        "## Finite OTA gain", "",
+        "With a finite DC gain A each summing node sits at -v/A. The charge equations are solved with that "
+        "for the state update of one period, with the same gain in both OTAs. The charge left on the summing "
+        f"nodes makes both integrators lossy, so Q falls. At 64 dB Q moves by {q_shift[64] * 100:+.2f} %, "
+        "close to the hand estimate of -3.4 %.", "",
+        table(["A (dB)", "f0 shift (%)", "Q shift (%)", "DC gain (mdB)"], rows), ""]
+
+
+def settling_section(units, tail):
+    ratios = ratios_of(units)
+    f0_ideal, q_ideal = f0_q_of_ratios(ratios["k"], ratios["b"], ratios["e"])
+    available = (HALF_PERIOD_US - DEAD_TIME_US) * 1e-6
+    rows = []
+    worst = {"OTA1": 0.0, "OTA2": 0.0}
+    for corner in CORNERS:
+        gm = transconductance(tail, corner)
+        for name, (beta, c_eff) in ota_loads(units, corner.cap_scale).items():
+            eps = settling_error(gm, c_eff, beta, SETTLE_STEP_V, available, tail)
+            worst[name] = max(worst[name], eps)
+            rows.append([corner.name, name, f"{beta:.3f}", f"{c_eff * 1e12:.2f}", f"{gm * 1e6:.2f}",
+                         f"{c_eff / (beta * gm) * 1e6:.3f}", f"{ota_settling(tail, corner, beta, c_eff) * 1e6:.2f}",
+                         f"{eps:.1e}"])
+
+    limit_tau = SETTLE_LIMIT_US * 1e-6 / math.log(1 / SETTLE_ACCURACY)
+    limit_eps = SETTLE_ACCURACY * math.exp(-(available - SETTLE_LIMIT_US * 1e-6) / limit_tau)
+    cases = [("design tail, worst corner", worst["OTA1"], worst["OTA2"]),
+             (f"both OTAs at the {SETTLE_LIMIT_US:.0f} us settling limit", limit_eps, limit_eps)]
+    shifts = []
+    for label, eps1, eps2 in cases:
+        f0, q = f0_q_of_ratios(ratios["k"] * (1 - eps2), ratios["b"] * (1 - eps1), ratios["e"])
+        shifts.append([label, f"{eps1:.1e}", f"{eps2:.1e}", f"{(f0 / f0_ideal - 1) * 100:+.1e}",
+                       f"{(q / q_ideal - 1) * 100:+.1e}", "0"])
+    return [
+        "## Incomplete settling", "",
+        "Each OTA slews at its tail current down to its linear range and then settles as a single pole of time "
+        f"constant C_eff / (beta gm). The time available is {HALF_PERIOD_US} us less {DEAD_TIME_US:.0f} us of "
+        f"dead time. OTA1 in p1 has beta = {BETA1} and C_eff = {C_EFF1_PF:.0f} pF at typical capacitors. "
+        "OTA2 in p2 drives C2 in series with the x2 node (Ccpl and the summing node), plus Cdamp and the "
+        f"{ADC_LOAD_PF:.0f} pF ADC load, while Cfb is not on vout in p2. The table uses the design tail of "
+        f"{tail * 1e6:.3f} uA, a {SETTLE_STEP_V * 1000:.0f} mV step and a {SUMMING_NODE_PF} pF summing node.", "",
+        table(["corner", "OTA", "beta", "C_eff (pF)", "gm (uS)", "tau (us)", "0.1 % settling (us)",
+               "error at end of phase"], rows), "",
+        "To first order the residual error eps scales the effective b by (1 - eps1) and k by (1 - eps2). "
+        "Cin and Cfb share the OTA1 transfer, so the DC gain does not move.", "",
+        table(["case", "eps1", "eps2", "f0 shift (%)", "Q shift (%)", "DC gain shift (dB)"], shifts), ""]
+
+
+def noise_section(units, noise):
+    sources = noise_sources(units, CORNERS[0])
+    gains = {name: noise_gain(units, weights) for name, (_, _, weights) in sources.items()}
+    ratios = ratios_of(units)
+    agreement = 0.0
+    for name, (_, _, weights) in sources.items():
+        num, den = transfer(ratios["k"], ratios["b"], ratios["e"], weights, ratios["b_in"])
+        agreement = max(agreement, abs(power_gain_sum(num, den) / gains[name] - 1))
+    gain_v1 = noise_gain(units, {"v1": 1.0})
+    rows = [[name, point, f"{gains[name]:.2f}"] + [f"{noise[corner.name][name] * 1e6:.1f}" for corner in CORNERS]
+            for name, (_, point, _) in sources.items()]
+    rows.append(["total", "", ""] + [f"{noise[corner.name]['total'] * 1e6:.1f}" for corner in CORNERS])
+    gamma_rows = [[f"{gamma}"] + [f"{output_noise(units, corner, gamma)['total'] * 1e6:.1f}" for corner in CORNERS]
+                  for gamma in GAMMAS]
+    return [
+        "## Noise", "",
+        "Every switched capacitor adds a sample of variance 2 kT / C per period at its injection point "
+        "(Vittoz, section 4). Cdamp is not switched and adds none.", "",
+        "An OTA of excess factor gamma has an input noise density of 4 gamma kT / gm, and its closed loop has "
+        "a noise bandwidth of beta gm / (4 C_eff). The sample left on its load then has a variance of "
+        "gamma kT / (beta C_eff) at the output and gamma kT beta / C_eff at the summing node (compare Vittoz, "
+        "eq. 5.11). Taking gamma kT / C_eff at the summing node would overstate the OTA noise by 1 / beta. "
+        "The charge that Cin and Cfb carry off x1 (or Ccpl off x2) stays in the loop, while the rest of the "
+        "output error is seen only by the capacitor that samples it. OTA2 is sampled twice, through Ccpl at the "
+        "end of p2 and through Cfb at the end of p1. No capacitor samples OTA1 in p2.", "",
+        "Each white source reaches vout through its own transfer function from the state equations, and its power "
+        "gain is the sum of the squared impulse response (Vittoz, eq. 6.2 and 6.4). The residue formula and a "
+        f"summed impulse response of 100000 samples agree within {agreement:.0e}. The power gain is "
+        f"{gains['Cin kT/C']:.2f} from the input and {gain_v1:.2f} from v1. The output samples hold all the noise "
+        f"folded into 0 to {FCLK_HZ / 2:.0f} Hz, so the integrated output noise from 1 Hz to {FCLK_HZ / 2:.0f} Hz "
+        f"equals the total sampled variance. The table uses gamma = {GAMMA}.", "",
+        table(["source", "referred to", "power gain"] + [f"{corner.name} (uV rms)" for corner in CORNERS], rows), "",
+        table(["gamma"] + [f"{corner.name} total (uV rms)" for corner in CORNERS], gamma_rows), ""]
+
+
+def dynamic_range_section(units, noise):
+    dr = {corner.name: dynamic_range_db(noise[corner.name]["total"]) for corner in CORNERS}
+    multiplier = stretch_multiplier(units)
+    stretch_tail, _, _ = design_tail(units, multiplier)
+    units_pf = sum(units.values()) * unit_capacitance() * 1e12
+
+    def verdict(value, limit):
+        return "pass" if value >= limit else "fail"
+
+    return [
+        "## Dynamic range", "",
+        f"The 1%-THD amplitude at {PASSBAND_HZ:.0f} Hz is taken as the output swing vag +/- {SWING_PEAK_V} V "
+        f"({SWING_PEAK_V / math.sqrt(2):.3f} V rms) at 1.08 V and ss_cold. This is a design assumption until "
+        "block simulations replace it, and it is used at every corner.", "",
+        table(["corner", "total noise (uV rms)", "dr_db", f"limit {DR_LIMIT_DB:.0f} dB",
+               f"stretch {DR_STRETCH_DB:.0f} dB"],
+              [[corner.name, f"{noise[corner.name]['total'] * 1e6:.1f}", f"{dr[corner.name]:.2f}",
+                verdict(dr[corner.name], DR_LIMIT_DB), verdict(dr[corner.name], DR_STRETCH_DB)]
+               for corner in CORNERS]), "",
+        f"The stretch goal needs every capacitor and OTA load except the ADC and the summing nodes {multiplier:.2f} "
+        "times larger "
+        f"({units_pf * multiplier:.0f} pF of units instead of {units_pf:.0f} pF). The OTAs would then need a tail "
+        f"of {stretch_tail * 1e6:.2f} uA each and the filter would draw {supply_current(stretch_tail) * 1e6:.1f} uA.",
+        ""]
+
+
+def sizing_section(units, tail, tail_corner, tail_ota):
+    rows = []
+    for corner in CORNERS:
+        for name, (beta, c_eff) in ota_loads(units, corner.cap_scale).items():
+            need = required_tail(corner, beta, c_eff)
+            rows.append([corner.name, name, f"{transconductance(need, corner) * 1e6:.2f}", f"{need * 1e6:.3f}"])
+    gm = transconductance(tail, next(corner for corner in CORNERS if corner.name == tail_corner))
+    return [
+        "## Sizing and current", "",
+        f"The OTA is sized for {SETTLE_ACCURACY:.1%} settling of a {SETTLE_STEP_V * 1000:.0f} mV step in "
+        f"{SETTLE_DESIGN_US:.0f} us. The input pair is in weak inversion with gm = I / (n UT) per transistor and "
+        f"n = {SLOPE_FACTOR}, so the pair transconductance is the tail over 2 n UT. The OTA slews at its tail current. "
+        f"The worst case is {tail_ota} at {tail_corner}, where the pair needs {gm * 1e6:.2f} uS. "
+        "Both OTAs use the same tail.", "",
+        table(["corner", "OTA", "gm needed (uS)", "tail needed (uA)"], rows), "",
+        table(["branch", "current (uA)"],
+              [["tail", f"{tail * 1e6:.3f}"],
+               ["output branches", f"{tail * OUTPUT_BRANCH_RATIO * 1e6:.3f}"],
+               ["OTA bias branch", f"{OTA_BIAS_BRANCH_UA:.3f}"],
+               ["one OTA", f"{ota_current(tail) * 1e6:.3f}"],
+               ["two OTAs", f"{2 * ota_current(tail) * 1e6:.3f}"],
+               ["bias cell with iref", f"{BIAS_CELL_UA:.3f}"],
+               ["clock generator", f"{CLKGEN_UA:.3f}"],
+               ["filter", f"{supply_current(tail) * 1e6:.3f}"],
+               ["limit", f"{IDD_LIMIT_UA:.3f}"]]), ""]
+
+
+def report():
+    b, e = solve_ratios(F0_TARGET_HZ, Q_TARGET, K_RATIO)
+    units = round_to_units(b, e, K_RATIO)
+
+    # The cells are built from UNITS, so a report on other counts would not describe them.
+    if units != UNITS:
+        raise SystemExit(f"budget: the unit search now returns {units}, update UNITS to match")
+    tail, tail_corner, tail_ota = design_tail(units)
+    noise = {corner.name: output_noise(units, corner) for corner in CORNERS}
+    lines = ["Generated by model/budget.py (`make budget`). Do not edit by hand.", "", "# echolp error budget", ""]
+    lines += ratio_section(b, e, units)
+    lines += unit_section()
+    lines += mismatch_section(units)
+    lines += finite_gain_section(units)
+    lines += settling_section(units, tail)
+    lines += noise_section(units, noise)
+    lines += dynamic_range_section(units, noise)
+    lines += sizing_section(units, tail, tail_corner, tail_ota)
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.stderr.write("usage: budget.py REPORT.md\n")
+        return 2
+    with open(argv[1], "w") as handle:
+        handle.write(report())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

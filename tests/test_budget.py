@@ -1,0 +1,183 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import budget  # noqa: E402
+
+
+# RATIOS AND POLES
+
+def test_published_ratios():
+    f0, q = budget.f0_q_of_ratios(*budget.PUBLISHED_RATIOS)
+    assert round(float(f0), 1) == 1509.8
+    assert round(float(q), 1) == 20.1
+
+
+def test_solved_ratios():
+    b, e = budget.solve_ratios(1440.0, 19.2, 0.5)
+    assert round(b, 5) == 0.58611
+    assert round(e, 6) == 0.056705
+    f0, q = budget.f0_q_of_ratios(0.5, round(b, 5), round(e, 6))
+    assert round(float(f0), 1) == 1440.0
+    assert round(float(q), 2) == 19.20
+
+
+@pytest.mark.parametrize("ratios", [(0.5, 0.58611, 0.056705), (0.5, 0.6427, 0.05672), (0.3, 0.9, 0.1)])
+def test_state_space_polynomial_is_closed_form(ratios):
+    derived = budget.pole_polynomial(*ratios)
+    assert np.allclose(derived, budget.closed_form_polynomial(*ratios), atol=1e-12)
+
+
+def test_vin_transfer_is_kbz_over_poles():
+    k, b, e = 0.5, 0.58611, 0.056705
+    num, den = budget.vin_transfer(k, b, e)
+    expected_num = np.array([k * b, 0.0])
+    expected_den = budget.closed_form_polynomial(k, b, e)
+    z = np.exp(1j * np.linspace(0.1, 3.0, 7))
+    assert np.allclose(np.polyval(num, z) / np.polyval(den, z),
+                       np.polyval(expected_num, z) / np.polyval(expected_den, z))
+    assert abs(np.polyval(num, 1.0) / np.polyval(den, 1.0) - 1) < 1e-12
+
+
+def test_passband_gain():
+    b, e = budget.solve_ratios(1440.0, 19.2, 0.5)
+    num, den = budget.vin_transfer(0.5, b, e)
+    gain_db = 20 * math.log10(abs(budget.gain_at(num, den, 200.0)))
+    assert gain_db == pytest.approx(0.173, abs=0.002)
+
+
+# FINITE GAIN
+
+def test_huge_gain_changes_nothing():
+    k, b, e = 0.5, 0.58611, 0.056705
+    f0, q = budget.f0_q_of_ratios(k, b, e)
+    f0_gain, q_gain = budget.f0_q_finite_gain(k, b, e, 1e9, 1e9)
+    assert f0_gain == pytest.approx(float(f0), rel=1e-7)
+    assert q_gain == pytest.approx(float(q), rel=1e-6)
+
+
+def test_64_db_lowers_q_by_a_few_percent():
+    k, b, e = 0.5, 0.58611, 0.056705
+    _, q = budget.f0_q_of_ratios(k, b, e)
+    gain = 10 ** (64 / 20)
+    _, q_gain = budget.f0_q_finite_gain(k, b, e, gain, gain)
+    shift = q_gain / float(q) - 1
+    assert -0.05 < shift < -0.02
+
+
+# NOISE GAINS
+
+@pytest.mark.parametrize("pole", [0.3, -0.7, 0.95])
+def test_first_order_noise_gain(pole):
+    num, den = [1.0, 0.0], [1.0, -pole]
+    expected = 1 / (1 - pole ** 2)
+    assert budget.power_gain_residue(num, den) == pytest.approx(expected, rel=1e-9)
+    assert budget.power_gain_sum(num, den) == pytest.approx(expected, rel=1e-9)
+
+
+def test_delayed_first_order_noise_gain():
+    assert budget.power_gain_residue([1.0], [1.0, -0.5]) == pytest.approx(1 / 0.75, rel=1e-9)
+
+
+@pytest.mark.parametrize("weights", [{"vin": 1.0}, {"v1": 1.0}, {"x1": 1.2, "v1": 1.1}, {"v1": 1.0, "out": 1.0}])
+def test_residue_matches_summed_impulse_response(weights):
+    num, den = budget.transfer(0.5, 0.58611, 0.056705, weights)
+    assert budget.power_gain_residue(num, den) == pytest.approx(budget.power_gain_sum(num, den), rel=1e-8)
+
+
+def test_input_and_v1_power_gains():
+    num, den = budget.vin_transfer(0.5, 0.58611, 0.056705)
+    assert budget.power_gain_residue(num, den) == pytest.approx(5.6, abs=0.05)
+    num, den = budget.transfer(0.5, 0.58611, 0.056705, {"v1": 1.0})
+    assert budget.power_gain_residue(num, den) == pytest.approx(4.8, abs=0.05)
+
+
+def test_noise_falls_with_capacitance():
+    units = budget.PLAN_UNITS
+    corner = budget.CORNERS[0]
+    small = budget.output_noise(units, corner)["total"]
+    large = budget.output_noise(units, corner, cap_multiplier=4.0)["total"]
+    assert large == pytest.approx(small / 2, rel=0.05)
+
+
+# ROUNDING AND MISMATCH
+
+def test_rounding_keeps_shared_capacitors_equal():
+    b, e = budget.solve_ratios(1440.0, 19.2, 0.5)
+    units = budget.round_to_units(b, e, 0.5)
+    assert units["cin"] == units["cfb"] == units["ccpl"]
+    f0_error, q_error = budget.ratio_error(units)
+    plan_f0, plan_q = budget.ratio_error(budget.PLAN_UNITS)
+    assert abs(f0_error / 0.03) ** 2 + abs(q_error / 0.1) ** 2 <= abs(plan_f0 / 0.03) ** 2 + abs(plan_q / 0.1) ** 2
+    assert abs(f0_error) < 0.005 and abs(q_error) < 0.01
+
+
+def test_units_are_the_search_result():
+    b, e = budget.solve_ratios(budget.F0_TARGET_HZ, budget.Q_TARGET, budget.K_RATIO)
+    assert budget.round_to_units(b, e, budget.K_RATIO) == budget.UNITS
+
+
+def test_zero_sigma_gives_zero_spread():
+    spread = budget.mismatch_spread(budget.PLAN_UNITS, sigma=0.0, draws=200)
+    assert spread["f0"] == pytest.approx(0.0, abs=1e-15)
+    assert spread["q"] == pytest.approx(0.0, abs=1e-15)
+    assert spread["dc_gain_db"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_spread_doubles_with_sigma():
+    one = budget.mismatch_spread(budget.PLAN_UNITS, sigma=0.002, draws=2000)
+    two = budget.mismatch_spread(budget.PLAN_UNITS, sigma=0.004, draws=2000)
+    for key in ("f0", "q", "dc_gain_db"):
+        assert two[key] / one[key] == pytest.approx(2.0, rel=0.02)
+
+
+# SETTLING
+
+def test_linear_settling_without_slew():
+    tau = 1e-6
+    gm = 10e-12 / (0.5 * tau)
+    time = budget.settling_time(gm, 10e-12, 0.5, 0.01, 1e-3, 1.0)
+    assert time == pytest.approx(tau * math.log(1000), rel=1e-9)
+
+
+def test_slewing_adds_time():
+    gm, c_eff, beta = 20e-6, 12e-12, 0.44
+    linear = budget.settling_time(gm, c_eff, beta, 0.2, 1e-3, 1.0)
+    slewing = budget.settling_time(gm, c_eff, beta, 0.2, 1e-3, 0.5e-6)
+    assert slewing > linear
+
+
+def test_design_tail_is_the_worst_in_either_order(monkeypatch):
+    units = budget.UNITS
+    needs = {(corner.name, name): budget.required_tail(corner, beta, c_eff)
+             for corner in budget.CORNERS
+             for name, (beta, c_eff) in budget.ota_loads(units, corner.cap_scale).items()}
+    assert len(set(round(value, 15) for value in needs.values())) == len(needs)
+    forward = budget.design_tail(units)
+    monkeypatch.setattr(budget, "CORNERS", tuple(reversed(budget.CORNERS)))
+    backward = budget.design_tail(units)
+    assert forward == backward
+    assert forward[0] == max(needs.values())
+    assert (forward[1], forward[2]) == max(needs, key=needs.get)
+
+
+def test_stretch_uses_the_worst_corner_in_either_order(monkeypatch):
+    units = budget.UNITS
+    forward = budget.stretch_multiplier(units)
+    monkeypatch.setattr(budget, "CORNERS", tuple(reversed(budget.CORNERS)))
+    assert budget.stretch_multiplier(units) == pytest.approx(forward, rel=1e-6)
+    worst = max(budget.CORNERS, key=lambda corner: budget.output_noise(units, corner)["total"])
+    assert worst.name == "ff_hot"
+    noise = budget.output_noise(units, worst, cap_multiplier=forward)["total"]
+    assert budget.dynamic_range_db(noise) == pytest.approx(budget.DR_STRETCH_DB, abs=0.01)
+
+
+def test_dynamic_range_of_a_known_noise():
+    swing_rms = budget.SWING_PEAK_V / math.sqrt(2)
+    assert budget.dynamic_range_db(swing_rms / 1000) == pytest.approx(60.0, abs=1e-9)
+    assert budget.dynamic_range_db(swing_rms / 500) == pytest.approx(53.98, abs=0.01)
