@@ -44,22 +44,26 @@ xcadc vout 0 cap_cmim w=36.5u l=36.5u
 set wr_vecnames
 set wr_singlescale
 foreach config p1 p2 rstp1 rstp2
-  if $config eq p1
+  strcmp differs "$config" "p1"
+  if $differs = 0
     alterparam hp1 = 1
     alterparam hp2 = 0
     alterparam hrst = 0
   end
-  if $config eq p2
+  strcmp differs "$config" "p2"
+  if $differs = 0
     alterparam hp1 = 0
     alterparam hp2 = 1
     alterparam hrst = 0
   end
-  if $config eq rstp1
+  strcmp differs "$config" "rstp1"
+  if $differs = 0
     alterparam hp1 = 1
     alterparam hp2 = 0
     alterparam hrst = 1
   end
-  if $config eq rstp2
+  strcmp differs "$config" "rstp2"
+  if $differs = 0
     alterparam hp1 = 0
     alterparam hp2 = 1
     alterparam hrst = 1

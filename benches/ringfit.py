@@ -185,10 +185,14 @@ def fit_sinusoid(samples):
     samples = np.asarray(samples, dtype=float)
     count = len(samples)
     padded = 16 * count
-    spectrum = np.abs(np.fft.rfft((samples - np.mean(samples)) * np.hanning(count), padded))
-    omega = 2 * np.pi * np.argmax(spectrum) / padded
-    if omega <= 0:
+
+    # A record may hold little more than one cycle of the tone, so the start comes from an
+    # unwindowed spectrum above half a cycle per record, where a window would smear it to DC.
+    spectrum = np.abs(np.fft.rfft(samples - np.mean(samples), padded))
+    lowest = 8
+    if len(spectrum) <= lowest + 1 or np.max(spectrum[lowest:]) <= 0:
         raise FitError("no tone in the sampled vin")
+    omega = 2 * np.pi * (lowest + np.argmax(spectrum[lowest:])) / padded
     linear, *_ = np.linalg.lstsq(sinusoid_columns(count, omega), samples, rcond=None)
     scale = max(np.ptp(samples), 1e-6)
 

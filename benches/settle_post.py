@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from ringfit import FitError, crossings, read_table
+from ringfit import FitError, crossings, midpoint, read_table
 
 MIN_STEP_V = 0.1
 BAND = 1e-3  # of the step, around the final value
@@ -14,16 +14,17 @@ SETTLED_TAIL = 0.02  # of the window, in band before the falling edge
 
 
 def parse_pair(text):
-    """out=COLUMN,phase=COLUMN"""
+    """out=COLUMN,phase=COLUMN[,reset=COLUMN]"""
     fields = {}
+    usage = f"expected out=COLUMN,phase=COLUMN[,reset=COLUMN], got {text!r}"
     for part in text.split(","):
         key, equals, value = part.partition("=")
         if not equals or not value or key in fields:
-            raise argparse.ArgumentTypeError(f"expected out=COLUMN,phase=COLUMN, got {text!r}")
+            raise argparse.ArgumentTypeError(usage)
         fields[key] = value
-    if set(fields) != {"out", "phase"}:
-        raise argparse.ArgumentTypeError(f"expected out=COLUMN,phase=COLUMN, got {text!r}")
-    return fields["out"], fields["phase"]
+    if not {"out", "phase"} <= set(fields) <= {"out", "phase", "reset"}:
+        raise argparse.ArgumentTypeError(usage)
+    return (fields["out"], fields["phase"]) + ((fields["reset"],) if "reset" in fields else ())
 
 
 def phase_windows(time, phase):
@@ -62,10 +63,20 @@ def window_settling(time, out, rise, fall):
     raise FitError(f"output never enters the {BAND:.1%} band in the window at {rise * 1e6:.3f} us")
 
 
-def pair_settling(table, out_name, phase_name):
+def released(time, reset, rise, fall):
+    """True where the integrator reset is open over the whole window."""
+    if reset is None:
+        return True
+    level = midpoint(reset)
+    inside = (time >= rise) & (time <= fall)
+    return bool(np.all(reset[inside] < level)) and np.interp(rise, time, reset) < level
+
+
+def pair_settling(table, out_name, phase_name, reset_name=None):
     time = table["time"]
+    reset = table[reset_name] if reset_name else None
     times = [window_settling(time, table[out_name], rise, fall)
-             for rise, fall in phase_windows(time, table[phase_name])]
+             for rise, fall in phase_windows(time, table[phase_name]) if released(time, reset, rise, fall)]
     times = [value for value in times if value is not None]
     if not times:
         raise FitError(f"no {phase_name} window with a step of {out_name} above {MIN_STEP_V * 1000:.0f} mV")
@@ -75,14 +86,14 @@ def pair_settling(table, out_name, phase_name):
 def settling_times(path, pairs):
     names = ["time"] + sorted({name for pair in pairs for name in pair})
     table = read_table(path, names)
-    return [pair_settling(table, out_name, phase_name) for out_name, phase_name in pairs]
+    return [pair_settling(table, *pair) for pair in pairs]
 
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="settle_post.py")
     parser.add_argument("file", nargs="?")
     parser.add_argument("--pair", type=parse_pair, action="append", required=True,
-                        help="out=COLUMN,phase=COLUMN, one per OTA")
+                        help="out=COLUMN,phase=COLUMN[,reset=COLUMN], one per OTA; windows with the reset asserted are skipped")
     args = parser.parse_args(argv[1:])
     path = args.file
     if path is None:

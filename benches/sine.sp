@@ -2,7 +2,6 @@ echolp gain of a 200 Hz sine through the whole filter
 .include cells/echolp.spice
 .param tclk = {1/16384}
 .param trel = 20u
-.param tsine = {trel + 8*tclk}
 .include benches/frame.sp
 
 * POWER-DOWN RELEASE
@@ -13,8 +12,8 @@ rpd pdsrc pd 1k
 xdut vdd 0 vin vout vag iref clk pd echolp
 xcadc vout 0 cap_cmim w=36.5u l=36.5u
 
-* 100 MV 200 HZ SINE FROM THE PREVIOUS STAGE
-vin insrc 0 sin({vdd/2} 0.1 200 {tsine})
+* 100 MV 200 HZ SINE FROM THE PREVIOUS STAGE, RUNNING THROUGH THE RELEASE
+vin insrc 0 sin({vdd/2} 0.1 200)
 rin insrc vin 10k
 
 .control

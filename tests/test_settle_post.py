@@ -43,7 +43,7 @@ def settling_wave(time, start, steps, taus, level=0.6):
     return out
 
 
-def write_bench(path, steps1, tau1, steps2=(0.2, -0.2), tau2=0.5e-6, periods=3):
+def write_bench(path, steps1, tau1, steps2=(0.2, -0.2), tau2=0.5e-6, periods=3, reset_periods=0):
     time = np.arange(0, periods * PERIOD, STEP_DT)
     width = PERIOD / 2 - GAP
     p1_start, p2_start = GAP / 2, PERIOD / 2 + GAP / 2
@@ -53,6 +53,7 @@ def write_bench(path, steps1, tau1, steps2=(0.2, -0.2), tau2=0.5e-6, periods=3):
         "v(xdut.p1)": phase_wave(time, p1_start, width),
         "v(xdut.vout)": settling_wave(time, p2_start, steps2, tau2),
         "v(xdut.p2)": phase_wave(time, p2_start, width),
+        "v(xdut.rst)": np.where(time < reset_periods * PERIOD, HIGH, 0.0),
     }
     with open(path, "w") as handle:
         handle.write(" ".join(columns) + "\n")
@@ -119,6 +120,16 @@ def test_default_file(tmp_path):
     assert result.returncode == 0, result.stderr
 
 
+def test_windows_under_reset_are_skipped(tmp_path):
+    path = tmp_path / "settle.dat"
+    write_bench(path, (0.3, 0.2), (20e-6, 1e-6), reset_periods=1)
+    reset_pair = "out=v(xdut.v1),phase=v(xdut.p1),reset=v(xdut.rst)"
+    result = run(path, "--pair", reset_pair)
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout.split("\n")[0].split(" = ")[1]) == pytest.approx(1e6 * 1e-6 * math.log(1000), rel=0.01)
+    assert run(path, "--pair", "out=v(xdut.v1),phase=v(xdut.p1)").returncode != 0
+
+
 # FAILURES
 
 def test_band_never_entered(tmp_path):
@@ -166,7 +177,7 @@ def test_garbled_line_in_a_good_file(tmp_path):
     assert result.returncode != 0 and "does not parse" in result.stderr
 
 
-@pytest.mark.parametrize("pair", ["out=v(xdut.v1)", "phase=v(xdut.p1),out=", "out=a,phase=b,out=c", "in=a,phase=b"])
+@pytest.mark.parametrize("pair", ["out=v(xdut.v1)", "phase=v(xdut.p1),out=", "out=a,phase=b,out=c", "in=a,phase=b", "out=a,phase=b,clear=c"])
 def test_bad_pair_argument(tmp_path, pair):
     path = tmp_path / "settle.dat"
     write_bench(path, (0.2,), 1e-6)
