@@ -36,7 +36,7 @@ xcadcb voutb 0 cap_cmim w=36.5u l=36.5u
 
 .control
 save v(clk) v(xa.v1) v(xa.p1) v(voutb) v(bp2) v(xa.rst) v(brst)
-tran 10n $&tstop 0 20n
+tran 10n $&tstop 0 100n
 set wr_singlescale
 set wr_vecnames
 wrdata settle.dat v(xa.v1) v(xa.p1) v(voutb) v(bp2) v(xa.rst) v(brst)

@@ -10,7 +10,8 @@ from ringfit import FitError, crossings, midpoint, read_table
 
 MIN_STEP_V = 0.1
 BAND = 1e-3  # of the step, around the final value
-SETTLED_TAIL = 0.02  # of the window, in band before the falling edge
+SETTLED_TAIL = 0.02  # of the window, in band before its end
+END_GUARD_S = 0.2e-6  # window ends this long before the phase falls
 
 
 def parse_pair(text):
@@ -28,14 +29,18 @@ def parse_pair(text):
 
 
 def phase_windows(time, phase):
-    """(rise, fall) of every complete phase pulse."""
+    """(rise, end) of every complete phase pulse.
+
+    The window ends before the falling edge, because the summing-node switches
+    start to open and inject charge before the phase crosses its midpoint.
+    """
     rises = crossings(time, phase, rising=True)
     falls = crossings(time, phase, rising=False)
     windows = []
     for rise in rises:
         later = falls[falls > rise]
         if len(later):
-            windows.append((rise, later[0]))
+            windows.append((rise, later[0] - END_GUARD_S))
     return windows
 
 
@@ -53,7 +58,7 @@ def window_settling(time, out, rise, fall):
     outside = np.nonzero(error > band)[0]
     last = outside[-1]
 
-    # The final value is taken at the falling edge, so an output that is still
+    # The final value is taken at the end of the window, so an output that is still
     # moving there meets it only by definition. Such a window fails.
     if last < len(times) - 2:
         fraction = (error[last] - band) / (error[last] - error[last + 1])

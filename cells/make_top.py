@@ -68,6 +68,10 @@ def core_header():
         "xbias iref pd ib1 ib2 vdd vss bias",
         "xota1 vag x1 o1 ib1 vdd vss ota",
         "xota2 vag x2 o2 ib2 vdd vss ota",
+        "",
+        "* OTA1 LOAD",
+        "* In p2 only C1 loads OTA1, and its crossover reached the fold poles (58.6 deg at tt). 2 pF pulls it down.",
+        "xcload1 v1 vss cap_cmim w=36.5u l=36.5u",
     ]
 
 

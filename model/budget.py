@@ -31,7 +31,7 @@ SEED = 20240
 ADC_LOAD_PF = 2.0
 SUMMING_NODE_PF = 0.4  # x2 input pair and switch junctions, estimate
 BETA1 = 0.44  # OTA1 in p1
-C_EFF1_PF = 12.0  # OTA1 in p1 at typical capacitors
+C_EFF1_PF = 14.0  # OTA1 in p1 at typical capacitors: C1 over the summing node, Ccpl and the 2 pF v1 load
 
 GAMMAS = (3.0, 3.5, 4.0)
 GAMMA = 3.5
@@ -47,11 +47,18 @@ SETTLE_ACCURACY = 1e-3
 SETTLE_DESIGN_US = 10.0
 SETTLE_LIMIT_US = 15.0
 SLOPE_FACTOR = 1.3
-OUTPUT_BRANCH_RATIO = 1.0  # both output branches together, relative to the tail
-OTA_BIAS_BRANCH_UA = 0.2  # mirror of the 200 nA that the bias cell sinks
-BIAS_CELL_UA = 0.5  # 0.1 uA iref included
-CLKGEN_UA = 0.1
 IDD_LIMIT_UA = 8.0
+
+# OTA cell, in units of 50 nA
+UNIT_CURRENT_UA = 0.05
+CELL_TAIL_UNITS = 44
+CELL_FOLD_UNITS = 29  # each side
+CELL_TAIL_UA = CELL_TAIL_UNITS * UNIT_CURRENT_UA
+CELL_FOLD_UA = CELL_FOLD_UNITS * UNIT_CURRENT_UA
+OUTPUT_BRANCH_RATIO = (2 * CELL_FOLD_UA - CELL_TAIL_UA) / CELL_TAIL_UA  # both output branches, relative to the tail
+OTA_BIAS_BRANCH_UA = 0.2 + 3 * UNIT_CURRENT_UA  # 200 nA from the bias cell and three cascode bias branches
+IREF_UA = 0.1
+CLKGEN_UA = 0.031  # clkgen_block at tt, schematic
 
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
@@ -374,8 +381,9 @@ def settling_error(gm, c_eff, beta, step, available, slew_current):
     return linear_range / step * math.exp(-(available - slew_time) / tau)
 
 
-def ota_settling(tail, corner, beta, c_eff, step=SETTLE_STEP_V, accuracy=SETTLE_ACCURACY):
-    return settling_time(transconductance(tail, corner), c_eff, beta, step, accuracy, tail)
+def ota_settling(tail, corner, beta, c_eff, step=SETTLE_STEP_V, accuracy=SETTLE_ACCURACY, slew_current=None):
+    slew = tail if slew_current is None else slew_current
+    return settling_time(transconductance(tail, corner), c_eff, beta, step, accuracy, slew)
 
 
 def required_tail(corner, beta, c_eff, target=SETTLE_DESIGN_US * 1e-6):
@@ -399,7 +407,7 @@ def design_tail(units, cap_multiplier=1.0):
 
 
 def supply_current(tail):
-    return 2 * ota_current(tail) + (BIAS_CELL_UA + CLKGEN_UA) * 1e-6
+    return 2 * ota_current(tail) + (IREF_UA + CLKGEN_UA) * 1e-6
 
 
 # NOISE
@@ -576,7 +584,7 @@ def finite_gain_section(units):
         table(["A (dB)", "f0 shift (%)", "Q shift (%)", "DC gain (mdB)"], rows), ""]
 
 
-def settling_section(units, tail):
+def settling_section(units, tail, slew):
     ratios = ratios_of(units)
     f0_ideal, q_ideal = f0_q_of_ratios(ratios["k"], ratios["b"], ratios["e"])
     available = (HALF_PERIOD_US - DEAD_TIME_US) * 1e-6
@@ -585,15 +593,15 @@ def settling_section(units, tail):
     for corner in CORNERS:
         gm = transconductance(tail, corner)
         for name, (beta, c_eff) in ota_loads(units, corner.cap_scale).items():
-            eps = settling_error(gm, c_eff, beta, SETTLE_STEP_V, available, tail)
+            eps = settling_error(gm, c_eff, beta, SETTLE_STEP_V, available, slew)
             worst[name] = max(worst[name], eps)
             rows.append([corner.name, name, f"{beta:.3f}", f"{c_eff * 1e12:.2f}", f"{gm * 1e6:.2f}",
-                         f"{c_eff / (beta * gm) * 1e6:.3f}", f"{ota_settling(tail, corner, beta, c_eff) * 1e6:.2f}",
+                         f"{c_eff / (beta * gm) * 1e6:.3f}", f"{ota_settling(tail, corner, beta, c_eff, slew_current=slew) * 1e6:.2f}",
                          f"{eps:.1e}"])
 
     limit_tau = SETTLE_LIMIT_US * 1e-6 / math.log(1 / SETTLE_ACCURACY)
     limit_eps = SETTLE_ACCURACY * math.exp(-(available - SETTLE_LIMIT_US * 1e-6) / limit_tau)
-    cases = [("design tail, worst corner", worst["OTA1"], worst["OTA2"]),
+    cases = [("cell tail, worst corner", worst["OTA1"], worst["OTA2"]),
              (f"both OTAs at the {SETTLE_LIMIT_US:.0f} us settling limit", limit_eps, limit_eps)]
     shifts = []
     for label, eps1, eps2 in cases:
@@ -602,12 +610,14 @@ def settling_section(units, tail):
                        f"{(q / q_ideal - 1) * 100:+.1e}", "0"])
     return [
         "## Incomplete settling", "",
-        "Each OTA slews at its tail current down to its linear range and then settles as a single pole of time "
+        "Each OTA slews down to its linear range and then settles as a single pole of time "
         f"constant C_eff / (beta gm). The time available is {HALF_PERIOD_US} us less {DEAD_TIME_US:.0f} us of "
         f"dead time. OTA1 in p1 has beta = {BETA1} and C_eff = {C_EFF1_PF:.0f} pF at typical capacitors. "
         "OTA2 in p2 drives C2 in series with the x2 node (Ccpl and the summing node), plus Cdamp and the "
-        f"{ADC_LOAD_PF:.0f} pF ADC load, while Cfb is not on vout in p2. The table uses the design tail of "
-        f"{tail * 1e6:.3f} uA, a {SETTLE_STEP_V * 1000:.0f} mV step and a {SUMMING_NODE_PF} pF summing node.", "",
+        f"{ADC_LOAD_PF:.0f} pF ADC load, while Cfb is not on vout in p2. The table uses the tail of the OTA cell "
+        f"({tail * 1e6:.2f} uA), its slew current ({slew * 1e6:.2f} uA, the fold current of one side, which the "
+        f"slew clamps make available), a {SETTLE_STEP_V * 1000:.0f} mV step and a {SUMMING_NODE_PF} pF summing node.",
+        "",
         table(["corner", "OTA", "beta", "C_eff (pF)", "gm (uS)", "tau (us)", "0.1 % settling (us)",
                "error at end of phase"], rows), "",
         "To first order the residual error eps scales the effective b by (1 - eps1) and k by (1 - eps2). "
@@ -688,18 +698,24 @@ def sizing_section(units, tail, tail_corner, tail_ota):
         f"The OTA is sized for {SETTLE_ACCURACY:.1%} settling of a {SETTLE_STEP_V * 1000:.0f} mV step in "
         f"{SETTLE_DESIGN_US:.0f} us. The input pair is in weak inversion with gm = I / (n UT) per transistor and "
         f"n = {SLOPE_FACTOR}, so the pair transconductance is the tail over 2 n UT. The OTA slews at its tail current. "
-        f"The worst case is {tail_ota} at {tail_corner}, where the pair needs {gm * 1e6:.2f} uS. "
-        "Both OTAs use the same tail.", "",
+        f"The worst case is {tail_ota} at {tail_corner}, where the pair needs {gm * 1e6:.2f} uS "
+        f"from a tail of {tail * 1e6:.3f} uA.", "",
         table(["corner", "OTA", "gm needed (uS)", "tail needed (uA)"], rows), "",
+        f"Both OTA cells use a tail of {CELL_TAIL_UNITS} units of {UNIT_CURRENT_UA * 1000:.0f} nA "
+        f"({CELL_TAIL_UA:.2f} uA, {CELL_TAIL_UA / (tail * 1e6):.2f} times the need) and fold sources of "
+        f"{CELL_FOLD_UNITS} units ({CELL_FOLD_UA:.2f} uA a side). The margin covers the slope factor and the "
+        "drain-induced shifts that the weak-inversion estimate leaves out, and it keeps the non-dominant poles "
+        "of the fold and the mirror above the follower crossover. The output branches carry what the fold "
+        "sources leave over from the tail. The supply current of the cells follows.", "",
         table(["branch", "current (uA)"],
-              [["tail", f"{tail * 1e6:.3f}"],
-               ["output branches", f"{tail * OUTPUT_BRANCH_RATIO * 1e6:.3f}"],
-               ["OTA bias branch", f"{OTA_BIAS_BRANCH_UA:.3f}"],
-               ["one OTA", f"{ota_current(tail) * 1e6:.3f}"],
-               ["two OTAs", f"{2 * ota_current(tail) * 1e6:.3f}"],
-               ["bias cell with iref", f"{BIAS_CELL_UA:.3f}"],
+              [["tail", f"{CELL_TAIL_UA:.3f}"],
+               ["output branches", f"{CELL_TAIL_UA * OUTPUT_BRANCH_RATIO:.3f}"],
+               ["OTA bias branches", f"{OTA_BIAS_BRANCH_UA:.3f}"],
+               ["one OTA", f"{ota_current(CELL_TAIL_UA * 1e-6) * 1e6:.3f}"],
+               ["two OTAs", f"{2 * ota_current(CELL_TAIL_UA * 1e-6) * 1e6:.3f}"],
+               ["iref into the bias cell", f"{IREF_UA:.3f}"],
                ["clock generator", f"{CLKGEN_UA:.3f}"],
-               ["filter", f"{supply_current(tail) * 1e6:.3f}"],
+               ["filter", f"{supply_current(CELL_TAIL_UA * 1e-6) * 1e6:.3f}"],
                ["limit", f"{IDD_LIMIT_UA:.3f}"]]), ""]
 
 
@@ -717,7 +733,7 @@ def report():
     lines += unit_section()
     lines += mismatch_section(units)
     lines += finite_gain_section(units)
-    lines += settling_section(units, tail)
+    lines += settling_section(units, CELL_TAIL_UA * 1e-6, CELL_FOLD_UA * 1e-6)
     lines += noise_section(units, noise)
     lines += dynamic_range_section(units, noise)
     lines += sizing_section(units, tail, tail_corner, tail_ota)

@@ -114,6 +114,22 @@ def test_two_pairs_report_the_larger(tmp_path, tau1, tau2):
     assert float(values["t_settle_us"]) == pytest.approx(max(tau1, tau2) * 1e6 * math.log(1000), rel=0.01)
 
 
+def test_injection_on_the_falling_edge_is_not_settling(tmp_path):
+    path = tmp_path / "settle.dat"
+    write_bench(path, (0.2,), 1e-6, steps2=(0.2,), tau2=0.3e-6)
+    table = np.loadtxt(path, skiprows=1)
+    width = PERIOD / 2 - GAP
+    fall = GAP / 2 + width - RAMP / 2
+    table[:, 1] += np.where((table[:, 0] > fall - RAMP / 4) & (table[:, 0] < PERIOD), 3e-3, 0.0)
+    with open(path) as handle:
+        header = handle.readline()
+    with open(path, "w") as handle:
+        handle.write(header)
+        np.savetxt(handle, table, fmt="%.12e")
+    first, _ = measure(path)
+    assert first == pytest.approx(1e-6 * math.log(1000), rel=0.01)
+
+
 def test_default_file(tmp_path):
     write_bench(tmp_path / "settle.dat", (0.2,), 1e-6)
     result = run(*PAIRS, env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))

@@ -6,12 +6,6 @@ clkgen block testbench
 .param reassert={10.25*period}
 .csparam period={period}
 
-* With the default chgtol (1e-14 C) the counter flops flipped state during busy edges
-* elsewhere in the cell, because a retried Newton step can move fF latch nodes without
-* tripping the truncation check. Tighten it. rshunt keeps the stack nodes that float
-* in power-down from stalling the time step.
-.option chgtol=1e-16 rshunt=1e12
-
 vdd vdd 0 {vdd}
 vclk clk_source 0 PULSE(0 {vdd} 0 20n 20n {period/2-20n} {period})
 rclk clk_source clk 1k

@@ -73,22 +73,22 @@ With a finite DC gain A each summing node sits at -v/A. The charge equations are
 
 ## Incomplete settling
 
-Each OTA slews at its tail current down to its linear range and then settles as a single pole of time constant C_eff / (beta gm). The time available is 30.5 us less 1 us of dead time. OTA1 in p1 has beta = 0.44 and C_eff = 12 pF at typical capacitors. OTA2 in p2 drives C2 in series with the x2 node (Ccpl and the summing node), plus Cdamp and the 2 pF ADC load, while Cfb is not on vout in p2. The table uses the design tail of 1.305 uA, a 200 mV step and a 0.4 pF summing node.
+Each OTA slews down to its linear range and then settles as a single pole of time constant C_eff / (beta gm). The time available is 30.5 us less 1 us of dead time. OTA1 in p1 has beta = 0.44 and C_eff = 14 pF at typical capacitors. OTA2 in p2 drives C2 in series with the x2 node (Ccpl and the summing node), plus Cdamp and the 2 pF ADC load, while Cfb is not on vout in p2. The table uses the tail of the OTA cell (2.20 uA), its slew current (1.45 uA, the fold current of one side, which the slew clamps make available), a 200 mV step and a 0.4 pF summing node.
 
 | corner | OTA | beta | C_eff (pF) | gm (uS) | tau (us) | 0.1 % settling (us) | error at end of phase |
 |---|---|---|---|---|---|---|---|
-| tt | OTA1 | 0.440 | 12.00 | 19.41 | 1.405 | 9.76 | 7.9e-10 |
-| tt | OTA2 | 0.657 | 6.93 | 19.41 | 0.543 | 3.91 | 3.5e-24 |
-| ss_cold | OTA1 | 0.440 | 13.20 | 21.33 | 1.406 | 9.82 | 8.4e-10 |
-| ss_cold | OTA2 | 0.658 | 7.40 | 21.33 | 0.527 | 3.85 | 7.5e-25 |
-| ff_hot | OTA1 | 0.440 | 10.80 | 16.98 | 1.446 | 10.00 | 1.4e-09 |
-| ff_hot | OTA2 | 0.655 | 6.45 | 16.98 | 0.580 | 4.11 | 9.6e-23 |
+| tt | OTA1 | 0.440 | 14.00 | 32.71 | 0.973 | 7.01 | 9.1e-14 |
+| tt | OTA2 | 0.657 | 6.93 | 32.71 | 0.322 | 2.51 | 4.4e-40 |
+| ss_cold | OTA1 | 0.440 | 15.40 | 35.95 | 0.974 | 7.12 | 1.0e-13 |
+| ss_cold | OTA2 | 0.658 | 7.40 | 35.95 | 0.313 | 2.50 | 3.4e-41 |
+| ff_hot | OTA1 | 0.440 | 12.60 | 28.61 | 1.001 | 7.10 | 1.9e-13 |
+| ff_hot | OTA2 | 0.655 | 6.45 | 28.61 | 0.344 | 2.60 | 1.1e-37 |
 
 To first order the residual error eps scales the effective b by (1 - eps1) and k by (1 - eps2). Cin and Cfb share the OTA1 transfer, so the DC gain does not move.
 
 | case | eps1 | eps2 | f0 shift (%) | Q shift (%) | DC gain shift (dB) |
 |---|---|---|---|---|---|
-| design tail, worst corner | 1.4e-09 | 9.6e-23 | -7.1e-08 | -7.1e-08 | 0 |
+| cell tail, worst corner | 1.9e-13 | 1.1e-37 | -9.7e-12 | -1.0e-11 | 0 |
 | both OTAs at the 15 us settling limit | 1.3e-06 | 1.3e-06 | -1.3e-04 | -2.4e-06 | 0 |
 
 ## Noise
@@ -104,16 +104,16 @@ Each white source reaches vout through its own transfer function from the state 
 | Cin kT/C | vin | 5.60 | 86.6 | 78.8 | 97.6 |
 | Cfb kT/C | vin | 5.60 | 86.6 | 78.8 | 97.6 |
 | Ccpl kT/C | v1 | 4.68 | 79.1 | 71.9 | 89.2 |
-| OTA1 in p1 | x1 | 33.88 | 134.2 | 122.1 | 151.3 |
+| OTA1 in p1 | x1 | 33.88 | 124.3 | 113.0 | 140.1 |
 | OTA2 in p2 | x2 | 6.75 | 96.4 | 89.0 | 106.7 |
 | OTA2 in p1 | x2 | 6.15 | 97.1 | 89.2 | 108.1 |
-| total |  |  | 240.8 | 219.9 | 270.1 |
+| total |  |  | 235.4 | 215.0 | 264.0 |
 
 | gamma | tt total (uV rms) | ss_cold total (uV rms) | ff_hot total (uV rms) |
 |---|---|---|---|
-| 3.0 | 229.6 | 209.7 | 257.7 |
-| 3.5 | 240.8 | 219.9 | 270.1 |
-| 4.0 | 251.5 | 229.7 | 282.0 |
+| 3.0 | 224.8 | 205.3 | 252.2 |
+| 3.5 | 235.4 | 215.0 | 264.0 |
+| 4.0 | 245.5 | 224.3 | 275.3 |
 
 ## Dynamic range
 
@@ -121,33 +121,35 @@ The 1%-THD amplitude at 200 Hz is taken as the output swing vag +/- 0.28 V (0.19
 
 | corner | total noise (uV rms) | dr_db | limit 56 dB | stretch 62 dB |
 |---|---|---|---|---|
-| tt | 240.8 | 58.30 | pass | fail |
-| ss_cold | 219.9 | 59.09 | pass | fail |
-| ff_hot | 270.1 | 57.30 | pass | fail |
+| tt | 235.4 | 58.50 | pass | fail |
+| ss_cold | 215.0 | 59.28 | pass | fail |
+| ff_hot | 264.0 | 57.50 | pass | fail |
 
-The stretch goal needs every capacitor and OTA load except the ADC and the summing nodes 3.19 times larger (134 pF of units instead of 42 pF). The OTAs would then need a tail of 4.16 uA each and the filter would draw 17.7 uA.
+The stretch goal needs every capacitor and OTA load except the ADC and the summing nodes 3.05 times larger (129 pF of units instead of 42 pF). The OTAs would then need a tail of 4.65 uA each and the filter would draw 13.1 uA.
 
 ## Sizing and current
 
-The OTA is sized for 0.1% settling of a 200 mV step in 10 us. The input pair is in weak inversion with gm = I / (n UT) per transistor and n = 1.3, so the pair transconductance is the tail over 2 n UT. The OTA slews at its tail current. The worst case is OTA1 at ff_hot, where the pair needs 16.98 uS. Both OTAs use the same tail.
+The OTA is sized for 0.1% settling of a 200 mV step in 10 us. The input pair is in weak inversion with gm = I / (n UT) per transistor and n = 1.3, so the pair transconductance is the tail over 2 n UT. The OTA slews at its tail current. The worst case is OTA1 at ff_hot, where the pair needs 19.81 uS from a tail of 1.523 uA.
 
 | corner | OTA | gm needed (uS) | tail needed (uA) |
 |---|---|---|---|
-| tt | OTA1 | 18.95 | 1.274 |
+| tt | OTA1 | 22.11 | 1.487 |
 | tt | OTA2 | 7.59 | 0.510 |
-| ss_cold | OTA1 | 20.95 | 1.282 |
+| ss_cold | OTA1 | 24.44 | 1.496 |
 | ss_cold | OTA2 | 8.20 | 0.502 |
-| ff_hot | OTA1 | 16.98 | 1.305 |
+| ff_hot | OTA1 | 19.81 | 1.523 |
 | ff_hot | OTA2 | 6.97 | 0.536 |
+
+Both OTA cells use a tail of 44 units of 50 nA (2.20 uA, 1.44 times the need) and fold sources of 29 units (1.45 uA a side). The margin covers the slope factor and the drain-induced shifts that the weak-inversion estimate leaves out, and it keeps the non-dominant poles of the fold and the mirror above the follower crossover. The output branches carry what the fold sources leave over from the tail. The supply current of the cells follows.
 
 | branch | current (uA) |
 |---|---|
-| tail | 1.305 |
-| output branches | 1.305 |
-| OTA bias branch | 0.200 |
-| one OTA | 2.811 |
-| two OTAs | 5.622 |
-| bias cell with iref | 0.500 |
-| clock generator | 0.100 |
-| filter | 6.222 |
+| tail | 2.200 |
+| output branches | 0.700 |
+| OTA bias branches | 0.350 |
+| one OTA | 3.250 |
+| two OTAs | 6.500 |
+| iref into the bias cell | 0.100 |
+| clock generator | 0.031 |
+| filter | 6.631 |
 | limit | 8.000 |

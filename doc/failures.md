@@ -1,0 +1,27 @@
+# Design failures
+
+Each failure met while the filter was brought up, with its cause and the fix. Figures are from schematic simulations at the corner named.
+
+## OTA1 phase margin in p2
+
+The ota bench read 58.6 deg for OTA1 in p2 and 58.8 deg in the reset with p2, at tt (60 deg needed), and the mismatch samples at tt went down to 51.7 deg. In p2 the top plates of Cin and Cfb are at vag, so OTA1 is loaded by C1 alone over a summing node of a few hundred femtofarads. Its crossover rose to 3.6 MHz, where the fold and mirror poles take their phase.
+
+Fix: a fixed 2 pF cap_cmim from v1 to vss (xcload1 in the core). The crossover in p2 falls to 1.4 MHz and the margin to 77.5 deg at tt. In p1 the extra load raises OTA1's C_eff from 12 pF to 14 pF, which the error budget carries.
+
+## Reset released after two clock periods
+
+In the first whole-filter step at tt, rst fell at the start of the second p2 after release instead of after five p2d pulses, and the run then stopped with "timestep too small" while both phases sat low. The clkgen block bench, which tightens chgtol, counted correctly. With ngspice's default chgtol of 1e-14 C the truncation check does not see a femtofarad latch node move, so a retried time step flipped the counter flops.
+
+Fix: chgtol=1e-16 is set for every bench in the [spice] options of signoff/echolp.toml. The same step then released after the counted periods and ran to the end.
+
+## Summing nodes drained by simulator shunts
+
+The settle bench at tt found no settled window for OTA1. After its step v1 kept rising by 26 uV/us to the end of p1, and vout by 16 uV/us while OTA2 held it, while x1 stayed 0.51 mV above vag. Charge was leaving the summing nodes, although an operating point of the same held configuration showed only 2 pA there. Zero-volt probes in series with each array showed a steady 0.6 pA into every capacitor unit, with no voltage change across it. Two simulator shunts caused it. rshunt=1e12, taken over from the clkgen block bench, puts 1 pS from every node to ground, the inner node of each cap_cmim unit included. Without rshunt the drift halved but stayed, because the operating point of a clocked bench fails and ngspice falls back on a transient operating point, after which gmin (1e-12 S) stays on every node in the transient. The step bench at tt read an output offset of 3.3 mV with both shunts and 2.2 mV with gmin alone.
+
+Fix: the [spice] options set gmin=1e-15 and rshunt=1e14. The array currents fell to about 1 pA in a run to 305 us. Without any rshunt the clkgen block bench stalled with "timestep too small" at node enable2 when pd was asserted at ss_cold, and with 1e14 it ran to the end.
+
+## Budget current did not describe the cells
+
+The first budget gave the OTA an output branch equal to its tail and counted the 200 nA reference of each OTA twice, in the OTA and in the bias cell, for 6.22 uA in all. The cells use a tail of 2.2 uA with fold sources of 1.45 uA a side, so the output branches carry 0.7 uA.
+
+Fix: the budget takes the tail and fold counts of the OTA cell and counts each reference once. It predicts 6.63 uA, against 6.56 uA from the idd bench at tt.
