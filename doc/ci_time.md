@@ -23,4 +23,4 @@ The settle bench dominates, because settle_mc runs it for 30 mismatch samples. T
 
 ## Whole run
 
-WHOLE_RUN
+Two whole sign-off runs were timed on this machine with all 8 cores: 47 minutes (2843 s) and 42 minutes (2541 s), the second with the present options. pytest adds under a minute. CI is therefore over its 30-minute aim and well inside its 120-minute limit. Most of the time is settle_mc, and the way to the aim is a shorter settle bench (one release with both polarities, or a shorter counted reset in the bench's own clock) or fewer transient points per period.

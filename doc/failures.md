@@ -18,7 +18,13 @@ Fix: chgtol=1e-16 is set for every bench in the [spice] options of signoff/echol
 
 The settle bench at tt found no settled window for OTA1. After its step v1 kept rising by 26 uV/us to the end of p1, and vout by 16 uV/us while OTA2 held it, while x1 stayed 0.51 mV above vag. Charge was leaving the summing nodes, although an operating point of the same held configuration showed only 2 pA there. Zero-volt probes in series with each array showed a steady 0.6 pA into every capacitor unit, with no voltage change across it. Two simulator shunts caused it. rshunt=1e12, taken over from the clkgen block bench, puts 1 pS from every node to ground, the inner node of each cap_cmim unit included. Without rshunt the drift halved but stayed, because the operating point of a clocked bench fails and ngspice falls back on a transient operating point, after which gmin (1e-12 S) stays on every node in the transient. The step bench at tt read an output offset of 3.3 mV with both shunts and 2.2 mV with gmin alone.
 
-Fix: the [spice] options set gmin=1e-15 and rshunt=1e14. The array currents fell to about 1 pA in a run to 305 us. Without any rshunt the clkgen block bench stalled with "timestep too small" at node enable2 when pd was asserted at ss_cold, and with 1e14 it ran to the end.
+Fix: the [spice] options set gmin=1e-15. The array currents fell to about 1 pA in a run to 305 us.
+
+## Operating point of a powered-down filter
+
+Every clocked bench fails its DC operating point and reaches one only through ngspice's transient fallback. In power-down both phases are parked low and the OTAs are off, so v1, vout, the summing nodes and the switched plates have no DC path. Without rshunt the clkgen block bench stalled with "timestep too small" at node enable2 when pd was asserted at ss_cold, and with gmin=1e-15 the transient fallback itself failed at the bias input in mismatch sample 14 of settle at ss_cold.
+
+Fix for now: rshunt=1e13 in the [spice] options, with which both runs converged. In the next whole sign-off run the transient fallback failed in the same way at the bias input in sample 23 of settle at ss_cold, so settle_mc is measured on 29 of its 30 samples and stays pending. It leaks about 20 pA from each summing node through the capacitor units, which moves the output offset by about 0.2 mV. The lasting fix is in the circuit: power-down must give every node a DC path, for example by parking the phases in p2 and tying v1 and vout to vag.
 
 ## Budget current did not describe the cells
 
