@@ -4,7 +4,7 @@ CI runs `signoff run signoff/echolp.toml` whole on 8 cores, with one ngspice thr
 
 ## One clock period
 
-The whole filter at tt takes 8.8 s of CPU time for each clock period of 61 us. This is the wall time of the step bench at tt (579 s for 4 ms, 65.5 periods, on one core of this machine) divided by the periods simulated. The step and offset benches simulate one filter, the settle bench two.
+The whole filter at tt takes 8.8 s of CPU time for each clock period of 61 us. This is the wall time of the step bench at tt (579 s for 4 ms, 65.5 periods, on one core of this machine) divided by the periods simulated. It was not timed on its own before the benches were written. The step and offset benches simulate one filter, the settle bench two.
 
 ## Benches
 
@@ -23,4 +23,4 @@ The settle bench dominates, because settle_mc runs it for 30 mismatch samples. T
 
 ## Whole run
 
-Two whole sign-off runs were timed on this machine with all 8 cores: 47 minutes (2843 s) and 42 minutes (2541 s), the second with the present options. pytest adds under a minute. CI is therefore over its 30-minute aim and well inside its 120-minute limit. Most of the time is settle_mc, and the way to the aim is a shorter settle bench (one release with both polarities, or a shorter counted reset in the bench's own clock) or fewer transient points per period.
+Two whole sign-off runs were timed on this machine with all 8 cores: 47 minutes (2843 s) and 42 minutes (2541 s), the second with the present options. pytest adds under a minute. CI is therefore over its 30-minute aim and well inside its 120-minute limit. Most of the time is settle_mc, and the way to the aim is a shorter settle bench, for example one release per run with the two polarities taken by the two filters.
