@@ -23,4 +23,4 @@ The settle bench dominates, because settle_mc runs it for 30 mismatch samples. T
 
 ## Whole run
 
-Two whole sign-off runs were timed on this machine with all 8 cores: 47 minutes (2843 s) and 42 minutes (2541 s), the second with the present options. pytest adds under a minute. CI is therefore over its 30-minute aim and well inside its 120-minute limit. Most of the time is settle_mc, and the way to the aim is a shorter settle bench, for example one release per run with the two polarities taken by the two filters.
+Two whole sign-off runs were timed on this machine with all 8 cores: 47 minutes (2843 s) and 42 minutes (2541 s), the second with the present options. A run of .ci/run on a clean clone with an empty HOME took 39 minutes (2366 s) and ended SIGNOFF OPEN. pytest adds under a minute. CI is therefore over its 30-minute aim and well inside its 120-minute limit. Most of the time is settle_mc, and the way to the aim is a shorter settle bench, for example one release per run with the two polarities taken by the two filters.
