@@ -44,15 +44,15 @@ def phase_windows(time, phase):
     return windows
 
 
-def window_settling(time, out, rise, fall):
+def window_settling(time, out, rise, end):
     """Settling time of the output in one window, or None below the step threshold."""
     initial = float(np.interp(rise, time, out))
-    final = float(np.interp(fall, time, out))
+    final = float(np.interp(end, time, out))
     step = final - initial
     if abs(step) <= MIN_STEP_V:
         return None
-    inside = (time > rise) & (time < fall)
-    times = np.concatenate([[rise], time[inside], [fall]])
+    inside = (time > rise) & (time < end)
+    times = np.concatenate([[rise], time[inside], [end]])
     error = np.abs(np.concatenate([[initial], out[inside], [final]]) - final)
     band = BAND * abs(step)
     outside = np.nonzero(error > band)[0]
@@ -63,25 +63,25 @@ def window_settling(time, out, rise, fall):
     if last < len(times) - 2:
         fraction = (error[last] - band) / (error[last] - error[last + 1])
         settled = times[last] + fraction * (times[last + 1] - times[last]) - rise
-        if settled <= (1 - SETTLED_TAIL) * (fall - rise):
+        if settled <= (1 - SETTLED_TAIL) * (end - rise):
             return settled
     raise FitError(f"output never enters the {BAND:.1%} band in the window at {rise * 1e6:.3f} us")
 
 
-def released(time, reset, rise, fall):
+def released(time, reset, rise, end):
     """True where the integrator reset is open over the whole window."""
     if reset is None:
         return True
     level = midpoint(reset)
-    inside = (time >= rise) & (time <= fall)
+    inside = (time >= rise) & (time <= end)
     return bool(np.all(reset[inside] < level)) and np.interp(rise, time, reset) < level
 
 
 def pair_settling(table, out_name, phase_name, reset_name=None):
     time = table["time"]
     reset = table[reset_name] if reset_name else None
-    times = [window_settling(time, table[out_name], rise, fall)
-             for rise, fall in phase_windows(time, table[phase_name]) if released(time, reset, rise, fall)]
+    times = [window_settling(time, table[out_name], rise, end)
+             for rise, end in phase_windows(time, table[phase_name]) if released(time, reset, rise, end)]
     times = [value for value in times if value is not None]
     if not times:
         raise FitError(f"no {phase_name} window with a step of {out_name} above {MIN_STEP_V * 1000:.0f} mV")
