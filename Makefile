@@ -7,18 +7,27 @@ SIM := signoff sim $(CONFIG)
 
 all: top
 
+# PYTHON PACKAGES
+# A stamp in build/ records that requirements.txt was installed into $(PYTHON), so a fresh clone
+# gets numpy and scipy before the first model or post script runs.
+PACKAGES := build/python-packages.stamp
+
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
+
 top: cells/echolp.spice
 
-cells/echolp.spice: cells/make_top.py model/budget.py
+cells/echolp.spice: cells/make_top.py model/budget.py | $(PACKAGES)
 	$(PYTHON) cells/make_top.py $@
 
-budget:
+budget: $(PACKAGES)
 	$(PYTHON) model/budget.py doc/budget.md
 
-step: top
+step: top $(PACKAGES)
 	$(SIM) step --corner $(CORNER) --out build/step -j 1
 
-pytest:
+pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 signoff: top
@@ -28,7 +37,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: top
+test: top $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
