@@ -43,13 +43,17 @@ def settling_wave(time, start, steps, taus, level=0.6):
     return out
 
 
-def write_bench(path, steps1, tau1, steps2=(0.2, -0.2), tau2=0.5e-6, periods=3, reset_periods=0):
+def write_bench(path, steps1, tau1, steps2=(0.2, -0.2), tau2=0.5e-6, periods=3, reset_periods=0, injection=0.0):
+    """injection: a jump of v1 that starts a quarter ramp before the first p1 falls and lasts the period."""
     time = np.arange(0, periods * PERIOD, STEP_DT)
     width = PERIOD / 2 - GAP
     p1_start, p2_start = GAP / 2, PERIOD / 2 + GAP / 2
+    fall = p1_start + width - RAMP / 2
+    v1 = settling_wave(time, p1_start, steps1, tau1)
+    v1 += np.where((time > fall - RAMP / 4) & (time < PERIOD), injection, 0.0)
     columns = {
         "time": time,
-        "v(xdut.v1)": settling_wave(time, p1_start, steps1, tau1),
+        "v(xdut.v1)": v1,
         "v(xdut.p1)": phase_wave(time, p1_start, width),
         "v(xdut.vout)": settling_wave(time, p2_start, steps2, tau2),
         "v(xdut.p2)": phase_wave(time, p2_start, width),
@@ -116,16 +120,7 @@ def test_two_pairs_report_the_larger(tmp_path, tau1, tau2):
 
 def test_injection_on_the_falling_edge_is_not_settling(tmp_path):
     path = tmp_path / "settle.dat"
-    write_bench(path, (0.2,), 1e-6, steps2=(0.2,), tau2=0.3e-6)
-    table = np.loadtxt(path, skiprows=1)
-    width = PERIOD / 2 - GAP
-    fall = GAP / 2 + width - RAMP / 2
-    table[:, 1] += np.where((table[:, 0] > fall - RAMP / 4) & (table[:, 0] < PERIOD), 3e-3, 0.0)
-    with open(path) as handle:
-        header = handle.readline()
-    with open(path, "w") as handle:
-        handle.write(header)
-        np.savetxt(handle, table, fmt="%.12e")
+    write_bench(path, (0.2,), 1e-6, steps2=(0.2,), tau2=0.3e-6, injection=3e-3)
     first, _ = measure(path)
     assert first == pytest.approx(1e-6 * math.log(1000), rel=0.01)
 
