@@ -1,10 +1,12 @@
 .subckt clkgen clk pd p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd vss
 
 * CLOCK GATING
-xenable2_pa enable2_stack pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, pd device on top so clk toggles no charge in power-down
-xenable2_pb enable2 clk enable2_stack vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum stack of two
-xenable2_na enable2 clk vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xenable2_nb enable2 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+* In power-down enable2 is held high, so p2 and p2d are parked high and every switched plate sits at vag
+* or vin. The parked p2d is the first pulse that the reset counter sees after the release.
+xenable2_pa enable2 pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+xenable2_pb enable2 clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+xenable2_na enable2 clk enable2_stack vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; stack of two, clk on top so it toggles no charge in power-down
+xenable2_nb enable2_stack pdb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; stack of two
 xenable1_pa enable1_stack pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum stack of two
 xenable1_pb enable1 enable2 enable1_stack vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum stack of two
 xenable1_na enable1 enable2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum

@@ -5,9 +5,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.budget import UNITS  # noqa: E402
+from model.budget import CAP_AREA_FF_UM2, UNITS, V1_LOAD_PF  # noqa: E402
 
 UNIT = "w=7u l=7u"
+V1_LOAD_SIDE_UM = round((V1_LOAD_PF * 1e3 / CAP_AREA_FF_UM2) ** 0.5, 1)
 
 # Bottom-plate parasitic of a Metal5 plate over field and the top-plate via landing, per unit.
 BOTTOM_FF_PER_UNIT = 1.0
@@ -70,8 +71,14 @@ def core_header():
         "xota2 vag x2 o2 ib2 vdd vss ota",
         "",
         "* OTA1 LOAD",
-        "* In p2 only C1 loads OTA1, and its crossover reached the fold poles (58.6 deg at tt). 2 pF pulls it down.",
-        "xcload1 v1 vss cap_cmim w=36.5u l=36.5u",
+        f"* In p2 only C1 loads OTA1, and its crossover reached the fold poles (58.6 deg at tt). {V1_LOAD_PF:g} pF pulls it down.",
+        f"xcload1 v1 vss cap_cmim w={V1_LOAD_SIDE_UM}u l={V1_LOAD_SIDE_UM}u",
+        "",
+        "* POWER-DOWN TIES",
+        "* With the OTAs off, these hold both integrator outputs at vag. The reset and the parked p2 take the",
+        "* summing nodes and every switched plate along, so no node is left without a DC path.",
+        "xpdt1 v1 pd vag vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u",
+        "xpdt2 vout pd vag vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u",
     ]
 
 

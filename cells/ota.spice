@@ -4,8 +4,8 @@
 * Numbers in the comments are the tt operating point of xota in the ota_block bench.
 * Junction areas follow the kit's finger rule (0.34 um end and 0.38 um inner diffusion).
 xmpb ibias ibias vdd vdd sg13_lv_pmos w=1u l=4u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; reference diode, 4 units of 50 nA, sits 0.37 V below vdd
-xmpbn vbn ibias vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; one unit for the tail reference
-xmnbn vbn vbn vss vss sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; tail reference diode, same unit as the tail
+xmpbn vbn ibias vdd vdd sg13_lv_pmos w=1u l=4u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 4 units for the tail reference, whose mismatch sets gm
+xmnbn vbn vbn vss vss sg13_lv_nmos w=1u l=8u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; tail reference diode, 4 units of the tail
 xmncp vcp vbn vss vss sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; one unit for the pMOS cascode bias
 xmpcp vcp vcp vdd vdd sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; narrow diode leaves the fold sources 0.15 V of drain voltage
 xmpcn vcn ibias vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; one unit for the nMOS cascode bias
@@ -15,7 +15,7 @@ xmncn vcn vcn vss vss sg13_lv_nmos w=0.3u l=32u as=0.102p ad=0.102p ps=1.28u pd=
 xmin1 fold1 inp tail vss sg13_lv_nmos w=48u l=4u ng=2 as=16.32p ad=9.12p ps=97.36u pd=48.76u ; weak inversion, gm/ID 30 /V at 1.1 uA, 192 um2 for offset and flicker
 xmin2 fold2 inn tail vss sg13_lv_nmos w=48u l=4u ng=2 as=16.32p ad=9.12p ps=97.36u pd=48.76u ; matched to xmin1, drain on the inner diffusion
 xmtc tail vcn tailsrc vss sg13_lv_nmos w=32u l=4u as=10.88p ad=10.88p ps=64.68u pd=64.68u ; tail cascode against the drain-induced drift of the long tail
-xmtail tailsrc vbn vss vss sg13_lv_nmos w=1u l=8u m=44 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 44 units for 2.2 uA
+xmtail tailsrc vbn vss vss sg13_lv_nmos w=1u l=8u m=44 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 44 units for 2.2 uA, 11 times the reference
 
 * FOLDED CASCODE
 xmps1 fold1 ibias vdd vdd sg13_lv_pmos w=1u l=4u m=29 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; fold source, 29 units for 1.43 uA, L 4u for early voltage

@@ -31,7 +31,8 @@ SEED = 20240
 ADC_LOAD_PF = 2.0
 SUMMING_NODE_PF = 0.4  # x2 input pair and switch junctions, estimate
 BETA1 = 0.44  # OTA1 in p1
-C_EFF1_PF = 14.0  # OTA1 in p1 at typical capacitors: C1 over the summing node, Ccpl and the 2 pF v1 load
+V1_LOAD_PF = 2.0  # fixed cap_cmim from v1 to vss for OTA1 phase margin in p2
+C_EFF1_PF = 12.0 + V1_LOAD_PF  # OTA1 in p1 at typical capacitors: C1 over the summing node, Ccpl and the v1 load
 
 GAMMAS = (3.0, 3.5, 4.0)
 GAMMA = 3.5

@@ -170,6 +170,7 @@ repeat 2
   let glitch = (glitch + supply - rstb_low + abs(glitch - supply + rstb_low))/2
 
   * POWER-DOWN AGAIN
+  * p1 parks low and p2 high.
   let rst_on = 1
   let p1_off = 1
   let p1d_off = 1
@@ -179,13 +180,13 @@ repeat 2
   let missing = missing + (rst_on gt 0.5) + (p1_off gt 0.5) + (p1d_off gt 0.5)
   let settled = t_pd_on + 1u
   let parked = 0
-  foreach line p1 p1d p2 p2d
+  foreach line p1 p1d p2b p2db
     let level = 1e3
     meas tran level max v($line) from=$&settled to=$&stop > /dev/null
     let missing = missing + (level gt 1e2)
     let parked = (parked + level + abs(parked - level))/2
   end
-  foreach line p1b p1db p2b p2db
+  foreach line p1b p1db p2 p2d
     let level = 1e3
     meas tran level min v($line) from=$&settled to=$&stop > /dev/null
     let missing = missing + (level gt 1e2)
