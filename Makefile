@@ -54,3 +54,11 @@ crossings:
 
 clean:
 	rm -rf build
+
+# LAYOUT RULES
+RULES_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+.PHONY: rules
+
+rules: layout
+	$(RULES_PYTHON) layout/rules.py build/layout/ota.gds --cell ota
