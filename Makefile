@@ -3,7 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all top budget step test pytest signoff pending blocks crossings clean
+.PHONY: all top budget step test pytest signoff pending blocks crossings settle-mc-hot clean
 
 all: top
 
@@ -45,15 +45,38 @@ test: top $(PACKAGES)
 BLOCKS := ota_block clkgen_block tgate_block bias_block
 
 blocks:
-	for bench in $(BLOCKS); do for corner in tt ss_cold ff_hot; do \
+	for bench in $(BLOCKS); do for corner in tt ss_cold ss_hot ff_hot; do \
 	  $(SIM) $$bench --corner $$corner --out build/blocks/$$bench-$$corner -j 1 || exit 1; done; done
 
-crossings:
-	for bench in $(BLOCKS); do \
-	  $(SIM) $$bench --corner ff_hot --at vdd=1.08 --out build/crossings/$$bench-ff_hot-1v08 -j 1 || exit 1; done
+# CROSSINGS
+# Outside CI: the shortest benches at the corners that crossings/echolp-crossings.toml adds. A row missed
+# there is recorded rather than stopping make, and record.py fails on a run that printed nothing.
+CROSS_CORNERS := ff_1v08_hot,ff_1v32_cold,ss_1v32_cold,ss_bcs_cold,ff_wcs_hot
+
+crossings: top $(PACKAGES)
+	signoff sim crossings/echolp-crossings.toml $(BLOCKS) ota settle --corner $(CROSS_CORNERS) --samples 0 \
+	  --out build/crossings -j 4 || true
+	$(PYTHON) crossings/record.py build/crossings doc/crossings.md
+
+# SETTLING MISMATCH AT SS_HOT
+# Outside CI: settle_mc is judged at ss_cold, and this run repeats its 30 samples where the OTAs are slowest.
+settle-mc-hot: top $(PACKAGES)
+	$(SIM) settle --corner ss_hot --samples 30 --out build/settle-mc-hot -j 4
 
 clean:
 	rm -rf build
+
+# LAYOUT
+# Magic reads the script from the project's root. Its outputs are removed first, so a script that stops
+# early fails here rather than leaving the previous layout behind.
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+
+layout:
+	rm -f build/layout/ota.mag build/layout/ota.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ota.tcl < /dev/null
+	test -s build/layout/ota.mag && test -s build/layout/ota.gds
 
 # LAYOUT RULES
 RULES_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))

@@ -30,7 +30,7 @@ The plan was reviewed against the specification before any circuit was designed.
    * - R4
      - No bench started from a defined state. x1 and x2 have no DC path, so an operating point sets them through gmin and leakage. In settle, an input offset of 9 mV (3 sigma at ss_cold) ramps an open integrator by about 5 mV a period.
      - high
-     - Every transient bench starts with pd high and the counted release. The settle bench asserts pd again before each measured step.
+     - Every transient bench starts with pd high and the counted release. The settle bench measures its steps in the first two periods after the reset opens, before an offset can ramp the integrators.
      - Every deck under benches/; the settle_mc row at ss_cold.
    * - R5
      - A loop probe reads the loop gain, not the OTA gain. OTA1 in p1 with a feedback factor of 0.44 reads 7 dB low, and below the servo corner the probe reads the servo.
@@ -47,3 +47,48 @@ The plan was reviewed against the specification before any circuit was designed.
      - medium
      - Fit-based short runs (step 4 ms, offset 3 ms, sine 6 ms). The time of one clock period and of each bench is measured and kept in doc/ci_time.md. Faults are aimed at short benches and each at a binding row.
      - doc/ci_time.md; the [[fault]] entries (pending).
+
+Review of the built filter
+==========================
+
+The whole filter, built and run at typical and at the corners, was measured with the project's own benches at the corners and at crossings of the specification's ranges. Each finding below has its failing case, its severity, the fix and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - settle read 14.15 us at ss, 1.08 V and 70 C (OTA1, with OTA2 at 7.35 us) and 14.84 us in the worst mismatch sample at ss_cold, against 15 us. With a fixed reference current a weak-inversion OTA is slowest hot. OTA2 had twice the speed it needs while OTA1 was short, and the tail current followed single reference units.
+     - high
+     - The bias cell gives OTA1 250 nA and OTA2 150 nA, from 2 x 8 um units. The OTA's tail reference branch has four units. The corner ss_hot is judged with the others. The aim is 13.5 us at every corner and in every sample.
+     - The settle and settle_mc rows; a run of 30 mismatch samples at ss_hot outside CI, recorded in doc/failures.md.
+   * - B2
+     - The error budget predicted 7 us of settling against 11 to 14 us on the transistors.
+     - medium
+     - The budget's settling section takes gm, the slew current and the integrator crossover from the OTA block bench at each corner, scaled to each OTA's bias, and shows its prediction beside the settle bench's figure.
+     - doc/budget.md (``make budget``); tests/test_budget.py.
+   * - B3
+     - In power-down the integrator outputs, the summing nodes and the switched plates had no DC path. One mismatch sample had no operating point, and the rshunt that stood in leaked 20 pA from each summing node.
+     - high
+     - clkgen parks p2 high in power-down and two nMOS ties hold v1 and vout at vag, so every node has a DC path. rshunt is dropped.
+     - settle_mc on all 30 samples; the clkgen block bench (parked_mv); doc/failures.md.
+   * - B4
+     - CI took 39 minutes against its 30-minute aim before the extracted OTA and the faults were added, most of it in settle_mc.
+     - medium
+     - The settle bench takes both polarities of both OTAs after one release, in one filter core, with a plate of Ccpl's size switched on v1 to keep OTA1's load.
+     - doc/ci_time.md (measured times).
+   * - B5
+     - On a fresh machine ``make step`` stopped with "No module named 'scipy'".
+     - medium
+     - make installs the packages of requirements.txt into the Python it runs before its first Python step.
+     - .ci/run on a clean clone with an empty HOME.
+   * - B6
+     - The 2 pF OTA1 load was written twice, in the top netlist generator and in the budget.
+     - low
+     - The budget holds it once (V1_LOAD_PF), and the generator and the budget's OTA1 load both read it.
+     - cells/make_top.py and model/budget.py.

@@ -1,6 +1,8 @@
 import math
+import re
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 from scipy import optimize, signal
@@ -57,7 +59,10 @@ CELL_FOLD_UNITS = 29  # each side
 CELL_TAIL_UA = CELL_TAIL_UNITS * UNIT_CURRENT_UA
 CELL_FOLD_UA = CELL_FOLD_UNITS * UNIT_CURRENT_UA
 OUTPUT_BRANCH_RATIO = (2 * CELL_FOLD_UA - CELL_TAIL_UA) / CELL_TAIL_UA  # both output branches, relative to the tail
-OTA_BIAS_BRANCH_UA = 0.2 + 3 * UNIT_CURRENT_UA  # 200 nA from the bias cell and three cascode bias branches
+BLOCK_BIAS_NA = 200.0  # bias current of the OTA cell in the ota_block bench, where its unit counts hold
+OTA_BIAS_NA = {"OTA1": 250.0, "OTA2": 150.0}  # from the bias cell; every OTA branch scales with it
+OTA_BIAS_BRANCH_UA = 0.2 + 6 * UNIT_CURRENT_UA  # at 200 nA: the reference, the tail reference of 4 units, two cascode branches
+BIAS_BRANCH_RATIO = OTA_BIAS_BRANCH_UA / CELL_TAIL_UA
 IREF_UA = 0.1
 CLKGEN_UA = 0.031  # clkgen_block at tt, schematic
 
@@ -75,6 +80,7 @@ class Corner:
 CORNERS = (
     Corner("tt", 27.0, 1.0),
     Corner("ss_cold", 0.0, 1.1),
+    Corner("ss_hot", 70.0, 1.1),
     Corner("ff_hot", 70.0, 0.9),
 )
 
@@ -393,7 +399,12 @@ def required_tail(corner, beta, c_eff, target=SETTLE_DESIGN_US * 1e-6):
 
 
 def ota_current(tail):
-    return tail * (1 + OUTPUT_BRANCH_RATIO) + OTA_BIAS_BRANCH_UA * 1e-6
+    return tail * (1 + OUTPUT_BRANCH_RATIO + BIAS_BRANCH_RATIO)
+
+
+def cell_tail(name):
+    """Tail current of the OTA cell at the bias that the bias cell gives OTA name."""
+    return CELL_TAIL_UA * 1e-6 * OTA_BIAS_NA[name] / BLOCK_BIAS_NA
 
 
 def design_tail(units, cap_multiplier=1.0):
@@ -408,7 +419,13 @@ def design_tail(units, cap_multiplier=1.0):
 
 
 def supply_current(tail):
+    """Both OTAs with the same tail."""
     return 2 * ota_current(tail) + (IREF_UA + CLKGEN_UA) * 1e-6
+
+
+def cell_supply_current():
+    """The cells as built, each OTA at its own bias."""
+    return sum(ota_current(cell_tail(name)) for name in OTA_BIAS_NA) + (IREF_UA + CLKGEN_UA) * 1e-6
 
 
 # NOISE
@@ -585,43 +602,120 @@ def finite_gain_section(units):
         table(["A (dB)", "f0 shift (%)", "Q shift (%)", "DC gain (mdB)"], rows), ""]
 
 
-def settling_section(units, tail, slew):
+# SETTLING FROM THE BLOCK BENCHES
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+BLOCK_FIGURES = ("gm_us", "islew_ua", "fc_integrator_hz")
+SETTLE_FIGURES = ("t_settle_1_us", "t_settle_2_us")
+
+
+class BudgetError(Exception):
+    pass
+
+
+def printed_figures(path, names=None):
+    """The last value printed as 'name = number' for each name (every name when names is None), in order."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BudgetError(f"{path}: {error.strerror}") from error
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match and (names is None or match.group(1) in names):
+            try:
+                value = float(match.group(2))
+            except ValueError as error:
+                raise BudgetError(f"{path}: {match.group(1)} does not parse: {match.group(2)!r}") from error
+            if not math.isfinite(value):
+                raise BudgetError(f"{path}: {match.group(1)} is not finite")
+            found[match.group(1)] = value
+    return found
+
+
+def read_figures(path, names):
+    """printed_figures, where every name must be there."""
+    found = printed_figures(path, names)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BudgetError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def corner_runs(folder, corner):
+    """Figures of the ota_block and settle runs at one corner, from a signoff sim output folder."""
+    spec = Path(folder) / "spec"
+    figures = read_figures(spec / "ota_block" / corner / "run.log", BLOCK_FIGURES)
+    figures.update(read_figures(spec / "settle" / corner / "post.log", SETTLE_FIGURES))
+    return figures
+
+
+def bench_integrator_load(units, scale=1.0):
+    """C_eff of the integrator in the ota_block bench: Ccpl on the output, C1 over Cin, Cfb and Cdamp."""
+    caps = capacitances(units, scale)
+    c1, summing = caps["c1"], caps["cin"] + caps["cfb"] + caps["cdamp"]
+    return caps["ccpl"] + c1 * summing / (c1 + summing)
+
+
+def predicted_settling(units, corner, figures):
+    """Per OTA: (gm, slew current, beta, C_eff, tau, 0.1 % settling) at the bias that the OTA receives.
+
+    gm, the slew current and the bench crossover are taken at the block bias and scaled with the
+    bias current, as weak inversion has them. OTA1's feedback factor is the one that the bench loop
+    shows, parasitics of the input pair included; OTA2 has no bench network and keeps its own.
+    """
+    gm = figures["gm_us"] * 1e-6
+    slew = figures["islew_ua"] * 1e-6
+    c_bench = bench_integrator_load(units, corner.cap_scale)
+    beta_bench = 2 * math.pi * figures["fc_integrator_hz"] * c_bench / gm
+    loads = ota_loads(units, corner.cap_scale)
+    loads["OTA1"] = (beta_bench, loads["OTA1"][1])
+    result = {}
+    for name, (beta, c_eff) in loads.items():
+        share = OTA_BIAS_NA[name] / BLOCK_BIAS_NA
+        tau = c_eff / (beta * gm * share)
+        result[name] = (gm * share, slew * share, beta, c_eff, tau,
+                        settling_time(gm * share, c_eff, beta, SETTLE_STEP_V, SETTLE_ACCURACY, slew * share))
+    return result
+
+
+def settling_section(units, runs, run_name):
     ratios = ratios_of(units)
     f0_ideal, q_ideal = f0_q_of_ratios(ratios["k"], ratios["b"], ratios["e"])
     available = (HALF_PERIOD_US - DEAD_TIME_US) * 1e-6
     rows = []
-    worst = {"OTA1": 0.0, "OTA2": 0.0}
     for corner in CORNERS:
-        gm = transconductance(tail, corner)
-        for name, (beta, c_eff) in ota_loads(units, corner.cap_scale).items():
-            eps = settling_error(gm, c_eff, beta, SETTLE_STEP_V, available, slew)
-            worst[name] = max(worst[name], eps)
-            rows.append([corner.name, name, f"{beta:.3f}", f"{c_eff * 1e12:.2f}", f"{gm * 1e6:.2f}",
-                         f"{c_eff / (beta * gm) * 1e6:.3f}", f"{ota_settling(tail, corner, beta, c_eff, slew_current=slew) * 1e6:.2f}",
-                         f"{eps:.1e}"])
+        figures = runs[corner.name]
+        for index, (name, values) in enumerate(predicted_settling(units, corner, figures).items(), start=1):
+            gm, slew, beta, c_eff, tau, predicted = values
+            measured = figures[f"t_settle_{index}_us"] * 1e-6
+            rows.append([corner.name, name, f"{OTA_BIAS_NA[name]:.0f}", f"{gm * 1e6:.1f}", f"{slew * 1e6:.2f}",
+                         f"{beta:.3f}", f"{c_eff * 1e12:.2f}", f"{tau * 1e6:.2f}", f"{predicted * 1e6:.2f}",
+                         f"{measured * 1e6:.2f}", f"{measured / predicted:.2f}"])
 
     limit_tau = SETTLE_LIMIT_US * 1e-6 / math.log(1 / SETTLE_ACCURACY)
     limit_eps = SETTLE_ACCURACY * math.exp(-(available - SETTLE_LIMIT_US * 1e-6) / limit_tau)
-    cases = [("cell tail, worst corner", worst["OTA1"], worst["OTA2"]),
-             (f"both OTAs at the {SETTLE_LIMIT_US:.0f} us settling limit", limit_eps, limit_eps)]
-    shifts = []
-    for label, eps1, eps2 in cases:
-        f0, q = f0_q_of_ratios(ratios["k"] * (1 - eps2), ratios["b"] * (1 - eps1), ratios["e"])
-        shifts.append([label, f"{eps1:.1e}", f"{eps2:.1e}", f"{(f0 / f0_ideal - 1) * 100:+.1e}",
-                       f"{(q / q_ideal - 1) * 100:+.1e}", "0"])
+    f0, q = f0_q_of_ratios(ratios["k"] * (1 - limit_eps), ratios["b"] * (1 - limit_eps), ratios["e"])
+    shifts = [[f"both OTAs at the {SETTLE_LIMIT_US:.0f} us settling limit", f"{limit_eps:.1e}", f"{limit_eps:.1e}",
+               f"{(f0 / f0_ideal - 1) * 100:+.1e}", f"{(q / q_ideal - 1) * 100:+.1e}", "0"]]
     return [
         "## Incomplete settling", "",
-        "Each OTA slews down to its linear range and then settles as a single pole of time "
-        f"constant C_eff / (beta gm). The time available is {HALF_PERIOD_US} us less {DEAD_TIME_US:.0f} us of "
-        f"dead time. OTA1 in p1 has beta = {BETA1} and C_eff = {C_EFF1_PF:.0f} pF at typical capacitors. "
-        "OTA2 in p2 drives C2 in series with the x2 node (Ccpl and the summing node), plus Cdamp and the "
-        f"{ADC_LOAD_PF:.0f} pF ADC load, while Cfb is not on vout in p2. The table uses the tail of the OTA cell "
-        f"({tail * 1e6:.2f} uA), its slew current ({slew * 1e6:.2f} uA, the fold current of one side, which the "
-        f"slew clamps make available), a {SETTLE_STEP_V * 1000:.0f} mV step and a {SUMMING_NODE_PF} pF summing node.",
-        "",
-        table(["corner", "OTA", "beta", "C_eff (pF)", "gm (uS)", "tau (us)", "0.1 % settling (us)",
-               "error at end of phase"], rows), "",
-        "To first order the residual error eps scales the effective b by (1 - eps1) and k by (1 - eps2). "
+        "Each OTA slews down to its linear range and then settles as a single pole of time constant "
+        "C_eff / (beta gm). The OTA block bench (ota_block) gives gm, the largest output current (the slew "
+        "current) and the crossover of the OTA1 integrator network at each corner, with the cell at "
+        f"{BLOCK_BIAS_NA:.0f} nA. In weak inversion all three scale with the bias, so they are scaled to the "
+        f"{OTA_BIAS_NA['OTA1']:.0f} nA of OTA1 and the {OTA_BIAS_NA['OTA2']:.0f} nA of OTA2. OTA1 takes the "
+        "feedback factor that the bench crossover implies, 2 pi fc C_bench / gm, so the gate capacitance of the "
+        "input pair is counted. OTA2 is loaded by C2 in series with Ccpl and its summing node, plus Cdamp and "
+        f"the {ADC_LOAD_PF:.0f} pF ADC load. The step is {SETTLE_STEP_V * 1000:.0f} mV.", "",
+        f"The last column compares the settle bench on the schematic (run {run_name}) with the prediction. "
+        "Figures of both columns are from the schematic.", "",
+        table(["corner", "OTA", "bias (nA)", "gm (uS)", "slew current (uA)", "beta", "C_eff (pF)", "tau (us)",
+               "predicted (us)", "settle bench (us)", "bench / predicted"], rows), "",
+        "The estimate leaves out the non-dominant poles of the fold and the mirror, the switch resistances and "
+        "the charge step on the summing node at the start of the transfer. How much of the gap each of them "
+        "makes has not been separated.", "",
+        "To first order a residual error eps scales the effective b by (1 - eps1) and k by (1 - eps2). "
         "Cin and Cfb share the OTA1 transfer, so the DC gain does not move.", "",
         table(["case", "eps1", "eps2", "f0 shift (%)", "Q shift (%)", "DC gain shift (dB)"], shifts), ""]
 
@@ -702,25 +796,29 @@ def sizing_section(units, tail, tail_corner, tail_ota):
         f"The worst case is {tail_ota} at {tail_corner}, where the pair needs {gm * 1e6:.2f} uS "
         f"from a tail of {tail * 1e6:.3f} uA.", "",
         table(["corner", "OTA", "gm needed (uS)", "tail needed (uA)"], rows), "",
-        f"Both OTA cells use a tail of {CELL_TAIL_UNITS} units of {UNIT_CURRENT_UA * 1000:.0f} nA "
-        f"({CELL_TAIL_UA:.2f} uA, {CELL_TAIL_UA / (tail * 1e6):.2f} times the need) and fold sources of "
-        f"{CELL_FOLD_UNITS} units ({CELL_FOLD_UA:.2f} uA a side). The margin covers the slope factor and the "
-        "drain-induced shifts that the weak-inversion estimate leaves out, and it keeps the non-dominant poles "
-        "of the fold and the mirror above the follower crossover. The output branches carry what the fold "
-        "sources leave over from the tail. The supply current of the cells follows.", "",
-        table(["branch", "current (uA)"],
+        f"At a bias of {BLOCK_BIAS_NA:.0f} nA the OTA cell has a tail of {CELL_TAIL_UNITS} units of "
+        f"{UNIT_CURRENT_UA * 1000:.0f} nA ({CELL_TAIL_UA:.2f} uA, {CELL_TAIL_UA / (tail * 1e6):.2f} times the need) "
+        f"and fold sources of {CELL_FOLD_UNITS} units ({CELL_FOLD_UA:.2f} uA a side). The margin covers the slope "
+        "factor and the drain-induced shifts that the weak-inversion estimate leaves out, and it keeps the "
+        "non-dominant poles of the fold and the mirror above the follower crossover. The output branches carry "
+        "what the fold sources leave over from the tail. The bias cell gives OTA1 "
+        f"{OTA_BIAS_NA['OTA1']:.0f} nA and OTA2 {OTA_BIAS_NA['OTA2']:.0f} nA, because the settle bench found OTA1 "
+        "the slower one, and every branch of an OTA scales with its bias. The supply current of the cells follows.", "",
+        table(["branch", f"current at {BLOCK_BIAS_NA:.0f} nA (uA)"],
               [["tail", f"{CELL_TAIL_UA:.3f}"],
                ["output branches", f"{CELL_TAIL_UA * OUTPUT_BRANCH_RATIO:.3f}"],
-               ["OTA bias branches", f"{OTA_BIAS_BRANCH_UA:.3f}"],
-               ["one OTA", f"{ota_current(CELL_TAIL_UA * 1e-6) * 1e6:.3f}"],
-               ["two OTAs", f"{2 * ota_current(CELL_TAIL_UA * 1e-6) * 1e6:.3f}"],
+               ["OTA bias branches", f"{OTA_BIAS_BRANCH_UA:.3f}"]]), "",
+        table(["block", "current (uA)"],
+              [
+               [f"OTA1 at {OTA_BIAS_NA['OTA1']:.0f} nA", f"{ota_current(cell_tail('OTA1')) * 1e6:.3f}"],
+               [f"OTA2 at {OTA_BIAS_NA['OTA2']:.0f} nA", f"{ota_current(cell_tail('OTA2')) * 1e6:.3f}"],
                ["iref into the bias cell", f"{IREF_UA:.3f}"],
                ["clock generator", f"{CLKGEN_UA:.3f}"],
-               ["filter", f"{supply_current(CELL_TAIL_UA * 1e-6) * 1e6:.3f}"],
+               ["filter", f"{cell_supply_current() * 1e6:.3f}"],
                ["limit", f"{IDD_LIMIT_UA:.3f}"]]), ""]
 
 
-def report():
+def report(runs, run_name):
     b, e = solve_ratios(F0_TARGET_HZ, Q_TARGET, K_RATIO)
     units = round_to_units(b, e, K_RATIO)
 
@@ -734,7 +832,7 @@ def report():
     lines += unit_section()
     lines += mismatch_section(units)
     lines += finite_gain_section(units)
-    lines += settling_section(units, CELL_TAIL_UA * 1e-6, CELL_FOLD_UA * 1e-6)
+    lines += settling_section(units, runs, run_name)
     lines += noise_section(units, noise)
     lines += dynamic_range_section(units, noise)
     lines += sizing_section(units, tail, tail_corner, tail_ota)
@@ -742,11 +840,18 @@ def report():
 
 
 def main(argv):
-    if len(argv) != 2:
-        sys.stderr.write("usage: budget.py REPORT.md\n")
+    if len(argv) != 3:
+        sys.stderr.write("usage: budget.py REPORT.md RUN_FOLDER\n"
+                         "RUN_FOLDER: a signoff sim output folder with ota_block and settle at every corner\n")
         return 2
+    try:
+        runs = {corner.name: corner_runs(argv[2], corner.name) for corner in CORNERS}
+    except BudgetError as error:
+        sys.stderr.write(f"budget: {error}\n")
+        return 1
+    text = report(runs, f"signoff sim of ota_block and settle in {argv[2]}")
     with open(argv[1], "w") as handle:
-        handle.write(report())
+        handle.write(text)
     return 0
 
 

@@ -181,3 +181,73 @@ def test_dynamic_range_of_a_known_noise():
     swing_rms = budget.SWING_PEAK_V / math.sqrt(2)
     assert budget.dynamic_range_db(swing_rms / 1000) == pytest.approx(60.0, abs=1e-9)
     assert budget.dynamic_range_db(swing_rms / 500) == pytest.approx(53.98, abs=0.01)
+
+
+# SETTLING FROM THE BLOCK BENCHES
+
+BLOCK_LOG = """Doing analysis at TEMP = 70.000000 and TNOM = 27.000000
+gain_dc             =  7.401388e+01
+gm_us = 20
+islew_ua = 1.5
+fc_integrator_hz = 150000
+"""
+
+
+def test_figures_are_read_by_name(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(BLOCK_LOG + "gm_us = 25\n")
+    figures = budget.read_figures(path, budget.BLOCK_FIGURES)
+    assert figures == {"gm_us": 25.0, "islew_ua": 1.5, "fc_integrator_hz": 150000.0}
+
+
+@pytest.mark.parametrize("text, message", [
+    (BLOCK_LOG.replace("islew_ua = 1.5\n", ""), "no islew_ua"),
+    (BLOCK_LOG.replace("gm_us = 20", "gm_us = failed"), "does not parse"),
+    (BLOCK_LOG.replace("gm_us = 20", "gm_us = nan"), "not finite"),
+    ("", "no gm_us"),
+])
+def test_bad_figures_fail(tmp_path, text, message):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    with pytest.raises(budget.BudgetError, match=message):
+        budget.read_figures(path, budget.BLOCK_FIGURES)
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(budget.BudgetError):
+        budget.corner_runs(tmp_path, "tt")
+
+
+def block_figures(gm_us=20.0, islew_ua=100.0, beta=0.4):
+    """Figures whose crossover gives OTA1 the feedback factor beta; a large slew current leaves settling linear."""
+    c_bench = budget.bench_integrator_load(budget.UNITS)
+    return {"gm_us": gm_us, "islew_ua": islew_ua,
+            "fc_integrator_hz": beta * gm_us * 1e-6 / (2 * math.pi * c_bench)}
+
+
+def test_linear_prediction_is_tau_ln_1000():
+    prediction = budget.predicted_settling(budget.UNITS, budget.CORNERS[0], block_figures())
+    gm, _, beta, c_eff, tau, settle = prediction["OTA1"]
+    assert beta == pytest.approx(0.4, rel=1e-9)
+    assert gm == pytest.approx(20e-6 * budget.OTA_BIAS_NA["OTA1"] / budget.BLOCK_BIAS_NA, rel=1e-9)
+    assert tau == pytest.approx(c_eff / (beta * gm), rel=1e-9)
+    assert settle == pytest.approx(tau * math.log(1000), rel=1e-9)
+
+
+def test_twice_the_gm_halves_the_prediction():
+    one = budget.predicted_settling(budget.UNITS, budget.CORNERS[0], block_figures(gm_us=20.0))
+    two = budget.predicted_settling(budget.UNITS, budget.CORNERS[0], block_figures(gm_us=40.0))
+    for name in one:
+        assert one[name][5] / two[name][5] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_slew_current_adds_time():
+    fast = budget.predicted_settling(budget.UNITS, budget.CORNERS[0], block_figures(islew_ua=100.0))
+    slow = budget.predicted_settling(budget.UNITS, budget.CORNERS[0], block_figures(islew_ua=0.5))
+    assert all(slow[name][5] > fast[name][5] for name in fast)
+
+
+def test_the_faster_biased_ota_gets_more_gm():
+    prediction = budget.predicted_settling(budget.UNITS, budget.CORNERS[0], block_figures())
+    ratio = prediction["OTA1"][0] / prediction["OTA2"][0]
+    assert ratio == pytest.approx(budget.OTA_BIAS_NA["OTA1"] / budget.OTA_BIAS_NA["OTA2"], rel=1e-9)

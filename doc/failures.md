@@ -24,7 +24,9 @@ Fix: the [spice] options set gmin=1e-15. The array currents fell to about 1 pA i
 
 Every clocked bench fails its DC operating point and reaches one only through ngspice's transient fallback. In power-down both phases are parked low and the OTAs are off, so v1, vout, the summing nodes and the switched plates have no DC path. Without rshunt the clkgen block bench stalled with "timestep too small" at node enable2 when pd was asserted at ss_cold, and with gmin=1e-15 the transient fallback itself failed at the bias input in mismatch sample 14 of settle at ss_cold.
 
-Fix for now: rshunt=1e13 in the [spice] options, with which both runs converged. In the next whole sign-off run the transient fallback failed in the same way at the bias input in sample 23 of settle at ss_cold, so settle_mc is measured on 29 of its 30 samples and stays pending. It leaks about 20 pA from each summing node through the capacitor units, which moves the output offset by about 0.2 mV. The lasting fix is in the circuit: power-down must give every node a DC path, for example by parking the phases in p2 and tying v1 and vout to vag.
+Fix for now: rshunt=1e13 in the [spice] options, with which both runs converged. In the next whole sign-off run the transient fallback failed in the same way at the bias input in sample 23 of settle at ss_cold, so settle_mc was measured on 29 of its 30 samples. rshunt also leaked about 20 pA from each summing node through the capacitor units, about 0.2 mV of output offset.
+
+Lasting fix: power-down now gives every node a DC path. clkgen holds enable2 high while pd is asserted, so p2 and p2d are parked high, the top plates of Cin and Cfb and the bottom plates of Cfb and Ccpl sit at vag, Cin's bottom plate at vin and Ccpl's top plate on x2. Two nMOS ties (0.3/2 um, gate on pd) hold v1 and vout at vag, and the closed reset takes x1 and x2 along. rshunt is dropped from the options. Without it the clkgen block bench runs at tt and ss_cold (schematic, `signoff sim ... clkgen_block`). Because the parked p2d is the first pulse that the reset counter sees, the reset now opens 4.3 clock periods after the release (rst_periods in clkgen_block at tt and ss_cold), which is the four periods of the plan.
 
 ## Budget current did not describe the cells
 
