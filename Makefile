@@ -21,8 +21,10 @@ top: cells/echolp.spice
 cells/echolp.spice: cells/make_top.py model/budget.py | $(PACKAGES)
 	$(PYTHON) cells/make_top.py $@
 
-budget: $(PACKAGES)
-	$(PYTHON) model/budget.py doc/budget.md
+# The settling section reads ota_block and settle at every sign-off corner from a run of its own.
+budget: top $(PACKAGES)
+	$(SIM) ota_block settle --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/budget -j 4
+	$(PYTHON) model/budget.py doc/budget.md build/budget
 
 step: top $(PACKAGES)
 	$(SIM) step --corner $(CORNER) --out build/step -j 1
