@@ -33,17 +33,4 @@ xmcs clamp ibias vdd vdd sg13_lv_pmos w=1u l=4u m=16 as=0.34p ad=0.34p ps=2.68u 
 xmcl1 clamp vcp fold1 vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; gate 0.34 V below the source in normal operation
 xmcl2 clamp vcp fold2 vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matched to xmcl1
 
-* WIRE LOAD ESTIMATES
-cw_fold1 fold1 vss 3f
-cw_fold2 fold2 vss 3f
-cw_mir mir vss 3f
-cw_nsrc nsrc vss 3f
-cw_out out vss 3f
-cw_tail tail vss 3f
-cw_tailsrc tailsrc vss 3f
-cw_clamp clamp vss 3f
-cw_vbn vbn vss 3f
-cw_vcp vcp vss 3f
-cw_vcn vcn vss 3f
-cw_ibias ibias vss 3f
 .ends

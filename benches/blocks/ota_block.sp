@@ -80,6 +80,7 @@ alter @vpr_in[acmag] = 1
 ac dec 20 1 1g
 set vinj = $curplot
 let gol_db = db(v(out_ol)/(v(inp_ol) - v(inn_ol)))
+let gain_dc = -1000
 meas ac gain_dc find gol_db at=1
 meas ac unity_cross when gol_db=0
 let a0_db = gain_dc
@@ -91,6 +92,10 @@ let cap_f = mag(i(vcap))/(2*pi*frequency)
 meas ac cap_check find cap_f at=1k
 let cload_pf = cap_check*1e12
 echo "a0_db = $&a0_db"
+if gain_dc > -1000
+  let gain_db = gain_dc
+  echo "gain_db = $&gain_db"
+end
 echo "gbw_hz = $&gbw_hz"
 echo "gm_us = $&gm_us"
 echo "cload_pf = $&cload_pf"
