@@ -1,7 +1,10 @@
 * SUPPLY AND REFERENCES
-vdd vdd 0 {vdd}
-iiref vdd iref 100n
-vagsrc agsrc 0 {vdd/2}
+* Every transient runs with uic from a supply, reference and vag that ramp up over the first
+* microsecond. The operating point of a powered-down filter failed in one mismatch sample at ss_cold,
+* and from zero every node is defined by power-down long before the release.
+vdd vdd 0 pwl(0 0 1u {vdd})
+iiref vdd iref pwl(0 0 1u 100n)
+vagsrc agsrc 0 pwl(0 0 1u {vdd/2})
 ragsrc agsrc vag 1k
 xcag vag 0 cap_cmim w=100u l=100u
 

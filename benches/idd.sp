@@ -20,7 +20,7 @@ rin insrc vin 10k
 
 .control
 save i(vdd) v(vout)
-tran 0.2u 1.08m 0 1u
+tran 0.2u 1.08m 0 1u uic
 let run_from = trel + 6*tclk
 let run_to = trel + 16*tclk
 let off_from = trel/2

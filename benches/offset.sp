@@ -18,7 +18,7 @@ rin insrc vin 10k
 
 .control
 save v(clk) v(vin) v(vout) v(vag) v(xdut.rst)
-tran 0.2u 3m 0 1u
+tran 0.2u 3m 0 1u uic
 set wr_singlescale
 set wr_vecnames
 wrdata offset.dat v(clk) v(vin) v(vout) v(vag) v(xdut.rst)

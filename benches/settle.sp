@@ -44,7 +44,7 @@ xdccpl dcct dccb cap_cmim w=64.2u l=64.2u
 
 .control
 save v(v1) v(p1) v(vout) v(p2) v(rst)
-tran 10n $&tstop 0 100n
+tran 10n $&tstop 0 100n uic
 set wr_singlescale
 set wr_vecnames
 wrdata settle.dat v(v1) v(p1) v(vout) v(p2) v(rst)

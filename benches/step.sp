@@ -19,7 +19,7 @@ rin insrc vin 10k
 
 .control
 save v(clk) v(vin) v(vout) v(vag) v(xdut.rst)
-tran 0.2u 4m 0 1u
+tran 0.2u 4m 0 1u uic
 set wr_singlescale
 set wr_vecnames
 wrdata step.dat v(clk) v(vin) v(vout) v(vag) v(xdut.rst)

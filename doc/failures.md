@@ -28,8 +28,24 @@ Fix for now: rshunt=1e13 in the [spice] options, with which both runs converged.
 
 Lasting fix: power-down now gives every node a DC path. clkgen holds enable2 high while pd is asserted, so p2 and p2d are parked high, the top plates of Cin and Cfb and the bottom plates of Cfb and Ccpl sit at vag, Cin's bottom plate at vin and Ccpl's top plate on x2. Two nMOS ties (0.3/2 um, gate on pd) hold v1 and vout at vag, and the closed reset takes x1 and x2 along. rshunt is dropped from the options. Without it the clkgen block bench runs at tt and ss_cold (schematic, `signoff sim ... clkgen_block`). Because the parked p2d is the first pulse that the reset counter sees, the reset now opens 4.3 clock periods after the release (rst_periods in clkgen_block at tt and ss_cold), which is the four periods of the plan.
 
+The 30 samples of settle at ss_cold then ran with one failure: in sample 19 the operating point failed in every method (gmin stepping, source stepping and the transient operating point), with gmin between 1e-15 and 1e-12 S and with rshunt=1e13 alike, so no shunt was the fix. Started with uic, the same sample ran and settled in 10.19 us. At first idd at tt then failed at its first time point, at the node iref, because the 100 nA reference met a node at 0 V with no conducting path. Every transient now runs with uic from a supply, reference current and vag source that ramp up from zero over the first microsecond, so the first time point is all zeros and power-down defines every node long before the release.
+
 ## Budget current did not describe the cells
 
 The first budget gave the OTA an output branch equal to its tail and counted the 200 nA reference of each OTA twice, in the OTA and in the bias cell, for 6.22 uA in all. The cells use a tail of 2.2 uA with fold sources of 1.45 uA a side, so the output branches carry 0.7 uA.
 
 Fix: the budget takes the tail and fold counts of the OTA cell and counts each reference once. It predicts 6.63 uA, against 6.56 uA from the idd bench at tt.
+
+## Settling margin at ss_hot and in mismatch
+
+settle read 14.15 us for OTA1 at ss, 1.08 V and 70 C (OTA2 7.35 us), and 14.84 us in the worst of 30 mismatch samples at ss_cold, against 15 us (schematic). A weak-inversion OTA on a fixed reference current has its least gm hot. OTA2 had twice the speed it needs while OTA1 was short. The spread over the samples came from the tail current. It was mirrored 11 times from single 1 x 4 um and 1 x 8 um reference units, and the bias cell itself used 1 x 4 um units.
+
+Fix: the bias cell gives OTA1 250 nA and OTA2 150 nA from 2 x 8 um units, the tail reference branch of the OTA has four units, and the supply current stays within 0.3 uA of before. v1 does not slew in these runs. It settles linearly with a time constant near 1.4 us at ss_hot. The figures after the fix (schematic, settle bench with one release, `signoff sim signoff/echolp.toml settle`) are below. The aim of 13.5 us holds in every case run.
+
+| case | OTA1 (us) | OTA2 (us) |
+|---|---|---|
+| ss_hot | 11.39 | 9.09 |
+| ss_cold | 10.04 | 8.63 |
+| ss_hot, 30 mismatch samples (`make settle-mc-hot`) | 11.13 to 11.88 | 8.39 to 10.07 |
+
+idd at tt is 6.87 uA (was 6.56 uA) and the ota bench reads 74.2 deg of phase margin at tt.
