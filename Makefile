@@ -57,7 +57,7 @@ CROSS_CORNERS := ff_1v08_hot,ff_1v32_cold,ss_1v32_cold,ss_bcs_cold,ff_wcs_hot
 
 crossings: top $(PACKAGES)
 	signoff sim crossings/echolp-crossings.toml $(BLOCKS) ota settle --corner $(CROSS_CORNERS) --samples 0 \
-	  --out build/crossings -j 4 || true
+	  --out build/crossings -j 3 || true
 	$(PYTHON) crossings/record.py build/crossings doc/crossings.md
 
 # SETTLING MISMATCH AT SS_HOT
