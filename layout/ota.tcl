@@ -34,25 +34,26 @@ set rows [list \
                   {6 4 {tail fold1 tail fold2 tail fold2 tail fold1 tail fold2 tail fold1 tail fold1 tail fold2 tail}
                        {inp inp inn inn inn inn inp inp inn inn inp inp inp inp inn inn}} \
                   {6 4 {vss vss} vss}}] \
-    [list ncas n {{4 4 {tailsrc tail tailsrc tail tailsrc tail tailsrc tail tailsrc} vcn} \
+    [list ncas n {{0.75 4 {mir vss nsrc vss mir} mir} \
+                  {2 0.5 {fold1 clamp fold2 clamp fold1} vcp} \
                   {5 8 {out nsrc out} vcn} \
-                  {0.3 32 {vcn vss} vcn} \
-                  {0.75 4 {mir vss nsrc vss mir} mir} \
-                  {2 0.5 {fold1 clamp fold2 clamp fold1} vcp}}] \
+                  {4 4 {tailsrc tail tailsrc tail tailsrc tail tailsrc tail tailsrc} vcn} \
+                  {0.3 32 {vcn vss} vcn}}] \
     [list fold_a p [list [list 1 4 {*}[array_of vdd $fold_ab ibias]]]] \
     [list fold_b p [list [list 1 4 {*}[array_of vdd $fold_ba ibias]]]] \
-    [list fold_c p [list [list 1 4 {*}[array_of vdd {fold1 fold2 clamp clamp vbn clamp clamp fold2 fold1 ibias} ibias]] \
-                         {1 4 {fold1 vdd fold2} ibias} \
+    [list fold_c p [list {1 4 {fold1 vdd fold2} ibias} \
+                         [list 1 4 {*}[array_of vdd {fold1 fold2 fold2 fold1 clamp clamp vbn clamp clamp ibias} ibias]] \
                          {0.5 10 {vcp vdd} vcp}]] \
-    [list fold_d p [list [list 1 4 {*}[array_of vdd {fold2 fold1 clamp clamp vbn clamp clamp fold1 fold2 ibias} ibias]] \
-                         {1 4 {vcn vdd} ibias} \
-                         {3 1 {mir fold1 mir} vcp} \
+    [list fold_d p [list {3 1 {mir fold1 mir} vcp} \
                          {3 1 {out fold2 out fold2 out} vcp} \
-                         {3 1 {mir fold1 mir} vcp}]] \
+                         {3 1 {mir fold1 mir} vcp} \
+                         [list 1 4 {*}[array_of vdd {fold2 fold1 fold1 fold2 clamp clamp vbn clamp clamp ibias} ibias]] \
+                         {1 4 {vcn vdd} ibias}]] \
 ]
 
 set ports {inp inn out ibias vdd vss}
 set supplies {vdd vss}
+set kept_apart {fold2 fold1}   ;# first and last track of a channel, and outer spines
 
 # DIMENSIONS
 set wire 0.3            ;# columns, tracks and spines
@@ -67,6 +68,18 @@ set spine_start -1.5
 set spine_pitch 0.8
 
 # HELPERS
+# The two fold nets swing in opposite directions, so side by side their coupling counts twice.
+proc in_track_order {nets} {
+    global kept_apart
+    lassign $kept_apart first last
+    set middle [lsort [lsearch -all -inline -not -exact [lsearch -all -inline -not -exact $nets $first] $last]]
+    set ordered {}
+    if {$first in $nets} {lappend ordered $first}
+    lappend ordered {*}$middle
+    if {$last in $nets} {lappend ordered $last}
+    return $ordered
+}
+
 proc snap {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
@@ -232,8 +245,8 @@ set well_bottom ""
 for {set c 0} {$c <= $row_count} {incr c} {
     set base [expr {$y + $channel_margin}]
     set tap [channel_tap $c]
-    set below [lsort -unique $from_below($c)]
-    set above [lsort -unique $from_above($c)]
+    set below [in_track_order [lsort -unique $from_below($c)]]
+    set above [in_track_order [lsort -unique $from_above($c)]]
     set track_y($c) [dict create]
     set i 0
     foreach net $below {
@@ -318,7 +331,7 @@ for {set r 0} {$r < $row_count} {incr r} {
 set nets {}
 dict for {key xs} $reach {lappend nets [lindex $key 2]}
 foreach tap $taps {lappend nets [expr {[lindex $tap 0] eq "ptap" ? "vss" : "vdd"}]}
-set nets [lsort -unique $nets]
+set nets [in_track_order [lsort -unique $nets]]
 set spine_x [dict create]
 set spine_span [dict create]
 set i 0
