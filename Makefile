@@ -32,16 +32,20 @@ step: top $(PACKAGES)
 pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-signoff: top
+signoff: top layout
+	signoff run signoff/ota.toml
 	signoff run $(CONFIG)
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
+# The drawn OTA is built and measured first, because both configurations simulate its extraction.
 test: top $(PACKAGES)
+	$(MAKE) rules
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	signoff run signoff/ota.toml; ota=$$?; signoff run $(CONFIG); filter=$$?; \
+	  echo "signoff/pending:"; cat signoff/pending; test $$ota -eq 0 && test $$filter -eq 0
 
 # BLOCK BENCHES
 BLOCKS := ota_block clkgen_block tgate_block bias_block

@@ -712,6 +712,10 @@ def settling_section(units, runs, run_name):
         "Figures of both columns are from the schematic.", "",
         table(["corner", "OTA", "bias (nA)", "gm (uS)", "slew current (uA)", "beta", "C_eff (pF)", "tau (us)",
                "predicted (us)", "settle bench (us)", "bench / predicted"], rows), "",
+        "The slew current is the smaller of the currents that the OTA sources and sinks with its pair fully "
+        "steered (islew_up_ua and islew_down_ua of ota_block). At the slow corners the OTA sources well below "
+        "its fold current, because the slew clamp does not supply the whole deficit of the collapsing fold "
+        "node, and a rising v1 slews for the first microseconds of its transfer.", "",
         "The estimate leaves out the non-dominant poles of the fold and the mirror, the switch resistances and "
         "the charge step on the summing node at the start of the transfer. How much of the gap each of them "
         "makes has not been separated.", "",

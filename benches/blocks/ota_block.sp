@@ -74,6 +74,24 @@ op
 let idd_ua = (-i(vdd_ol) - 200n)*1e6
 echo "idd_ua = $&idd_ua"
 
+* SLEW CURRENT
+* Output current into the source at vag with the pair steered fully each way; the smaller one counts.
+alter vin_gm dc = 0.3
+op
+let islew_up = abs(i(vsc_gm))
+set upplot = $curplot
+alter vin_gm dc = -0.3
+op
+let islew_down = abs(i(vsc_gm))
+alter vin_gm dc = 0
+let islew_up = {$upplot}.islew_up
+let islew_ua = (islew_up + islew_down - abs(islew_up - islew_down))/2*1e6
+let islew_up_ua = islew_up*1e6
+let islew_down_ua = islew_down*1e6
+echo "islew_ua = $&islew_ua"
+echo "islew_up_ua = $&islew_up_ua"
+echo "islew_down_ua = $&islew_down_ua"
+
 * VOLTAGE INJECTION
 alter @vpr_fl[acmag] = 1
 alter @vpr_in[acmag] = 1

@@ -73,22 +73,29 @@ With a finite DC gain A each summing node sits at -v/A. The charge equations are
 
 ## Incomplete settling
 
-Each OTA slews down to its linear range and then settles as a single pole of time constant C_eff / (beta gm). The time available is 30.5 us less 1 us of dead time. OTA1 in p1 has beta = 0.44 and C_eff = 14 pF at typical capacitors. OTA2 in p2 drives C2 in series with the x2 node (Ccpl and the summing node), plus Cdamp and the 2 pF ADC load, while Cfb is not on vout in p2. The table uses the tail of the OTA cell (2.20 uA), its slew current (1.45 uA, the fold current of one side, which the slew clamps make available), a 200 mV step and a 0.4 pF summing node.
+Each OTA slews down to its linear range and then settles as a single pole of time constant C_eff / (beta gm). The OTA block bench (ota_block) gives gm, the largest output current (the slew current) and the crossover of the OTA1 integrator network at each corner, with the cell at 200 nA. In weak inversion all three scale with the bias, so they are scaled to the 250 nA of OTA1 and the 150 nA of OTA2. OTA1 takes the feedback factor that the bench crossover implies, 2 pi fc C_bench / gm, so the gate capacitance of the input pair is counted. OTA2 is loaded by C2 in series with Ccpl and its summing node, plus Cdamp and the 2 pF ADC load. The step is 200 mV.
 
-| corner | OTA | beta | C_eff (pF) | gm (uS) | tau (us) | 0.1 % settling (us) | error at end of phase |
-|---|---|---|---|---|---|---|---|
-| tt | OTA1 | 0.440 | 14.00 | 32.71 | 0.973 | 7.01 | 9.1e-14 |
-| tt | OTA2 | 0.657 | 6.93 | 32.71 | 0.322 | 2.51 | 4.4e-40 |
-| ss_cold | OTA1 | 0.440 | 15.40 | 35.95 | 0.974 | 7.12 | 1.0e-13 |
-| ss_cold | OTA2 | 0.658 | 7.40 | 35.95 | 0.313 | 2.50 | 3.4e-41 |
-| ff_hot | OTA1 | 0.440 | 12.60 | 28.61 | 1.001 | 7.10 | 1.9e-13 |
-| ff_hot | OTA2 | 0.655 | 6.45 | 28.61 | 0.344 | 2.60 | 1.1e-37 |
+The last column compares the settle bench on the schematic (run signoff sim of ota_block and settle in build/budget) with the prediction. Figures of both columns are from the schematic.
 
-To first order the residual error eps scales the effective b by (1 - eps1) and k by (1 - eps2). Cin and Cfb share the OTA1 transfer, so the DC gain does not move.
+| corner | OTA | bias (nA) | gm (uS) | slew current (uA) | beta | C_eff (pF) | tau (us) | predicted (us) | settle bench (us) | bench / predicted |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | OTA1 | 250 | 36.5 | 1.27 | 0.442 | 14.00 | 0.87 | 6.53 | 8.68 | 1.33 |
+| tt | OTA2 | 150 | 21.9 | 0.76 | 0.657 | 6.93 | 0.48 | 4.03 | 6.83 | 1.70 |
+| ss_cold | OTA1 | 250 | 38.4 | 0.95 | 0.443 | 15.40 | 0.91 | 7.44 | 10.04 | 1.35 |
+| ss_cold | OTA2 | 150 | 23.0 | 0.57 | 0.658 | 7.40 | 0.49 | 4.67 | 8.63 | 1.85 |
+| ss_hot | OTA1 | 250 | 31.8 | 0.87 | 0.443 | 15.40 | 1.10 | 8.72 | 11.39 | 1.31 |
+| ss_hot | OTA2 | 150 | 19.1 | 0.52 | 0.658 | 7.40 | 0.59 | 5.40 | 9.10 | 1.69 |
+| ff_hot | OTA1 | 250 | 33.4 | 1.45 | 0.440 | 12.60 | 0.86 | 6.19 | 9.25 | 1.49 |
+| ff_hot | OTA2 | 150 | 20.0 | 0.87 | 0.655 | 6.45 | 0.49 | 3.84 | 6.21 | 1.61 |
+
+The slew current is the smaller of the currents that the OTA sources and sinks with its pair fully steered (islew_up_ua and islew_down_ua of ota_block). At the slow corners the OTA sources well below its fold current, because the slew clamp does not supply the whole deficit of the collapsing fold node, and a rising v1 slews for the first microseconds of its transfer.
+
+The estimate leaves out the non-dominant poles of the fold and the mirror, the switch resistances and the charge step on the summing node at the start of the transfer. How much of the gap each of them makes has not been separated.
+
+To first order a residual error eps scales the effective b by (1 - eps1) and k by (1 - eps2). Cin and Cfb share the OTA1 transfer, so the DC gain does not move.
 
 | case | eps1 | eps2 | f0 shift (%) | Q shift (%) | DC gain shift (dB) |
 |---|---|---|---|---|---|
-| cell tail, worst corner | 1.9e-13 | 1.1e-37 | -9.7e-12 | -1.0e-11 | 0 |
 | both OTAs at the 15 us settling limit | 1.3e-06 | 1.3e-06 | -1.3e-04 | -2.4e-06 | 0 |
 
 ## Noise
@@ -99,21 +106,21 @@ An OTA of excess factor gamma has an input noise density of 4 gamma kT / gm, and
 
 Each white source reaches vout through its own transfer function from the state equations, and its power gain is the sum of the squared impulse response (Vittoz, eq. 6.2 and 6.4). The residue formula and a summed impulse response of 100000 samples agree within 9e-13. The power gain is 5.60 from the input and 4.68 from v1. The output samples hold all the noise folded into 0 to 8192 Hz, so the integrated output noise from 1 Hz to 8192 Hz equals the total sampled variance. The table uses gamma = 3.5.
 
-| source | referred to | power gain | tt (uV rms) | ss_cold (uV rms) | ff_hot (uV rms) |
-|---|---|---|---|---|---|
-| Cin kT/C | vin | 5.60 | 86.6 | 78.8 | 97.6 |
-| Cfb kT/C | vin | 5.60 | 86.6 | 78.8 | 97.6 |
-| Ccpl kT/C | v1 | 4.68 | 79.1 | 71.9 | 89.2 |
-| OTA1 in p1 | x1 | 33.88 | 124.3 | 113.0 | 140.1 |
-| OTA2 in p2 | x2 | 6.75 | 96.4 | 89.0 | 106.7 |
-| OTA2 in p1 | x2 | 6.15 | 97.1 | 89.2 | 108.1 |
-| total |  |  | 235.4 | 215.0 | 264.0 |
+| source | referred to | power gain | tt (uV rms) | ss_cold (uV rms) | ss_hot (uV rms) | ff_hot (uV rms) |
+|---|---|---|---|---|---|---|
+| Cin kT/C | vin | 5.60 | 86.6 | 78.8 | 88.3 | 97.6 |
+| Cfb kT/C | vin | 5.60 | 86.6 | 78.8 | 88.3 | 97.6 |
+| Ccpl kT/C | v1 | 4.68 | 79.1 | 71.9 | 80.6 | 89.2 |
+| OTA1 in p1 | x1 | 33.88 | 124.3 | 113.0 | 126.7 | 140.1 |
+| OTA2 in p2 | x2 | 6.75 | 96.4 | 89.0 | 99.7 | 106.7 |
+| OTA2 in p1 | x2 | 6.15 | 97.1 | 89.2 | 100.0 | 108.1 |
+| total |  |  | 235.4 | 215.0 | 241.0 | 264.0 |
 
-| gamma | tt total (uV rms) | ss_cold total (uV rms) | ff_hot total (uV rms) |
-|---|---|---|---|
-| 3.0 | 224.8 | 205.3 | 252.2 |
-| 3.5 | 235.4 | 215.0 | 264.0 |
-| 4.0 | 245.5 | 224.3 | 275.3 |
+| gamma | tt total (uV rms) | ss_cold total (uV rms) | ss_hot total (uV rms) | ff_hot total (uV rms) |
+|---|---|---|---|---|
+| 3.0 | 224.8 | 205.3 | 230.1 | 252.2 |
+| 3.5 | 235.4 | 215.0 | 241.0 | 264.0 |
+| 4.0 | 245.5 | 224.3 | 251.5 | 275.3 |
 
 ## Dynamic range
 
@@ -123,13 +130,14 @@ The 1%-THD amplitude at 200 Hz is taken as the output swing vag +/- 0.28 V (0.19
 |---|---|---|---|---|
 | tt | 235.4 | 58.50 | pass | fail |
 | ss_cold | 215.0 | 59.28 | pass | fail |
+| ss_hot | 241.0 | 58.29 | pass | fail |
 | ff_hot | 264.0 | 57.50 | pass | fail |
 
-The stretch goal needs every capacitor and OTA load except the ADC and the summing nodes 3.05 times larger (129 pF of units instead of 42 pF). The OTAs would then need a tail of 4.65 uA each and the filter would draw 13.1 uA.
+The stretch goal needs every capacitor and OTA load except the ADC and the summing nodes 3.05 times larger (129 pF of units instead of 42 pF). The OTAs would then need a tail of 5.68 uA each and the filter would draw 17.7 uA.
 
 ## Sizing and current
 
-The OTA is sized for 0.1% settling of a 200 mV step in 10 us. The input pair is in weak inversion with gm = I / (n UT) per transistor and n = 1.3, so the pair transconductance is the tail over 2 n UT. The OTA slews at its tail current. The worst case is OTA1 at ff_hot, where the pair needs 19.81 uS from a tail of 1.523 uA.
+The OTA is sized for 0.1% settling of a 200 mV step in 10 us. The input pair is in weak inversion with gm = I / (n UT) per transistor and n = 1.3, so the pair transconductance is the tail over 2 n UT. The OTA slews at its tail current. The worst case is OTA1 at ss_hot, where the pair needs 24.21 uS from a tail of 1.861 uA.
 
 | corner | OTA | gm needed (uS) | tail needed (uA) |
 |---|---|---|---|
@@ -137,19 +145,24 @@ The OTA is sized for 0.1% settling of a 200 mV step in 10 us. The input pair is 
 | tt | OTA2 | 7.59 | 0.510 |
 | ss_cold | OTA1 | 24.44 | 1.496 |
 | ss_cold | OTA2 | 8.20 | 0.502 |
+| ss_hot | OTA1 | 24.21 | 1.861 |
+| ss_hot | OTA2 | 7.97 | 0.613 |
 | ff_hot | OTA1 | 19.81 | 1.523 |
 | ff_hot | OTA2 | 6.97 | 0.536 |
 
-Both OTA cells use a tail of 44 units of 50 nA (2.20 uA, 1.44 times the need) and fold sources of 29 units (1.45 uA a side). The margin covers the slope factor and the drain-induced shifts that the weak-inversion estimate leaves out, and it keeps the non-dominant poles of the fold and the mirror above the follower crossover. The output branches carry what the fold sources leave over from the tail. The supply current of the cells follows.
+At a bias of 200 nA the OTA cell has a tail of 44 units of 50 nA (2.20 uA, 1.18 times the need) and fold sources of 29 units (1.45 uA a side). The margin covers the slope factor and the drain-induced shifts that the weak-inversion estimate leaves out, and it keeps the non-dominant poles of the fold and the mirror above the follower crossover. The output branches carry what the fold sources leave over from the tail. The bias cell gives OTA1 250 nA and OTA2 150 nA, because the settle bench found OTA1 the slower one, and every branch of an OTA scales with its bias. The supply current of the cells follows.
 
-| branch | current (uA) |
+| branch | current at 200 nA (uA) |
 |---|---|
 | tail | 2.200 |
 | output branches | 0.700 |
-| OTA bias branches | 0.350 |
-| one OTA | 3.250 |
-| two OTAs | 6.500 |
+| OTA bias branches | 0.500 |
+
+| block | current (uA) |
+|---|---|
+| OTA1 at 250 nA | 4.250 |
+| OTA2 at 150 nA | 2.550 |
 | iref into the bias cell | 0.100 |
 | clock generator | 0.031 |
-| filter | 6.631 |
+| filter | 6.931 |
 | limit | 8.000 |
