@@ -49,3 +49,7 @@ Fix: the bias cell gives OTA1 250 nA and OTA2 150 nA from 2 x 8 um units, the ta
 | ss_hot, 30 mismatch samples (`make settle-mc-hot`) | 11.13 to 11.88 | 8.39 to 10.07 |
 
 idd at tt is 6.87 uA (was 6.56 uA) and the ota bench reads 74.2 deg of phase margin at tt.
+
+## Slew clamp short of the fold current
+
+With its pair fully steered, the OTA at 200 nA sources 0.70 uA and sinks 1.21 uA at ss_hot, against a fold current of 1.45 uA a side (ota_block, schematic, islew_up_ua and islew_down_ua). When the input pair takes the whole tail from fold1, the clamp supply of 16 units does not cover the deficit, so fold1 falls and the other input transistor takes back part of the tail. A rising v1 therefore ramps at 37 to 46 mV/us for the first 3 us of its transfer at ss_hot before it settles linearly (settle bench, schematic). The clamp only conducts while the OTA slews, so a larger clamp supply costs no static current. It is not changed yet, because settling holds the 13.5 us aim at every corner and in every mismatch sample run, and the drawn OTA would have to change with it.
