@@ -41,10 +41,15 @@ pending:
 	@cat signoff/pending
 
 # The drawn OTA is built and measured first, because both configurations simulate its extraction.
+# The two configurations run side by side, since the OTA's DRC and LVS take a single core, and the
+# OTA's report is printed after the filter's.
 test: top $(PACKAGES)
 	$(MAKE) rules
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/ota.toml; ota=$$?; signoff run $(CONFIG); filter=$$?; \
+	mkdir -p build
+	signoff run signoff/ota.toml > build/ota-signoff.log 2>&1 & ota_job=$$!; \
+	  signoff run $(CONFIG); filter=$$?; wait $$ota_job; ota=$$?; \
+	  echo "signoff run signoff/ota.toml:"; cat build/ota-signoff.log; \
 	  echo "signoff/pending:"; cat signoff/pending; test $$ota -eq 0 && test $$filter -eq 0
 
 # BLOCK BENCHES

@@ -15,10 +15,10 @@ echolp is a micropower switched-capacitor second-order low-pass filter for the s
                      +--- rst --+                 +--- rst --+
 
   clk, pd --> clkgen --> p1, p2, late p1d and p2d, complements, rst
-  iref -----> bias ----> 200 nA to each OTA, off in power-down
+  iref -----> bias ----> 250 nA to OTA1, 150 nA to OTA2, off in power-down
 ```
 
-The non-inverting inputs of both OTAs sit at vag, and the plates of each switched capacitor go to vag in the phase in which it is not transferring. Summing-node switches take the early phases p1 and p2 and signal-side switches the late ones, so the summing node always opens first. After pd falls, clkgen holds both integrators reset (each OTA a follower) for five p2d pulses and opens the reset just before a p1.
+The non-inverting inputs of both OTAs sit at vag, and the plates of each switched capacitor go to vag in the phase in which it is not transferring. Summing-node switches take the early phases p1 and p2 and signal-side switches the late ones, so the summing node always opens first. In power-down the OTAs are off, p2 is parked high, the reset is closed and two ties hold v1 and vout at vag, so every node has a DC path. After pd falls, clkgen keeps both integrators reset (each OTA a follower) for the parked p2 and four more p2d pulses, and opens the reset just before a p1.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -55,19 +55,25 @@ The error budget puts the OTA's 0.1% settling near 7 us, while the transistors t
 
 ## Tools
 
-The project needs ngspice, the IHP SG13G2 PDK under PDK_ROOT, Python 3 with the packages of requirements.txt, GNU make, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/echolp.toml` runs every bench at the corners of the specification, with the mismatch samples, and judges every row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every unmet figure and every part not built yet.
+The project needs ngspice, Magic and netgen, the IHP SG13G2 PDK under PDK_ROOT, Python 3 with the packages of requirements.txt (the klayout package among them), GNU make, and `signoff`, the sign-off command installed on the machine. make installs the Python packages into the Python that it runs before its first Python step, so `make step` and `make test` work from a fresh clone. On a machine without make, install it first (`apt-get install make`, as .ci/run does).
+
+`signoff run signoff/echolp.toml` runs every bench of the filter at the corners of the specification, with the mismatch samples, and judges every row. `signoff run signoff/ota.toml` checks the drawn OTA (DRC, LVS, extraction) and its gain row. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every unmet figure and every part not built yet.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make step` | runs the filter's step response at tt and prints f0, Q and DC gain |
-| `make test` | runs what CI runs: pytest, then `signoff run` whole, then prints signoff/pending |
-| `make budget` | writes the error budget, doc/budget.md |
+| `make test` | runs what CI runs: the OTA layout and its rule script, pytest, both sign-off configurations, then prints signoff/pending |
+| `make layout` | draws the OTA core in Magic (build/layout/ota.mag and ota.gds) |
+| `make rules` | measures LU.b and the wide-metal spacing on the drawn OTA |
+| `make budget` | runs ota_block and settle at every corner and writes the error budget, doc/budget.md |
 | `make top` | types out cells/echolp.spice from the unit counts of the budget |
-| `make blocks` | runs the block benches at tt, ss_cold and ff_hot |
+| `make blocks` | runs the block benches at the four sign-off corners |
+| `make crossings` | runs the shortest benches at crossings of the specification's ranges and writes doc/crossings.md |
+| `make settle-mc-hot` | runs the 30 settling mismatch samples at ss_hot |
 
-A corner other than tt is chosen with `make step CORNER=ss_cold`.
+A corner other than tt is chosen with `make step CORNER=ss_cold`. The last three targets are outside CI, and their results are recorded in doc/.
 
 ## Layout of the repository
 
@@ -75,9 +81,11 @@ A corner other than tt is chosen with `make step CORNER=ss_cold`.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block (ota, bias, clkgen, tgate), and the generated top netlist with its generator |
 | benches/ | ngspice decks of the filter, the block benches under blocks/, and the measurement scripts |
+| layout/ | the Magic Tcl script of the OTA core and the rule script |
 | model/ | the error budget |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest cases, with their inputs in tests/cases/ |
-| doc/ | the error budget, the design review, the design failures and the CI time |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the crossing corners and the script that records them |
+| tests/ | pytest cases, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | the error budget, the design review, the design failures, the crossings, the CI time and the OTA layout plot |
 
 The reference documents are "Micropower Switched-Capacitor Circuits" (E. Vittoz) and a lecture on switched-capacitor circuits (P. Hasler). Neither is in the repository.

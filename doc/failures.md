@@ -53,3 +53,14 @@ idd at tt is 6.87 uA (was 6.56 uA) and the ota bench reads 74.2 deg of phase mar
 ## Slew clamp short of the fold current
 
 With its pair fully steered, the OTA at 200 nA sources 0.70 uA and sinks 1.21 uA at ss_hot, against a fold current of 1.45 uA a side (ota_block, schematic, islew_up_ua and islew_down_ua). When the input pair takes the whole tail from fold1, the clamp supply of 16 units does not cover the deficit, so fold1 falls and the other input transistor takes back part of the tail. A rising v1 therefore ramps at 37 to 46 mV/us for the first 3 us of its transfer at ss_hot before it settles linearly (settle bench, schematic). The clamp only conducts while the OTA slews, so a larger clamp supply costs no static current. It is not changed yet, because settling holds the 13.5 us aim at every corner and in every mismatch sample run, and the drawn OTA would have to change with it.
+
+## Wiring of the drawn OTA cost phase margin
+
+On the first extracted OTA the follower phase margin of the block bench at tt fell from 68.9 deg (schematic) to 55.9 deg. The fold nets carried 125 and 151 fF of wiring with 63 fF between them, and mir 64 fF, because the cascodes, the mirror and the clamps sat at the far ends of their rows. Fix: those devices and the upper fold sources moved to the spine end, and fold1 and fold2 take the outer tracks of each channel. fold2 then carries 73 fF and mir 24 fF, and the margin is 65.3 deg (ota_block at tt, extracted).
+
+## Layout checks of the drawn OTA
+
+- LVS kept the dummies, because a dummy is dropped only when its drain, gate and source are one net. Every dummy gate is now tied to its rail.
+- The 0.3 um xmncn failed M1.d (too little Metal1 on its contacts) and M1.b (its gate strip passed too close to a contact). Its contacts got Metal1 pads, and the gate via sits on the finger where L is 2 um or more.
+- Metal2 spines of nets with a single track were below the minimum area (M2.d). Every spine now extends one wire width past its end tracks.
+- The planted cascode-diode fault first sized xmncn at 4/1 um and 1/2 um. The OTA then collapsed (-151 dB and -35 dB), the unity crossing went missing and the run was void, which is no catch. At 0.5/4 um every measure is valid and the gain row fails (41.5 to 47.2 dB).
