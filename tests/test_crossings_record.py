@@ -1,0 +1,47 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "crossings"))
+sys.path.insert(0, str(ROOT))
+
+import record  # noqa: E402
+from model.budget import BudgetError  # noqa: E402
+
+
+def write_run(folder, bench, corner, log="x_db = 1.5\n", cells="* The cells of bench b\n* ota, extracted by Magic\n* bias\n"):
+    run = folder / "spec" / bench / corner
+    run.mkdir(parents=True)
+    (run / "run.log").write_text(log)
+    (run / "cells.spice").write_text(cells)
+    return run
+
+
+def test_netlist_labels(tmp_path):
+    write_run(tmp_path, "ota", "tt")
+    assert record.netlists(tmp_path, "ota", "tt") == {"ota": "extracted", "bias": "schematic"}
+
+
+def test_figures_of_log_and_post(tmp_path):
+    run = write_run(tmp_path, "settle", "tt", log="a_us = 2\n")
+    (run / "post.log").write_text("t_settle_us = 10.5\n")
+    assert record.bench_figures(tmp_path, "settle", "tt") == {"a_us": 2.0, "t_settle_us": 10.5}
+
+
+@pytest.mark.parametrize("log, cells, message", [
+    ("nothing here\n", "* The cells\n* ota\n", "printed no figure"),
+    ("x_db = 1\n", "* The cells\n", "no cell label"),
+])
+def test_empty_runs_fail(tmp_path, log, cells, message):
+    write_run(tmp_path, "ota", "tt", log=log, cells=cells)
+    with pytest.raises(BudgetError, match=message):
+        record.bench_figures(tmp_path, "ota", "tt")
+        record.netlists(tmp_path, "ota", "tt")
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(BudgetError):
+        record.bench_figures(tmp_path, "ota", "tt")
+    assert record.main(["record.py", str(tmp_path), str(tmp_path / "out.md")]) == 1

@@ -6,8 +6,7 @@ Each block's shortest bench, the ota bench and the settle bench run once at cros
 ranges that the four sign-off corners leave out: fast transistors at 1.08 V and 70 C, fast at 1.32 V and 0 C,
 slow at 1.32 V and 0 C, and passives against transistors (slow transistors with bcs resistors and capacitors,
 fast ones with wcs). The corners are those of crossings/echolp-crossings.toml. Every figure is from one
-`signoff sim` run on the netlists that the sign-off configuration simulates (its header in each run folder
-names them), without mismatch.
+`signoff sim` run without mismatch, and each bench names the netlists that it simulated.
 
 | corner | process | vdd (V) | temp (C) | passives |
 |---|---|---|---|---|
@@ -28,6 +27,8 @@ The rows of the sign-off configuration that these benches print, judged at the c
 | Settling of a 200 mV step to 0.1%, slower of the two OTAs | at least 0, at most 15 | 10.641 | us | ff_wcs_hot | 7.052 | 10.641 | met on the schematic |
 
 ## ota_block
+
+Netlists: ota schematic.
 
 | figure | ff_1v08_hot | ff_1v32_cold | ss_1v32_cold | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|
@@ -65,6 +66,8 @@ The rows of the sign-off configuration that these benches print, judged at the c
 | step_mv | 199.81 | 199.85 | 199.85 | 199.82 | 199.84 |
 
 ## clkgen_block
+
+Netlists: clkgen schematic.
 
 | figure | ff_1v08_hot | ff_1v32_cold | ss_1v32_cold | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|
@@ -105,6 +108,8 @@ The rows of the sign-off configuration that these benches print, judged at the c
 
 ## tgate_block
 
+Netlists: tgate schematic.
+
 | figure | ff_1v08_hot | ff_1v32_cold | ss_1v32_cold | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|
 | leak_pa | 1.8164 | 0.70435 | 0.041958 | 0.019215 | 0.2414 |
@@ -115,6 +120,8 @@ The rows of the sign-off configuration that these benches print, judged at the c
 | ron_max_kohm | 3.3822 | 2.4679 | 3.2211 | 7.1845 | 2.6011 |
 
 ## bias_block
+
+Netlists: bias schematic.
 
 | figure | ff_1v08_hot | ff_1v32_cold | ss_1v32_cold | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|
@@ -129,6 +136,8 @@ The rows of the sign-off configuration that these benches print, judged at the c
 | ib1_pd_na | 7.467e-05 | 1.3083e-07 | 6.0142e-10 | 7.4471e-10 | 6.1502e-05 |
 
 ## ota
+
+Netlists: bias schematic, ota schematic, tgate schematic.
 
 | figure | ff_1v08_hot | ff_1v32_cold | ss_1v32_cold | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|
@@ -160,6 +169,8 @@ The rows of the sign-off configuration that these benches print, judged at the c
 | pm_deg | 72.527 | 73.162 | 76.132 | 73.903 | 74.912 |
 
 ## settle
+
+Netlists: bias schematic, clkgen schematic, ota schematic, tgate schematic.
 
 | figure | ff_1v08_hot | ff_1v32_cold | ss_1v32_cold | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|
