@@ -88,6 +88,9 @@ layout:
 	rm -f build/layout/ota.mag build/layout/ota.gds
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ota.tcl < /dev/null
 	test -s build/layout/ota.mag && test -s build/layout/ota.gds
+	rm -f build/layout/ota_merged.spice
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/extract.tcl < /dev/null
+	test -s build/layout/ota_merged.spice
 
 # LAYOUT RULES
 RULES_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
