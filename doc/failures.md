@@ -64,3 +64,7 @@ On the first extracted OTA the follower phase margin of the block bench at tt fe
 - The 0.3 um xmncn failed M1.d (too little Metal1 on its contacts) and M1.b (its gate strip passed too close to a contact). Its contacts got Metal1 pads, and the gate via sits on the finger where L is 2 um or more.
 - Metal2 spines of nets with a single track were below the minimum area (M2.d). Every spine now extends one wire width past its end tracks.
 - The planted cascode-diode fault first sized xmncn at 4/1 um and 1/2 um. The OTA then collapsed (-151 dB and -35 dB), the unity crossing went missing and the run was void, which is no catch. At 0.5/4 um every measure is valid and the gain row fails (41.5 to 47.2 dB).
+
+## Filter benches slowed by the extracted OTA
+
+With the drawn OTA in every filter bench, signoff's extraction gives one device for every finger (about 150 MOS an OTA against 21 in the schematic). A settle run took more than three CPU minutes against about 80 s on the schematic, and a clean-clone run of CI had not finished the filter's configuration after 41 minutes, with the ten offset samples still running. Fix: make layout also writes Magic's extraction with parallel fingers merged into devices with m (layout/extract.tcl), and the filter's configuration simulates that netlist. The kit's model scales the mismatch of a device with m, so the spread of the fingers is kept. settle at ss_hot reads 11.42 us on it against 11.41 us on the extraction by finger, and the run took 96 s. signoff/ota.toml still checks the cell on signoff's own extraction.
