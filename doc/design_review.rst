@@ -80,7 +80,7 @@ The whole filter, built and run at typical and at the corners, was measured with
    * - B4
      - CI took 39 minutes against its 30-minute aim before the extracted OTA and the faults were added, most of it in settle_mc.
      - medium
-     - The settle bench takes both polarities of both OTAs after one release, in one filter core, with a plate of Ccpl's size switched on v1 to keep OTA1's load.
+     - The settle bench takes both polarities of both OTAs after one release, in one filter core, with a plate of Ccpl's size switched on v1 to keep OTA1's load. The filter benches simulate the drawn OTA from Magic's extraction with parallel fingers merged, which is about twice as fast as one device a finger.
      - doc/ci_time.md (measured times).
    * - B5
      - On a fresh machine ``make step`` stopped with "No module named 'scipy'".
