@@ -24,6 +24,11 @@ def test_netlist_labels(tmp_path):
     assert record.netlists(tmp_path, "ota", "tt") == {"ota": "extracted", "bias": "schematic"}
 
 
+def test_own_extraction_is_extracted(tmp_path):
+    write_run(tmp_path, "settle", "tt", cells="* The cells of bench settle\n* ota, extracted by the project\n* ota\n* bias\n")
+    assert record.netlists(tmp_path, "settle", "tt") == {"ota": "extracted", "bias": "schematic"}
+
+
 def test_figures_of_log_and_post(tmp_path):
     run = write_run(tmp_path, "settle", "tt", log="a_us = 2\n")
     (run / "post.log").write_text("t_settle_us = 10.5\n")
