@@ -1,26 +1,24 @@
 # CI time
 
-CI runs `signoff run signoff/echolp.toml` whole on 8 cores, with one ngspice thread a run. The aim is 30 minutes for the whole of CI and the limit is 120 minutes.
-
-## One clock period
-
-The whole filter at tt takes 8.8 s of CPU time for each clock period of 61 us. This is the wall time of the step bench at tt (579 s for 4 ms, 65.5 periods, on one core of this machine) divided by the periods simulated. It was not timed on its own before the benches were written. The step and offset benches simulate one filter, the settle bench two.
-
-## Benches
-
-Wall times of single `signoff sim` runs at tt, each on one core while other benches ran beside it.
-
-| Bench | Simulated | Wall time at tt (s) | Runs in the sign-off | CPU time in the sign-off (min) |
-|---|---|---|---|---|
-| step | 4 ms, one filter | 579 | 3 | about 29 |
-| sine | 6 ms, one filter | 788 | 1 | about 13 |
-| offset | 3 ms, one filter | not timed alone | 10 samples | about 75, from the step |
-| settle | 14 periods, two filters | 387 | 3 and 30 samples | about 260 |
-| idd | 1.08 ms, one filter | 124 | 1 | about 2 |
-| ota | AC, four held configurations | 7 | 3 and 30 samples | about 5 |
-
-The settle bench dominates, because settle_mc runs it for 30 mismatch samples. The sine at tt was timed before the options gained gmin=1e-15, and the idd bench before the OTA1 load was added.
+CI runs `make test` on 8 cores, with one ngspice thread a run. It draws and measures the OTA, runs pytest, then runs `signoff run signoff/ota.toml` beside `signoff run signoff/echolp.toml`. The aim is 30 minutes for the whole of CI and the limit is 120 minutes.
 
 ## Whole run
 
-Two whole sign-off runs were timed on this machine with all 8 cores: 47 minutes (2843 s) and 42 minutes (2541 s), the second with the present options. A run of .ci/run on a clean clone with an empty HOME took 39 minutes (2366 s) and ended SIGNOFF OPEN. pytest adds under a minute. CI is therefore over its 30-minute aim and well inside its 120-minute limit. Most of the time is settle_mc, and the way to the aim is a shorter settle bench, for example one release per run with the two polarities taken by the two filters.
+A run of .ci/run on a clean clone with an empty HOME took 31.6 minutes (16:55:09 to 17:26:47 on this machine, commit d8efca1) and ended with exit 0. The filter's configuration ended SIGNOFF OPEN after 1840 s in its spec check, and the OTA's ended SIGNOFF PASS, its spec check taking 281 s and its two faults 251 s. Layout, rules and pytest (49 s) took under two minutes together.
+
+Before this change CI took 39 minutes, most of it in settle_mc. An earlier clean-clone run with the OTA extracted one device a finger had not finished the filter's configuration after 41 minutes, when it was stopped (doc/failures.md).
+
+## Benches
+
+Wall times of single runs inside the clean-clone run above, with every core busy, on the schematic cells and the OTA extracted with its fingers merged. Each is the time from the deck being written to the last line of its log.
+
+| Bench | Simulated | Wall time (s) | Runs in the sign-off |
+|---|---|---|---|
+| step | 4 ms, one filter | 777 to 836 | 4 |
+| sine | 6 ms, one filter | 1043 | 1 |
+| offset | 3 ms, one filter | 414 to 436 | 10 samples |
+| settle | 7.6 periods, one filter core | 70 to 138 | 4 and 30 samples |
+| idd | 1.08 ms, one filter | 232 | 1 |
+| ota | AC, four held configurations | 22 | 4 and 30 samples |
+
+The settle bench now takes both polarities of both OTAs after one release in one filter core, so settle_mc costs about a fifth of its former 260 CPU minutes. The sine at tt is the longest single run and the ten offset samples come last, so they set the end of the run.
