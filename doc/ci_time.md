@@ -21,4 +21,4 @@ Wall times of single runs inside the clean-clone run above, with every core busy
 | idd | 1.08 ms, one filter | 232 | 1 |
 | ota | AC, four held configurations | 22 | 4 and 30 samples |
 
-The settle bench now takes both polarities of both OTAs after one release in one filter core, so settle_mc costs about a fifth of its former 260 CPU minutes. The sine at tt is the longest single run and the ten offset samples come last, so they set the end of the run.
+The settle bench now takes both polarities of both OTAs after one release in one filter core, so settle_mc costs under a sixth of its former 260 CPU minutes (30 samples of 70 to 83 s). The sine at tt is the longest single run and the ten offset samples come last, so they set the end of the run.
