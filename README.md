@@ -32,26 +32,28 @@ The non-inverting inputs of both OTAs sit at vag, and the plates of each switche
 
 ## Results
 
-All figures but dr come from the whole sign-off run, `signoff run signoff/echolp.toml` (as run by `make test`), on the schematic netlists of the cells with their estimated wire loads. dr is the error budget's estimate (`make budget`, doc/budget.md), since the model bench is not built yet. Nothing has been drawn or extracted yet.
+Figures marked "sign-off run" come from the clean-clone run of CI (`make test`, commit d8efca1). The filter's benches there simulate the drawn OTA from its extraction, with parallel fingers merged (layout/extract.tcl), and the bias, clkgen and tgate cells from their schematics with estimated wire loads. signoff labels such rows "met on the schematic", because some cells are still schematic. The OTA's own configuration judges the extraction of the drawn cell alone. dr is the error budget's estimate (`make budget`, doc/budget.md), since the model bench is not built yet. Corners are given in the order tt, ss_cold, ss_hot, ff_hot.
 
 | Figure | Limit | Value | Corner | From |
 |---|---|---|---|---|
-| f0 from the step response | 1396.8 to 1483.2 Hz | 1440.1, 1440.1, 1440.0 Hz | tt, ss_cold, ff_hot | schematic, sign-off run |
-| Q from the step response | 17.28 to 21.12 | 19.08, 19.07, 19.05 | tt, ss_cold, ff_hot | schematic, sign-off run |
-| DC gain from the step response | -0.25 to 0.25 dB | 0.0001, -0.0001, 0.0004 dB | tt, ss_cold, ff_hot | schematic, sign-off run |
-| gain of a 200 Hz sine | -0.33 to 0.67 dB | 0.173 dB | tt | schematic, sign-off run |
-| OTA DC gain, worse OTA | at least 64 dB | 76.5, 75.4, 77.2 dB | tt, ss_cold, ff_hot | schematic, sign-off run |
-| OTA phase margin, worst OTA and phase | at least 60 deg | 76.0, 77.3, 74.1 deg | tt, ss_cold, ff_hot | schematic, sign-off run |
-| settling of a 200 mV step to 0.1%, slower OTA | at most 15 us | 10.9, 12.3, 11.0 us | tt, ss_cold, ff_hot | schematic, sign-off run |
-| supply current, iref included | at most 8 uA | 6.56 uA | tt | schematic, sign-off run |
-| OTA DC gain, 30 mismatch samples | at least 64 dB in each | 72.96 to 76.39 dB | ss_cold | schematic, sign-off run |
-| settling, 30 mismatch samples | at most 15 us in each | 11.26 to 14.84 us in 29 samples, pending (one sample has no operating point) | ss_cold | schematic, sign-off run |
-| dynamic range | at least 56 dB | 58.5, 59.3, 57.5 dB | tt, ss_cold, ff_hot | model, error budget |
+| f0 from the step response | 1396.8 to 1483.2 Hz | 1440.1, 1440.1, 1440.0, 1439.9 Hz | all four | extracted OTA, sign-off run |
+| Q from the step response | 17.28 to 21.12 | 19.07, 19.05, 19.02, 19.05 | all four | extracted OTA, sign-off run |
+| DC gain from the step response | -0.25 to 0.25 dB | 0.0000, -0.0000, -0.0001, 0.0009 dB | all four | extracted OTA, sign-off run |
+| gain of a 200 Hz sine | -0.33 to 0.67 dB | 0.173 dB | tt | extracted OTA, sign-off run |
+| OTA DC gain, worse OTA | at least 64 dB | 75.2, 74.6, 73.2, 75.4 dB | all four | extracted OTA, sign-off run |
+| OTA phase margin, worst OTA and phase | at least 60 deg | 71.3, 73.3, 72.5, 68.7 deg | all four | extracted OTA, sign-off run |
+| settling of a 200 mV step to 0.1%, slower OTA | at most 15 us | 8.83, 10.05, 11.42, 9.31 us | all four | extracted OTA, sign-off run |
+| supply current, iref included | at most 8 uA | 6.87 uA | tt | extracted OTA, sign-off run |
+| OTA DC gain, 30 mismatch samples | at least 64 dB in each | 73.36 to 75.10 dB | ss_cold | extracted OTA, sign-off run |
+| settling, 30 mismatch samples | at most 15 us in each | 9.77 to 10.60 us | ss_cold | extracted OTA, sign-off run |
+| ring after the reset opens (own row) | at most 10 mV | 2.92, 4.70, 2.56, 0.37 mV | all four | extracted OTA, sign-off run |
+| output offset, stretch | -10 to 10 mV, mean and 3 sigma | -1.80 to 5.98 mV, 10 samples | ss_cold | extracted OTA, sign-off run |
+| drawn OTA gain (ota_block, OTA alone) | at least 64 dB | 73.36 dB worst | ss_hot | extracted layout, OTA sign-off run |
+| drawn OTA DRC, LVS | clean, match | no violation, 21 devices and 6 ports match | | extracted layout, OTA sign-off run |
+| dynamic range | at least 56 dB | 58.5, 59.3, 58.3, 57.5 dB | all four | model, error budget |
 | dynamic range, stretch | at least 62 dB | not met (as above) | | model, error budget |
-| output offset, stretch | -10 to 10 mV, mean and 3 sigma | -3.90 to 6.83 mV, 10 samples | ss_cold | schematic, sign-off run |
-| ring after the reset opens (own row) | at most 10 mV | 2.74, 4.34, 0.41 mV | tt, ss_cold, ff_hot | schematic, sign-off run |
 
-The error budget puts the OTA's 0.1% settling near 7 us, while the transistors take 11 to 12.4 us and up to 14.8 us in a mismatch sample. The margin on settle_mc is therefore small. The power-down current is 0.1 uA at tt in the idd bench, almost all of it the bench's 100 nA iref, which the bias cell shunts to ground while pd is high. signoff/pending lists what is open.
+The drawn OTA takes 10754 um2 and carries 914 fF of wiring. The project's rule script finds every N+ area within 8.03 um of a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. Settling holds the 13.5 us aim everywhere it was run, the 30 mismatch samples at ss_hot included (doc/failures.md). The crossings of the specification's ranges are recorded in doc/crossings.md. signoff/pending lists what is open.
 
 ## Tools
 
