@@ -605,6 +605,7 @@ def finite_gain_section(units):
 # SETTLING FROM THE BLOCK BENCHES
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+CELL_LABEL = re.compile(r"^\* (\w+)(, extracted by .+)?$")
 BLOCK_FIGURES = ("gm_us", "islew_ua", "fc_integrator_hz")
 SETTLE_FIGURES = ("t_settle_1_us", "t_settle_2_us")
 
@@ -642,11 +643,33 @@ def read_figures(path, names):
     return found
 
 
+def netlists(run):
+    """Each cell of a signoff run folder, as schematic or extracted, from the labels in its cells.spice."""
+    path = Path(run) / "cells.spice"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise BudgetError(f"{path}: {error.strerror}") from error
+    cells = {}
+    for line in lines[1:]:
+        match = CELL_LABEL.match(line)
+        # An extracted cell's label is followed by a plain one of the same name.
+        if match and cells.get(match.group(1)) != "extracted":
+            cells[match.group(1)] = "extracted" if match.group(2) else "schematic"
+    if not cells:
+        raise BudgetError(f"{path}: no cell label")
+    return cells
+
+
 def corner_runs(folder, corner):
     """Figures of the ota_block and settle runs at one corner, from a signoff sim output folder."""
     spec = Path(folder) / "spec"
     figures = read_figures(spec / "ota_block" / corner / "run.log", BLOCK_FIGURES)
     figures.update(read_figures(spec / "settle" / corner / "post.log", SETTLE_FIGURES))
+    sources = {netlists(spec / bench / corner)["ota"] for bench in ("ota_block", "settle")}
+    if len(sources) != 1:
+        raise BudgetError(f"ota_block and settle simulated different OTA netlists at {corner}")
+    figures["ota_netlist"] = sources.pop()
     return figures
 
 
@@ -684,6 +707,7 @@ def settling_section(units, runs, run_name):
     f0_ideal, q_ideal = f0_q_of_ratios(ratios["k"], ratios["b"], ratios["e"])
     available = (HALF_PERIOD_US - DEAD_TIME_US) * 1e-6
     rows = []
+    sources = " and ".join(sorted({runs[corner.name]["ota_netlist"] for corner in CORNERS}))
     for corner in CORNERS:
         figures = runs[corner.name]
         for index, (name, values) in enumerate(predicted_settling(units, corner, figures).items(), start=1):
@@ -708,8 +732,8 @@ def settling_section(units, runs, run_name):
         "feedback factor that the bench crossover implies, 2 pi fc C_bench / gm, so the gate capacitance of the "
         "input pair is counted. OTA2 is loaded by C2 in series with Ccpl and its summing node, plus Cdamp and "
         f"the {ADC_LOAD_PF:.0f} pF ADC load. The step is {SETTLE_STEP_V * 1000:.0f} mV.", "",
-        f"The last column compares the settle bench on the schematic (run {run_name}) with the prediction. "
-        "Figures of both columns are from the schematic.", "",
+        f"The last column compares the settle bench (run {run_name}) with the prediction. Both columns come "
+        f"from runs with the {sources} OTA and the other cells as schematics.", "",
         table(["corner", "OTA", "bias (nA)", "gm (uS)", "slew current (uA)", "beta", "C_eff (pF)", "tau (us)",
                "predicted (us)", "settle bench (us)", "bench / predicted"], rows), "",
         "The slew current is the smaller of the currents that the OTA sources and sinks with its pair fully "

@@ -20,13 +20,13 @@ def write_run(folder, bench, corner, log="x_db = 1.5\n", cells="* The cells of b
 
 
 def test_netlist_labels(tmp_path):
-    write_run(tmp_path, "ota", "tt")
-    assert record.netlists(tmp_path, "ota", "tt") == {"ota": "extracted", "bias": "schematic"}
+    run = write_run(tmp_path, "ota", "tt")
+    assert record.netlists(run) == {"ota": "extracted", "bias": "schematic"}
 
 
 def test_own_extraction_is_extracted(tmp_path):
-    write_run(tmp_path, "settle", "tt", cells="* The cells of bench settle\n* ota, extracted by the project\n* ota\n* bias\n")
-    assert record.netlists(tmp_path, "settle", "tt") == {"ota": "extracted", "bias": "schematic"}
+    run = write_run(tmp_path, "settle", "tt", cells="* The cells of bench settle\n* ota, extracted by the project\n* ota\n* bias\n")
+    assert record.netlists(run) == {"ota": "extracted", "bias": "schematic"}
 
 
 def test_figures_of_log_and_post(tmp_path):
@@ -40,10 +40,10 @@ def test_figures_of_log_and_post(tmp_path):
     ("x_db = 1\n", "* The cells\n", "no cell label"),
 ])
 def test_empty_runs_fail(tmp_path, log, cells, message):
-    write_run(tmp_path, "ota", "tt", log=log, cells=cells)
+    run = write_run(tmp_path, "ota", "tt", log=log, cells=cells)
     with pytest.raises(BudgetError, match=message):
         record.bench_figures(tmp_path, "ota", "tt")
-        record.netlists(tmp_path, "ota", "tt")
+        record.netlists(run)
 
 
 def test_missing_run_fails(tmp_path):

@@ -75,18 +75,18 @@ With a finite DC gain A each summing node sits at -v/A. The charge equations are
 
 Each OTA slews down to its linear range and then settles as a single pole of time constant C_eff / (beta gm). The OTA block bench (ota_block) gives gm, the largest output current (the slew current) and the crossover of the OTA1 integrator network at each corner, with the cell at 200 nA. In weak inversion all three scale with the bias, so they are scaled to the 250 nA of OTA1 and the 150 nA of OTA2. OTA1 takes the feedback factor that the bench crossover implies, 2 pi fc C_bench / gm, so the gate capacitance of the input pair is counted. OTA2 is loaded by C2 in series with Ccpl and its summing node, plus Cdamp and the 2 pF ADC load. The step is 200 mV.
 
-The last column compares the settle bench on the schematic (run signoff sim of ota_block and settle in build/budget) with the prediction. Figures of both columns are from the schematic.
+The last column compares the settle bench (run signoff sim of ota_block and settle in build/budget) with the prediction. Both columns come from runs with the extracted OTA and the other cells as schematics.
 
 | corner | OTA | bias (nA) | gm (uS) | slew current (uA) | beta | C_eff (pF) | tau (us) | predicted (us) | settle bench (us) | bench / predicted |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | OTA1 | 250 | 36.5 | 1.27 | 0.442 | 14.00 | 0.87 | 6.53 | 8.68 | 1.33 |
-| tt | OTA2 | 150 | 21.9 | 0.76 | 0.657 | 6.93 | 0.48 | 4.03 | 6.83 | 1.70 |
-| ss_cold | OTA1 | 250 | 38.4 | 0.95 | 0.443 | 15.40 | 0.91 | 7.44 | 10.04 | 1.35 |
-| ss_cold | OTA2 | 150 | 23.0 | 0.57 | 0.658 | 7.40 | 0.49 | 4.67 | 8.63 | 1.85 |
-| ss_hot | OTA1 | 250 | 31.8 | 0.87 | 0.443 | 15.40 | 1.10 | 8.72 | 11.39 | 1.31 |
-| ss_hot | OTA2 | 150 | 19.1 | 0.52 | 0.658 | 7.40 | 0.59 | 5.40 | 9.10 | 1.69 |
-| ff_hot | OTA1 | 250 | 33.4 | 1.45 | 0.440 | 12.60 | 0.86 | 6.19 | 9.25 | 1.49 |
-| ff_hot | OTA2 | 150 | 20.0 | 0.87 | 0.655 | 6.45 | 0.49 | 3.84 | 6.21 | 1.61 |
+| tt | OTA1 | 250 | 35.4 | 1.43 | 0.439 | 14.00 | 0.90 | 6.59 | 8.83 | 1.34 |
+| tt | OTA2 | 150 | 21.2 | 0.86 | 0.657 | 6.93 | 0.50 | 3.96 | 6.93 | 1.75 |
+| ss_cold | OTA1 | 250 | 37.1 | 1.03 | 0.440 | 15.40 | 0.95 | 7.48 | 10.05 | 1.34 |
+| ss_cold | OTA2 | 150 | 22.2 | 0.62 | 0.658 | 7.40 | 0.51 | 4.59 | 8.52 | 1.86 |
+| ss_hot | OTA1 | 250 | 30.8 | 0.97 | 0.440 | 15.40 | 1.14 | 8.72 | 11.42 | 1.31 |
+| ss_hot | OTA2 | 150 | 18.5 | 0.58 | 0.658 | 7.40 | 0.61 | 5.27 | 8.90 | 1.69 |
+| ff_hot | OTA1 | 250 | 32.5 | 1.40 | 0.437 | 12.60 | 0.89 | 6.41 | 9.31 | 1.45 |
+| ff_hot | OTA2 | 150 | 19.5 | 0.84 | 0.655 | 6.45 | 0.51 | 3.96 | 6.48 | 1.64 |
 
 The slew current is the smaller of the currents that the OTA sources and sinks with its pair fully steered (islew_up_ua and islew_down_ua of ota_block). At the slow corners the OTA sources well below its fold current, because the slew clamp does not supply the whole deficit of the collapsing fold node, and a rising v1 slews for the first microseconds of its transfer.
 
