@@ -22,11 +22,11 @@ cells/echolp.spice: cells/make_top.py model/budget.py | $(PACKAGES)
 	$(PYTHON) cells/make_top.py $@
 
 # The settling section reads ota_block and settle at every sign-off corner from a run of its own.
-budget: top $(PACKAGES)
+budget: top layout $(PACKAGES)
 	$(SIM) ota_block settle --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/budget -j 4
 	$(PYTHON) model/budget.py doc/budget.md build/budget
 
-step: top $(PACKAGES)
+step: top layout $(PACKAGES)
 	$(SIM) step --corner $(CORNER) --out build/step -j 1
 
 pytest: $(PACKAGES)
@@ -55,7 +55,7 @@ test: top $(PACKAGES)
 # BLOCK BENCHES
 BLOCKS := ota_block clkgen_block tgate_block bias_block
 
-blocks:
+blocks: layout
 	for bench in $(BLOCKS); do for corner in tt ss_cold ss_hot ff_hot; do \
 	  $(SIM) $$bench --corner $$corner --out build/blocks/$$bench-$$corner -j 1 || exit 1; done; done
 
@@ -64,14 +64,14 @@ blocks:
 # there is recorded rather than stopping make, and record.py fails on a run that printed nothing.
 CROSS_CORNERS := ff_1v08_hot,ff_1v32_cold,ss_1v32_cold,ss_bcs_cold,ff_wcs_hot
 
-crossings: top $(PACKAGES)
+crossings: top layout $(PACKAGES)
 	signoff sim crossings/echolp-crossings.toml $(BLOCKS) ota settle --corner $(CROSS_CORNERS) --samples 0 \
 	  --out build/crossings -j 3 || true
 	$(PYTHON) crossings/record.py build/crossings doc/crossings.md
 
 # SETTLING MISMATCH AT SS_HOT
 # Outside CI: settle_mc is judged at ss_cold, and this run repeats its 30 samples where the OTAs are slowest.
-settle-mc-hot: top $(PACKAGES)
+settle-mc-hot: top layout $(PACKAGES)
 	$(SIM) settle --corner ss_hot --samples 30 --out build/settle-mc-hot -j 4
 
 clean:
