@@ -40,13 +40,14 @@ Fix: the budget takes the tail and fold counts of the OTA cell and counts each r
 
 settle read 14.15 us for OTA1 at ss, 1.08 V and 70 C (OTA2 7.35 us), and 14.84 us in the worst of 30 mismatch samples at ss_cold, against 15 us (schematic). A weak-inversion OTA on a fixed reference current has its least gm hot. OTA2 had twice the speed it needs while OTA1 was short. The spread over the samples came from the tail current. It was mirrored 11 times from single 1 x 4 um and 1 x 8 um reference units, and the bias cell itself used 1 x 4 um units.
 
-Fix: the bias cell gives OTA1 250 nA and OTA2 150 nA from 2 x 8 um units, the tail reference branch of the OTA has four units, and the supply current stays within 0.3 uA of before. v1 does not slew in these runs. It settles linearly with a time constant near 1.4 us at ss_hot. The figures after the fix (schematic, settle bench with one release, `signoff sim signoff/echolp.toml settle`) are below. The aim of 13.5 us holds in every case run.
+Fix: the bias cell gives OTA1 250 nA and OTA2 150 nA from 2 x 8 um units, the tail reference branch of the OTA has four units, and the supply current stays within 0.3 uA of before. v1 does not slew in these runs. It settles linearly with a time constant near 1.4 us at ss_hot. The figures after the fix (settle bench with one release, `signoff sim signoff/echolp.toml settle`, schematic OTA unless the row says otherwise) are below. The aim of 13.5 us holds in every case run.
 
 | case | OTA1 (us) | OTA2 (us) |
 |---|---|---|
 | ss_hot | 11.39 | 9.09 |
 | ss_cold | 10.04 | 8.63 |
 | ss_hot, 30 mismatch samples (`make settle-mc-hot`) | 11.13 to 11.88 | 8.39 to 10.07 |
+| ss_hot, 30 mismatch samples (`make settle-mc-hot`), drawn OTA extracted with merged fingers | 11.14 to 11.92 | 8.54 to 9.53 |
 
 idd at tt is 6.87 uA (was 6.56 uA) and the ota bench reads 74.2 deg of phase margin at tt.
 
