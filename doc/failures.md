@@ -40,7 +40,7 @@ Fix: the budget takes the tail and fold counts of the OTA cell and counts each r
 
 settle read 14.15 us for OTA1 at ss, 1.08 V and 70 C (OTA2 7.35 us), and 14.84 us in the worst of 30 mismatch samples at ss_cold, against 15 us (schematic). A weak-inversion OTA on a fixed reference current has its least gm hot. OTA2 had twice the speed it needs while OTA1 was short. The spread over the samples came from the tail current. It was mirrored 11 times from single 1 x 4 um and 1 x 8 um reference units, and the bias cell itself used 1 x 4 um units.
 
-Fix: the bias cell gives OTA1 250 nA and OTA2 150 nA from 2 x 8 um units, the tail reference branch of the OTA has four units, and the supply current stays within 0.3 uA of before. v1 does not slew in these runs. It settles linearly with a time constant near 1.4 us at ss_hot. The figures after the fix (settle bench with one release, `signoff sim signoff/echolp.toml settle`, schematic OTA unless the row says otherwise) are below. The aim of 13.5 us holds in every case run.
+Fix: the bias cell gives OTA1 250 nA and OTA2 150 nA from 2 x 8 um units, the tail reference branch of the OTA has four units, and the supply current stays within 0.3 uA of before. At ss_hot a rising v1 ramps for about its first 3 us and then settles linearly with a time constant near 1.4 us (see the slew clamp below). The figures after the fix (settle bench with one release, `signoff sim signoff/echolp.toml settle`, schematic OTA unless the row says otherwise) are below. The aim of 13.5 us holds in every case run.
 
 | case | OTA1 (us) | OTA2 (us) |
 |---|---|---|
