@@ -53,7 +53,7 @@ Figures marked "sign-off run" come from the clean-clone run of CI (`make test`, 
 | dynamic range | at least 56 dB | 58.5, 59.3, 58.3, 57.5 dB | all four | model, error budget |
 | dynamic range, stretch | at least 62 dB | not met (as above) | | model, error budget |
 
-The drawn OTA takes 10754 um2 and carries 914 fF of wiring. The project's rule script finds every N+ area within 8.03 um of a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. Settling holds the 13.5 us aim everywhere it was run, the 30 mismatch samples at ss_hot included (doc/failures.md). The crossings of the specification's ranges are recorded in doc/crossings.md. signoff/pending lists what is open.
+The drawn OTA takes 10754 um2 and carries 914 fF of wiring. The project's rule script finds every N+ area within 8.03 um of a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. On small test layouts the kit's KLayout deck gave no marker for a 0.2 um gap between two 0.4 um Metal1 lines, only beside a narrow one, and it runs TM2.bR only among the recommended rules. The rule script therefore measures the space between two wide lines as well, and TM2.bR always. Settling holds the 13.5 us aim everywhere it was run, the 30 mismatch samples at ss_hot included (doc/failures.md). The crossings of the specification's ranges are recorded in doc/crossings.md. signoff/pending lists what is open.
 
 ## Tools
 
