@@ -32,7 +32,7 @@ The non-inverting inputs of both OTAs sit at vag, and the plates of each switche
 
 ## Results
 
-Figures marked "sign-off run" come from the clean-clone run of CI (`make test`, commit d8efca1). The filter's benches there simulate the drawn OTA from its extraction, with parallel fingers merged (layout/extract.tcl), and the bias, clkgen and tgate cells from their schematics with estimated wire loads. signoff labels such rows "met on the schematic", because some cells are still schematic. The OTA's own configuration judges the extraction of the drawn cell alone. dr is the error budget's estimate (`make budget`, doc/budget.md), since the model bench is not built yet. Corners are given in the order tt, ss_cold, ss_hot, ff_hot.
+Figures marked "sign-off run" come from the clean-clone run of CI (`make test`, commit d8efca1). A second clean-clone run on commit d497243 gave every figure again within 0.01 of the values shown. The filter's benches there simulate the drawn OTA from its extraction, with parallel fingers merged (layout/extract.tcl), and the bias, clkgen and tgate cells from their schematics with estimated wire loads. signoff labels such rows "met on the schematic", because some cells are still schematic. The OTA's own configuration judges the extraction of the drawn cell alone. dr is the error budget's estimate (`make budget`, doc/budget.md), since the model bench is not built yet. Corners are given in the order tt, ss_cold, ss_hot, ff_hot.
 
 | Figure | Limit | Value | Corner | From |
 |---|---|---|---|---|

@@ -4,7 +4,7 @@ CI runs `make test` on 8 cores, with one ngspice thread a run. It draws and meas
 
 ## Whole run
 
-A run of .ci/run on a clean clone with an empty HOME took 31.6 minutes (16:55:09 to 17:26:47 on this machine, commit d8efca1) and ended with exit 0. The filter's configuration ended SIGNOFF OPEN after 1840 s in its spec check, and the OTA's ended SIGNOFF PASS, its spec check taking 281 s and its two faults 251 s. Layout, rules and pytest (49 s) took under two minutes together.
+A run of .ci/run on a clean clone with an empty HOME took 31.6 minutes (16:55:09 to 17:26:47 on this machine, commit d8efca1) and ended with exit 0. The filter's configuration ended SIGNOFF OPEN after 1840 s in its spec check, and the OTA's ended SIGNOFF PASS, its spec check taking 281 s and its two faults 251 s. Layout, rules and pytest (49 s) took under two minutes together. A second clean-clone run on commit d497243 took 31.9 minutes (17:53:56 to 18:25:51) and ended the same way.
 
 Before this change CI took 39 minutes, most of it in settle_mc. An earlier clean-clone run with the OTA extracted one device a finger had not finished the filter's configuration after 41 minutes, when it was stopped (doc/failures.md).
 
