@@ -378,16 +378,6 @@ def settling_time(gm, c_eff, beta, step, accuracy, slew_current):
     return slew_time + tau * math.log(linear_range / (accuracy * step))
 
 
-def settling_error(gm, c_eff, beta, step, available, slew_current):
-    """Relative error left after the available time."""
-    tau = c_eff / (beta * gm)
-    linear_range = slew_current * tau / c_eff
-    if step <= linear_range:
-        return math.exp(-available / tau)
-    slew_time = (step - linear_range) * c_eff / slew_current
-    return linear_range / step * math.exp(-(available - slew_time) / tau)
-
-
 def ota_settling(tail, corner, beta, c_eff, step=SETTLE_STEP_V, accuracy=SETTLE_ACCURACY, slew_current=None):
     slew = tail if slew_current is None else slew_current
     return settling_time(transconductance(tail, corner), c_eff, beta, step, accuracy, slew)
