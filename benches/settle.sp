@@ -35,7 +35,7 @@ xdut vdd 0 vin vout vag iref pd p1 p1b p1d p1db p2 p2b p2d p2db rst rstb v1 v1 d
 xcadc vout 0 cap_cmim w=36.5u l=36.5u
 
 * CCPL LOAD ON V1
-* Ccpl no longer samples v1, so a plate of the same 6.19 pF, switched as Ccpl is, keeps OTA1's load in p1.
+* Ccpl samples the bench source here, so a plate of the same 6.19 pF, switched as Ccpl is, keeps OTA1's load in p1.
 xsdv v1 dccb p1d p1db vdd 0 tgate
 xsdag dccb vag p2d p2db vdd 0 tgate
 xsdtag dcct vag p1 p1b vdd 0 tgate

@@ -64,9 +64,9 @@ def report(folder):
         lines += [f"## {bench}", "", f"Netlists: {cells}.", "", "| figure | " + " | ".join(CORNERS) + " |",
                   "|---|" + "---|" * len(CORNERS)]
         for name in names:
-            cells = [f"{per_corner[corner][name]:.5g}" if name in per_corner[corner] else "not printed"
-                     for corner in CORNERS]
-            lines.append(f"| {name} | " + " | ".join(cells) + " |")
+            values = [f"{per_corner[corner][name]:.5g}" if name in per_corner[corner] else "not printed"
+                      for corner in CORNERS]
+            lines.append(f"| {name} | " + " | ".join(values) + " |")
         lines.append("")
     return "\n".join(lines)
 
