@@ -3,7 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all top budget step test pytest signoff pending blocks crossings settle-mc-hot clean
+.PHONY: all top budget step test pytest signoff pending blocks crossings settle-mc-hot yield plots clean
 
 all: top
 
@@ -73,6 +73,19 @@ crossings: top layout $(PACKAGES)
 # Outside CI: settle_mc is judged at ss_cold, and this run repeats its 30 samples where the OTAs are slowest.
 settle-mc-hot: top layout $(PACKAGES)
 	$(SIM) settle --corner ss_hot --samples 30 --out build/settle-mc-hot -j 4
+
+# YIELD
+# Outside CI: the model's blocks at 30 MOS mismatch samples a corner, each then under capacitor draws in the model.
+yield: top layout $(PACKAGES)
+	$(SIM) model_blocks --corner tt,ss_cold,ss_hot,ff_hot --samples 30 --out build/yield -j 6
+	$(PYTHON) -m model.yield_estimate build/yield doc/yield.md
+
+# DATASHEET PLOTS
+# Outside CI: the step, sine and model benches at tt drawn into doc/, and the OTA layout from its GDS.
+plots: top layout $(PACKAGES)
+	$(SIM) step sine model --corner tt --samples 0 --out build/plots -j 3
+	$(PYTHON) -m model.plots build/plots doc
+	$(RULES_PYTHON) layout/render.py build/layout/ota.gds doc/ota_layout.png
 
 clean:
 	rm -rf build

@@ -32,9 +32,7 @@ SEED = 20240
 
 ADC_LOAD_PF = 2.0
 SUMMING_NODE_PF = 0.4  # x2 input pair and switch junctions, estimate
-BETA1 = 0.44  # OTA1 in p1
 V1_LOAD_PF = 2.0  # fixed cap_cmim from v1 to vss for OTA1 phase margin in p2
-C_EFF1_PF = 12.0 + V1_LOAD_PF  # OTA1 in p1 at typical capacitors: C1 over the summing node, Ccpl and the v1 load
 
 GAMMAS = (3.0, 3.5, 4.0)
 GAMMA = 3.5
@@ -113,7 +111,10 @@ def unit_sigma():
 
 
 def capacitances(units, scale=1.0):
-    return {name: count * unit_capacitance(scale) for name, count in units.items()}
+    """The filter's capacitors from unit counts, with the fixed v1 load (cload1)."""
+    caps = {name: count * unit_capacitance(scale) for name, count in units.items()}
+    caps["cload1"] = V1_LOAD_PF * 1e-12 * scale
+    return caps
 
 
 def ratios_of(units):
@@ -146,46 +147,65 @@ def closed_form_polynomial(k, b, e):
     return np.array([1.0, k * b + k * e - 2, 1 - k * e])
 
 
-def period_map(k, b, e, b_in=None, gain1=math.inf, gain2=math.inf):
-    """One clock period as s[n+1] = A s + B w, vo[n] = C s + D w.
+class LinearOta:
+    """An OTA of finite DC gain: its input sits at v / gain for an output v."""
 
-    The state is the charge of the x1 island (C1 and Cdamp plates, over C1) and
-    of the x2 island (C2 plate, over C2). The inputs w are vin (sampled in the
-    previous p2), a charge into x1 in p1 (as a step of v1), an offset of the v1
-    value that Ccpl samples, and an offset of the vout sample alone.
+    def __init__(self, gain=math.inf):
+        self.loss = 0.0 if math.isinf(gain) else 1 / gain
+
+    def solve(self, drive, load):
+        """Output v and input error that meet v + load * error(v) = drive."""
+        output = drive / (1 + load * self.loss)
+        return output, output * self.loss
+
+
+def charge_period(state, inputs, k, b, e, b_in, ota1, ota2):
+    """Charge equations of one clock period, in units of C1 on the x1 island and of C2 on the x2 island.
+
+    The state is the charge of the x1 island (C1 and Cdamp plates) and of the x2 island (C2 plate). The
+    inputs are vin (sampled in the previous p2), a charge into x1 in p1 (as a step of v1), an offset of
+    the v1 value that Ccpl samples, an offset of the vout sample alone, and each OTA's input offset. Each
+    summing node sits at the OTA's offset less the input error that its output needs.
     """
+    q1, q2 = state
+    vin, x1_charge, v1_offset, out_offset, offset1, offset2 = inputs
+
+    # p1, OTA2 holds vout while Cin and Cfb join x1
+    vout_held, _ = ota2.solve(offset2 - q2, 1.0)
+    island = q1 - b_in * vin - x1_charge
+    load1 = 1 + e + b_in + b
+    v1, error1 = ota1.solve(load1 * offset1 - island - (e + b) * vout_held, load1)
+    x1 = offset1 - error1
+    q1_next = (1 + e) * x1 - v1 - e * vout_held
+
+    # p2, Ccpl dumps into x2
+    vo, error2 = ota2.solve((1 + k) * offset2 - q2 + k * (v1 + v1_offset), 1 + k)
+    q2_next = offset2 - error2 - vo
+    return (q1_next, q2_next), vo + out_offset
+
+
+INPUTS = {"vin": 0, "x1": 1, "v1": 2, "out": 3, "os1": 4, "os2": 5}
+
+
+def period_map(k, b, e, b_in=None, gain1=math.inf, gain2=math.inf):
+    """charge_period with linear OTAs, as s[n+1] = A s + B w, vo[n] = C s + D w."""
     b_in = b if b_in is None else b_in
-    loss1 = 1 / gain1
-    loss2 = 1 / gain2
+    ota1, ota2 = LinearOta(gain1), LinearOta(gain2)
 
     def advance(state, inputs):
-        q1, q2 = state
-        vin, x1_charge, v1_offset, out_offset = inputs
-        vout_held = -q2 / (1 + loss2)
+        state, vo = charge_period(state, inputs, k, b, e, b_in, ota1, ota2)
+        return np.array(state), vo
 
-        # p1, Cin and Cfb join x1
-        island = q1 - b_in * vin - x1_charge
-        v1 = -(island + (e + b) * vout_held) / (1 + (1 + e + b_in + b) * loss1)
-        x1 = -v1 * loss1
-        q1_next = (1 + e) * x1 - v1 - e * vout_held
-
-        # p2, Ccpl dumps into x2
-        vo = -(q2 - k * (v1 + v1_offset)) / (1 + (1 + k) * loss2)
-        q2_next = -vo * (1 + loss2)
-        return np.array([q1_next, q2_next]), vo + out_offset
-
+    count = len(INPUTS)
     a = np.zeros((2, 2))
     c = np.zeros((1, 2))
     for j in range(2):
-        a[:, j], c[0, j] = advance(np.eye(2)[j], np.zeros(4))
-    bm = np.zeros((2, 4))
-    d = np.zeros((1, 4))
-    for j in range(4):
-        bm[:, j], d[0, j] = advance(np.zeros(2), np.eye(4)[j])
+        a[:, j], c[0, j] = advance(np.eye(2)[j], np.zeros(count))
+    bm = np.zeros((2, count))
+    d = np.zeros((1, count))
+    for j in range(count):
+        bm[:, j], d[0, j] = advance(np.zeros(2), np.eye(count)[j])
     return a, bm, c, d
-
-
-INPUTS = {"vin": 0, "x1": 1, "v1": 2, "out": 3}
 
 
 def pole_polynomial(k, b, e, gain1=math.inf, gain2=math.inf):
@@ -222,7 +242,7 @@ def f0_q_finite_gain(k, b, e, gain1, gain2, fclk=FCLK_HZ):
 def transfer(k, b, e, weights, b_in=None, gain1=math.inf, gain2=math.inf):
     """Numerator and denominator in z from a weighted sum of the inputs to vo."""
     a, bm, c, d = period_map(k, b, e, b_in, gain1, gain2)
-    column = np.zeros((4, 1))
+    column = np.zeros((len(INPUTS), 1))
     for name, weight in weights.items():
         column[INPUTS[name], 0] = weight
     num, den = signal.ss2tf(a, bm @ column, c, d @ column)
@@ -340,9 +360,15 @@ def mismatch_spread(units, sigma=None, draws=MISMATCH_DRAWS, seed=SEED):
 
 # SETTLING AND SIZING
 
-def ota2_loading(units, scale=1.0):
+def ota1_loading(caps):
+    """Feedback factor and output load of OTA1 in p1: C1 over the summing node, Ccpl and the v1 load."""
+    c1 = caps["c1"]
+    summing = caps["cin"] + caps["cfb"] + caps["cdamp"] + SUMMING_NODE_PF * 1e-12
+    return c1 / (c1 + summing), caps["ccpl"] + caps["cload1"] + c1 * summing / (c1 + summing)
+
+
+def ota2_loading(caps):
     """Feedback factor and output load of OTA2 in p2 and in p1."""
-    caps = capacitances(units, scale)
     node = SUMMING_NODE_PF * 1e-12
     adc = ADC_LOAD_PF * 1e-12
     c2 = caps["c2"]
@@ -354,11 +380,11 @@ def ota2_loading(units, scale=1.0):
     return {"beta_p2": beta_p2, "c_eff_p2": c_eff_p2, "beta_p1": beta_p1, "c_eff_p1": c_eff_p1}
 
 
-def ota_loads(units, scale=1.0):
+def ota_loads(caps):
     """(beta, C_eff) of each OTA in its transfer phase."""
-    ota2 = ota2_loading(units, scale)
+    ota2 = ota2_loading(caps)
     return {
-        "OTA1": (BETA1, C_EFF1_PF * 1e-12 * scale),
+        "OTA1": ota1_loading(caps),
         "OTA2": (ota2["beta_p2"], ota2["c_eff_p2"]),
     }
 
@@ -401,7 +427,7 @@ def design_tail(units, cap_multiplier=1.0):
     """Largest tail over corners and both OTAs, with the corner of the worst case."""
     worst = (0.0, None, None)
     for corner in CORNERS:
-        for name, (beta, c_eff) in ota_loads(units, corner.cap_scale * cap_multiplier).items():
+        for name, (beta, c_eff) in ota_loads(capacitances(units, corner.cap_scale * cap_multiplier)).items():
             tail = required_tail(corner, beta, c_eff)
             if tail > worst[0]:
                 worst = (tail, corner.name, name)
@@ -420,15 +446,13 @@ def cell_supply_current():
 
 # NOISE
 
-def noise_sources(units, corner, gamma=GAMMA, cap_multiplier=1.0):
+def noise_sources(caps, corner, gamma=GAMMA):
     """Each white sample source as (variance, point it is referred to, weights of the model inputs)."""
-    scale = corner.cap_scale * cap_multiplier
-    caps = capacitances(units, scale)
-    ratios = ratios_of(units)
+    ratios = ratios_of(caps)
     kt = BOLTZMANN * kelvin(corner)
     b_pair = ratios["b_in"] + ratios["b"]
-    ota2 = ota2_loading(units, scale)
-    beta1, c_eff1 = BETA1, C_EFF1_PF * 1e-12 * scale
+    ota2 = ota2_loading(caps)
+    beta1, c_eff1 = ota1_loading(caps)
     beta2, c_eff2 = ota2["beta_p2"], ota2["c_eff_p2"]
     beta2_held, c_eff2_held = ota2["beta_p1"], ota2["c_eff_p1"]
 
@@ -448,17 +472,18 @@ def noise_sources(units, corner, gamma=GAMMA, cap_multiplier=1.0):
     }
 
 
-def noise_gain(units, weights):
-    ratios = ratios_of(units)
+def noise_gain(caps, weights):
+    ratios = ratios_of(caps)
     num, den = transfer(ratios["k"], ratios["b"], ratios["e"], weights, b_in=ratios["b_in"])
     return power_gain_residue(num, den)
 
 
 def output_noise(units, corner, gamma=GAMMA, cap_multiplier=1.0):
     """rms contribution of each source at vout and the total, in V."""
+    caps = capacitances(units, corner.cap_scale * cap_multiplier)
     rows = {}
-    for name, (variance, _, weights) in noise_sources(units, corner, gamma, cap_multiplier).items():
-        rows[name] = math.sqrt(variance * noise_gain(units, weights))
+    for name, (variance, _, weights) in noise_sources(caps, corner, gamma).items():
+        rows[name] = math.sqrt(variance * noise_gain(caps, weights))
     rows["total"] = math.sqrt(sum(value ** 2 for value in rows.values()))
     return rows
 
@@ -670,7 +695,7 @@ def bench_integrator_load(units, scale=1.0):
     return caps["ccpl"] + c1 * summing / (c1 + summing)
 
 
-def predicted_settling(units, corner, figures):
+def predicted_settling(units, corner, figures, caps=None):
     """Per OTA: (gm, slew current, beta, C_eff, tau, 0.1 % settling) at the bias that the OTA receives.
 
     gm, the slew current and the bench crossover are taken at the block bias and scaled with the
@@ -681,7 +706,7 @@ def predicted_settling(units, corner, figures):
     slew = figures["islew_ua"] * 1e-6
     c_bench = bench_integrator_load(units, corner.cap_scale)
     beta_bench = 2 * math.pi * figures["fc_integrator_hz"] * c_bench / gm
-    loads = ota_loads(units, corner.cap_scale)
+    loads = ota_loads(capacitances(units, corner.cap_scale) if caps is None else caps)
     loads["OTA1"] = (beta_bench, loads["OTA1"][1])
     result = {}
     for name, (beta, c_eff) in loads.items():
@@ -739,14 +764,15 @@ def settling_section(units, runs, run_name):
 
 
 def noise_section(units, noise):
-    sources = noise_sources(units, CORNERS[0])
-    gains = {name: noise_gain(units, weights) for name, (_, _, weights) in sources.items()}
+    caps = capacitances(units)
+    sources = noise_sources(caps, CORNERS[0])
+    gains = {name: noise_gain(caps, weights) for name, (_, _, weights) in sources.items()}
     ratios = ratios_of(units)
     agreement = 0.0
     for name, (_, _, weights) in sources.items():
         num, den = transfer(ratios["k"], ratios["b"], ratios["e"], weights, ratios["b_in"])
         agreement = max(agreement, abs(power_gain_sum(num, den) / gains[name] - 1))
-    gain_v1 = noise_gain(units, {"v1": 1.0})
+    gain_v1 = noise_gain(caps, {"v1": 1.0})
     rows = [[name, point, f"{gains[name]:.2f}"] + [f"{noise[corner.name][name] * 1e6:.1f}" for corner in CORNERS]
             for name, (_, point, _) in sources.items()]
     rows.append(["total", "", ""] + [f"{noise[corner.name]['total'] * 1e6:.1f}" for corner in CORNERS])
@@ -785,8 +811,9 @@ def dynamic_range_section(units, noise):
     return [
         "## Dynamic range", "",
         f"The 1%-THD amplitude at {PASSBAND_HZ:.0f} Hz is taken as the output swing vag +/- {SWING_PEAK_V} V "
-        f"({SWING_PEAK_V / math.sqrt(2):.3f} V rms) at 1.08 V and ss_cold. This is a design assumption until "
-        "block simulations replace it, and it is used at every corner.", "",
+        f"({SWING_PEAK_V / math.sqrt(2):.3f} V rms) at 1.08 V and ss_cold, the planned swing, at every corner. "
+        "The noise here is white only. The model bench measures the swing from block runs and adds the OTAs' "
+        "flicker noise, and its dr is the one that the sign-off judges (see the datasheet).", "",
         table(["corner", "total noise (uV rms)", "dr_db", f"limit {DR_LIMIT_DB:.0f} dB",
                f"stretch {DR_STRETCH_DB:.0f} dB"],
               [[corner.name, f"{noise[corner.name]['total'] * 1e6:.1f}", f"{dr[corner.name]:.2f}",
@@ -802,7 +829,7 @@ def dynamic_range_section(units, noise):
 def sizing_section(units, tail, tail_corner, tail_ota):
     rows = []
     for corner in CORNERS:
-        for name, (beta, c_eff) in ota_loads(units, corner.cap_scale).items():
+        for name, (beta, c_eff) in ota_loads(capacitances(units, corner.cap_scale)).items():
             need = required_tail(corner, beta, c_eff)
             rows.append([corner.name, name, f"{transconductance(need, corner) * 1e6:.2f}", f"{need * 1e6:.3f}"])
     gm = transconductance(tail, next(corner for corner in CORNERS if corner.name == tail_corner))

@@ -156,7 +156,7 @@ def test_design_tail_is_the_worst_in_either_order(monkeypatch):
     units = budget.UNITS
     needs = {(corner.name, name): budget.required_tail(corner, beta, c_eff)
              for corner in budget.CORNERS
-             for name, (beta, c_eff) in budget.ota_loads(units, corner.cap_scale).items()}
+             for name, (beta, c_eff) in budget.ota_loads(budget.capacitances(units, corner.cap_scale)).items()}
     assert len(set(round(value, 15) for value in needs.values())) == len(needs)
     forward = budget.design_tail(units)
     monkeypatch.setattr(budget, "CORNERS", tuple(reversed(budget.CORNERS)))

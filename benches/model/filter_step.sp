@@ -1,0 +1,28 @@
+Short step response of the whole filter for the model's f0
+.include cells/echolp.spice
+.param tclk = {1/16384}
+.param trel = 20u
+.param tstep = {trel + 6*tclk + 0.25*tclk}
+.include benches/frame.sp
+
+* POWER-DOWN RELEASE
+vpd pdsrc 0 pwl(0 {vdd} {trel} {vdd} {trel+20n} 0)
+rpd pdsrc pd 1k
+
+* FILTER AND ADC SAMPLING CAPACITOR
+xdut vdd 0 vin vout vag iref clk pd echolp
+xcadc vout 0 cap_cmim w=36.5u l=36.5u
+
+* 100 MV STEP FROM THE PREVIOUS STAGE
+* The step comes two periods after the reset opens, and 26 samples of the ring follow it.
+vin insrc 0 pwl(0 {vdd/2} {tstep} {vdd/2} {tstep+1u} {vdd/2+0.1})
+rin insrc vin 10k
+
+.control
+save v(clk) v(vin) v(vout) v(vag) v(xdut.rst)
+tran 0.2u 2m 0 1u uic
+set wr_singlescale
+set wr_vecnames
+wrdata step.dat v(clk) v(vin) v(vout) v(vag) v(xdut.rst)
+.endc
+.end

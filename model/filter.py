@@ -1,0 +1,232 @@
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from model import budget
+from model.measure import band_power, thd
+
+# PARAMETERS
+
+CAPACITOR = re.compile(r"^x(\w+?)(?:_\d+)?\s+(\S+)\s+(\S+)\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u\s*$", re.IGNORECASE)
+CAP_SECTION = re.compile(r"^\.lib\s+(\S*cornerCAP\.lib)\s+(\w+)\s*$", re.IGNORECASE | re.MULTILINE)
+CAP_AREA = re.compile(r"^\.param\s+cap_carea\s*=\s*([\d.eE+*-]+)\s*$", re.IGNORECASE | re.MULTILINE)
+CAP_MODEL = re.compile(r"^\.model\s+cmim_core\s+C\s*\((.*)\)", re.IGNORECASE | re.MULTILINE)
+FILTER_CAPACITORS = ("cin", "cfb", "ccpl", "c1", "c2", "cdamp", "cload1")
+
+SETTLE_AVAILABLE_S = (budget.HALF_PERIOD_US - budget.DEAD_TIME_US) * 1e-6
+PASSBAND_CYCLES = 25  # 25 cycles of 200 Hz are exactly 2048 clock periods
+RECORD_PERIODS = 2048
+SETTLE_PERIODS = 600  # eight ring time constants of 2Q/w0
+NOISE_LOW_HZ = 1.0
+NOISE_HIGH_HZ = budget.FCLK_HZ / 2
+NOISE_STEP_HZ = 0.25
+
+
+class ModelError(Exception):
+    pass
+
+
+# CAPACITORS
+
+@dataclass
+class Capacitors:
+    """Unit instances of each capacitor of the filter, in F, at one corner."""
+    units: dict  # name: array of the instance values
+
+    def totals(self):
+        return {name: float(np.sum(values)) for name, values in self.units.items()}
+
+    def drawn(self, rng, sigma_um=budget.AREA_SIGMA_UM, unit_area_um2=None):
+        """A mismatch draw: each instance moves by sigma / sqrt(area in um2), as the kit draws cap_cmim."""
+        area = budget.UNIT_W_UM * budget.UNIT_L_UM if unit_area_um2 is None else unit_area_um2
+        return Capacitors({name: values * (1 + sigma_um / math.sqrt(area) * rng.standard_normal(len(values)))
+                           for name, values in self.units.items()})
+
+
+def kit_capacitance(header, kit_root=None):
+    """Area (F/um2) and perimeter (F/um) terms of cap_cmim at the corner that the header selects."""
+    text = Path(header).read_text()
+    match = CAP_SECTION.search(text)
+    if not match:
+        raise ModelError(f"{header}: no cornerCAP.lib section")
+    library, section = Path(match.group(1)), match.group(2)
+    if not library.is_absolute():
+        library = Path(header).parent / library
+    if kit_root is not None:
+        library = Path(kit_root) / library.name
+    lines = library.read_text().splitlines()
+    try:
+        start = next(i for i, line in enumerate(lines) if re.match(rf"^\.lib\s+{section}\s*$", line, re.IGNORECASE))
+    except StopIteration:
+        raise ModelError(f"{library}: no section {section}") from None
+    body = re.split(r"^\.endl", "\n".join(lines[start:start + 20]), flags=re.IGNORECASE | re.MULTILINE)[0]
+    area = CAP_AREA.search(body)
+    if not area or not re.fullmatch(r"[\d.eE+-]+(\*[\d.eE+-]+)*", area.group(1)):
+        raise ModelError(f"{library}: section {section} sets no plain cap_carea")
+    area_value = math.prod(float(factor) for factor in area.group(1).split("*"))
+    model = CAP_MODEL.search((library.parent / "capacitors_mod.lib").read_text())
+    perimeter = re.search(r"CJSW\s*=\s*([\d.eE+-]+)", model.group(1)) if model else None
+    if not perimeter:
+        raise ModelError(f"{library.parent / 'capacitors_mod.lib'}: no CJSW of cmim_core")
+    return area_value, float(perimeter.group(1))
+
+
+def read_capacitors(netlist, area_f_um2, perimeter_f_um):
+    """Every cap_cmim of the filter core, grouped by instance name, with the kit's area and perimeter terms."""
+    units = {}
+    for line in Path(netlist).read_text().splitlines():
+        match = CAPACITOR.match(line.strip())
+        if not match and re.search(r"\scap_cmim\b", line, re.IGNORECASE) and not line.lstrip().startswith("*"):
+            raise ModelError(f"{netlist}: a cap_cmim line that is not read: {line.strip()}")
+        if match:
+            width, length = float(match.group(4)), float(match.group(5))
+            value = area_f_um2 * width * length + perimeter_f_um * 2 * (width + length)
+            units.setdefault(match.group(1).lower(), []).append(value)
+    missing = [name for name in FILTER_CAPACITORS if name not in units]
+    if missing:
+        raise ModelError(f"{netlist}: no {', '.join(missing)}")
+    return Capacitors({name: np.array(units[name]) for name in FILTER_CAPACITORS})
+
+
+# OTA
+
+class CurveOta:
+    """An OTA by its static curve: output (about vag) against the input error that holds it.
+
+    The curve is taken along a swept target t with error = t - output, so v + load * error is
+    t load - (load - 1) v, which rises with t for any load of 1 or more. Solving for the output is
+    then two interpolations, and the ends are extended along their last segments.
+    """
+
+    def __init__(self, target, output):
+        self.target = np.asarray(target, dtype=float)
+        self.output = np.asarray(output, dtype=float)
+        if len(self.target) < 3 or self.target.shape != self.output.shape:
+            raise ModelError("a static curve needs three or more points of target and output")
+        if np.any(np.diff(self.target) <= 0):
+            raise ModelError("the static curve's target must increase")
+
+    def error(self, target):
+        return target - extend(target, self.target, self.output)
+
+    def solve(self, drive, load):
+        drives = load * self.target - (load - 1) * self.output
+        if np.any(np.diff(drives) <= 0):
+            raise ModelError("the static curve falls, so its output is not unique")
+        target = extend(drive, drives, self.target)
+        output = extend(target, self.target, self.output)
+        return output, target - output
+
+    def gain(self):
+        """Small-signal gain about the output nearest vag."""
+        slope = np.gradient(self.output, self.target)
+        centre = int(np.argmin(np.abs(self.output)))
+        incremental = slope[centre] / (1 - slope[centre])
+        if not incremental > 0:
+            raise ModelError("the static curve has no gain at vag")
+        return float(incremental)
+
+
+def extend(x, xp, fp):
+    """np.interp with both ends carried on along their last segments."""
+    x = np.asarray(x, dtype=float)
+    y = np.interp(x, xp, fp)
+    low_slope = (fp[1] - fp[0]) / (xp[1] - xp[0])
+    high_slope = (fp[-1] - fp[-2]) / (xp[-1] - xp[-2])
+    y = np.where(x < xp[0], fp[0] + (x - xp[0]) * low_slope, y)
+    return np.where(x > xp[-1], fp[-1] + (x - xp[-1]) * high_slope, y)
+
+
+# SETTLING
+
+def settling_residual(tau, slew_time, available=SETTLE_AVAILABLE_S, accuracy=budget.SETTLE_ACCURACY):
+    """Error left at the end of a phase by a step that reaches accuracy after slew_time, as the budget has it."""
+    return accuracy * math.exp(-(available - slew_time) / tau)
+
+
+def settled_ratios(ratios, residual1, residual2):
+    """To first order a residual error eps scales b and b_in by (1 - eps1) and k by (1 - eps2)."""
+    return {"k": ratios["k"] * (1 - residual2), "b": ratios["b"] * (1 - residual1),
+            "b_in": ratios["b_in"] * (1 - residual1), "e": ratios["e"]}
+
+
+# LINEAR FIGURES
+
+def pole_pair(ratios, gain1, gain2):
+    """f0 and Q of the pole pair of one period's charge equations."""
+    a, _, _, _ = budget.period_map(ratios["k"], ratios["b"], ratios["e"], ratios["b_in"], gain1, gain2)
+    roots = np.linalg.eigvals(a)
+    if np.all(roots.imag == 0):
+        raise ModelError("the poles are real, so the filter does not ring")
+    f0, q = budget.f0_q(roots[np.argmax(roots.imag)])
+    return float(f0), float(q)
+
+
+def frequency_response(ratios, gain1, gain2, weights, freq):
+    if "vin" in weights and len(weights) > 1:
+        raise ModelError("vin waits a period on Cin, so it takes a response of its own")
+    num, den = budget.transfer(ratios["k"], ratios["b"], ratios["e"], weights, ratios["b_in"], gain1, gain2)
+    if "vin" in weights:
+        den = np.append(den, 0.0)
+    return budget.gain_at(num, den, np.asarray(freq, dtype=float))
+
+
+def noise_spectrum(caps, corner, ratios, gain1, gain2, gamma, flicker, freq):
+    """One-sided output power density (V^2/Hz) of each source over freq.
+
+    Each white source adds one sample a period, so its density is 2 variance / fclk through its transfer
+    function. The OTA flicker noise is slow against the clock and moves each summing node as an offset.
+    """
+    spectra = {}
+    for name, (variance, _, weights) in budget.noise_sources(caps, corner, gamma).items():
+        response = frequency_response(ratios, gain1, gain2, weights, freq)
+        spectra[name] = 2 * variance / budget.FCLK_HZ * np.abs(response) ** 2
+    for index in (1, 2):
+        response = frequency_response(ratios, gain1, gain2, {f"os{index}": 1.0}, freq)
+        spectra[f"OTA{index} flicker"] = flicker / np.asarray(freq) * np.abs(response) ** 2
+    return spectra
+
+
+def output_noise(spectra, freq, low=NOISE_LOW_HZ, high=NOISE_HIGH_HZ):
+    """rms of each source and of their sum from low to high."""
+    rows = {name: math.sqrt(band_power(freq, psd, low, high)) for name, psd in spectra.items()}
+    rows["total"] = math.sqrt(sum(value ** 2 for value in rows.values()))
+    return rows
+
+
+def noise_frequencies(low=NOISE_LOW_HZ, high=NOISE_HIGH_HZ, step=NOISE_STEP_HZ):
+    return np.arange(low, high + step / 2, step)
+
+
+# LARGE SIGNAL
+
+def simulate(vin, ratios, ota1, ota2):
+    """vout at the end of each p2 for vin sampled each period; vin may hold a column for each run."""
+    vin = np.asarray(vin, dtype=float)
+    state = (np.zeros(vin.shape[1:]), np.zeros(vin.shape[1:]))
+    vout = np.empty_like(vin)
+    zero = np.zeros(vin.shape[1:])
+    for n in range(len(vin)):
+        state, vout[n] = budget.charge_period(state, (vin[n], zero, zero, zero, zero, zero), ratios["k"],
+                                              ratios["b"], ratios["e"], ratios["b_in"], ota1, ota2)
+    return vout
+
+
+def passband_distortion(levels, ratios, ota1, ota2, freq=budget.PASSBAND_HZ):
+    """THD and output amplitude of vout for a sine of each input level at freq."""
+    cycles = PASSBAND_CYCLES
+    if abs(freq * RECORD_PERIODS / budget.FCLK_HZ - cycles) > 1e-9:
+        raise ModelError(f"{RECORD_PERIODS} periods do not hold whole cycles of {freq:g} Hz")
+    n = np.arange(SETTLE_PERIODS + RECORD_PERIODS)
+    vin = np.sin(2 * np.pi * freq * n / budget.FCLK_HZ)[:, None] * np.asarray(levels, dtype=float)[None, :]
+    vout = simulate(vin, ratios, ota1, ota2)[SETTLE_PERIODS:]
+    results = [thd(vout[:, column], cycles) for column in range(vout.shape[1])]
+    return np.array([r[0] for r in results]), np.array([r[1] for r in results])
+
+
+def dynamic_range_db(amplitude, noise_rms):
+    return 20 * math.log10(amplitude / math.sqrt(2) / noise_rms)
+

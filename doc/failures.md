@@ -69,3 +69,15 @@ On the first extracted OTA the follower phase margin of the block bench at tt fe
 ## Filter benches slowed by the extracted OTA
 
 With the drawn OTA in every filter bench, signoff's extraction gives one device for every finger (about 150 MOS an OTA against 21 in the schematic). A settle run took more than three CPU minutes against about 80 s on the schematic, and a clean-clone run of CI had not finished the filter's configuration after 41 minutes, with the ten offset samples still running. Fix: make layout also writes Magic's extraction with parallel fingers merged into devices with m (layout/extract.tcl), and the filter's configuration simulates that netlist. The kit's model scales the mismatch of a device with m, so the spread of the fingers is kept. settle at ss_hot reads 11.42 us on it against 11.41 us on the extraction by finger, and the run took 96 s. signoff/ota.toml still checks the cell on signoff's own extraction.
+
+## Model bench: static curves beside the sine stages
+
+The first block deck of the model bench held the static-curve loops, the noise loop and the 26 sine stages in one circuit. Every point of the DC sweep then solved the sine stages too, whose summing nodes see only Cin, Cfb and a large resistor, so each operating point failed through gmin and source stepping and fell back on a transient one. The deck had not finished after ten minutes. Fix: the static curves and the noise loop are one deck (benches/model/ota_static.sp, about 2 s), and the sine stages another (benches/model/ota_sine.sp, about a minute at tt).
+
+## Model bench: sine stage moved by gate leakage
+
+With 1 Tohm across Cfb the output of every sine stage sat 28 mV above vag at tt (sine.dat at t = 0), because about 28 fA of gate leakage of the input pair flowed through it. The swing measured about that point is short on one side. Fix: 10 Gohm, a corner of 2.6 Hz, which leaves the 200 Hz stage gain within 0.01 % and the offset near 0.3 mV.
+
+## Model bench: sine levels short of 1 % THD at ff_hot
+
+The first grid of input levels stopped at 0.48 V. At ff_hot with 1.08 V the stage stayed under 1 % THD at that level, the swing was undecided and the model bench exited with an error (signoff sim of model at the four corners). Fix: 16 levels from 0.04 to 0.64 V at both supplies, low enough for an OTA whose swing has collapsed.
