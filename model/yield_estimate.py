@@ -1,4 +1,5 @@
 import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -127,7 +128,8 @@ def report(results, samples, run_name, draws=DRAWS):
         "# echolp yield estimate through the model", "",
         f"The model bench ran without its filter step ({run_name}) on {samples[corners[0]]} fixed-seed MOS "
         "mismatch samples at each corner, with the drawn OTA extracted. Each sample's static curves, noise and "
-        f"block figures then went through the model under {draws} draws of capacitor mismatch (numpy seed "
+        f"block figures then went through the model under {draws} draws of capacitor mismatch, "
+        f"{samples[corners[0]] * draws} cases a corner (numpy seed "
         f"{budget.SEED} plus the corner's index), every unit drawn on its own with sigma 1 % / sqrt(area in um2). "
         "Every figure here is a model estimate.", "",
         "| row | limit | " + " | ".join(corners) + " |",
@@ -152,7 +154,9 @@ def main(argv):
     except (YieldError, bench.BenchError, model.ModelError, budget.BudgetError, OSError, KeyError) as error:
         sys.stderr.write(f"yield: {error}\n")
         return 1
-    Path(argv[2]).write_text(report(results, samples, f"signoff sim model_blocks in {argv[1]}"))
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    run_name = f"signoff sim model_blocks in {argv[1]}" + (f" on commit {commit}" if commit else "")
+    Path(argv[2]).write_text(report(results, samples, run_name))
     return 0
 
 
