@@ -92,3 +92,38 @@ The whole filter, built and run at typical and at the corners, was measured with
      - low
      - The budget holds it once (V1_LOAD_PF), and the generator and the budget's OTA1 load both read it.
      - cells/make_top.py and model/budget.py.
+
+Review of the model
+===================
+
+The model bench was built and run at the four corners, with the drawn OTA extracted, and its figures were set beside the error budget's. Each finding below has its failing case, its severity, the fix and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The budget's dynamic range took the planned swing of 0.28 V and white noise only. The block runs give a 1 %-THD amplitude of 0.44 to 0.46 V at 1.08 V, and the OTAs' flicker noise adds 60 to 67 uV rms to about 230 to 260 uV of white noise.
+     - medium
+     - The model bench measures both at every corner, and its dr is the one that the sign-off judges. The budget keeps the planned swing and says so.
+     - The dr row; doc/yield.md.
+   * - M2
+     - The stretch dynamic range of 62 dB is missed at ss_hot and ff_hot (61.9 and 61.4 dB from the model), where the noise is highest.
+     - low
+     - Not changed. The row is a stretch goal, and the budget shows that 62 dB with margin needs capacitors about three times larger and about 18 uA.
+     - The dr_stretch row, printed.
+   * - M3
+     - No mis-size of the pMOS cascode bias diode collapses the swing without also cutting the OTA's gain at vag. At l = 100 um the swing's high side falls to 0.05 to 0.21 V and the gain to 38 to 73 dB.
+     - low
+     - The planted fault keeps that slip. It is aimed at dr, and the ota_gain row would catch it as well.
+     - The fault tests/faults/cascode_swing.patch in signoff/echolp.toml.
+   * - M4
+     - The model bench adds a 2 ms filter step and a minute of block runs at each corner, and its fault runs the bench again at every corner.
+     - medium
+     - The step is the shortest that leaves 26 samples of the ring after it. The block sine is kept outside the static-curve deck, whose sweep it slowed.
+     - doc/ci_time.md (measured times).

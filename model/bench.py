@@ -140,6 +140,7 @@ def parameters(folder, header, environment):
     freq, density = input_noise(folder)
     white, flicker = white_and_flicker(freq, density)
     return {
+        "stage_swing": sine_swings(folder),
         "corner": corner,
         "caps": totals,
         "curves": curves,
@@ -154,7 +155,10 @@ def parameters(folder, header, environment):
 def evaluate(params, caps=None, swing=None):
     """The model's figures at one corner, for the nominal capacitors or a drawn set.
 
-    swing holds the 1 %-THD amplitudes at 1.08 V and at the corner's supply when they are known already.
+    The 1 %-THD amplitude is the smaller of the model's own, with the static curves in the charge equations,
+    and the OTA stage's. The static curves hold only the settled error of each phase, and an OTA with a
+    starved cascode distorts in the stage well before its settled error shows it. swing holds the model's
+    amplitudes at 1.08 V and at the corner's supply when they are known already.
     """
     caps = params["caps"] if caps is None else caps
     corner, curves = params["corner"], params["curves"]
@@ -187,9 +191,13 @@ def evaluate(params, caps=None, swing=None):
         "residual1": residual1,
         "residual2": residual2,
         "noise": noise,
-        "swing_v": swing["low"],
-        "swing_corner_v": swing["corner"],
-        "dr_db": model.dynamic_range_db(swing["low"], noise["total"]),
+        "swing_model_v": swing["low"],
+        "swing_model_corner_v": swing["corner"],
+        "swing_block_v": params["stage_swing"]["low"],
+        "swing_block_corner_v": params["stage_swing"]["corner"],
+        "swing_v": min(swing["low"], params["stage_swing"]["low"]),
+        "swing_corner_v": min(swing["corner"], params["stage_swing"]["corner"]),
+        "dr_db": model.dynamic_range_db(min(swing["low"], params["stage_swing"]["low"]), noise["total"]),
     }
 
 
@@ -200,7 +208,8 @@ def recorded(folder):
     curves = {name: model.CurveOta(curve["target"], curve["output"]) for name, curve in data["curves"].items()}
     params = {"corner": corner, "caps": data["caps"], "curves": curves, "block": data["block"],
               "settling": {name: tuple(values) for name, values in data["settling"].items()},
-              "white": data["white"], "flicker": data["flicker"], "gamma": data["gamma"]}
+              "white": data["white"], "flicker": data["flicker"], "gamma": data["gamma"],
+              "stage_swing": data["stage_swing"]}
     return params, data["figures"]
 
 
@@ -216,6 +225,7 @@ def record(params, figures, folder):
         "white": params["white"],
         "flicker": params["flicker"],
         "gamma": params["gamma"],
+        "stage_swing": params["stage_swing"],
         "settling": {name: list(values) for name, values in params["settling"].items()},
         "curves": {name: {"target": curve.target.tolist(), "output": curve.output.tolist()}
                    for name, curve in curves.items()},
@@ -228,7 +238,7 @@ def record(params, figures, folder):
 def main(argv):
     parser = argparse.ArgumentParser(description="The filter model at one sign-off corner.")
     parser.add_argument("--blocks-only", action="store_true",
-                        help="run the OTA blocks and the model, without the block sine and the filter step")
+                        help="run the OTA blocks and the model, without the filter step")
     args = parser.parse_args(argv[1:])
     try:
         environment = {name: os.environ[name] for name in
@@ -241,15 +251,13 @@ def main(argv):
     try:
         simulate("static", folder, header, netlist)
         simulate("block", folder, header, netlist)
+        simulate("sine", folder, header, netlist)
         params = parameters(folder, header, environment)
         figures = evaluate(params)
         if not args.blocks_only:
-            simulate("sine", folder, header, netlist)
-            swings = sine_swings(folder)
             simulate("step", folder, header, netlist)
             step_f0_hz, step_q = step_f0(folder)
-            figures.update({"swing_block_v": swings["low"], "swing_block_corner_v": swings["corner"],
-                            "step_f0_hz": step_f0_hz, "step_q": step_q,
+            figures.update({"step_f0_hz": step_f0_hz, "step_q": step_q,
                             "f0_error_pct": (figures["f0_hz"] / step_f0_hz - 1) * 100})
         record(params, figures, folder)
     except (BenchError, MeasureError, model.ModelError, budget.BudgetError, ringfit.FitError, OSError) as error:

@@ -21,12 +21,20 @@ def uniform_record(time, values, start, stop, points):
 
 
 def harmonics(record, cycles, count=9):
-    """Amplitudes of the fundamental and its harmonics up to count, from a record of whole cycles."""
+    """Amplitudes of the fundamental and its harmonics up to count, from a record of whole cycles.
+
+    A least-squares fit with a constant and a straight line beside the harmonics, because a stage whose
+    DC level still drifts over the record would otherwise spread the drift over every harmonic.
+    """
     record = np.asarray(record, dtype=float)
     if record.ndim != 1 or len(record) < 2 * cycles * (count + 1):
         raise MeasureError(f"a record of {record.size} samples cannot hold {count} harmonics of {cycles} cycles")
-    spectrum = np.fft.rfft(record - np.mean(record)) * 2 / len(record)
-    return np.abs(spectrum[cycles * np.arange(1, count + 1)])
+    phase = 2 * np.pi * cycles * np.arange(len(record)) / len(record)
+    columns = [np.ones(len(record)), np.linspace(-0.5, 0.5, len(record))]
+    for order in range(1, count + 1):
+        columns += [np.cos(order * phase), np.sin(order * phase)]
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), record, rcond=None)
+    return np.hypot(coefficients[2::2], coefficients[3::2])
 
 
 def thd(record, cycles, count=9):
@@ -38,9 +46,11 @@ def thd(record, cycles, count=9):
 
 
 def level_at_distortion(levels, distortions, target=0.01):
-    """Level at which the distortion first rises through target, interpolated on log distortion.
+    """Level at which the distortion rises through target, interpolated on log distortion.
 
-    levels must increase. A grid that never crosses the target leaves the level undecided.
+    levels must increase. The search starts at the least distortion, because at the lowest levels the
+    simulator's own error (tens of microvolts of harmonics) can read as a falling distortion. A grid that
+    never crosses the target above that point leaves the level undecided.
     """
     levels = np.asarray(levels, dtype=float)
     distortions = np.asarray(distortions, dtype=float)
@@ -50,9 +60,10 @@ def level_at_distortion(levels, distortions, target=0.01):
         raise MeasureError("levels must increase")
     if not np.all(np.isfinite(distortions)) or np.any(distortions <= 0):
         raise MeasureError("a distortion is not a positive number")
-    if distortions[0] >= target:
-        raise MeasureError(f"the distortion is {distortions[0]:.3g} at the lowest level, {levels[0]:g}")
-    above = np.nonzero(distortions >= target)[0]
+    least = int(np.argmin(distortions))
+    if distortions[least] >= target:
+        raise MeasureError(f"the distortion is {distortions[least]:.3g} or more at every level")
+    above = least + np.nonzero(distortions[least:] >= target)[0]
     if len(above) == 0:
         raise MeasureError(f"the distortion stays under {target:g} up to {levels[-1]:g}")
     upper = above[0]

@@ -52,13 +52,13 @@ def sample_folders(run, bench_name="model_blocks"):
 def sample_figures(folder, rng, draws=DRAWS):
     """Model figures of one OTA mismatch sample under draws of capacitor mismatch.
 
-    The 1%-THD amplitudes come from the run's own model with nominal capacitors, because a unit's
+    The model's 1%-THD amplitudes come from the run itself, with nominal capacitors, because a unit's
     0.14 % of mismatch moves the loop ratios far less than the OTA's static curve moves the swing.
     """
     params, recorded = bench.recorded(folder)
     area, perimeter = model.kit_capacitance(Path(folder) / "header.spice")
     units = model.read_capacitors(bench.TOP, area, perimeter)
-    swing = {"low": recorded["swing_v"], "corner": recorded["swing_corner_v"]}
+    swing = {"low": recorded["swing_model_v"], "corner": recorded["swing_model_corner_v"]}
     settle_us = max(values[5] for values in params["settling"].values()) * 1e6
     figures = []
     for _ in range(draws):
@@ -137,6 +137,7 @@ def report(results, samples, run_name, draws=DRAWS):
     ]
     lines += ["| " + " | ".join(cells) + " |" for cells in table + [overall]]
     lines += [
+        "", "The 1%-THD amplitude in dr is the smaller of the model's and the OTA stage's, as in the model bench.",
         "", "The settling figure is the model's single-pole-and-slew prediction from the block figures. The "
         "settle bench has measured 1.3 to 1.9 times longer (see the error budget), so the settling column shows "
         "the model's margin, not the transistors'.",

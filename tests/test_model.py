@@ -136,6 +136,12 @@ def test_thd_sees_a_doubled_harmonic():
     assert doubled / nominal == pytest.approx(math.hypot(0.006, 0.0015) / math.hypot(0.003, 0.0015), rel=1e-9, abs=0)
 
 
+def test_thd_ignores_a_drift():
+    record = tone(1024, 2, 0.4, {2: (0.004, 0.3)})
+    drift = np.linspace(0, 0.002, 1024)
+    assert measure.thd(record + drift, 2)[0] == pytest.approx(0.01, rel=1e-9, abs=0)
+
+
 def test_thd_record_too_short():
     with pytest.raises(measure.MeasureError):
         measure.thd(tone(79, 4, 0.3, {}), 4)
@@ -170,6 +176,11 @@ def test_level_of_an_exponential_distortion():
 ])
 def test_level_interpolates_on_log_distortion(distortions, expected):
     assert measure.level_at_distortion([1.0, 2.0], distortions) == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+def test_level_starts_above_the_simulator_floor():
+    level = measure.level_at_distortion([1, 2, 3, 4], [0.02, 0.004, 0.002, 0.02])
+    assert level == pytest.approx(3 + math.log(5) / math.log(10), rel=1e-12, abs=0)
 
 
 def test_level_takes_the_first_crossing():
@@ -556,3 +567,22 @@ def test_drawn_capacitors():
     ratio = first.units["c2"] / nominal.units["c2"]
     assert np.mean(ratio) == pytest.approx(1.0, abs=5e-5)
     assert np.std(ratio) == pytest.approx(0.01 / math.sqrt(49), rel=0.02, abs=0)
+
+
+# SWING IN DR
+
+def synthetic_params(stage_low, stage_corner):
+    corner = budget.CORNERS[0]
+    settling = {"OTA1": (0, 0, 0, 0, 1e-6, 8e-6), "OTA2": (0, 0, 0, 0, 1e-6, 8e-6)}
+    return {"corner": corner, "caps": budget.capacitances(budget.UNITS), "settling": settling,
+            "curves": {name: linear_ota(5000.0) for name in ("ota1", "ota2", "ota1_low", "ota2_low")},
+            "gamma": 3.5, "flicker": 1e-11, "stage_swing": {"low": stage_low, "corner": stage_corner}}
+
+
+@pytest.mark.parametrize("model_low, stage_low", [(0.45, 0.30), (0.30, 0.45)])
+def test_dr_takes_the_smaller_swing(model_low, stage_low):
+    figures = bench.evaluate(synthetic_params(stage_low, 0.5), swing={"low": model_low, "corner": 0.6})
+    assert figures["swing_v"] == 0.30
+    assert figures["swing_corner_v"] == 0.5
+    assert figures["dr_db"] == pytest.approx(20 * math.log10(0.30 / math.sqrt(2) / figures["noise"]["total"]),
+                                             rel=1e-12, abs=0)

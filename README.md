@@ -57,7 +57,7 @@ The drawn OTA takes 10754 um2 and carries 914 fF of wiring. The project's rule s
 
 ## Tools
 
-The project needs ngspice, Magic and netgen, the IHP SG13G2 PDK under PDK_ROOT, Python 3 with the packages of requirements.txt (the klayout package among them), GNU make, and `signoff`, the sign-off command installed on the machine. make installs the Python packages into the Python that it runs before its first Python step, so `make step` and `make test` work from a fresh clone. On a machine without make, install it first (`apt-get install make`, as .ci/run does).
+The project needs ngspice, Magic and netgen, the IHP SG13G2 PDK under PDK_ROOT, Python 3 with the packages of requirements.txt (klayout and matplotlib among them), GNU make, and `signoff`, the sign-off command installed on the machine. make installs the Python packages into the Python that it runs before its first Python step, so `make step` and `make test` work from a fresh clone. On a machine without make, install it first (`apt-get install make`, as .ci/run does).
 
 `signoff run signoff/echolp.toml` runs every bench of the filter at the corners of the specification, with the mismatch samples, and judges every row. `signoff run signoff/ota.toml` checks the drawn OTA (DRC, LVS, extraction) and its gain row. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every unmet figure and every part not built yet.
 
@@ -74,8 +74,10 @@ The project needs ngspice, Magic and netgen, the IHP SG13G2 PDK under PDK_ROOT, 
 | `make blocks` | runs the block benches at the four sign-off corners |
 | `make crossings` | runs the shortest benches at crossings of the specification's ranges and writes doc/crossings.md |
 | `make settle-mc-hot` | runs the 30 settling mismatch samples at ss_hot |
+| `make yield` | runs the model's blocks on 30 mismatch samples a corner and writes the yield estimate, doc/yield.md |
+| `make plots` | runs step, sine and the model at tt and draws the datasheet's plots and the OTA layout into doc/ |
 
-A corner other than tt is chosen with `make step CORNER=ss_cold`. The last three targets are outside CI, and their results are recorded in doc/.
+A corner other than tt is chosen with `make step CORNER=ss_cold`. The last five targets are outside CI, and their results are recorded in doc/.
 
 ## Layout of the repository
 
@@ -84,10 +86,10 @@ A corner other than tt is chosen with `make step CORNER=ss_cold`. The last three
 | cells/ | one hand-written SPICE subcircuit a block (ota, bias, clkgen, tgate), and the generated top netlist with its generator |
 | benches/ | ngspice decks of the filter, the block benches under blocks/, and the measurement scripts |
 | layout/ | the Magic Tcl script of the OTA core and the rule script |
-| model/ | the error budget |
+| model/ | the error budget, the filter model with its command bench, the yield estimate and the plot script |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners and the script that records them |
 | tests/ | pytest cases, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | the error budget, the design review, the design failures, the crossings, the CI time and the OTA layout plot |
+| doc/ | the datasheet with its plots, the error budget, the yield estimate, the design review, the design failures, the crossings and the CI time |
 
 The reference documents are "Micropower Switched-Capacitor Circuits" (E. Vittoz) and a lecture on switched-capacitor circuits (P. Hasler). Neither is in the repository.

@@ -79,13 +79,13 @@ The last column compares the settle bench (run signoff sim of ota_block and sett
 
 | corner | OTA | bias (nA) | gm (uS) | slew current (uA) | beta | C_eff (pF) | tau (us) | predicted (us) | settle bench (us) | bench / predicted |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | OTA1 | 250 | 35.4 | 1.43 | 0.439 | 14.00 | 0.90 | 6.59 | 8.83 | 1.34 |
+| tt | OTA1 | 250 | 35.4 | 1.43 | 0.439 | 14.04 | 0.90 | 6.61 | 8.83 | 1.34 |
 | tt | OTA2 | 150 | 21.2 | 0.86 | 0.657 | 6.93 | 0.50 | 3.96 | 6.93 | 1.75 |
-| ss_cold | OTA1 | 250 | 37.1 | 1.03 | 0.440 | 15.40 | 0.95 | 7.48 | 10.05 | 1.34 |
+| ss_cold | OTA1 | 250 | 37.1 | 1.03 | 0.440 | 15.43 | 0.95 | 7.50 | 10.05 | 1.34 |
 | ss_cold | OTA2 | 150 | 22.2 | 0.62 | 0.658 | 7.40 | 0.51 | 4.59 | 8.52 | 1.86 |
-| ss_hot | OTA1 | 250 | 30.8 | 0.97 | 0.440 | 15.40 | 1.14 | 8.72 | 11.42 | 1.31 |
+| ss_hot | OTA1 | 250 | 30.8 | 0.97 | 0.440 | 15.43 | 1.14 | 8.74 | 11.42 | 1.31 |
 | ss_hot | OTA2 | 150 | 18.5 | 0.58 | 0.658 | 7.40 | 0.61 | 5.27 | 8.90 | 1.69 |
-| ff_hot | OTA1 | 250 | 32.5 | 1.40 | 0.437 | 12.60 | 0.89 | 6.41 | 9.31 | 1.45 |
+| ff_hot | OTA1 | 250 | 32.5 | 1.40 | 0.437 | 12.64 | 0.89 | 6.43 | 9.31 | 1.45 |
 | ff_hot | OTA2 | 150 | 19.5 | 0.84 | 0.655 | 6.45 | 0.51 | 3.96 | 6.48 | 1.64 |
 
 The slew current is the smaller of the currents that the OTA sources and sinks with its pair fully steered (islew_up_ua and islew_down_ua of ota_block). At the slow corners the OTA sources well below its fold current, because the slew clamp does not supply the whole deficit of the collapsing fold node, and a rising v1 slews for the first microseconds of its transfer.
@@ -104,53 +104,53 @@ Every switched capacitor adds a sample of variance 2 kT / C per period at its in
 
 An OTA of excess factor gamma has an input noise density of 4 gamma kT / gm, and its closed loop has a noise bandwidth of beta gm / (4 C_eff). The sample left on its load then has a variance of gamma kT / (beta C_eff) at the output and gamma kT beta / C_eff at the summing node (compare Vittoz, eq. 5.11). Taking gamma kT / C_eff at the summing node would overstate the OTA noise by 1 / beta. The charge that Cin and Cfb carry off x1 (or Ccpl off x2) stays in the loop, while the rest of the output error is seen only by the capacitor that samples it. OTA2 is sampled twice, through Ccpl at the end of p2 and through Cfb at the end of p1. No capacitor samples OTA1 in p2.
 
-Each white source reaches vout through its own transfer function from the state equations, and its power gain is the sum of the squared impulse response (Vittoz, eq. 6.2 and 6.4). The residue formula and a summed impulse response of 100000 samples agree within 9e-13. The power gain is 5.60 from the input and 4.68 from v1. The output samples hold all the noise folded into 0 to 8192 Hz, so the integrated output noise from 1 Hz to 8192 Hz equals the total sampled variance. The table uses gamma = 3.5.
+Each white source reaches vout through its own transfer function from the state equations, and its power gain is the sum of the squared impulse response (Vittoz, eq. 6.2 and 6.4). The residue formula and a summed impulse response of 100000 samples agree within 2e-12. The power gain is 5.60 from the input and 4.68 from v1. The output samples hold all the noise folded into 0 to 8192 Hz, so the integrated output noise from 1 Hz to 8192 Hz equals the total sampled variance. The table uses gamma = 3.5.
 
 | source | referred to | power gain | tt (uV rms) | ss_cold (uV rms) | ss_hot (uV rms) | ff_hot (uV rms) |
 |---|---|---|---|---|---|---|
 | Cin kT/C | vin | 5.60 | 86.6 | 78.8 | 88.3 | 97.6 |
 | Cfb kT/C | vin | 5.60 | 86.6 | 78.8 | 88.3 | 97.6 |
 | Ccpl kT/C | v1 | 4.68 | 79.1 | 71.9 | 80.6 | 89.2 |
-| OTA1 in p1 | x1 | 33.88 | 124.3 | 113.0 | 126.7 | 140.1 |
+| OTA1 in p1 | x1 | 34.15 | 124.1 | 112.9 | 126.6 | 139.9 |
 | OTA2 in p2 | x2 | 6.75 | 96.4 | 89.0 | 99.7 | 106.7 |
 | OTA2 in p1 | x2 | 6.15 | 97.1 | 89.2 | 100.0 | 108.1 |
-| total |  |  | 235.4 | 215.0 | 241.0 | 264.0 |
+| total |  |  | 235.3 | 215.0 | 240.9 | 263.9 |
 
 | gamma | tt total (uV rms) | ss_cold total (uV rms) | ss_hot total (uV rms) | ff_hot total (uV rms) |
 |---|---|---|---|---|
-| 3.0 | 224.8 | 205.3 | 230.1 | 252.2 |
-| 3.5 | 235.4 | 215.0 | 241.0 | 264.0 |
-| 4.0 | 245.5 | 224.3 | 251.5 | 275.3 |
+| 3.0 | 224.7 | 205.2 | 230.0 | 252.1 |
+| 3.5 | 235.3 | 215.0 | 240.9 | 263.9 |
+| 4.0 | 245.5 | 224.3 | 251.4 | 275.2 |
 
 ## Dynamic range
 
-The 1%-THD amplitude at 200 Hz is taken as the output swing vag +/- 0.28 V (0.198 V rms) at 1.08 V and ss_cold. This is a design assumption until block simulations replace it, and it is used at every corner.
+The 1%-THD amplitude at 200 Hz is taken as the output swing vag +/- 0.28 V (0.198 V rms) at 1.08 V and ss_cold, the planned swing, at every corner. The noise here is white only. The model bench measures the swing from block runs and adds the OTAs' flicker noise, and its dr is the one that the sign-off judges (see the datasheet).
 
 | corner | total noise (uV rms) | dr_db | limit 56 dB | stretch 62 dB |
 |---|---|---|---|---|
-| tt | 235.4 | 58.50 | pass | fail |
-| ss_cold | 215.0 | 59.28 | pass | fail |
-| ss_hot | 241.0 | 58.29 | pass | fail |
-| ff_hot | 264.0 | 57.50 | pass | fail |
+| tt | 235.3 | 58.50 | pass | fail |
+| ss_cold | 215.0 | 59.29 | pass | fail |
+| ss_hot | 240.9 | 58.29 | pass | fail |
+| ff_hot | 263.9 | 57.50 | pass | fail |
 
-The stretch goal needs every capacitor and OTA load except the ADC and the summing nodes 3.05 times larger (129 pF of units instead of 42 pF). The OTAs would then need a tail of 5.68 uA each and the filter would draw 17.7 uA.
+The stretch goal needs every capacitor and OTA load except the ADC and the summing nodes 3.05 times larger (129 pF of units instead of 42 pF). The OTAs would then need a tail of 5.65 uA each and the filter would draw 17.6 uA.
 
 ## Sizing and current
 
-The OTA is sized for 0.1% settling of a 200 mV step in 10 us. The input pair is in weak inversion with gm = I / (n UT) per transistor and n = 1.3, so the pair transconductance is the tail over 2 n UT. The OTA slews at its tail current. The worst case is OTA1 at ss_hot, where the pair needs 24.21 uS from a tail of 1.861 uA.
+The OTA is sized for 0.1% settling of a 200 mV step in 10 us. The input pair is in weak inversion with gm = I / (n UT) per transistor and n = 1.3, so the pair transconductance is the tail over 2 n UT. The OTA slews at its tail current. The worst case is OTA1 at ss_hot, where the pair needs 24.41 uS from a tail of 1.877 uA.
 
 | corner | OTA | gm needed (uS) | tail needed (uA) |
 |---|---|---|---|
-| tt | OTA1 | 22.11 | 1.487 |
+| tt | OTA1 | 22.33 | 1.502 |
 | tt | OTA2 | 7.59 | 0.510 |
-| ss_cold | OTA1 | 24.44 | 1.496 |
+| ss_cold | OTA1 | 24.63 | 1.508 |
 | ss_cold | OTA2 | 8.20 | 0.502 |
-| ss_hot | OTA1 | 24.21 | 1.861 |
+| ss_hot | OTA1 | 24.41 | 1.877 |
 | ss_hot | OTA2 | 7.97 | 0.613 |
-| ff_hot | OTA1 | 19.81 | 1.523 |
+| ff_hot | OTA1 | 20.06 | 1.542 |
 | ff_hot | OTA2 | 6.97 | 0.536 |
 
-At a bias of 200 nA the OTA cell has a tail of 44 units of 50 nA (2.20 uA, 1.18 times the need) and fold sources of 29 units (1.45 uA a side). The margin covers the slope factor and the drain-induced shifts that the weak-inversion estimate leaves out, and it keeps the non-dominant poles of the fold and the mirror above the follower crossover. The output branches carry what the fold sources leave over from the tail. The bias cell gives OTA1 250 nA and OTA2 150 nA, because the settle bench found OTA1 the slower one, and every branch of an OTA scales with its bias. The supply current of the cells follows.
+At a bias of 200 nA the OTA cell has a tail of 44 units of 50 nA (2.20 uA, 1.17 times the need) and fold sources of 29 units (1.45 uA a side). The margin covers the slope factor and the drain-induced shifts that the weak-inversion estimate leaves out, and it keeps the non-dominant poles of the fold and the mirror above the follower crossover. The output branches carry what the fold sources leave over from the tail. The bias cell gives OTA1 250 nA and OTA2 150 nA, because the settle bench found OTA1 the slower one, and every branch of an OTA scales with its bias. The supply current of the cells follows.
 
 | branch | current at 200 nA (uA) |
 |---|---|

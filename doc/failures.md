@@ -81,3 +81,7 @@ With 1 Tohm across Cfb the output of every sine stage sat 28 mV above vag at tt 
 ## Model bench: sine levels short of 1 % THD at ff_hot
 
 The first grid of input levels stopped at 0.48 V. At ff_hot with 1.08 V the stage stayed under 1 % THD at that level, the swing was undecided and the model bench exited with an error (signoff sim of model at the four corners). Fix: 16 levels from 0.04 to 0.64 V at both supplies, low enough for an OTA whose swing has collapsed.
+
+## Model: static curves miss a starved cascode
+
+With the planted cascode fault (pMOS cascode bias diode at l = 100 um) the model's own 1%-THD amplitude hardly moved (0.448 V at tt against 0.453 V, signoff sim of model at the four corners on the patched copy), while the OTA stage's fell to 0.35 V at tt and 0.12 V at ff_hot. The static curve holds only the settled error of each phase, and inside the filter's loop that error is divided by the loop gain at 200 Hz, so a settled error of 9 mV at 0.4 V still gave under 1% THD. The same run read f0 1.18% off the transistors at ss_hot, where the faulted OTA1 has 39 dB of gain. Fix: dr takes the smaller of the model's amplitude and the OTA stage's, and both are printed. Without the fault the model's amplitude is the smaller at every corner, so dr does not move.
