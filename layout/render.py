@@ -4,8 +4,8 @@ import os
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import klayout.lay as lay
+from rules import RuleError, open_cell
 
 WIDTH_PX = 800
 MARGIN = 0.02  # of the cell's larger side, on every side
@@ -29,16 +29,10 @@ def layer_properties():
 
 
 def render(gds, png, cell_name):
-    if not os.path.isfile(gds):
-        raise RenderError(f"no layout file {gds}")
-    layout = db.Layout()
     try:
-        layout.read(gds)
-    except RuntimeError as error:
-        raise RenderError(f"cannot read {gds}: {str(error).splitlines()[0]}")
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise RenderError(f"{gds} has no cell {cell_name}")
+        _, cell = open_cell(gds, cell_name)
+    except RuleError as error:
+        raise RenderError(str(error)) from error
     box = cell.dbbox()
     if box.empty():
         raise RenderError(f"cell {cell_name} of {gds} is empty")

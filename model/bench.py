@@ -23,7 +23,6 @@ DECKS = {
     "step": "benches/model/filter_step.sp",
 }
 BLOCK_FIGURES = ("gain_db", "gm_us", "islew_ua", "fc_integrator_hz")
-SUPPLY_LOW_V = 1.08
 SINE_LEVELS_V = np.round(np.arange(0.04, 0.641, 0.04), 3)  # the stage copies, at 1.08 V and at the corner's supply
 SINE_START_S = 0.5e-3
 SINE_STOP_S = 10.5e-3  # two cycles of 200 Hz

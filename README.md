@@ -32,28 +32,31 @@ The non-inverting inputs of both OTAs sit at vag, and the plates of each switche
 
 ## Results
 
-Figures marked "sign-off run" come from the clean-clone run of CI (`make test`, commit d8efca1). A second clean-clone run on commit d497243 gave every figure again within 0.01 of the values shown. The filter's benches there simulate the drawn OTA from its extraction, with parallel fingers merged (layout/extract.tcl), and the bias, clkgen and tgate cells from their schematics with estimated wire loads. signoff labels such rows "met on the schematic", because some cells are still schematic. The OTA's own configuration judges the extraction of the drawn cell alone. dr is the error budget's estimate (`make budget`, doc/budget.md), since the model bench is not built yet. Corners are given in the order tt, ss_cold, ss_hot, ff_hot.
+Every figure below comes from the clean-clone run of CI (`make test` with an empty HOME, commit 8808d0e), which ended SIGNOFF PASS for both configurations and exit 0 after 44 minutes. The filter's benches simulate the drawn OTA from its extraction, with parallel fingers merged (layout/extract.tcl), and the bias, clkgen and tgate cells from their schematics with estimated wire loads. signoff labels such rows "met on the schematic", because some cells are still schematic. The OTA's own configuration judges the extraction of the drawn cell alone. dr and model_f0 come from the model bench, whose parameters are block runs at the same corner on the same netlists. Corners are given in the order tt, ss_cold, ss_hot, ff_hot. doc/datasheet.md holds the full table and the plots.
 
 | Figure | Limit | Value | Corner | From |
 |---|---|---|---|---|
-| f0 from the step response | 1396.8 to 1483.2 Hz | 1440.1, 1440.1, 1440.0, 1439.9 Hz | all four | extracted OTA, sign-off run |
-| Q from the step response | 17.28 to 21.12 | 19.07, 19.05, 19.02, 19.05 | all four | extracted OTA, sign-off run |
-| DC gain from the step response | -0.25 to 0.25 dB | 0.0000, -0.0000, -0.0001, 0.0009 dB | all four | extracted OTA, sign-off run |
-| gain of a 200 Hz sine | -0.33 to 0.67 dB | 0.173 dB | tt | extracted OTA, sign-off run |
-| OTA DC gain, worse OTA | at least 64 dB | 75.2, 74.6, 73.2, 75.4 dB | all four | extracted OTA, sign-off run |
-| OTA phase margin, worst OTA and phase | at least 60 deg | 71.3, 73.3, 72.5, 68.7 deg | all four | extracted OTA, sign-off run |
-| settling of a 200 mV step to 0.1%, slower OTA | at most 15 us | 8.83, 10.05, 11.42, 9.31 us | all four | extracted OTA, sign-off run |
-| supply current, iref included | at most 8 uA | 6.87 uA | tt | extracted OTA, sign-off run |
-| OTA DC gain, 30 mismatch samples | at least 64 dB in each | 73.36 to 75.10 dB | ss_cold | extracted OTA, sign-off run |
-| settling, 30 mismatch samples | at most 15 us in each | 9.77 to 10.60 us | ss_cold | extracted OTA, sign-off run |
-| ring after the reset opens (own row) | at most 10 mV | 2.92, 4.70, 2.56, 0.37 mV | all four | extracted OTA, sign-off run |
-| output offset, stretch | -10 to 10 mV, mean and 3 sigma | -1.80 to 5.98 mV, 10 samples | ss_cold | extracted OTA, sign-off run |
-| drawn OTA gain (ota_block, OTA alone) | at least 64 dB | 73.36 dB worst | ss_hot | extracted layout, OTA sign-off run |
-| drawn OTA DRC, LVS | clean, match | no violation, 21 devices and 6 ports match | | extracted layout, OTA sign-off run |
-| dynamic range | at least 56 dB | 58.5, 59.3, 58.3, 57.5 dB | all four | model, error budget |
-| dynamic range, stretch | at least 62 dB | not met (as above) | | model, error budget |
+| f0 from the step response | 1396.8 to 1483.2 Hz | 1440.1, 1440.1, 1440.0, 1439.9 Hz | all four | extracted OTA |
+| Q from the step response | 17.28 to 21.12 | 19.07, 19.06, 19.02, 19.04 | all four | extracted OTA |
+| DC gain from the step response | -0.25 to 0.25 dB | 0.0000, -0.0001, -0.0001, 0.0009 dB | all four | extracted OTA |
+| gain of a 200 Hz sine | -0.33 to 0.67 dB | 0.173 dB | tt | extracted OTA |
+| OTA DC gain, worse OTA | at least 64 dB | 75.2, 74.6, 73.2, 75.4 dB | all four | extracted OTA |
+| OTA phase margin, worst OTA and phase | at least 60 deg | 71.3, 73.3, 72.5, 68.7 deg | all four | extracted OTA |
+| settling of a 200 mV step to 0.1%, slower OTA | at most 15 us | 8.83, 10.05, 11.42, 9.31 us | all four | extracted OTA |
+| supply current, iref included | at most 8 uA | 6.87 uA | tt | extracted OTA |
+| OTA DC gain, 30 mismatch samples | at least 64 dB in each | 73.36 to 75.10 dB | ss_cold | extracted OTA |
+| settling, 30 mismatch samples | at most 15 us in each | 9.77 to 10.60 us | ss_cold | extracted OTA |
+| dynamic range | at least 56 dB | 62.37, 63.12, 61.92, 61.38 dB | all four | model |
+| model f0 against the transistor step | -1 to 1 % | 0.003, 0.002, 0.003, 0.016 % | all four | model and extracted OTA |
+| ring after the reset opens (own row) | at most 10 mV | 2.92, 4.70, 2.56, 0.38 mV | all four | extracted OTA |
+| dynamic range, stretch | at least 62 dB | missed at ss_hot and ff_hot (as above) | all four | model |
+| output offset, stretch | -10 to 10 mV, mean and 3 sigma | -1.80 to 5.98 mV, 10 samples | ss_cold | extracted OTA |
+| drawn OTA gain (ota_block, OTA alone) | at least 64 dB | 73.36 dB worst | ss_hot | extracted layout |
+| drawn OTA DRC, LVS | clean, match | no violation, 21 devices and 6 ports match | | extracted layout |
 
-The drawn OTA takes 10754 um2 and carries 914 fF of wiring. The project's rule script finds every N+ area within 8.03 um of a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. On small test layouts the kit's KLayout deck gave no marker for a 0.2 um gap between two 0.4 um Metal1 lines, only beside a narrow one, and it runs TM2.bR only among the recommended rules. The rule script therefore measures the space between two wide lines as well, and TM2.bR always. Settling holds the 13.5 us aim everywhere it was run, the 30 mismatch samples at ss_hot included (doc/failures.md). The crossings of the specification's ranges are recorded in doc/crossings.md. signoff/pending lists what is open.
+Each planted fault failed its row in the same run: the cascode swing fault read dr 49.42 dB at ff_hot (model), the cascode bias diode fault and the missing tap via failed ota_gain and LVS in the OTA's configuration. The noise in dr is an estimate from .noise plus kT/C. The yield estimate through the model is in doc/yield.md.
+
+The drawn OTA takes 10754 um2 and carries 914 fF of wiring. The project's rule script finds every N+ area within 8.03 um of a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. On small test layouts the kit's KLayout deck gave no marker for a 0.2 um gap between two 0.4 um Metal1 lines, only beside a narrow one, and it runs TM2.bR only among the recommended rules. The rule script therefore measures the space between two wide lines as well, and TM2.bR always. Settling holds the 13.5 us aim everywhere it was run, the 30 mismatch samples at ss_hot included (doc/failures.md). The crossings of the specification's ranges are recorded in doc/crossings.md. signoff/pending is empty: every binding row is met, and the stretch dynamic range, which gates nothing, is missed at ss_hot and ff_hot. The fully differential version that is to follow the specification is not started.
 
 ## Tools
 

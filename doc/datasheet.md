@@ -30,31 +30,31 @@ The output vout is sampled by the ADC at the end of p2, once a clock period. Aft
 
 ## Figures
 
-Corners are given in the order tt, ss_cold, ss_hot, ff_hot. "Extracted OTA" means the filter with the drawn OTA from its extraction (parallel fingers merged) and the bias, clkgen and tgate cells from their schematics with estimated wire loads.
+Corners are given in the order tt, ss_cold, ss_hot, ff_hot. "Extracted OTA" means the filter with the drawn OTA from its extraction (parallel fingers merged) and the bias, clkgen and tgate cells from their schematics with estimated wire loads; signoff labels such rows "met on the schematic". "CI, commit 8808d0e" is a run of .ci/run (`make test`) on a clean clone with an empty HOME, which ended SIGNOFF PASS for both configurations. With the planted cascode fault the same run read dr 59.14, 62.35, 57.19 and 49.42 dB, so the dr row failed at ff_hot and the fault was caught.
 
 | Figure | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| f0 from the step response | 1396.8 to 1483.2 Hz | 1440.1, 1440.1, 1440.0, 1439.9 Hz | all four | extracted OTA | CI, commit d497243 |
-| Q from the step response | 17.28 to 21.12 | 19.07, 19.05, 19.02, 19.05 | all four | extracted OTA | CI, commit d497243 |
-| DC gain from the step response | -0.25 to 0.25 dB | 0.0000, -0.0000, -0.0001, 0.0009 dB | all four | extracted OTA | CI, commit d497243 |
-| gain of a 200 Hz sine | -0.33 to 0.67 dB | 0.173 dB | tt | extracted OTA | CI, commit d497243 |
-| OTA DC gain, worse OTA | at least 64 dB | 75.2, 74.6, 73.2, 75.4 dB | all four | extracted OTA | CI, commit d497243 |
-| OTA phase margin, worst OTA and phase | at least 60 deg | 71.3, 73.3, 72.5, 68.7 deg | all four | extracted OTA | CI, commit d497243 |
-| settling of a 200 mV step to 0.1 %, slower OTA | at most 15 us | 8.83, 10.05, 11.42, 9.31 us | all four | extracted OTA | CI, commit d497243 |
-| supply current, iref included | at most 8 uA | 6.87 uA | tt | extracted OTA | CI, commit d497243 |
-| OTA DC gain, 30 mismatch samples | at least 64 dB in each | 73.36 to 75.10 dB | ss_cold | extracted OTA | CI, commit d497243 |
-| settling, 30 mismatch samples | at most 15 us in each | 9.77 to 10.60 us | ss_cold | extracted OTA | CI, commit d497243 |
-| ring after the reset opens | at most 10 mV | 2.92, 4.70, 2.56, 0.37 mV | all four | extracted OTA | CI, commit d497243 |
-| output offset before trim, stretch | -10 to 10 mV, mean and 3 sigma | -1.80 to 5.98 mV, 10 samples | ss_cold | extracted OTA | CI, commit d497243 |
-| dynamic range | at least 56 dB | 62.38, 63.12, 61.92, 61.38 dB | all four | model | signoff sim of model at the four corners |
-| dynamic range, stretch | at least 62 dB | met at tt and ss_cold, missed at ss_hot and ff_hot (as above) | all four | model | signoff sim of model at the four corners |
-| model f0 against the transistor step | -1 to 1 % | 0.003, 0.002, 0.003, 0.016 % | all four | model and extracted OTA | signoff sim of model at the four corners |
-| 1 %-THD amplitude at 200 Hz, 1.08 V (the smaller of model and stage) | | 0.453, 0.457, 0.444, 0.446 V | all four | model | signoff sim of model at the four corners |
-| output noise, 1 Hz to 8192 Hz (estimate from .noise plus kT/C) | | 243.6, 225.8, 251.5, 269.2 uV rms | all four | model | signoff sim of model at the four corners |
-| OTA excess noise factor gamma | | 3.59, 3.68, 3.63, 3.50 | all four | extracted OTA, .noise | signoff sim of model at the four corners |
-| drawn OTA gain, OTA alone | at least 64 dB | 73.36 dB worst | ss_hot | extracted layout | CI, commit d497243 (OTA configuration) |
-| drawn OTA DRC and LVS | clean, match | no violation, 21 devices and 6 ports match | | extracted layout | CI, commit d497243 (OTA configuration) |
-| drawn OTA area | | 10754 um2 | | layout | CI, commit d497243 (OTA configuration) |
+| f0 from the step response | 1396.8 to 1483.2 Hz | 1440.1, 1440.1, 1440.0, 1439.9 Hz | all four | extracted OTA | CI, commit 8808d0e |
+| Q from the step response | 17.28 to 21.12 | 19.07, 19.06, 19.02, 19.04 | all four | extracted OTA | CI, commit 8808d0e |
+| DC gain from the step response | -0.25 to 0.25 dB | 0.0000, -0.0001, -0.0001, 0.0009 dB | all four | extracted OTA | CI, commit 8808d0e |
+| gain of a 200 Hz sine | -0.33 to 0.67 dB | 0.173 dB | tt | extracted OTA | CI, commit 8808d0e |
+| OTA DC gain, worse OTA | at least 64 dB | 75.2, 74.6, 73.2, 75.4 dB | all four | extracted OTA | CI, commit 8808d0e |
+| OTA phase margin, worst OTA and phase | at least 60 deg | 71.3, 73.3, 72.5, 68.7 deg | all four | extracted OTA | CI, commit 8808d0e |
+| settling of a 200 mV step to 0.1 %, slower OTA | at most 15 us | 8.83, 10.05, 11.42, 9.31 us | all four | extracted OTA | CI, commit 8808d0e |
+| supply current, iref included | at most 8 uA | 6.87 uA | tt | extracted OTA | CI, commit 8808d0e |
+| OTA DC gain, 30 mismatch samples | at least 64 dB in each | 73.36 to 75.10 dB | ss_cold | extracted OTA | CI, commit 8808d0e |
+| settling, 30 mismatch samples | at most 15 us in each | 9.77 to 10.60 us | ss_cold | extracted OTA | CI, commit 8808d0e |
+| ring after the reset opens | at most 10 mV | 2.92, 4.70, 2.56, 0.38 mV | all four | extracted OTA | CI, commit 8808d0e |
+| output offset before trim, stretch | -10 to 10 mV, mean and 3 sigma | -1.80 to 5.98 mV, 10 samples | ss_cold | extracted OTA | CI, commit 8808d0e |
+| dynamic range | at least 56 dB | 62.37, 63.12, 61.92, 61.38 dB | all four | model | CI, commit 8808d0e |
+| dynamic range, stretch | at least 62 dB | met at tt and ss_cold, missed at ss_hot and ff_hot (as above) | all four | model | CI, commit 8808d0e |
+| model f0 against the transistor step | -1 to 1 % | 0.003, 0.002, 0.003, 0.016 % | all four | model and extracted OTA | CI, commit 8808d0e |
+| 1 %-THD amplitude at 200 Hz, 1.08 V (the smaller of model and stage) | | 0.453, 0.457, 0.444, 0.446 V | all four | model | CI, commit 8808d0e |
+| output noise, 1 Hz to 8192 Hz (estimate from .noise plus kT/C) | | 243.6, 225.8, 251.5, 269.2 uV rms | all four | model | CI, commit 8808d0e |
+| OTA excess noise factor gamma | | 3.59, 3.68, 3.63, 3.50 | all four | extracted OTA, .noise | CI, commit 8808d0e |
+| drawn OTA gain, OTA alone | at least 64 dB | 75.65, 74.76, 73.36, 76.14 dB | all four | extracted layout | CI, commit 8808d0e, signoff/ota.toml |
+| drawn OTA DRC and LVS | clean, match | no violation, 21 devices and 6 ports match | | extracted layout | CI, commit 8808d0e, signoff/ota.toml |
+| drawn OTA area and wiring | | 10754 um2, 914 fF | | layout | CI, commit 8808d0e, signoff/ota.toml |
 
 ## Model
 
@@ -74,7 +74,7 @@ The dynamic range is the 1 %-THD amplitude of a 200 Hz sine at the output over t
 
 ## Curves
 
-All four plots come from `make plots` (model/plots.py and layout/render.py) at tt. The run is named under each plot.
+All four plots come from model/plots.py and layout/render.py (`make plots`) at tt, with the drawn OTA extracted. The step and sine benches ran on commit b6e4140 and the model bench on the code of commit 8808d0e. The cells and the step and sine decks are the same in both.
 
 ![Step response](step.png)
 
