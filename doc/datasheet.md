@@ -94,7 +94,7 @@ The drawn OTA core, 10754 um2, with a common-centroid input pair, dummies and su
 
 ## Yield
 
-`make yield` runs the model's blocks on 30 fixed-seed MOS mismatch samples at each corner and takes each through the model under ten draws of capacitor mismatch. Every binding row that the model estimates holds in all 300 cases at every corner. The stretch dynamic range holds in part at tt and ss_hot and fails at ff_hot. The table is in doc/yield.md, with the rows that the model does not estimate.
+`make yield` runs the model's blocks on 30 fixed-seed MOS mismatch samples at each corner and takes each through the model under ten draws of capacitor mismatch. In the run on commit 5e886a5 (45 minutes on six cores) every binding row that the model estimates held in all 300 cases at every corner, dr at 61.05 dB worst (ff_hot). The stretch dynamic range held in 97.7 % of the cases at tt, all at ss_cold, 22.3 % at ss_hot and none at ff_hot. The table is in doc/yield.md, with the rows that the model does not estimate.
 
 ## Not covered
 
