@@ -180,6 +180,8 @@ def evaluate(params, caps=None, swing=None):
             distortions, amplitudes = model.passband_distortion(MODEL_LEVELS_V, ratios, ota1, ota2)
             level = level_at_distortion(MODEL_LEVELS_V, distortions)
             swing[key] = float(np.interp(level, MODEL_LEVELS_V, amplitudes))
+    stage = params["stage_swing"]
+    amplitude = {key: min(swing[key], stage[key]) for key in ("low", "corner")}
     return {
         "f0_hz": f0,
         "q": q,
@@ -192,11 +194,11 @@ def evaluate(params, caps=None, swing=None):
         "noise": noise,
         "swing_model_v": swing["low"],
         "swing_model_corner_v": swing["corner"],
-        "swing_block_v": params["stage_swing"]["low"],
-        "swing_block_corner_v": params["stage_swing"]["corner"],
-        "swing_v": min(swing["low"], params["stage_swing"]["low"]),
-        "swing_corner_v": min(swing["corner"], params["stage_swing"]["corner"]),
-        "dr_db": model.dynamic_range_db(min(swing["low"], params["stage_swing"]["low"]), noise["total"]),
+        "swing_block_v": stage["low"],
+        "swing_block_corner_v": stage["corner"],
+        "swing_v": amplitude["low"],
+        "swing_corner_v": amplitude["corner"],
+        "dr_db": model.dynamic_range_db(amplitude["low"], noise["total"]),
     }
 
 
