@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import ringfit
-from model import budget
+from model import budget, equations
 from model import filter as model
 from model.measure import MeasureError, excess_factor, level_at_distortion, thd, uniform_record, white_and_flicker
 
@@ -123,8 +123,8 @@ def step_f0(folder):
 # MODEL
 
 def corner_of(environment, area_f_um2):
-    return budget.Corner(environment["SIGNOFF_CORNER"], float(environment["SIGNOFF_TEMP"]),
-                         area_f_um2 / (budget.CAP_AREA_FF_UM2 * 1e-15))
+    return equations.Corner(environment["SIGNOFF_CORNER"], float(environment["SIGNOFF_TEMP"]),
+                            area_f_um2 / (equations.CAP_AREA_FF_UM2 * 1e-15))
 
 
 def parameters(folder, header, environment):
@@ -135,7 +135,7 @@ def parameters(folder, header, environment):
     totals = caps.totals()
     curves = static_curves(folder)
     block = budget.read_figures(Path(folder) / "block.log", BLOCK_FIGURES)
-    settling = budget.predicted_settling(budget.UNITS, corner, block, caps=totals)
+    settling = equations.predicted_settling(caps.counts(), corner, block, caps=totals)
     freq, density = input_noise(folder)
     white, flicker = white_and_flicker(freq, density)
     return {
@@ -147,7 +147,7 @@ def parameters(folder, header, environment):
         "settling": settling,
         "white": white,
         "flicker": flicker,
-        "gamma": excess_factor(white, block["gm_us"] * 1e-6, budget.kelvin(corner)),
+        "gamma": excess_factor(white, block["gm_us"] * 1e-6, equations.kelvin(corner)),
     }
 
 
@@ -161,13 +161,13 @@ def evaluate(params, caps=None, swing=None):
     """
     caps = params["caps"] if caps is None else caps
     corner, curves = params["corner"], params["curves"]
-    residual1 = model.settling_residual(params["settling"]["OTA1"][4], params["settling"]["OTA1"][5])
-    residual2 = model.settling_residual(params["settling"]["OTA2"][4], params["settling"]["OTA2"][5])
-    ratios = model.settled_ratios(budget.ratios_of(caps), residual1, residual2)
+    residual1 = equations.settling_residual(params["settling"]["OTA1"][4], params["settling"]["OTA1"][5])
+    residual2 = equations.settling_residual(params["settling"]["OTA2"][4], params["settling"]["OTA2"][5])
+    ratios = equations.settled_ratios(equations.ratios_of(caps), residual1, residual2)
     gain1, gain2 = curves["ota1"].gain(), curves["ota2"].gain()
     f0, q = model.pole_pair(ratios, gain1, gain2)
     dc = model.frequency_response(ratios, gain1, gain2, {"vin": 1.0}, 0.0)
-    passband = model.frequency_response(ratios, gain1, gain2, {"vin": 1.0}, budget.PASSBAND_HZ)
+    passband = model.frequency_response(ratios, gain1, gain2, {"vin": 1.0}, equations.PASSBAND_HZ)
 
     freq = model.noise_frequencies()
     spectra = model.noise_spectrum(caps, corner, ratios, gain1, gain2, params["gamma"], params["flicker"], freq)
@@ -198,14 +198,14 @@ def evaluate(params, caps=None, swing=None):
         "swing_block_corner_v": stage["corner"],
         "swing_v": amplitude["low"],
         "swing_corner_v": amplitude["corner"],
-        "dr_db": model.dynamic_range_db(amplitude["low"], noise["total"]),
+        "dr_db": equations.dynamic_range_db(amplitude["low"], noise["total"]),
     }
 
 
 def recorded(folder):
     """parameters() again from a run's model.json and header, without simulating."""
     data = json.loads((Path(folder) / "model.json").read_text())
-    corner = budget.Corner(data["corner"], data["temp_c"], data["cap_scale"])
+    corner = equations.Corner(data["corner"], data["temp_c"], data["cap_scale"])
     curves = {name: model.CurveOta(curve["target"], curve["output"]) for name, curve in data["curves"].items()}
     params = {"corner": corner, "caps": data["caps"], "curves": curves, "block": data["block"],
               "settling": {name: tuple(values) for name, values in data["settling"].items()},
@@ -261,7 +261,8 @@ def main(argv):
             figures.update({"step_f0_hz": step_f0_hz, "step_q": step_q,
                             "f0_error_pct": (figures["f0_hz"] / step_f0_hz - 1) * 100})
         record(params, figures, folder)
-    except (BenchError, MeasureError, model.ModelError, budget.BudgetError, ringfit.FitError, OSError) as error:
+    except (BenchError, MeasureError, model.ModelError, budget.BudgetError, equations.EquationError, ringfit.FitError,
+            OSError) as error:
         sys.stderr.write(f"model: {error}\n")
         return 1
 

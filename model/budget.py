@@ -1,38 +1,39 @@
 import math
 import re
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy import optimize, signal
+from scipy import optimize
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import equations  # noqa: E402
+from model.equations import (  # noqa: E402
+    ADC_LOAD_PF, BLOCK_BIAS_NA, CAP_AREA_FF_UM2, CAP_PERIMETER_FF_UM, FCLK_HZ, KT_C_SOURCES, OTA_BIAS_NA,
+    PASSBAND_HZ, SETTLE_ACCURACY, SETTLE_STEP_V, UNIT_L_UM, UNIT_W_UM, Corner, EquationError, capacitances,
+    check_sides, f0_q_finite_gain, f0_q_of_ratios, gain_at, noise_gain, noise_sources, ota_loads, output_swing,
+    plate_area_um2, power_gain_sum, predicted_settling, ratios_of, sampled_noise, settled_ratios,
+    settling_residual, settling_time, solve_ratios, thermal_voltage, transfer, unit_area_term, unit_capacitance,
+    unit_perimeter_term, unit_sigma, vin_transfer)
+
+# The ring fit's tests and the measurement code take these from the budget.
+from model.equations import BOLTZMANN, closed_form_polynomial  # noqa: E402, F401
 
 # PARAMETERS
 
-FCLK_HZ = 16384.0
 F0_TARGET_HZ = 1440.0
 Q_TARGET = 19.2
 F0_LIMIT = 0.03  # relative
 Q_LIMIT = 0.10  # relative
 K_RATIO = 0.5
 PUBLISHED_RATIOS = (0.5000, 0.6427, 0.05672)  # k, b, e of the section 6 example
-PASSBAND_HZ = 200.0
 
 PLAN_UNITS = {"cin": 83, "cfb": 83, "ccpl": 83, "c1": 141, "c2": 166, "cdamp": 8}  # start of the search
 UNIT_SEARCH_SPAN = 3  # units either side of the ideal count
 UNITS = {"cin": 83, "cfb": 83, "ccpl": 83, "c1": 139, "c2": 169, "cdamp": 8}  # search result, used by the cells
-
-UNIT_W_UM = 7.0
-UNIT_L_UM = 7.0
-CAP_AREA_FF_UM2 = 1.5
-CAP_PERIMETER_FF_UM = 0.040
-AREA_SIGMA_UM = 0.01  # relative sigma of the area term times sqrt(area in um2)
+UNITS_FD = dict(UNITS)  # per side
 MISMATCH_DRAWS = 10000
 SEED = 20240
-
-ADC_LOAD_PF = 2.0
-SUMMING_NODE_PF = 0.4  # x2 input pair and switch junctions, estimate
-V1_LOAD_PF = 2.0  # fixed cap_cmim from v1 to vss for OTA1 phase margin in p2
 
 GAMMAS = (3.0, 3.5, 4.0)
 GAMMA = 3.5
@@ -41,10 +42,13 @@ SWING_PEAK_V = 0.28  # 1%-THD at 200 Hz, 1.08 V, ss_cold
 DR_LIMIT_DB = 56.0
 DR_STRETCH_DB = 62.0
 
-HALF_PERIOD_US = 30.5
-DEAD_TIME_US = 1.0
-SETTLE_STEP_V = 0.2
-SETTLE_ACCURACY = 1e-3
+SIDES_FD = 2
+DR_FD_TARGET_DB = 63.0
+
+# echolp on the model bench, clean-clone CI run on commit 8808d0e
+MODEL_DR_DB = {"tt": 62.37, "ss_cold": 63.12, "ss_hot": 61.92, "ff_hot": 61.38}
+MODEL_FLICKER_V = (60e-6, 67e-6)  # OTA flicker at vout, rms, lowest and highest over the corners
+
 SETTLE_DESIGN_US = 10.0
 SETTLE_LIMIT_US = 15.0
 SLOPE_FACTOR = 1.3
@@ -57,23 +61,12 @@ CELL_FOLD_UNITS = 29  # each side
 CELL_TAIL_UA = CELL_TAIL_UNITS * UNIT_CURRENT_UA
 CELL_FOLD_UA = CELL_FOLD_UNITS * UNIT_CURRENT_UA
 OUTPUT_BRANCH_RATIO = (2 * CELL_FOLD_UA - CELL_TAIL_UA) / CELL_TAIL_UA  # both output branches, relative to the tail
-BLOCK_BIAS_NA = 200.0  # bias current of the OTA cell in the ota_block bench, where its unit counts hold
-OTA_BIAS_NA = {"OTA1": 250.0, "OTA2": 150.0}  # from the bias cell; every OTA branch scales with it
 OTA_BIAS_BRANCH_UA = 0.2 + 6 * UNIT_CURRENT_UA  # at 200 nA: the reference, the tail reference of 4 units, two cascode branches
 BIAS_BRANCH_RATIO = OTA_BIAS_BRANCH_UA / CELL_TAIL_UA
+REPLICA_UNITS = 4  # fold units of the ota_fd sink replica; 3 return through tail units, 1 through the sink
+REPLICA_BRANCH_RATIO = REPLICA_UNITS * UNIT_CURRENT_UA / CELL_TAIL_UA
 IREF_UA = 0.1
 CLKGEN_UA = 0.031  # clkgen_block at tt, schematic
-
-BOLTZMANN = 1.380649e-23
-ELECTRON = 1.602176634e-19
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    temp_c: float
-    cap_scale: float  # cap_carea and cap_cpara factor
-
 
 CORNERS = (
     Corner("tt", 27.0, 1.0),
@@ -81,223 +74,6 @@ CORNERS = (
     Corner("ss_hot", 70.0, 1.1),
     Corner("ff_hot", 70.0, 0.9),
 )
-
-
-def kelvin(corner):
-    return corner.temp_c + 273.15
-
-
-def thermal_voltage(corner):
-    return BOLTZMANN * kelvin(corner) / ELECTRON
-
-
-# UNIT CAPACITOR
-
-def unit_area_term(scale=1.0):
-    return CAP_AREA_FF_UM2 * UNIT_W_UM * UNIT_L_UM * 1e-15 * scale
-
-
-def unit_perimeter_term(scale=1.0):
-    return CAP_PERIMETER_FF_UM * 2 * (UNIT_W_UM + UNIT_L_UM) * 1e-15 * scale
-
-
-def unit_capacitance(scale=1.0):
-    return unit_area_term(scale) + unit_perimeter_term(scale)
-
-
-def unit_sigma():
-    """Relative sigma of one unit's area term."""
-    return AREA_SIGMA_UM / math.sqrt(UNIT_W_UM * UNIT_L_UM)
-
-
-def capacitances(units, scale=1.0):
-    """The filter's capacitors from unit counts, with the fixed v1 load (cload1)."""
-    caps = {name: count * unit_capacitance(scale) for name, count in units.items()}
-    caps["cload1"] = V1_LOAD_PF * 1e-12 * scale
-    return caps
-
-
-def ratios_of(units):
-    return {
-        "k": units["ccpl"] / units["c2"],
-        "b": units["cfb"] / units["c1"],
-        "b_in": units["cin"] / units["c1"],
-        "e": units["cdamp"] / units["c1"],
-    }
-
-
-# POLES
-
-def target_pole(f0, q, fclk=FCLK_HZ):
-    omega = 2 * math.pi * f0
-    s = complex(-omega / (2 * q), omega * math.sqrt(1 - 1 / (4 * q * q)))
-    return np.exp(s / fclk)
-
-
-def solve_ratios(f0, q, k, fclk=FCLK_HZ):
-    """b and e that place the poles at f0 and q for a given k."""
-    z = target_pole(f0, q, fclk)
-    r, theta = abs(z), np.angle(z)
-    e = (1 - r * r) / k
-    b = (2 - 2 * r * math.cos(theta) - k * e) / k
-    return b, e
-
-
-def closed_form_polynomial(k, b, e):
-    return np.array([1.0, k * b + k * e - 2, 1 - k * e])
-
-
-class LinearOta:
-    """An OTA of finite DC gain: its input sits at v / gain for an output v."""
-
-    def __init__(self, gain=math.inf):
-        self.loss = 0.0 if math.isinf(gain) else 1 / gain
-
-    def solve(self, drive, load):
-        """Output v and input error that meet v + load * error(v) = drive."""
-        output = drive / (1 + load * self.loss)
-        return output, output * self.loss
-
-
-def charge_period(state, inputs, k, b, e, b_in, ota1, ota2):
-    """Charge equations of one clock period, in units of C1 on the x1 island and of C2 on the x2 island.
-
-    The state is the charge of the x1 island (C1 and Cdamp plates) and of the x2 island (C2 plate). The
-    inputs are vin (sampled in the previous p2), a charge into x1 in p1 (as a step of v1), an offset of
-    the v1 value that Ccpl samples, an offset of the vout sample alone, and each OTA's input offset. Each
-    summing node sits at the OTA's offset less the input error that its output needs.
-    """
-    q1, q2 = state
-    vin, x1_charge, v1_offset, out_offset, offset1, offset2 = inputs
-
-    # p1, OTA2 holds vout while Cin and Cfb join x1
-    vout_held, _ = ota2.solve(offset2 - q2, 1.0)
-    island = q1 - b_in * vin - x1_charge
-    load1 = 1 + e + b_in + b
-    v1, error1 = ota1.solve(load1 * offset1 - island - (e + b) * vout_held, load1)
-    x1 = offset1 - error1
-    q1_next = (1 + e) * x1 - v1 - e * vout_held
-
-    # p2, Ccpl dumps into x2
-    vo, error2 = ota2.solve((1 + k) * offset2 - q2 + k * (v1 + v1_offset), 1 + k)
-    q2_next = offset2 - error2 - vo
-    return (q1_next, q2_next), vo + out_offset
-
-
-INPUTS = {"vin": 0, "x1": 1, "v1": 2, "out": 3, "os1": 4, "os2": 5}
-
-
-def period_map(k, b, e, b_in=None, gain1=math.inf, gain2=math.inf):
-    """charge_period with linear OTAs, as s[n+1] = A s + B w, vo[n] = C s + D w."""
-    b_in = b if b_in is None else b_in
-    ota1, ota2 = LinearOta(gain1), LinearOta(gain2)
-
-    def advance(state, inputs):
-        state, vo = charge_period(state, inputs, k, b, e, b_in, ota1, ota2)
-        return np.array(state), vo
-
-    count = len(INPUTS)
-    a = np.zeros((2, 2))
-    c = np.zeros((1, 2))
-    for j in range(2):
-        a[:, j], c[0, j] = advance(np.eye(2)[j], np.zeros(count))
-    bm = np.zeros((2, count))
-    d = np.zeros((1, count))
-    for j in range(count):
-        bm[:, j], d[0, j] = advance(np.zeros(2), np.eye(count)[j])
-    return a, bm, c, d
-
-
-def pole_polynomial(k, b, e, gain1=math.inf, gain2=math.inf):
-    a, _, _, _ = period_map(k, b, e, gain1=gain1, gain2=gain2)
-    return np.poly(a)
-
-
-def poles(k, b, e, gain1=math.inf, gain2=math.inf):
-    return np.roots(pole_polynomial(k, b, e, gain1, gain2))
-
-
-def f0_q(pole, fclk=FCLK_HZ):
-    """f0 and Q of a z-plane pole (arrays welcome)."""
-    s = fclk * np.log(np.asarray(pole, dtype=complex))
-    return np.abs(s) / (2 * np.pi), np.abs(s) / (2 * np.abs(s.real))
-
-
-def f0_q_of_ratios(k, b, e, fclk=FCLK_HZ):
-    """Closed-form f0 and Q, vectorized over arrays of ratios."""
-    k, b, e = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (k, b, e)))
-    half_sum = (k * b + k * e - 2) / 2
-    product = 1 - k * e
-    pole = -half_sum + 1j * np.sqrt((product - half_sum ** 2).astype(complex))
-    return f0_q(pole, fclk)
-
-
-def f0_q_finite_gain(k, b, e, gain1, gain2, fclk=FCLK_HZ):
-    roots = poles(k, b, e, gain1, gain2)
-    return f0_q(roots[np.argmax(roots.imag)], fclk)
-
-
-# TRANSFER FUNCTIONS
-
-def transfer(k, b, e, weights, b_in=None, gain1=math.inf, gain2=math.inf):
-    """Numerator and denominator in z from a weighted sum of the inputs to vo."""
-    a, bm, c, d = period_map(k, b, e, b_in, gain1, gain2)
-    column = np.zeros((len(INPUTS), 1))
-    for name, weight in weights.items():
-        column[INPUTS[name], 0] = weight
-    num, den = signal.ss2tf(a, bm @ column, c, d @ column)
-    return np.atleast_1d(np.squeeze(num)), den
-
-
-def vin_transfer(k, b, e, b_in=None, gain1=math.inf, gain2=math.inf):
-    """vin[n] to vo[n], with the period that vin waits on Cin."""
-    num, den = transfer(k, b, e, {"vin": 1.0}, b_in, gain1, gain2)
-    return num, np.append(den, 0.0)
-
-
-def gain_at(num, den, freq, fclk=FCLK_HZ):
-    z = np.exp(2j * np.pi * freq / fclk)
-    return np.polyval(num, z) / np.polyval(den, z)
-
-
-def impulse_response(num, den, length):
-    impulse = np.zeros(length)
-    impulse[0] = 1.0
-    num = np.trim_zeros(np.asarray(num, dtype=float), "f")
-    den = np.asarray(den, dtype=float)
-    lag = len(den) - len(num)
-    return signal.lfilter(np.concatenate([np.zeros(lag), num]), den, impulse)
-
-
-def power_gain_sum(num, den, length=100000):
-    """Sum of the squared impulse response."""
-    return float(np.sum(impulse_response(num, den, length) ** 2))
-
-
-def z_power(order):
-    return np.concatenate([[1.0], np.zeros(order)])
-
-
-def power_gain_residue(num, den):
-    """Sum of squares of the impulse response of num/den from the residues
-    of H(z) H(1/z) / z inside the unit circle (simple poles only)."""
-    num = np.trim_zeros(np.asarray(num, dtype=float), "f")
-    den = np.trim_zeros(np.asarray(den, dtype=float), "f")
-    m, n = len(num) - 1, len(den) - 1
-    upper = np.polymul(num, num[::-1])
-    lower = np.polymul(den, den[::-1])
-    if n > m:
-        upper = np.polymul(upper, z_power(n - m - 1))
-    else:
-        lower = np.polymul(lower, z_power(m - n + 1))
-    while abs(upper[-1]) == 0 and abs(lower[-1]) == 0:
-        upper, lower = upper[:-1], lower[:-1]
-    slope = np.polyder(lower)
-    total = 0.0
-    for pole in np.roots(lower):
-        if abs(pole) < 1:
-            total += np.polyval(upper, pole) / np.polyval(slope, pole)
-    return float(np.real(total))
 
 
 # ROUNDING TO UNITS
@@ -360,48 +136,9 @@ def mismatch_spread(units, sigma=None, draws=MISMATCH_DRAWS, seed=SEED):
 
 # SETTLING AND SIZING
 
-def ota1_loading(caps):
-    """Feedback factor and output load of OTA1 in p1: C1 over the summing node, Ccpl and the v1 load."""
-    c1 = caps["c1"]
-    summing = caps["cin"] + caps["cfb"] + caps["cdamp"] + SUMMING_NODE_PF * 1e-12
-    return c1 / (c1 + summing), caps["ccpl"] + caps["cload1"] + c1 * summing / (c1 + summing)
-
-
-def ota2_loading(caps):
-    """Feedback factor and output load of OTA2 in p2 and in p1."""
-    node = SUMMING_NODE_PF * 1e-12
-    adc = ADC_LOAD_PF * 1e-12
-    c2 = caps["c2"]
-    x2_p2 = caps["ccpl"] + node
-    beta_p2 = c2 / (c2 + x2_p2)
-    c_eff_p2 = caps["cdamp"] + adc + c2 * x2_p2 / (c2 + x2_p2)
-    beta_p1 = c2 / (c2 + node)
-    c_eff_p1 = caps["cfb"] + caps["cdamp"] + adc + c2 * node / (c2 + node)
-    return {"beta_p2": beta_p2, "c_eff_p2": c_eff_p2, "beta_p1": beta_p1, "c_eff_p1": c_eff_p1}
-
-
-def ota_loads(caps):
-    """(beta, C_eff) of each OTA in its transfer phase."""
-    ota2 = ota2_loading(caps)
-    return {
-        "OTA1": ota1_loading(caps),
-        "OTA2": (ota2["beta_p2"], ota2["c_eff_p2"]),
-    }
-
-
 def transconductance(tail, corner):
     """Weak inversion, half the tail in each input transistor."""
     return tail / 2 / (SLOPE_FACTOR * thermal_voltage(corner))
-
-
-def settling_time(gm, c_eff, beta, step, accuracy, slew_current):
-    """Slewing down to the linear range, then single-pole settling."""
-    tau = c_eff / (beta * gm)
-    linear_range = slew_current * tau / c_eff
-    if step <= linear_range:
-        return tau * math.log(1 / accuracy)
-    slew_time = (step - linear_range) * c_eff / slew_current
-    return slew_time + tau * math.log(linear_range / (accuracy * step))
 
 
 def ota_settling(tail, corner, beta, c_eff, step=SETTLE_STEP_V, accuracy=SETTLE_ACCURACY, slew_current=None):
@@ -414,7 +151,11 @@ def required_tail(corner, beta, c_eff, target=SETTLE_DESIGN_US * 1e-6):
     return optimize.brentq(lambda tail: ota_settling(tail, corner, beta, c_eff) - target, 1e-9, 1e-3, xtol=1e-13)
 
 
-def ota_current(tail):
+def ota_current(tail, sides=1):
+    """The fully differential OTA has two output branches of fold less half the tail, as much as the mirror
+    and output branch of ota, and adds its sink replica."""
+    if check_sides(sides) == SIDES_FD:
+        return tail * (1 + OUTPUT_BRANCH_RATIO + BIAS_BRANCH_RATIO + REPLICA_BRANCH_RATIO)
     return tail * (1 + OUTPUT_BRANCH_RATIO + BIAS_BRANCH_RATIO)
 
 
@@ -439,57 +180,20 @@ def supply_current(tail):
     return 2 * ota_current(tail) + (IREF_UA + CLKGEN_UA) * 1e-6
 
 
-def cell_supply_current():
+def cell_supply_current(sides=1):
     """The cells as built, each OTA at its own bias."""
-    return sum(ota_current(cell_tail(name)) for name in OTA_BIAS_NA) + (IREF_UA + CLKGEN_UA) * 1e-6
+    return sum(ota_current(cell_tail(name), sides) for name in OTA_BIAS_NA) + (IREF_UA + CLKGEN_UA) * 1e-6
 
 
 # NOISE
 
-def noise_sources(caps, corner, gamma=GAMMA):
-    """Each white sample source as (variance, point it is referred to, weights of the model inputs)."""
-    ratios = ratios_of(caps)
-    kt = BOLTZMANN * kelvin(corner)
-    b_pair = ratios["b_in"] + ratios["b"]
-    ota2 = ota2_loading(caps)
-    beta1, c_eff1 = ota1_loading(caps)
-    beta2, c_eff2 = ota2["beta_p2"], ota2["c_eff_p2"]
-    beta2_held, c_eff2_held = ota2["beta_p1"], ota2["c_eff_p1"]
-
-    # OTA noise is taken at its summing node, where the sample is beta times the
-    # output error. The charge that the leaving capacitors carry off stays in the
-    # loop, while the rest of the output error is seen only by the sampling capacitor.
-    return {
-        "Cin kT/C": (2 * kt / caps["cin"], "vin", {"x1": ratios["b_in"]}),
-        "Cfb kT/C": (2 * kt / caps["cfb"], "vin", {"x1": ratios["b"]}),
-        "Ccpl kT/C": (2 * kt / caps["ccpl"], "v1", {"v1": 1.0}),
-        "OTA1 in p1": (gamma * kt * beta1 / c_eff1, "x1",
-                       {"x1": b_pair, "v1": 1 / beta1 - b_pair}),
-        "OTA2 in p2": (gamma * kt * beta2 / c_eff2, "x2",
-                       {"v1": 1.0, "out": 1 / beta2 - ratios["k"]}),
-        "OTA2 in p1": (gamma * kt * beta2_held / c_eff2_held, "x2",
-                       {"x1": -ratios["b"] / beta2_held, "v1": -ratios["e"] / beta2_held}),
-    }
-
-
-def noise_gain(caps, weights):
-    ratios = ratios_of(caps)
-    num, den = transfer(ratios["k"], ratios["b"], ratios["e"], weights, b_in=ratios["b_in"])
-    return power_gain_residue(num, den)
-
-
-def output_noise(units, corner, gamma=GAMMA, cap_multiplier=1.0):
+def output_noise(units, corner, gamma=GAMMA, cap_multiplier=1.0, sides=1):
     """rms contribution of each source at vout and the total, in V."""
-    caps = capacitances(units, corner.cap_scale * cap_multiplier)
-    rows = {}
-    for name, (variance, _, weights) in noise_sources(caps, corner, gamma).items():
-        rows[name] = math.sqrt(variance * noise_gain(caps, weights))
-    rows["total"] = math.sqrt(sum(value ** 2 for value in rows.values()))
-    return rows
+    return sampled_noise(capacitances(units, corner.cap_scale * cap_multiplier), corner, gamma, sides)
 
 
-def dynamic_range_db(noise_rms):
-    return 20 * math.log10(SWING_PEAK_V / math.sqrt(2) / noise_rms)
+def dynamic_range_db(noise_rms, sides=1):
+    return equations.dynamic_range_db(output_swing(SWING_PEAK_V, sides), noise_rms)
 
 
 def stretch_multiplier(units, target=DR_STRETCH_DB, gamma=GAMMA):
@@ -501,6 +205,32 @@ def stretch_multiplier(units, target=DR_STRETCH_DB, gamma=GAMMA):
     if shortfall(1.0) >= 0:
         return 1.0
     return optimize.brentq(shortfall, 1.0, 100.0, xtol=1e-4)
+
+
+# FULLY DIFFERENTIAL ESTIMATE
+
+def noise_with_flicker(units, corner, sides=1, gamma=GAMMA, flicker=MODEL_FLICKER_V[0]):
+    """rms output noise of the budget's white sources and the OTA flicker. A fully differential OTA of the
+    same devices adds its flicker once, as ota does."""
+    return math.hypot(output_noise(units, corner, gamma, sides=sides)["total"], flicker)
+
+
+def differential_dr_db(single_dr_db, single_noise, double_noise):
+    """dr of echolp_fd from that of echolp at the same corner and the rms noise of each at its output."""
+    swing_gain = 20 * math.log10(output_swing(1.0, SIDES_FD) / output_swing(1.0))
+    return single_dr_db + swing_gain - 20 * math.log10(double_noise / single_noise)
+
+
+def fd_dynamic_range_db(corner, gamma=GAMMA, flicker=MODEL_FLICKER_V[0]):
+    """dr of echolp_fd from the model bench dr of echolp at the corner."""
+    single = noise_with_flicker(UNITS, corner, 1, gamma, flicker)
+    double = noise_with_flicker(UNITS_FD, corner, SIDES_FD, gamma, flicker)
+    return differential_dr_db(MODEL_DR_DB[corner.name], single, double)
+
+
+def planned_fd_dynamic_range_db(corner):
+    """dr of echolp_fd at the planned swing with white noise only."""
+    return dynamic_range_db(output_noise(UNITS_FD, corner, sides=SIDES_FD)["total"], SIDES_FD)
 
 
 # REPORT
@@ -688,39 +418,9 @@ def corner_runs(folder, corner):
     return figures
 
 
-def bench_integrator_load(units, scale=1.0):
-    """C_eff of the integrator in the ota_block bench: Ccpl on the output, C1 over Cin, Cfb and Cdamp."""
-    caps = capacitances(units, scale)
-    c1, summing = caps["c1"], caps["cin"] + caps["cfb"] + caps["cdamp"]
-    return caps["ccpl"] + c1 * summing / (c1 + summing)
-
-
-def predicted_settling(units, corner, figures, caps=None):
-    """Per OTA: (gm, slew current, beta, C_eff, tau, 0.1 % settling) at the bias that the OTA receives.
-
-    gm, the slew current and the bench crossover are taken at the block bias and scaled with the
-    bias current, as weak inversion has them. OTA1's feedback factor is the one that the bench loop
-    shows, parasitics of the input pair included; OTA2 has no bench network and keeps its own.
-    """
-    gm = figures["gm_us"] * 1e-6
-    slew = figures["islew_ua"] * 1e-6
-    c_bench = bench_integrator_load(units, corner.cap_scale)
-    beta_bench = 2 * math.pi * figures["fc_integrator_hz"] * c_bench / gm
-    loads = ota_loads(capacitances(units, corner.cap_scale) if caps is None else caps)
-    loads["OTA1"] = (beta_bench, loads["OTA1"][1])
-    result = {}
-    for name, (beta, c_eff) in loads.items():
-        share = OTA_BIAS_NA[name] / BLOCK_BIAS_NA
-        tau = c_eff / (beta * gm * share)
-        result[name] = (gm * share, slew * share, beta, c_eff, tau,
-                        settling_time(gm * share, c_eff, beta, SETTLE_STEP_V, SETTLE_ACCURACY, slew * share))
-    return result
-
-
 def settling_section(units, runs, run_name):
     ratios = ratios_of(units)
     f0_ideal, q_ideal = f0_q_of_ratios(ratios["k"], ratios["b"], ratios["e"])
-    available = (HALF_PERIOD_US - DEAD_TIME_US) * 1e-6
     rows = []
     sources = " and ".join(sorted({runs[corner.name]["ota_netlist"] for corner in CORNERS}))
     for corner in CORNERS:
@@ -733,8 +433,9 @@ def settling_section(units, runs, run_name):
                          f"{measured * 1e6:.2f}", f"{measured / predicted:.2f}"])
 
     limit_tau = SETTLE_LIMIT_US * 1e-6 / math.log(1 / SETTLE_ACCURACY)
-    limit_eps = SETTLE_ACCURACY * math.exp(-(available - SETTLE_LIMIT_US * 1e-6) / limit_tau)
-    f0, q = f0_q_of_ratios(ratios["k"] * (1 - limit_eps), ratios["b"] * (1 - limit_eps), ratios["e"])
+    limit_eps = settling_residual(limit_tau, SETTLE_LIMIT_US * 1e-6)
+    limit = settled_ratios(ratios, limit_eps, limit_eps)
+    f0, q = f0_q_of_ratios(limit["k"], limit["b"], limit["e"])
     shifts = [[f"both OTAs at the {SETTLE_LIMIT_US:.0f} us settling limit", f"{limit_eps:.1e}", f"{limit_eps:.1e}",
                f"{(f0 / f0_ideal - 1) * 100:+.1e}", f"{(q / q_ideal - 1) * 100:+.1e}", "0"]]
     return [
@@ -765,7 +466,7 @@ def settling_section(units, runs, run_name):
 
 def noise_section(units, noise):
     caps = capacitances(units)
-    sources = noise_sources(caps, CORNERS[0])
+    sources = noise_sources(caps, CORNERS[0], GAMMA)
     gains = {name: noise_gain(caps, weights) for name, (_, _, weights) in sources.items()}
     ratios = ratios_of(units)
     agreement = 0.0
@@ -863,6 +564,90 @@ def sizing_section(units, tail, tail_corner, tail_ota):
                ["limit", f"{IDD_LIMIT_UA:.3f}"]]), ""]
 
 
+def fd_section():
+    se_total, fd_total = sum(UNITS.values()), sum(UNITS_FD.values())
+    se_area, fd_area = plate_area_um2(UNITS), plate_area_um2(UNITS_FD, SIDES_FD)
+    swing_gain = 20 * math.log10(output_swing(1.0, SIDES_FD) / output_swing(1.0))
+    flicker, flicker_high = MODEL_FLICKER_V
+    tail, tail_corner, tail_ota = design_tail(UNITS_FD)
+
+    count_rows = [["units a side", se_total, fd_total],
+                  ["capacitance a side at typical (pF)", f"{se_total * unit_capacitance() * 1e12:.2f}",
+                   f"{fd_total * unit_capacitance() * 1e12:.2f}"],
+                  ["plate area of the arrays and v1 loads of every side (mm2)", f"{se_area * 1e-6:.4f}",
+                   f"{fd_area * 1e-6:.4f}"]]
+
+    dr = {corner.name: fd_dynamic_range_db(corner) for corner in CORNERS}
+    worst = min(CORNERS, key=lambda corner: dr[corner.name])
+    flicker_shift = max(fd_dynamic_range_db(corner, flicker=flicker_high) - dr[corner.name] for corner in CORNERS)
+    noise_rows = []
+    for corner in CORNERS:
+        rows = output_noise(UNITS_FD, corner, sides=SIDES_FD)
+        kt_c = math.sqrt(sum(rows[name] ** 2 for name in KT_C_SOURCES))
+        white = math.sqrt(sum(value ** 2 for name, value in rows.items() if name not in KT_C_SOURCES + ("total",)))
+        noise_rows.append([corner.name, f"{kt_c * 1e6:.1f}", f"{white * 1e6:.1f}", f"{flicker * 1e6:.1f}",
+                           f"{noise_with_flicker(UNITS, corner) * 1e6:.1f}",
+                           f"{noise_with_flicker(UNITS_FD, corner, SIDES_FD) * 1e6:.1f}",
+                           f"{MODEL_DR_DB[corner.name]:.2f}", f"{dr[corner.name]:.2f}",
+                           "pass" if dr[corner.name] >= DR_FD_TARGET_DB else "fail",
+                           f"{planned_fd_dynamic_range_db(corner):.2f}"])
+
+    return [
+        "## Fully differential version", "",
+        "echolp_fd has every capacitor and switch of echolp once on each side, so each side's network obeys the "
+        "charge equations above and the differential signal keeps the pole polynomial, the transfers and the power "
+        "gains. Three rules carry the noise and the swing over to the differential output:", "",
+        "- Each side's switched capacitors add their own kT/C samples, so with the same capacitance on each side "
+        "the kT/C noise power at the differential output doubles.",
+        "- A fully differential OTA with the devices and current of ota has the same differential transconductance "
+        "and load, so its sampled noise reaches the differential output as that of ota reaches vout. Its flicker "
+        "noise does the same.",
+        f"- The sides swing in antiphase, so the 1%-THD amplitude doubles and dr gains {swing_gain:.1f} dB for "
+        "the same noise.", "",
+        f"Each side holds the {se_total} units of echolp in the same counts, which the netlist takes as UNITS_FD. "
+        "The ratios and the f0 and Q errors are those of the Ratios section, and both sides together take exactly "
+        "twice the capacitor area of echolp. In the differential half circuit each OTA sees the feedback factor "
+        "and load of echolp, with the sense capacitors of the common-mode feedback as the only added load, so the "
+        f"sizing rule asks for the same tail of {tail * 1e6:.3f} uA ({tail_ota} at {tail_corner}).", "",
+        table(["quantity", "echolp", "echolp_fd"], count_rows), "",
+        "The dynamic range of echolp_fd is estimated from that of echolp on the model bench (model, clean-clone "
+        "CI run on commit 8808d0e), which takes the 1%-THD amplitude of the cells, 0.44 to 0.46 V, and counts "
+        f"the OTAs' flicker noise. To that dr we add {swing_gain:.1f} dB for the doubled amplitude and take off "
+        "the rise in noise power from echolp to echolp_fd. The kT/C power doubles and the OTA white noise stays "
+        "as in echolp, both from the budget's sources at the corner. The OTA flicker noise is held at "
+        f"{flicker * 1e6:.0f} uV rms in both, the lowest that the same run found over the corners (the highest "
+        f"was {flicker_high * 1e6:.0f} uV). Less flicker leaves kT/C a larger share of the noise and so gives the "
+        f"lower estimate, although the highest figure would raise it by only {flicker_shift:.2f} dB. With the "
+        f"echolp counts on each side dr reaches {dr[worst.name]:.2f} dB at {worst.name} against the "
+        f"{DR_FD_TARGET_DB:.0f} dB target.", "",
+        table(["corner", "kT/C echolp_fd (uV rms)", "OTA white (uV rms)", "OTA flicker (uV rms)",
+               "total echolp (uV rms)", "total echolp_fd (uV rms)", "dr_db echolp, model bench", "dr_db echolp_fd",
+               f"target {DR_FD_TARGET_DB:.0f} dB", "dr_db echolp_fd, planned swing and white noise"], noise_rows), "",
+        "The last column carries the estimate of the Dynamic range section over to echolp_fd, with the planned "
+        f"swing of {SWING_PEAK_V} V a side and white noise only. It is the pessimistic one and does not choose the "
+        "counts, because the planned swing lies far below the amplitude that the model bench measured on the "
+        "cells.", "",
+        f"ota_fd has the tail ({CELL_TAIL_UNITS} units) and fold sources ({CELL_FOLD_UNITS} units a side) of ota. "
+        "Its two output branches each carry the fold current less half the tail, as much as the mirror and "
+        f"output branch of ota together. The sink replica draws {REPLICA_UNITS} fold units of "
+        f"{UNIT_CURRENT_UA * 1000:.0f} nA at a bias of {BLOCK_BIAS_NA:.0f} nA, of which all but one return "
+        "through tail units. The common-mode feedback is switched-capacitor and draws no static current, so the "
+        f"filter draws {cell_supply_current(SIDES_FD) * 1e6:.2f} uA at typical against the "
+        f"{IDD_LIMIT_UA:.0f} uA limit.", "",
+        table(["branch", f"current at {BLOCK_BIAS_NA:.0f} nA (uA)"],
+              [["tail", f"{CELL_TAIL_UA:.3f}"],
+               ["output branches", f"{CELL_TAIL_UA * OUTPUT_BRANCH_RATIO:.3f}"],
+               ["OTA bias branches", f"{OTA_BIAS_BRANCH_UA:.3f}"],
+               ["sink replica", f"{CELL_TAIL_UA * REPLICA_BRANCH_RATIO:.3f}"]]), "",
+        table(["block", "current (uA)"],
+              [[f"OTA1 at {OTA_BIAS_NA['OTA1']:.0f} nA", f"{ota_current(cell_tail('OTA1'), SIDES_FD) * 1e6:.3f}"],
+               [f"OTA2 at {OTA_BIAS_NA['OTA2']:.0f} nA", f"{ota_current(cell_tail('OTA2'), SIDES_FD) * 1e6:.3f}"],
+               ["iref into the bias cell", f"{IREF_UA:.3f}"],
+               ["clock generator", f"{CLKGEN_UA:.3f}"],
+               ["filter", f"{cell_supply_current(SIDES_FD) * 1e6:.3f}"],
+               ["limit", f"{IDD_LIMIT_UA:.3f}"]]), ""]
+
+
 def report(runs, run_name):
     b, e = solve_ratios(F0_TARGET_HZ, Q_TARGET, K_RATIO)
     units = round_to_units(b, e, K_RATIO)
@@ -881,6 +666,7 @@ def report(runs, run_name):
     lines += noise_section(units, noise)
     lines += dynamic_range_section(units, noise)
     lines += sizing_section(units, tail, tail_corner, tail_ota)
+    lines += fd_section()
     return "\n".join(lines)
 
 
@@ -891,10 +677,10 @@ def main(argv):
         return 2
     try:
         runs = {corner.name: corner_runs(argv[2], corner.name) for corner in CORNERS}
-    except BudgetError as error:
+        text = report(runs, f"signoff sim of ota_block and settle in {argv[2]}")
+    except (BudgetError, EquationError) as error:
         sys.stderr.write(f"budget: {error}\n")
         return 1
-    text = report(runs, f"signoff sim of ota_block and settle in {argv[2]}")
     with open(argv[1], "w") as handle:
         handle.write(text)
     return 0

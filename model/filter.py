@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import budget
+from model import equations
 from model.measure import band_power, thd
 
 # PARAMETERS
@@ -16,12 +16,11 @@ CAP_AREA = re.compile(r"^\.param\s+cap_carea\s*=\s*([\d.eE+*-]+)\s*$", re.IGNORE
 CAP_MODEL = re.compile(r"^\.model\s+cmim_core\s+C\s*\((.*)\)", re.IGNORECASE | re.MULTILINE)
 FILTER_CAPACITORS = ("cin", "cfb", "ccpl", "c1", "c2", "cdamp", "cload1")
 
-SETTLE_AVAILABLE_S = (budget.HALF_PERIOD_US - budget.DEAD_TIME_US) * 1e-6
 PASSBAND_CYCLES = 25  # 25 cycles of 200 Hz are exactly 2048 clock periods
 RECORD_PERIODS = 2048
 SETTLE_PERIODS = 600  # eight ring time constants of 2Q/w0
 NOISE_LOW_HZ = 1.0
-NOISE_HIGH_HZ = budget.FCLK_HZ / 2
+NOISE_HIGH_HZ = equations.FCLK_HZ / 2
 NOISE_STEP_HZ = 0.25
 
 
@@ -39,9 +38,12 @@ class Capacitors:
     def totals(self):
         return {name: float(np.sum(values)) for name, values in self.units.items()}
 
-    def drawn(self, rng, sigma_um=budget.AREA_SIGMA_UM, unit_area_um2=None):
+    def counts(self):
+        return {name: len(values) for name, values in self.units.items()}
+
+    def drawn(self, rng, sigma_um=equations.AREA_SIGMA_UM, unit_area_um2=None):
         """A mismatch draw: each instance moves by sigma / sqrt(area in um2), as the kit draws cap_cmim."""
-        area = budget.UNIT_W_UM * budget.UNIT_L_UM if unit_area_um2 is None else unit_area_um2
+        area = equations.UNIT_W_UM * equations.UNIT_L_UM if unit_area_um2 is None else unit_area_um2
         return Capacitors({name: values * (1 + sigma_um / math.sqrt(area) * rng.standard_normal(len(values)))
                            for name, values in self.units.items()})
 
@@ -140,50 +142,38 @@ def extend(x, xp, fp):
     return np.where(x > xp[-1], fp[-1] + (x - xp[-1]) * high_slope, y)
 
 
-# SETTLING
-
-def settling_residual(tau, slew_time, available=SETTLE_AVAILABLE_S, accuracy=budget.SETTLE_ACCURACY):
-    """Error left at the end of a phase by a step that reaches accuracy after slew_time, as the budget has it."""
-    return accuracy * math.exp(-(available - slew_time) / tau)
-
-
-def settled_ratios(ratios, residual1, residual2):
-    """To first order a residual error eps scales b and b_in by (1 - eps1) and k by (1 - eps2)."""
-    return {"k": ratios["k"] * (1 - residual2), "b": ratios["b"] * (1 - residual1),
-            "b_in": ratios["b_in"] * (1 - residual1), "e": ratios["e"]}
-
-
 # LINEAR FIGURES
 
 def pole_pair(ratios, gain1, gain2):
     """f0 and Q of the pole pair of one period's charge equations."""
-    a, _, _, _ = budget.period_map(ratios["k"], ratios["b"], ratios["e"], ratios["b_in"], gain1, gain2)
+    a, _, _, _ = equations.period_map(ratios["k"], ratios["b"], ratios["e"], ratios["b_in"], gain1, gain2)
     roots = np.linalg.eigvals(a)
     if np.all(roots.imag == 0):
         raise ModelError("the poles are real, so the filter does not ring")
-    f0, q = budget.f0_q(roots[np.argmax(roots.imag)])
+    f0, q = equations.f0_q(roots[np.argmax(roots.imag)])
     return float(f0), float(q)
 
 
 def frequency_response(ratios, gain1, gain2, weights, freq):
     if "vin" in weights and len(weights) > 1:
         raise ModelError("vin waits a period on Cin, so it takes a response of its own")
-    num, den = budget.transfer(ratios["k"], ratios["b"], ratios["e"], weights, ratios["b_in"], gain1, gain2)
+    num, den = equations.transfer(ratios["k"], ratios["b"], ratios["e"], weights, ratios["b_in"], gain1, gain2)
     if "vin" in weights:
         den = np.append(den, 0.0)
-    return budget.gain_at(num, den, np.asarray(freq, dtype=float))
+    return equations.gain_at(num, den, np.asarray(freq, dtype=float))
 
 
-def noise_spectrum(caps, corner, ratios, gain1, gain2, gamma, flicker, freq):
+def noise_spectrum(caps, corner, ratios, gain1, gain2, gamma, flicker, freq, sides=1):
     """One-sided output power density (V^2/Hz) of each source over freq.
 
     Each white source adds one sample a period, so its density is 2 variance / fclk through its transfer
     function. The OTA flicker noise is slow against the clock and moves each summing node as an offset.
+    flicker is that of one OTA, and a fully differential OTA of the same devices adds it once.
     """
     spectra = {}
-    for name, (variance, _, weights) in budget.noise_sources(caps, corner, gamma).items():
+    for name, (variance, _, weights) in equations.noise_sources(caps, corner, gamma, sides).items():
         response = frequency_response(ratios, gain1, gain2, weights, freq)
-        spectra[name] = 2 * variance / budget.FCLK_HZ * np.abs(response) ** 2
+        spectra[name] = 2 * variance / equations.FCLK_HZ * np.abs(response) ** 2
     for index in (1, 2):
         response = frequency_response(ratios, gain1, gain2, {f"os{index}": 1.0}, freq)
         spectra[f"OTA{index} flicker"] = flicker / np.asarray(freq) * np.abs(response) ** 2
@@ -210,23 +200,18 @@ def simulate(vin, ratios, ota1, ota2):
     vout = np.empty_like(vin)
     zero = np.zeros(vin.shape[1:])
     for n in range(len(vin)):
-        state, vout[n] = budget.charge_period(state, (vin[n], zero, zero, zero, zero, zero), ratios["k"],
-                                              ratios["b"], ratios["e"], ratios["b_in"], ota1, ota2)
+        state, vout[n] = equations.charge_period(state, (vin[n], zero, zero, zero, zero, zero), ratios["k"],
+                                                 ratios["b"], ratios["e"], ratios["b_in"], ota1, ota2)
     return vout
 
 
-def passband_distortion(levels, ratios, ota1, ota2, freq=budget.PASSBAND_HZ):
+def passband_distortion(levels, ratios, ota1, ota2, freq=equations.PASSBAND_HZ):
     """THD and output amplitude of vout for a sine of each input level at freq."""
     cycles = PASSBAND_CYCLES
-    if abs(freq * RECORD_PERIODS / budget.FCLK_HZ - cycles) > 1e-9:
+    if abs(freq * RECORD_PERIODS / equations.FCLK_HZ - cycles) > 1e-9:
         raise ModelError(f"{RECORD_PERIODS} periods do not hold whole cycles of {freq:g} Hz")
     n = np.arange(SETTLE_PERIODS + RECORD_PERIODS)
-    vin = np.sin(2 * np.pi * freq * n / budget.FCLK_HZ)[:, None] * np.asarray(levels, dtype=float)[None, :]
+    vin = np.sin(2 * np.pi * freq * n / equations.FCLK_HZ)[:, None] * np.asarray(levels, dtype=float)[None, :]
     vout = simulate(vin, ratios, ota1, ota2)[SETTLE_PERIODS:]
     results = [thd(vout[:, column], cycles) for column in range(vout.shape[1])]
     return np.array([r[0] for r in results]), np.array([r[1] for r in results])
-
-
-def dynamic_range_db(amplitude, noise_rms):
-    return 20 * math.log10(amplitude / math.sqrt(2) / noise_rms)
-

@@ -12,7 +12,7 @@ import numpy as np
 from scipy import signal
 
 from benches import ringfit
-from model import budget
+from model import budget, equations
 from model import filter as model
 from model.bench import recorded
 
@@ -20,7 +20,7 @@ FIGURE_IN = (6.4, 4.0)
 DPI = 100
 METADATA = {"Software": None}
 GAIN_LOW_HZ = 10.0
-GAIN_HIGH_HZ = budget.FCLK_HZ / 2
+GAIN_HIGH_HZ = equations.FCLK_HZ / 2
 GAIN_POINTS = 2000
 NOISE_SOURCES_SHOWN = 4
 CELL_NAMES = {"ota": "OTA"}
@@ -124,8 +124,8 @@ def save(figure, path):
 
 def ideal_step(drive, start):
     """vout - vag of the ideal filter (budget units, infinite OTA gain) from a level of start."""
-    ratios = budget.ratios_of(budget.UNITS)
-    num, den = budget.vin_transfer(ratios["k"], ratios["b"], ratios["e"], ratios["b_in"])
+    ratios = equations.ratios_of(budget.UNITS)
+    num, den = equations.vin_transfer(ratios["k"], ratios["b"], ratios["e"], ratios["b_in"])
     num = np.trim_zeros(np.asarray(num, dtype=float), "f")
     lag = len(den) - len(num)
     return start + signal.lfilter(np.concatenate([np.zeros(lag), num]), den, drive - drive[0])
@@ -161,13 +161,13 @@ def gain_plot(run, corner):
     sine_source = netlist_source(sine)
     _, step_f0_hz, step_q, step_source = step_run(run, corner)
 
-    ratios = budget.ratios_of(params["caps"])
+    ratios = equations.ratios_of(params["caps"])
     freq = np.union1d(np.geomspace(GAIN_LOW_HZ, GAIN_HIGH_HZ, GAIN_POINTS), [figures["f0_hz"]])
     response = model.frequency_response(ratios, params["gain1"], params["gain2"], {"vin": 1.0}, freq)
 
     figure, axes = new_axes()
     axes.semilogx(freq, 20 * np.log10(np.abs(response)), color="tab:gray", linewidth=1.2, label="model")
-    sine_point, = axes.plot([budget.PASSBAND_HZ], [sine_gain_db], "s", color="tab:blue", markersize=6,
+    sine_point, = axes.plot([equations.PASSBAND_HZ], [sine_gain_db], "s", color="tab:blue", markersize=6,
                             label="transistors, sine bench")
     step_point, = axes.plot([step_f0_hz], [20 * math.log10(step_q)], "o", color="tab:red", markersize=6,
                             label="transistors, step fit")
@@ -186,7 +186,7 @@ def gain_plot(run, corner):
 
 def noise_plot(run, corner):
     params, _ = model_run(run, corner)
-    ratios = budget.ratios_of(params["caps"])
+    ratios = equations.ratios_of(params["caps"])
     freq = model.noise_frequencies()
     spectra = model.noise_spectrum(params["caps"], params["corner"], ratios, params["gain1"], params["gain2"],
                                    params["gamma"], params["flicker"], freq)
@@ -233,7 +233,8 @@ def main(argv):
         for name, figure in drawn:
             save(figure, out / name)
             print(f"plots: {out / name}")
-    except (PlotError, ringfit.FitError, budget.BudgetError, model.ModelError, OSError) as error:
+    except (PlotError, ringfit.FitError, budget.BudgetError, equations.EquationError, model.ModelError,
+            OSError) as error:
         print(f"plots: {str(error).splitlines()[0]}", file=sys.stderr)
         return 1
     return 0

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import bench, budget
+from model import bench, budget, equations
 from model import filter as model
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "echolp.limits.toml"
@@ -152,7 +152,8 @@ def main(argv):
         return 2
     try:
         results, samples = estimate(argv[1])
-    except (YieldError, bench.BenchError, model.ModelError, budget.BudgetError, OSError, KeyError) as error:
+    except (YieldError, bench.BenchError, model.ModelError, budget.BudgetError, equations.EquationError, OSError,
+            KeyError) as error:
         sys.stderr.write(f"yield: {error}\n")
         return 1
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()

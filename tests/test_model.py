@@ -11,18 +11,18 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import ringfit  # noqa: E402
-from model import bench, budget, measure, filter as model_filter  # noqa: E402
+from model import bench, budget, equations, measure, filter as model_filter  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 KIT = CASES / "model_kit"
-PERIOD = 1 / budget.FCLK_HZ
+PERIOD = 1 / equations.FCLK_HZ
 UNIT_FF = 49 * 1.5 + 28 * 0.040  # 7 um x 7 um at 1.5 fF/um2 and 0.040 fF/um
 
 
 # HELPERS
 
 def ratios_for(f0, q, k=0.5):
-    b, e = budget.solve_ratios(f0, q, k)
+    b, e = equations.solve_ratios(f0, q, k)
     return {"k": k, "b": b, "b_in": b, "e": e}
 
 
@@ -227,7 +227,7 @@ def test_output_noise_and_dynamic_range():
     assert rows["flat"] == pytest.approx(math.sqrt(1e-14 * 8191), rel=1e-9, abs=0)
     assert rows["flicker"] == pytest.approx(math.sqrt(1e-11 * math.log(8192)), rel=1e-3, abs=0)
     assert rows["total"] == pytest.approx(math.hypot(rows["flat"], rows["flicker"]), rel=1e-12, abs=0)
-    assert model_filter.dynamic_range_db(0.28 * math.sqrt(2), 0.28e-3) == pytest.approx(60.0, abs=1e-9)
+    assert equations.dynamic_range_db(0.28 * math.sqrt(2), 0.28e-3) == pytest.approx(60.0, abs=1e-9)
 
 
 def test_white_and_flicker_recovered():
@@ -258,7 +258,7 @@ def test_white_and_flicker_fails_on_a_negative_density():
 
 
 def test_excess_factor_round_trip():
-    white = 4 * 3.5 * budget.BOLTZMANN * 300.0 / 5e-6
+    white = 4 * 3.5 * equations.BOLTZMANN * 300.0 / 5e-6
     assert measure.excess_factor(white, 5e-6, 300.0) == pytest.approx(3.5, rel=1e-12, abs=0)
     assert measure.excess_factor(white, 10e-6, 300.0) == pytest.approx(7.0, rel=1e-12, abs=0)
 
@@ -278,7 +278,7 @@ def test_pole_pair_of_solved_ratios(f0, q):
 
 def test_pole_pair_of_finite_gain_is_lower():
     f0, q = model_filter.pole_pair(ratios_for(1440.0, 19.2), 100.0, 100.0)
-    expected = budget.f0_q_finite_gain(0.5, *budget.solve_ratios(1440.0, 19.2, 0.5), 100.0, 100.0)
+    expected = equations.f0_q_finite_gain(0.5, *equations.solve_ratios(1440.0, 19.2, 0.5), 100.0, 100.0)
     assert (f0, q) == pytest.approx(tuple(float(x) for x in expected), rel=1e-9, abs=0)
     assert q < 19.2 * 0.9
 
@@ -289,11 +289,11 @@ def test_real_poles_fail():
 
 
 def test_settled_ratios_and_residual():
-    tau = (budget.HALF_PERIOD_US - budget.DEAD_TIME_US) * 1e-6 / math.log(10)
-    assert model_filter.settling_residual(tau, 0.0) == pytest.approx(1e-4, rel=1e-12, abs=0)
-    residual = model_filter.settling_residual(tau / 2, 5e-6)
+    tau = (equations.HALF_PERIOD_US - equations.DEAD_TIME_US) * 1e-6 / math.log(10)
+    assert equations.settling_residual(tau, 0.0) == pytest.approx(1e-4, rel=1e-12, abs=0)
+    residual = equations.settling_residual(tau / 2, 5e-6)
     assert residual == pytest.approx(1e-3 * 10 ** (-2 * 24.5 / 29.5), rel=1e-9, abs=0)
-    ratios = model_filter.settled_ratios({"k": 0.5, "b": 0.6, "b_in": 0.6, "e": 0.05}, 0.01, 0.02)
+    ratios = equations.settled_ratios({"k": 0.5, "b": 0.6, "b_in": 0.6, "e": 0.05}, 0.01, 0.02)
     assert ratios == pytest.approx({"k": 0.49, "b": 0.594, "b_in": 0.594, "e": 0.05}, rel=1e-12, abs=0)
 
 
@@ -339,7 +339,7 @@ def test_step_settles_to_unity_and_rings_at_f0(sign):
     assert vout[-1] == pytest.approx(sign, abs=1e-4)
     assert vout[-1] == pytest.approx(sign * abs(dc), rel=1e-9, abs=0)
 
-    f0, q = budget.f0_q(ring_pole(vout[5:400]))
+    f0, q = equations.f0_q(ring_pole(vout[5:400]))
     assert (float(f0), float(q)) == pytest.approx(model_filter.pole_pair(ratios, 1e6, 1e6), rel=1e-7, abs=0)
     assert float(f0) == pytest.approx(1440.0, rel=1e-3, abs=0)
 
@@ -348,7 +348,7 @@ def test_simulate_matches_linear_ota():
     ratios = ratios_for(1000.0, 5.0)
     vin = np.sin(2 * np.pi * 200 * np.arange(500) * PERIOD)[:, None] * [0.1, 0.3]
     curve = model_filter.simulate(vin, ratios, linear_ota(500.0), linear_ota(500.0))
-    line = model_filter.simulate(vin, ratios, budget.LinearOta(500.0), budget.LinearOta(500.0))
+    line = model_filter.simulate(vin, ratios, equations.LinearOta(500.0), equations.LinearOta(500.0))
     assert np.allclose(curve, line, rtol=0, atol=1e-9)
     assert np.allclose(curve[:, 1], 3 * curve[:, 0], rtol=0, atol=1e-9)
 
@@ -363,7 +363,7 @@ def test_passband_distortion_of_a_clipping_ota():
     assert np.all(distortions[levels >= 0.55] > 0.01)
     level = measure.level_at_distortion(levels, distortions)
     assert limit / 2 < level < limit
-    passband = model_filter.frequency_response(ratios, ota.gain(), ota.gain(), {"vin": 1.0}, budget.PASSBAND_HZ)
+    passband = model_filter.frequency_response(ratios, ota.gain(), ota.gain(), {"vin": 1.0}, equations.PASSBAND_HZ)
     assert amplitudes[0] == pytest.approx(levels[0] * abs(passband), rel=1e-3, abs=0)
 
 
@@ -574,7 +574,7 @@ def test_drawn_capacitors():
 def synthetic_params(stage_low, stage_corner):
     corner = budget.CORNERS[0]
     settling = {"OTA1": (0, 0, 0, 0, 1e-6, 8e-6), "OTA2": (0, 0, 0, 0, 1e-6, 8e-6)}
-    return {"corner": corner, "caps": budget.capacitances(budget.UNITS), "settling": settling,
+    return {"corner": corner, "caps": equations.capacitances(budget.UNITS), "settling": settling,
             "curves": {name: linear_ota(5000.0) for name in ("ota1", "ota2", "ota1_low", "ota2_low")},
             "gamma": 3.5, "flicker": 1e-11, "stage_swing": {"low": stage_low, "corner": stage_corner}}
 

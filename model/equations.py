@@ -1,0 +1,451 @@
+import math
+import numbers
+from dataclasses import dataclass
+
+import numpy as np
+from scipy import signal
+
+# CLOCK AND LOADS
+
+FCLK_HZ = 16384.0
+HALF_PERIOD_US = 30.5
+DEAD_TIME_US = 1.0
+PASSBAND_HZ = 200.0  # tone of the 1%-THD amplitude
+
+ADC_LOAD_PF = 2.0  # on each output
+SUMMING_NODE_PF = 0.4  # x2 input pair and switch junctions, estimate
+V1_LOAD_PF = 2.0  # fixed cap_cmim from v1 to vss for OTA1 phase margin in p2
+
+# UNIT CAPACITOR
+
+UNIT_W_UM = 7.0
+UNIT_L_UM = 7.0
+CAP_AREA_FF_UM2 = 1.5
+CAP_PERIMETER_FF_UM = 0.040
+AREA_SIGMA_UM = 0.01  # relative sigma of the area term times sqrt(area in um2)
+
+# OTA BIAS AND SETTLING
+
+BLOCK_BIAS_NA = 200.0  # bias current of the OTA cell in the ota_block bench, where its unit counts hold
+OTA_BIAS_NA = {"OTA1": 250.0, "OTA2": 150.0}  # from the bias cell; every OTA branch scales with it
+SETTLE_STEP_V = 0.2  # on each output
+SETTLE_ACCURACY = 1e-3
+
+BOLTZMANN = 1.380649e-23
+ELECTRON = 1.602176634e-19
+
+UNIT_ARRAYS = ("cin", "cfb", "ccpl", "c1", "c2", "cdamp")
+SIDES = (1, 2)  # single-ended, fully differential
+
+
+class EquationError(Exception):
+    pass
+
+
+def check_sides(sides):
+    if sides not in SIDES:
+        raise EquationError(f"sides must be 1 (single-ended) or 2 (fully differential), not {sides!r}")
+    return sides
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    temp_c: float
+    cap_scale: float  # cap_carea and cap_cpara factor
+
+
+def kelvin(corner):
+    return corner.temp_c + 273.15
+
+
+def thermal_voltage(corner):
+    return BOLTZMANN * kelvin(corner) / ELECTRON
+
+
+# CAPACITORS
+
+def unit_area_term(scale=1.0):
+    return CAP_AREA_FF_UM2 * UNIT_W_UM * UNIT_L_UM * 1e-15 * scale
+
+
+def unit_perimeter_term(scale=1.0):
+    return CAP_PERIMETER_FF_UM * 2 * (UNIT_W_UM + UNIT_L_UM) * 1e-15 * scale
+
+
+def unit_capacitance(scale=1.0):
+    return unit_area_term(scale) + unit_perimeter_term(scale)
+
+
+def unit_sigma():
+    """Relative sigma of one unit's area term."""
+    return AREA_SIGMA_UM / math.sqrt(UNIT_W_UM * UNIT_L_UM)
+
+
+def capacitances(units, scale=1.0):
+    """One side's capacitors from unit counts at a corner's factor, with the fixed v1 load (cload1)."""
+    for name in UNIT_ARRAYS:
+        if name not in units:
+            raise EquationError(f"no unit count for {name}")
+    for name, count in units.items():
+        if not (isinstance(count, numbers.Real) and count > 0 and math.isfinite(count)):
+            raise EquationError(f"{name} has {count!r} units")
+    caps = {name: count * unit_capacitance(scale) for name, count in units.items()}
+    caps["cload1"] = V1_LOAD_PF * 1e-12 * scale
+    return caps
+
+
+def plate_area_um2(units, sides=1):
+    """Plate area of the unit arrays and the v1 load of every side."""
+    check_sides(sides)
+    v1_load = V1_LOAD_PF * 1e3 / CAP_AREA_FF_UM2
+    return sides * (sum(units[name] for name in UNIT_ARRAYS) * UNIT_W_UM * UNIT_L_UM + v1_load)
+
+
+def ratios_of(caps):
+    """Loop ratios from unit counts or capacitances of one side."""
+    missing = [name for name in UNIT_ARRAYS if name not in caps]
+    if missing:
+        raise EquationError(f"no {', '.join(missing)}")
+    if not all(caps[name] > 0 for name in UNIT_ARRAYS):
+        raise EquationError("a capacitor is not positive")
+    return {
+        "k": caps["ccpl"] / caps["c2"],
+        "b": caps["cfb"] / caps["c1"],
+        "b_in": caps["cin"] / caps["c1"],
+        "e": caps["cdamp"] / caps["c1"],
+    }
+
+
+# POLES
+
+def target_pole(f0, q, fclk=FCLK_HZ):
+    omega = 2 * math.pi * f0
+    s = complex(-omega / (2 * q), omega * math.sqrt(1 - 1 / (4 * q * q)))
+    return np.exp(s / fclk)
+
+
+def solve_ratios(f0, q, k, fclk=FCLK_HZ):
+    """b and e that place the poles at f0 and q for a given k."""
+    z = target_pole(f0, q, fclk)
+    r, theta = abs(z), np.angle(z)
+    e = (1 - r * r) / k
+    b = (2 - 2 * r * math.cos(theta) - k * e) / k
+    return b, e
+
+
+def closed_form_polynomial(k, b, e):
+    return np.array([1.0, k * b + k * e - 2, 1 - k * e])
+
+
+# CHARGE EQUATIONS
+
+class LinearOta:
+    """An OTA of finite DC gain: its input sits at v / gain for an output v."""
+
+    def __init__(self, gain=math.inf):
+        self.loss = 0.0 if math.isinf(gain) else 1 / gain
+
+    def solve(self, drive, load):
+        """Output v and input error that meet v + load * error(v) = drive."""
+        output = drive / (1 + load * self.loss)
+        return output, output * self.loss
+
+
+def charge_period(state, inputs, k, b, e, b_in, ota1, ota2):
+    """Charge equations of one clock period, in units of C1 on the x1 island and of C2 on the x2 island.
+
+    The state is the charge of the x1 island (C1 and Cdamp plates) and of the x2 island (C2 plate). The
+    inputs are vin (sampled in the previous p2), a charge into x1 in p1 (as a step of v1), an offset of
+    the v1 value that Ccpl samples, an offset of the vout sample alone, and each OTA's input offset. Each
+    summing node sits at the OTA's offset less the input error that its output needs. The fully
+    differential filter obeys the same equations in its differential quantities.
+    """
+    q1, q2 = state
+    vin, x1_charge, v1_offset, out_offset, offset1, offset2 = inputs
+
+    # p1, OTA2 holds vout while Cin and Cfb join x1
+    vout_held, _ = ota2.solve(offset2 - q2, 1.0)
+    island = q1 - b_in * vin - x1_charge
+    load1 = 1 + e + b_in + b
+    v1, error1 = ota1.solve(load1 * offset1 - island - (e + b) * vout_held, load1)
+    x1 = offset1 - error1
+    q1_next = (1 + e) * x1 - v1 - e * vout_held
+
+    # p2, Ccpl dumps into x2
+    vo, error2 = ota2.solve((1 + k) * offset2 - q2 + k * (v1 + v1_offset), 1 + k)
+    q2_next = offset2 - error2 - vo
+    return (q1_next, q2_next), vo + out_offset
+
+
+INPUTS = {"vin": 0, "x1": 1, "v1": 2, "out": 3, "os1": 4, "os2": 5}
+
+
+def period_map(k, b, e, b_in=None, gain1=math.inf, gain2=math.inf):
+    """charge_period with linear OTAs, as s[n+1] = A s + B w, vo[n] = C s + D w."""
+    b_in = b if b_in is None else b_in
+    ota1, ota2 = LinearOta(gain1), LinearOta(gain2)
+
+    def advance(state, inputs):
+        state, vo = charge_period(state, inputs, k, b, e, b_in, ota1, ota2)
+        return np.array(state), vo
+
+    count = len(INPUTS)
+    a = np.zeros((2, 2))
+    c = np.zeros((1, 2))
+    for j in range(2):
+        a[:, j], c[0, j] = advance(np.eye(2)[j], np.zeros(count))
+    bm = np.zeros((2, count))
+    d = np.zeros((1, count))
+    for j in range(count):
+        bm[:, j], d[0, j] = advance(np.zeros(2), np.eye(count)[j])
+    return a, bm, c, d
+
+
+def pole_polynomial(k, b, e, gain1=math.inf, gain2=math.inf):
+    a, _, _, _ = period_map(k, b, e, gain1=gain1, gain2=gain2)
+    return np.poly(a)
+
+
+def poles(k, b, e, gain1=math.inf, gain2=math.inf):
+    return np.roots(pole_polynomial(k, b, e, gain1, gain2))
+
+
+def f0_q(pole, fclk=FCLK_HZ):
+    """f0 and Q of a z-plane pole (arrays welcome)."""
+    s = fclk * np.log(np.asarray(pole, dtype=complex))
+    return np.abs(s) / (2 * np.pi), np.abs(s) / (2 * np.abs(s.real))
+
+
+def f0_q_of_ratios(k, b, e, fclk=FCLK_HZ):
+    """Closed-form f0 and Q, vectorized over arrays of ratios."""
+    k, b, e = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (k, b, e)))
+    half_sum = (k * b + k * e - 2) / 2
+    product = 1 - k * e
+    pole = -half_sum + 1j * np.sqrt((product - half_sum ** 2).astype(complex))
+    return f0_q(pole, fclk)
+
+
+def f0_q_finite_gain(k, b, e, gain1, gain2, fclk=FCLK_HZ):
+    roots = poles(k, b, e, gain1, gain2)
+    return f0_q(roots[np.argmax(roots.imag)], fclk)
+
+
+# TRANSFER FUNCTIONS
+
+def transfer(k, b, e, weights, b_in=None, gain1=math.inf, gain2=math.inf):
+    """Numerator and denominator in z from a weighted sum of the inputs to vo."""
+    unknown = [name for name in weights if name not in INPUTS]
+    if unknown:
+        raise EquationError(f"no model input {', '.join(unknown)}")
+    a, bm, c, d = period_map(k, b, e, b_in, gain1, gain2)
+    column = np.zeros((len(INPUTS), 1))
+    for name, weight in weights.items():
+        column[INPUTS[name], 0] = weight
+    num, den = signal.ss2tf(a, bm @ column, c, d @ column)
+    return np.atleast_1d(np.squeeze(num)), den
+
+
+def vin_transfer(k, b, e, b_in=None, gain1=math.inf, gain2=math.inf):
+    """vin[n] to vo[n], with the period that vin waits on Cin."""
+    num, den = transfer(k, b, e, {"vin": 1.0}, b_in, gain1, gain2)
+    return num, np.append(den, 0.0)
+
+
+def gain_at(num, den, freq, fclk=FCLK_HZ):
+    z = np.exp(2j * np.pi * freq / fclk)
+    return np.polyval(num, z) / np.polyval(den, z)
+
+
+def impulse_response(num, den, length):
+    impulse = np.zeros(length)
+    impulse[0] = 1.0
+    num = np.trim_zeros(np.asarray(num, dtype=float), "f")
+    den = np.asarray(den, dtype=float)
+    lag = len(den) - len(num)
+    return signal.lfilter(np.concatenate([np.zeros(lag), num]), den, impulse)
+
+
+def power_gain_sum(num, den, length=100000):
+    """Sum of the squared impulse response."""
+    return float(np.sum(impulse_response(num, den, length) ** 2))
+
+
+def z_power(order):
+    return np.concatenate([[1.0], np.zeros(order)])
+
+
+def power_gain_residue(num, den):
+    """Sum of squares of the impulse response of num/den from the residues
+    of H(z) H(1/z) / z inside the unit circle (simple poles only)."""
+    num = np.trim_zeros(np.asarray(num, dtype=float), "f")
+    den = np.trim_zeros(np.asarray(den, dtype=float), "f")
+    m, n = len(num) - 1, len(den) - 1
+    upper = np.polymul(num, num[::-1])
+    lower = np.polymul(den, den[::-1])
+    if n > m:
+        upper = np.polymul(upper, z_power(n - m - 1))
+    else:
+        lower = np.polymul(lower, z_power(m - n + 1))
+    while abs(upper[-1]) == 0 and abs(lower[-1]) == 0:
+        upper, lower = upper[:-1], lower[:-1]
+    slope = np.polyder(lower)
+    total = 0.0
+    for pole in np.roots(lower):
+        if abs(pole) < 1:
+            total += np.polyval(upper, pole) / np.polyval(slope, pole)
+    return float(np.real(total))
+
+
+# OTA LOADS
+
+def ota1_loading(caps):
+    """Feedback factor and output load of OTA1 in p1: C1 over the summing node, Ccpl and the v1 load."""
+    c1 = caps["c1"]
+    summing = caps["cin"] + caps["cfb"] + caps["cdamp"] + SUMMING_NODE_PF * 1e-12
+    return c1 / (c1 + summing), caps["ccpl"] + caps["cload1"] + c1 * summing / (c1 + summing)
+
+
+def ota2_loading(caps):
+    """Feedback factor and output load of OTA2 in p2 and in p1."""
+    node = SUMMING_NODE_PF * 1e-12
+    adc = ADC_LOAD_PF * 1e-12
+    c2 = caps["c2"]
+    x2_p2 = caps["ccpl"] + node
+    beta_p2 = c2 / (c2 + x2_p2)
+    c_eff_p2 = caps["cdamp"] + adc + c2 * x2_p2 / (c2 + x2_p2)
+    beta_p1 = c2 / (c2 + node)
+    c_eff_p1 = caps["cfb"] + caps["cdamp"] + adc + c2 * node / (c2 + node)
+    return {"beta_p2": beta_p2, "c_eff_p2": c_eff_p2, "beta_p1": beta_p1, "c_eff_p1": c_eff_p1}
+
+
+def ota_loads(caps):
+    """(beta, C_eff) of each OTA in its transfer phase."""
+    ota2 = ota2_loading(caps)
+    return {
+        "OTA1": ota1_loading(caps),
+        "OTA2": (ota2["beta_p2"], ota2["c_eff_p2"]),
+    }
+
+
+def bench_integrator_load(units, scale=1.0):
+    """C_eff of the integrator in the ota_block bench: Ccpl on the output, C1 over Cin, Cfb and Cdamp."""
+    caps = capacitances(units, scale)
+    c1, summing = caps["c1"], caps["cin"] + caps["cfb"] + caps["cdamp"]
+    return caps["ccpl"] + c1 * summing / (c1 + summing)
+
+
+# SETTLING
+
+def settling_time(gm, c_eff, beta, step, accuracy, slew_current):
+    """Slewing down to the linear range, then single-pole settling."""
+    tau = c_eff / (beta * gm)
+    linear_range = slew_current * tau / c_eff
+    if step <= linear_range:
+        return tau * math.log(1 / accuracy)
+    slew_time = (step - linear_range) * c_eff / slew_current
+    return slew_time + tau * math.log(linear_range / (accuracy * step))
+
+
+def predicted_settling(units, corner, figures, caps=None, bench_beta=True):
+    """Per OTA: (gm, slew current, beta, C_eff, tau, 0.1 % settling) at the bias that the OTA receives.
+
+    gm, the slew current and the bench crossover are taken at the block bias and scaled with the
+    bias current, as weak inversion has them. OTA1's feedback factor is the one that the bench loop
+    shows, parasitics of the input pair included; OTA2 has no bench network and keeps its own. Without
+    bench_beta both take theirs from the capacitors, for counts that the bench network does not hold.
+    """
+    gm = figures["gm_us"] * 1e-6
+    slew = figures["islew_ua"] * 1e-6
+    loads = ota_loads(capacitances(units, corner.cap_scale) if caps is None else caps)
+    if bench_beta:
+        c_bench = bench_integrator_load(units, corner.cap_scale)
+        beta_bench = 2 * math.pi * figures["fc_integrator_hz"] * c_bench / gm
+        loads["OTA1"] = (beta_bench, loads["OTA1"][1])
+    result = {}
+    for name, (beta, c_eff) in loads.items():
+        share = OTA_BIAS_NA[name] / BLOCK_BIAS_NA
+        tau = c_eff / (beta * gm * share)
+        result[name] = (gm * share, slew * share, beta, c_eff, tau,
+                        settling_time(gm * share, c_eff, beta, SETTLE_STEP_V, SETTLE_ACCURACY, slew * share))
+    return result
+
+
+def settling_residual(tau, slew_time, available=(HALF_PERIOD_US - DEAD_TIME_US) * 1e-6, accuracy=SETTLE_ACCURACY):
+    """Error left at the end of a phase by a step that reaches accuracy after slew_time."""
+    return accuracy * math.exp(-(available - slew_time) / tau)
+
+
+def settled_ratios(ratios, residual1, residual2):
+    """To first order a residual error eps scales b and b_in by (1 - eps1) and k by (1 - eps2)."""
+    return {"k": ratios["k"] * (1 - residual2), "b": ratios["b"] * (1 - residual1),
+            "b_in": ratios["b_in"] * (1 - residual1), "e": ratios["e"]}
+
+
+# NOISE
+
+def kt_c_variance(kt, capacitance, sides=1):
+    """Sample variance of one switched capacitor a period, summed over the sides that carry one each."""
+    return check_sides(sides) * 2 * kt / capacitance
+
+
+def noise_sources(caps, corner, gamma, sides=1):
+    """Each white sample source as (variance, point it is referred to, weights of the model inputs).
+
+    The variances are those of the output in the single-ended filter and of the differential output in
+    the fully differential one, whose capacitors each side carries at the values of caps.
+    """
+    ratios = ratios_of(caps)
+    kt = BOLTZMANN * kelvin(corner)
+    b_pair = ratios["b_in"] + ratios["b"]
+    ota2 = ota2_loading(caps)
+    beta1, c_eff1 = ota1_loading(caps)
+    beta2, c_eff2 = ota2["beta_p2"], ota2["c_eff_p2"]
+    beta2_held, c_eff2_held = ota2["beta_p1"], ota2["c_eff_p1"]
+
+    # OTA noise is taken at its summing node, where the sample is beta times the
+    # output error. The charge that the leaving capacitors carry off stays in the
+    # loop, while the rest of the output error is seen only by the sampling capacitor.
+    # A fully differential OTA of the same devices and current has the same differential
+    # transconductance and load, so its sample is that of one single-ended OTA.
+    return {
+        "Cin kT/C": (kt_c_variance(kt, caps["cin"], sides), "vin", {"x1": ratios["b_in"]}),
+        "Cfb kT/C": (kt_c_variance(kt, caps["cfb"], sides), "vin", {"x1": ratios["b"]}),
+        "Ccpl kT/C": (kt_c_variance(kt, caps["ccpl"], sides), "v1", {"v1": 1.0}),
+        "OTA1 in p1": (gamma * kt * beta1 / c_eff1, "x1",
+                       {"x1": b_pair, "v1": 1 / beta1 - b_pair}),
+        "OTA2 in p2": (gamma * kt * beta2 / c_eff2, "x2",
+                       {"v1": 1.0, "out": 1 / beta2 - ratios["k"]}),
+        "OTA2 in p1": (gamma * kt * beta2_held / c_eff2_held, "x2",
+                       {"x1": -ratios["b"] / beta2_held, "v1": -ratios["e"] / beta2_held}),
+    }
+
+
+KT_C_SOURCES = ("Cin kT/C", "Cfb kT/C", "Ccpl kT/C")
+
+
+def noise_gain(caps, weights):
+    ratios = ratios_of(caps)
+    num, den = transfer(ratios["k"], ratios["b"], ratios["e"], weights, b_in=ratios["b_in"])
+    return power_gain_residue(num, den)
+
+
+def sampled_noise(caps, corner, gamma, sides=1):
+    """rms contribution of each white source at the output and the total, in V."""
+    rows = {}
+    for name, (variance, _, weights) in noise_sources(caps, corner, gamma, sides).items():
+        rows[name] = math.sqrt(variance * noise_gain(caps, weights))
+    rows["total"] = math.sqrt(sum(value ** 2 for value in rows.values()))
+    return rows
+
+
+# DYNAMIC RANGE
+
+def output_swing(peak, sides=1):
+    """1%-THD amplitude at the output from that of one side, which each side of the fully differential
+    filter reaches in antiphase."""
+    return check_sides(sides) * peak
+
+
+def dynamic_range_db(amplitude, noise_rms):
+    return 20 * math.log10(amplitude / math.sqrt(2) / noise_rms)

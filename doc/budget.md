@@ -75,14 +75,14 @@ With a finite DC gain A each summing node sits at -v/A. The charge equations are
 
 Each OTA slews down to its linear range and then settles as a single pole of time constant C_eff / (beta gm). The OTA block bench (ota_block) gives gm, the largest output current (the slew current) and the crossover of the OTA1 integrator network at each corner, with the cell at 200 nA. In weak inversion all three scale with the bias, so they are scaled to the 250 nA of OTA1 and the 150 nA of OTA2. OTA1 takes the feedback factor that the bench crossover implies, 2 pi fc C_bench / gm, so the gate capacitance of the input pair is counted. OTA2 is loaded by C2 in series with Ccpl and its summing node, plus Cdamp and the 2 pF ADC load. The step is 200 mV.
 
-The last column compares the settle bench (run signoff sim of ota_block and settle in build/budget) with the prediction. Both columns come from runs with the extracted OTA and the other cells as schematics.
+The last column compares the settle bench (run signoff sim of ota_block and settle in build/h2/budget) with the prediction. Both columns come from runs with the extracted OTA and the other cells as schematics.
 
 | corner | OTA | bias (nA) | gm (uS) | slew current (uA) | beta | C_eff (pF) | tau (us) | predicted (us) | settle bench (us) | bench / predicted |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | OTA1 | 250 | 35.4 | 1.43 | 0.439 | 14.04 | 0.90 | 6.61 | 8.83 | 1.34 |
 | tt | OTA2 | 150 | 21.2 | 0.86 | 0.657 | 6.93 | 0.50 | 3.96 | 6.93 | 1.75 |
 | ss_cold | OTA1 | 250 | 37.1 | 1.03 | 0.440 | 15.43 | 0.95 | 7.50 | 10.05 | 1.34 |
-| ss_cold | OTA2 | 150 | 22.2 | 0.62 | 0.658 | 7.40 | 0.51 | 4.59 | 8.52 | 1.86 |
+| ss_cold | OTA2 | 150 | 22.2 | 0.62 | 0.658 | 7.40 | 0.51 | 4.59 | 8.53 | 1.86 |
 | ss_hot | OTA1 | 250 | 30.8 | 0.97 | 0.440 | 15.43 | 1.14 | 8.74 | 11.42 | 1.31 |
 | ss_hot | OTA2 | 150 | 18.5 | 0.58 | 0.658 | 7.40 | 0.61 | 5.27 | 8.90 | 1.69 |
 | ff_hot | OTA1 | 250 | 32.5 | 1.40 | 0.437 | 12.64 | 0.89 | 6.43 | 9.31 | 1.45 |
@@ -165,4 +165,49 @@ At a bias of 200 nA the OTA cell has a tail of 44 units of 50 nA (2.20 uA, 1.17 
 | iref into the bias cell | 0.100 |
 | clock generator | 0.031 |
 | filter | 6.931 |
+| limit | 8.000 |
+
+## Fully differential version
+
+echolp_fd has every capacitor and switch of echolp once on each side, so each side's network obeys the charge equations above and the differential signal keeps the pole polynomial, the transfers and the power gains. Three rules carry the noise and the swing over to the differential output:
+
+- Each side's switched capacitors add their own kT/C samples, so with the same capacitance on each side the kT/C noise power at the differential output doubles.
+- A fully differential OTA with the devices and current of ota has the same differential transconductance and load, so its sampled noise reaches the differential output as that of ota reaches vout. Its flicker noise does the same.
+- The sides swing in antiphase, so the 1%-THD amplitude doubles and dr gains 6.0 dB for the same noise.
+
+Each side holds the 565 units of echolp in the same counts, which the netlist takes as UNITS_FD. The ratios and the f0 and Q errors are those of the Ratios section, and both sides together take exactly twice the capacitor area of echolp. In the differential half circuit each OTA sees the feedback factor and load of echolp, with the sense capacitors of the common-mode feedback as the only added load, so the sizing rule asks for the same tail of 1.877 uA (OTA1 at ss_hot).
+
+| quantity | echolp | echolp_fd |
+|---|---|---|
+| units a side | 565 | 565 |
+| capacitance a side at typical (pF) | 42.16 | 42.16 |
+| plate area of the arrays and v1 loads of every side (mm2) | 0.0290 | 0.0580 |
+
+The dynamic range of echolp_fd is estimated from that of echolp on the model bench (model, clean-clone CI run on commit 8808d0e), which takes the 1%-THD amplitude of the cells, 0.44 to 0.46 V, and counts the OTAs' flicker noise. To that dr we add 6.0 dB for the doubled amplitude and take off the rise in noise power from echolp to echolp_fd. The kT/C power doubles and the OTA white noise stays as in echolp, both from the budget's sources at the corner. The OTA flicker noise is held at 60 uV rms in both, the lowest that the same run found over the corners (the highest was 67 uV). Less flicker leaves kT/C a larger share of the noise and so gives the lower estimate, although the highest figure would raise it by only 0.02 dB. With the echolp counts on each side dr reaches 66.04 dB at ff_hot against the 63 dB target.
+
+| corner | kT/C echolp_fd (uV rms) | OTA white (uV rms) | OTA flicker (uV rms) | total echolp (uV rms) | total echolp_fd (uV rms) | dr_db echolp, model bench | dr_db echolp_fd | target 63 dB | dr_db echolp_fd, planned swing and white noise |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 206.2 | 184.7 | 60.0 | 242.8 | 283.3 | 62.37 | 67.05 | pass | 63.11 |
+| ss_cold | 187.5 | 169.2 | 60.0 | 223.2 | 259.6 | 63.12 | 67.83 | pass | 63.91 |
+| ss_hot | 210.2 | 189.6 | 60.0 | 248.3 | 289.4 | 61.92 | 66.61 | pass | 62.91 |
+| ff_hot | 232.4 | 206.5 | 60.0 | 270.6 | 316.6 | 61.38 | 66.04 | pass | 62.10 |
+
+The last column carries the estimate of the Dynamic range section over to echolp_fd, with the planned swing of 0.28 V a side and white noise only. It is the pessimistic one and does not choose the counts, because the planned swing lies far below the amplitude that the model bench measured on the cells.
+
+ota_fd has the tail (44 units) and fold sources (29 units a side) of ota. Its two output branches each carry the fold current less half the tail, as much as the mirror and output branch of ota together. The sink replica draws 4 fold units of 50 nA at a bias of 200 nA, of which all but one return through tail units. The common-mode feedback is switched-capacitor and draws no static current, so the filter draws 7.33 uA at typical against the 8 uA limit.
+
+| branch | current at 200 nA (uA) |
+|---|---|
+| tail | 2.200 |
+| output branches | 0.700 |
+| OTA bias branches | 0.500 |
+| sink replica | 0.200 |
+
+| block | current (uA) |
+|---|---|
+| OTA1 at 250 nA | 4.500 |
+| OTA2 at 150 nA | 2.700 |
+| iref into the bias cell | 0.100 |
+| clock generator | 0.031 |
+| filter | 7.331 |
 | limit | 8.000 |
