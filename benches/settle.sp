@@ -30,7 +30,7 @@ vdrv drvsrc 0 pwl(0 {vdd/2} {trel} {vdd/2} {trel+1u} {vdd/2+vstep2}
 rdrv drvsrc drive 10k
 
 * FILTER CORE, CLOCK GENERATOR AND ADC SAMPLING CAPACITOR
-xclk clk pd p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd 0 clkgen
+xclk clk pd p1 p1b p1d p1db p2 p2b p2d p2db rst rstb prech tie tieb vdd 0 clkgen
 xdut vdd 0 vin vout vag iref pd p1 p1b p1d p1db p2 p2b p2d p2db rst rstb v1 v1 drive x1 vout x2 echolp_core
 xcadc vout 0 cap_cmim w=36.5u l=36.5u
 

@@ -1,4 +1,4 @@
-.subckt clkgen clk pd p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd vss
+.subckt clkgen clk pd p1 p1b p1d p1db p2 p2b p2d p2db rst rstb prech tie tieb vdd vss
 
 * CLOCK GATING
 * In power-down enable2 is held high, so p2 and p2d are parked high and every switched plate sits at vag
@@ -202,6 +202,22 @@ xq5b_p q5b q5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 xrstb_n rstb q5b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; edge
 xrstb_p rstb q5b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; edge
 
+* START-UP OUTPUTS
+* The fully differential filter precharges its common-mode control nodes until the second counted p2d and
+* ties its outputs to vag until the third, so both are released at least a period before the reset opens.
+xprech0_n prech0 q2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, q2 drives flop 3 too
+xprech0_p prech0 q2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+xprechb_n prechb prech0 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xprechb_p prechb prech0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+xprech_n prech prechb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; edge
+xprech_p prech prechb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; edge
+xtie0_n tie0 q3 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, q3 drives flop 4 too
+xtie0_p tie0 q3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+xtieb_n tieb tie0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; edge
+xtieb_p tieb tie0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; edge
+xtie_n tie tieb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; edge
+xtie_p tie tieb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; edge
+
 * WIRE LOAD ESTIMATES
 cw_enable2_stack enable2_stack vss 1f
 cw_enable2 enable2 vss 1f
@@ -273,4 +289,7 @@ cw_q5_stack q5_stack vss 1f
 cw_q5 q5 vss 1f
 cw_sf5 sf5 vss 1f
 cw_q5b q5b vss 1f
+cw_prech0 prech0 vss 1f
+cw_prechb prechb vss 1f
+cw_tie0 tie0 vss 1f
 .ends

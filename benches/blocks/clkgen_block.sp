@@ -11,7 +11,7 @@ vclk clk_source 0 PULSE(0 {vdd} 0 20n 20n {period/2-20n} {period})
 rclk clk_source clk 1k
 vpd pd 0 PWL(0 {vdd} {release} {vdd} {release+20n} 0 {reassert} 0 {reassert+20n} {vdd})
 
-xdut clk pd p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd 0 clkgen
+xdut clk pd p1 p1b p1d p1db p2 p2b p2d p2db rst rstb prech tie tieb vdd 0 clkgen
 
 * LOADS
 * 8.6 um square MIM plates: 123 fF at cap_wcs, 112 fF typical, 101 fF at cap_bcs.
@@ -25,6 +25,9 @@ xload_p2d p2d 0 cap_cmim w=8.6u l=8.6u
 xload_p2db p2db 0 cap_cmim w=8.6u l=8.6u
 xload_rst rst 0 cap_cmim w=8.6u l=8.6u
 xload_rstb rstb 0 cap_cmim w=8.6u l=8.6u
+xload_prech prech 0 cap_cmim w=8.6u l=8.6u
+xload_tie tie 0 cap_cmim w=8.6u l=8.6u
+xload_tieb tieb 0 cap_cmim w=8.6u l=8.6u
 
 .control
 * The second pass releases pd 15 ns before a rising clk edge.
@@ -152,6 +155,14 @@ repeat 2
   let p2_out = (p2_to_rst + p2d_to_rst - abs(p2_to_rst - p2d_to_rst))/2
   let rst_edge = floor((t_rst - 10n)/period) - floor((t_pd - 10n)/period)
 
+  * START-UP OUTPUTS
+  * The precharge and the ties must both end at least a period before the reset opens.
+  let t_prech = -1
+  let t_tie = -1
+  meas tran t_prech when v(prech)=$&vh fall=1 td=$&t_pd > /dev/null
+  meas tran t_tie when v(tie)=$&vh fall=1 td=$&t_pd > /dev/null
+  let missing = missing + (t_prech lt 0) + (t_tie lt 0)
+
   * RESET GLITCHES
   let before = t_rst - 50n
   let after = t_rst + 50n
@@ -209,7 +220,7 @@ repeat 2
   * FIGURES
   if missing gt 0
     echo "note: $&missing measures$tag found nothing"
-    foreach name gap_ns late_min_ns late_max_ns edge_ns skew_ns dead_max_ns overlap_mv rst_periods rst_edge p2_to_rst_ns rst_to_p1_ns rst_glitch_mv rst_on_ns park_ns parked_mv idd_na idd_pd_na
+    foreach name gap_ns late_min_ns late_max_ns edge_ns skew_ns dead_max_ns overlap_mv rst_periods rst_edge p2_to_rst_ns rst_to_p1_ns rst_glitch_mv rst_on_ns park_ns parked_mv idd_na idd_pd_na prech_periods tie_periods tie_to_rst_periods
       echo "$name$tag = failed"
     end
   else
@@ -221,6 +232,9 @@ repeat 2
     let dead_max_ns = dead_max*1e9
     let overlap_mv = overlap*1e3
     let rst_periods = (t_rst - t_pd)/period
+    let prech_periods = (t_prech - t_pd)/period
+    let tie_periods = (t_tie - t_pd)/period
+    let tie_to_rst_periods = (t_rst - t_tie)/period
     let p2_to_rst_ns = p2_out*1e9
     let rst_to_p1_ns = rst_to_p1*1e9
     let rst_glitch_mv = glitch*1e3
@@ -237,6 +251,9 @@ repeat 2
     echo "dead_max_ns$tag = $&dead_max_ns"
     echo "overlap_mv$tag = $&overlap_mv"
     echo "rst_periods$tag = $&rst_periods"
+    echo "prech_periods$tag = $&prech_periods"
+    echo "tie_periods$tag = $&tie_periods"
+    echo "tie_to_rst_periods$tag = $&tie_to_rst_periods"
     echo "rst_edge$tag = $&rst_edge"
     echo "p2_to_rst_ns$tag = $&p2_to_rst_ns"
     echo "rst_to_p1_ns$tag = $&rst_to_p1_ns"
