@@ -1,9 +1,10 @@
 CONFIG := signoff/echolp.toml
+FD_CONFIG := signoff/echolp_fd.toml
 CORNER ?= tt
 PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all top budget step test pytest signoff pending blocks crossings settle-mc-hot yield plots clean
+.PHONY: all top budget step step-fd test pytest signoff pending blocks crossings settle-mc-hot yield plots input-cm clean
 
 all: top
 
@@ -16,10 +17,13 @@ $(PACKAGES): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	mkdir -p build && touch $@
 
-top: cells/echolp.spice
+top: cells/echolp.spice cells/echolp_fd.spice
 
-cells/echolp.spice: cells/make_top.py model/budget.py | $(PACKAGES)
+cells/echolp.spice: cells/make_top.py model/budget.py model/equations.py | $(PACKAGES)
 	$(PYTHON) cells/make_top.py $@
+
+cells/echolp_fd.spice: cells/make_top.py model/budget.py model/equations.py | $(PACKAGES)
+	$(PYTHON) cells/make_top.py --differential $@
 
 # The settling section reads ota_block and settle at every sign-off corner from a run of its own.
 budget: top layout $(PACKAGES)
@@ -29,28 +33,35 @@ budget: top layout $(PACKAGES)
 step: top layout $(PACKAGES)
 	$(SIM) step --corner $(CORNER) --out build/step -j 1
 
+step-fd: top $(PACKAGES)
+	signoff sim $(FD_CONFIG) step --corner $(CORNER) --samples 0 --out build/step-fd -j 1
+
 pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 signoff: top layout
 	signoff run signoff/ota.toml
 	signoff run $(CONFIG)
+	signoff run $(FD_CONFIG)
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# The drawn OTA is built and measured first, because both configurations simulate its extraction.
-# The two configurations run side by side, since the OTA's DRC and LVS take a single core, and the
-# OTA's report is printed after the filter's.
+# The drawn OTA is built and measured first, because the single-ended configuration simulates its
+# extraction. The three configurations run side by side, since the OTA's DRC and LVS take a single core
+# and each filter configuration leaves cores idle at its end. The reports are printed one after another.
 test: top $(PACKAGES)
 	$(MAKE) rules
 	$(PYTHON) -m pytest -q tests
 	mkdir -p build
 	signoff run signoff/ota.toml > build/ota-signoff.log 2>&1 & ota_job=$$!; \
-	  signoff run $(CONFIG); filter=$$?; wait $$ota_job; ota=$$?; \
+	  signoff run $(FD_CONFIG) > build/echolp_fd-signoff.log 2>&1 & fd_job=$$!; \
+	  signoff run $(CONFIG); filter=$$?; wait $$fd_job; fd=$$?; wait $$ota_job; ota=$$?; \
+	  echo "signoff run $(FD_CONFIG):"; cat build/echolp_fd-signoff.log; \
 	  echo "signoff run signoff/ota.toml:"; cat build/ota-signoff.log; \
-	  echo "signoff/pending:"; cat signoff/pending; test $$ota -eq 0 && test $$filter -eq 0
+	  echo "signoff/pending:"; cat signoff/pending; \
+	  test $$ota -eq 0 && test $$filter -eq 0 && test $$fd -eq 0
 
 # BLOCK BENCHES
 BLOCKS := ota_block clkgen_block tgate_block bias_block
@@ -86,6 +97,11 @@ plots: top layout $(PACKAGES)
 	$(SIM) step sine model --corner tt --samples 0 --out build/plots -j 3
 	$(PYTHON) -m model.plots build/plots doc
 	$(RULES_PYTHON) layout/render.py build/layout/ota.gds doc/ota_layout.png
+
+# INPUT COMMON MODE OF ECHOLP_FD
+# Outside CI: the differential step with the input common mode 0.3 V below and above vag, with x1's common mode.
+input-cm: top $(PACKAGES)
+	signoff sim $(FD_CONFIG) input_cm --corner $(CORNER) --samples 0 --at vicm=-0.3,0.3 --out build/input-cm-$(CORNER) -j 2
 
 clean:
 	rm -rf build

@@ -12,7 +12,9 @@ MIN_POST_SAMPLES = 20
 MIN_PRE_SAMPLES = 8
 START_F0_HZ = 1440.0
 START_Q = 19.2
+MIN_RELEASE_SAMPLES = 8
 COLUMNS = ("time", "v(clk)", "v(vin)", "v(vout)", "v(vag)", "v(xdut.rst)")
+DIFFERENTIAL_COLUMNS = ("time", "v(clk)", "v(vinp)", "v(vinn)", "v(voutp)", "v(voutn)", "v(vag)", "v(xdut.rst)")
 
 
 class FitError(Exception):
@@ -52,6 +54,23 @@ def read_table(path, names):
     if np.any(np.diff(table[names[0]]) < 0):
         raise FitError(f"{path}: {names[0]} does not increase")
     return table
+
+
+def differential_view(table):
+    """The differences of a fully differential record as vin and vout about a vag of zero.
+
+    The output common mode against vag is kept as v(vcm).
+    """
+    zero = np.zeros_like(table["time"])
+    return {
+        "time": table["time"],
+        "v(clk)": table["v(clk)"],
+        "v(vin)": table["v(vinp)"] - table["v(vinn)"],
+        "v(vout)": table["v(voutp)"] - table["v(voutn)"],
+        "v(vag)": zero,
+        "v(xdut.rst)": table["v(xdut.rst)"],
+        "v(vcm)": (table["v(voutp)"] + table["v(voutn)"]) / 2 - table["v(vag)"],
+    }
 
 
 # EDGES AND SAMPLES
@@ -275,17 +294,45 @@ def sine_figures(instants, period, values):
     }
 
 
-MODES = {"step": step_figures, "offset": offset_figures, "sine": sine_figures}
+def release_figures(instants, period, values):
+    vout, vag = values["vout"], values["vag"]
+    if len(vout) < MIN_RELEASE_SAMPLES:
+        raise FitError(f"{len(vout)} samples after the reset opens, {MIN_RELEASE_SAMPLES} needed")
+    return {"release_mv": 1000 * release_excursion(vout, vag)}
 
 
-def measure(mode, path):
-    instants, period, values = sample(read_table(path, COLUMNS))
-    return MODES[mode](instants, period, values)
+def common_mode_figures(table):
+    """Output common mode against vag when the reset opens, and its largest excursion after."""
+    time = table["time"]
+    opening = reset_opening(time, table["v(xdut.rst)"])
+    instants, _ = sample_instants(time, table["v(clk)"])
+    instants = instants[instants > opening]
+    common = table["v(vcm)"]
+    return {
+        "cm_open_mv": 1000 * float(np.interp(opening, time, common)),
+        "cm_max_mv": 1000 * float(np.max(np.abs(np.interp(instants, time, common)))),
+    }
+
+
+MODES = {"step": step_figures, "offset": offset_figures, "sine": sine_figures, "release": release_figures}
+
+
+def measure(mode, path, differential=False):
+    if differential:
+        table = differential_view(read_table(path, DIFFERENTIAL_COLUMNS))
+    else:
+        table = read_table(path, COLUMNS)
+    figures = MODES[mode](*sample(table))
+    if differential:
+        figures.update(common_mode_figures(table))
+    return figures
 
 
 def main(argv):
+    differential = "--differential" in argv[1:]
+    argv = [argv[0]] + [word for word in argv[1:] if word != "--differential"]
     if len(argv) not in (2, 3) or argv[1] not in MODES:
-        sys.stderr.write("usage: ringfit.py step|offset|sine [FILE]\n")
+        sys.stderr.write("usage: ringfit.py step|offset|sine|release [--differential] [FILE]\n")
         return 2
     mode = argv[1]
     if len(argv) == 3:
@@ -296,7 +343,7 @@ def main(argv):
         sys.stderr.write("ringfit: no FILE given and SIGNOFF_DIR is not set\n")
         return 2
     try:
-        figures = measure(mode, path)
+        figures = measure(mode, path, differential)
     except FitError as error:
         sys.stderr.write(f"ringfit {mode}: {error}\n")
         return 1

@@ -85,3 +85,19 @@ The first grid of input levels stopped at 0.48 V. At ff_hot with 1.08 V the stag
 ## Model: static curves miss a starved cascode
 
 With the planted cascode fault (pMOS cascode bias diode at l = 100 um) the model's own 1%-THD amplitude hardly moved (0.448 V at tt against 0.453 V, signoff sim of model at the four corners on the patched copy), while the OTA stage's fell to 0.35 V at tt and 0.12 V at ff_hot. The static curve holds only the settled error of each phase, and inside the filter's loop that error is divided by the loop gain at 200 Hz, so a settled error of 9 mV at 0.4 V still gave under 1% THD. The same run read f0 1.18% off the transistors at ss_hot, where the faulted OTA1 has 39 dB of gain. Fix: dr takes the smaller of the model's amplitude and the OTA stage's, and both are printed. Without the fault the model's amplitude is the smaller at every corner, so dr does not move.
+
+## Fully differential OTA: clamps, replica and sink headroom
+
+The first cut of ota_fd took its slew clamp gates from vcp, as ota does. At ss_hot the collapsing fold node and the tail then fell to 0.3 V, the other input device took back 0.36 uA, and the differential slew current was 1.06 uA against the 1.43 uA fold current (ota_fd_block, schematic). With the clamp gates on ibias, 0.2 V below the fold nodes, it slews at 1.41 uA, 98% of the fold current, in both directions at every corner.
+
+A fixed replica of 50 nA left cmc 11.5 mV below crep at ff_hot, because the tail runs 2 to 4% off its reference with its drain voltage and the output branch is the small difference of fold and half tail. The replica now copies the difference itself (4 fold units less 3 tail units), and |cmc - crep| is 1.1 mV or less, for 150 nA more an OTA. A replica diode cannot keep a cascode saturated, so its cascode works in triode at about the sink drain voltage.
+
+The sink bottoms had 17 mV of saturation margin at ss_cold with 1.5 um wide cascode units, whose narrow-width threshold rise cost about 37 mV. One 12 um cascode gives 46 to 58 mV. With the output at vag - 0.2 V at ss_hot the sink cascode had 3.6 mV, because nsrc rises hot; a shorter vcn diode and a wider tail cascode raised it to 19 mV.
+
+## Common-mode servo of the ota bench
+
+The control nodes have no DC path with the phases held, so the ota bench of echolp_fd holds the output common mode with a servo of its own. A linear servo of gain 100 through a 1e12 H inductor found an operating point with both outputs of OTA2 near 0 V and the control node at -28 V. With a servo limited to 0.3 V about crep, gmin and source stepping still failed in the reset configurations, and the transient operating point that followed left OTA1 dead (-29 dB). A 1 Gohm resistor in series with the inductor gives every configuration an operating point without stepping, and the inductor still opens the servo above 0.01 Hz.
+
+## Gate current of the common-mode switches
+
+With the servo through 10 Gohm, OTA2's output common mode sat 455 mV below vag in p1 and OTA1's 377 mV below in p2, the phase in which each OTA's refresh capacitors are shared with its control node (ota bench at tt, schematic). Each 0.3/0.4 um nMOS switch on the control-node side carried 11 pA of gate tunnelling current with its gate at vdd, more than the servo could return through 10 Gohm. In the running filter that current would charge the control node by about I T / Cr, 9 mV of common-mode error. The switches on the control-node side are now 0.15/0.13 um, and the precharge to the replica is one such nMOS in cmfb in place of a tgate, whose pMOS gate sat at vdd all the time.
