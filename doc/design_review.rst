@@ -127,3 +127,38 @@ The model bench was built and run at the four corners, with the drawn OTA extrac
      - medium
      - The step is the shortest that leaves 26 samples of the ring after it. The block sine is kept outside the static-curve deck, whose sweep it slowed.
      - doc/ci_time.md (measured times).
+
+Review of the fully differential plan
+=====================================
+
+The fully differential version was reviewed against the specification before its cells were designed, working from the measured figures of the single-ended filter. Each finding below has its failing case, its severity, the fix and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Common-mode start-up. In power-down the sink replica is off, so sense capacitors precharged then hold the wrong charge, and in the counted reset no output is tied to vag. The output common mode starts near the pMOS cascode limit, and a refresh removes only Cr/(Cs + Cr) of the error a period, so 143 mV would be left when the reset opens. Precharging with the outputs free opens the loop, and a sink mismatch then drives both outputs to a rail.
+     - high
+     - Tgate ties hold all four outputs at vag from power-down until the third counted p2d, and an nMOS in cmfb holds each control node on its replica until the second, while the bias is up. The precharge is released 1.3 periods and the ties 2.3 periods after pd falls, two periods before the reset opens (clkgen outputs prech and tie).
+     - The release bench at every corner, with both control nodes started at vss and at vdd: own rows release_cm (within 20 mV of vag when the reset opens) and release_ring (under 10 mV). The clkgen block bench (prech_periods, tie_periods, tie_to_rst_periods). The mismatch samples of the release rows are not run yet.
+   * - F2
+     - CI time. The single-ended configuration alone is about 260 CPU minutes, so fully differential benches at twice the cost would bring CI near its 120-minute limit.
+     - high
+     - One clock period of echolp_fd was timed before its benches were written (9.7 s against 7.4 s for echolp at tt, so about 1.3 times and not twice). The three configurations run side by side in make test.
+     - doc/ci_time.md (measured clean-clone time and the table of benches).
+   * - F3
+     - Operating points. The control node has no DC path, so the OTA gain run and the loop probes either stop or leave it where gmin puts it, with the outputs at a rail.
+     - medium
+     - The ota bench holds each output common mode with a servo of its own on the control node (limited to 0.3 V about crep, through 1 Gohm and a 1e12 H inductor, open above 0.01 Hz) beside the differential servos, and prints the output common mode and the sink current in every configuration.
+     - Own rows ota_cm_out (within 5 mV of vag) and ota_sink_low and ota_sink_high on the ota bench at every corner and in the mismatch samples; tests/test_loop_fd_post.py.
+   * - F4
+     - Input common mode. With the output common mode held at vag, input common-mode charge moves x1 by half the input error, and OTA1's tail leaves saturation above about vag + 0.12 V of input common mode at ss_cold.
+     - medium
+     - In the transfer phase the input plates of Cinp and Cinn are joined to each other instead of to vag, so each side transfers half the differential input and x1 stays at vag.
+     - ``make input-cm``, vag - 0.3 V and vag + 0.3 V at tt, recorded in doc/input_common_mode.md. The run at ss_cold and ff_hot is not made yet.

@@ -39,5 +39,6 @@ end
 set wr_singlescale
 set wr_vecnames
 wrdata step.dat v(clk) v(vinp) v(vinn) v(voutp) v(voutn) v(vag) v(xdut.rst)
+rusage time
 .endc
 .end

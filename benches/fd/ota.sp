@@ -131,5 +131,6 @@ foreach config p1 p2 rstp1 rstp2
     end
   end
 end
+rusage time
 .endc
 .end

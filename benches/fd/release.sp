@@ -31,5 +31,6 @@ tran 0.2u 0.9m 0 1u uic
 set wr_singlescale
 set wr_vecnames
 wrdata release.dat v(clk) v(vinp) v(vinn) v(voutp) v(voutn) v(vag) v(xdut.rst)
+rusage time
 .endc
 .end

@@ -67,5 +67,6 @@ let voutd = v(voutp) - v(voutn)
 set wr_singlescale
 set wr_vecnames
 wrdata settle.dat v1d v(p1) voutd v(p2) v(rst)
+rusage time
 .endc
 .end

@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+"""CPU and wall time of every bench run under a signoff output folder, as a markdown table."""
+
+import re
+import sys
+from pathlib import Path
+
+ANALYSIS = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+class TimeError(Exception):
+    pass
+
+
+def run_cpu_seconds(log):
+    """ngspice's analysis time of one run from the last `rusage time` line of its log, which counts every
+    analysis of the run."""
+    values = ANALYSIS.findall(Path(log).read_text(errors="replace"))
+    if not values:
+        return None
+    try:
+        return float(values[-1])
+    except ValueError:
+        raise TimeError(f"{log}: analysis time {values[-1]!r} does not parse") from None
+
+
+def run_wall_seconds(folder):
+    """From the run's command file, written when it starts, to the newest file it left."""
+    folder = Path(folder)
+    start = folder / "run.log.cmd"
+    if not start.is_file():
+        raise TimeError(f"{folder}: no run.log.cmd")
+    newest = max(path.stat().st_mtime for path in folder.iterdir() if path.is_file())
+    return newest - start.stat().st_mtime
+
+
+def bench_times(spec_folder):
+    """{bench: [(run, cpu, wall)]} for every run folder spec/BENCH/RUN that holds a run.log."""
+    spec_folder = Path(spec_folder)
+    if not spec_folder.is_dir():
+        raise TimeError(f"{spec_folder}: not a folder")
+    times = {}
+    for log in sorted(spec_folder.glob("*/*/run.log")):
+        run = log.parent
+        times.setdefault(run.parent.name, []).append((run.name, run_cpu_seconds(log), run_wall_seconds(run)))
+    if not times:
+        raise TimeError(f"{spec_folder}: no run.log under BENCH/RUN")
+    return times
+
+
+def table(times):
+    """One row a bench, the most CPU first. A bench whose logs carry no analysis time (a command bench
+    that runs several decks of its own) shows its wall time only."""
+    def weight(item):
+        return sum(cpu if cpu is not None else wall for _, cpu, wall in item[1])
+
+    lines = ["| Bench | Runs | CPU, each (s) | CPU, all (min) | Wall, each (s) | Wall, all (min) |",
+             "|---|---|---|---|---|---|"]
+    for bench, runs in sorted(times.items(), key=lambda item: -weight(item)):
+        cpu = [value for _, value, _ in runs if value is not None]
+        wall = [value for _, _, value in runs]
+        if len(cpu) == len(runs):
+            cpu_each, cpu_all = f"{min(cpu):.0f} to {max(cpu):.0f}", f"{sum(cpu) / 60:.1f}"
+        elif not cpu:
+            cpu_each, cpu_all = "not printed", "not printed"
+        else:
+            raise TimeError(f"{bench}: {len(runs) - len(cpu)} of {len(runs)} runs printed no analysis time")
+        lines.append(f"| {bench} | {len(runs)} | {cpu_each} | {cpu_all} | {min(wall):.0f} to {max(wall):.0f} "
+                     f"| {sum(wall) / 60:.1f} |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.stderr.write("usage: run_times.py SIGNOFF_OUT/spec\n")
+        return 2
+    try:
+        print(table(bench_times(argv[1])))
+    except TimeError as error:
+        sys.stderr.write(f"run_times: {error}\n")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,6 +1,13 @@
 # echolp
 
-echolp is a micropower switched-capacitor second-order low-pass filter for the sensing channel of an implantable pacemaker, on IHP SG13G2. It conditions heart-signal pulses before the ADC. Its poles sit at 1440 Hz with Q = 19.2 for a 16384 Hz clock, its DC gain is 1, and it runs from 1.08 to 1.32 V over 0 to 70 C on a few microamps. Every block is transistors: two weak-inversion folded-cascode OTAs, a cascode bias mirror, a non-overlapping clock generator with a counted reset release, complementary switches and cap_cmim unit arrays.
+This repository holds two products on IHP SG13G2, both micropower switched-capacitor second-order low-pass filters for the sensing channel of an implantable pacemaker. They condition heart-signal pulses before the ADC. Their poles sit at 1440 Hz with Q = 19.2 for a 16384 Hz clock, their DC gain is 1, and they run from 1.08 to 1.32 V over 0 to 70 C on a few microamps. Every block is transistors: weak-inversion folded-cascode OTAs, a cascode bias mirror, a non-overlapping clock generator with a counted reset release, complementary switches and cap_cmim unit arrays.
+
+| Product | What it is | Sign-off |
+|---|---|---|
+| echolp | the single-ended filter, with its OTA core drawn and extracted | signoff/echolp.toml and signoff/ota.toml |
+| echolp_fd | the fully differential version: the same loop with every capacitor and switch doubled, two fully differential OTAs and switched-capacitor common-mode feedback. It rejects the supply and electrode common mode of a pacing pulse and doubles the swing at 1.08 V | signoff/echolp_fd.toml |
+
+# echolp, single-ended
 
 ## Block diagram
 
@@ -58,36 +65,86 @@ Each planted fault failed its row in the same run: the cascode swing fault read 
 
 The drawn OTA takes 10754 um2 and carries 914 fF of wiring. The project's rule script finds every N+ area within 8.03 um of a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. On small test layouts the kit's KLayout deck gave no marker for a 0.2 um gap between two 0.4 um Metal1 lines, only beside a narrow one, and it runs TM2.bR only among the recommended rules. The rule script therefore measures the space between two wide lines as well, and TM2.bR always. Settling holds the 13.5 us aim everywhere it was run, the 30 mismatch samples at ss_hot included (doc/failures.md). The crossings of the specification's ranges are recorded in doc/crossings.md. signoff/pending is empty: every binding row is met, and the stretch dynamic range, which gates nothing, is missed at ss_hot and ff_hot. The fully differential version that is to follow the specification is not started.
 
+# echolp_fd, fully differential
+
+## Block diagram
+
+```
+              +--- C1p, rst ---+                    +--- C2p, rst ---+
+              |                |                    |                |
+ vinp --Cinp--+ x1p --+------+ +-- v1p --Ccplp-- x2p +--+------+      +-- voutp --> ADC (2 pF)
+         |            | OTA1 |                          | OTA2 |
+         | joined     |  fd  |   cmfb1                  |  fd  |   cmfb2
+         | in p1      |      |                          |      |
+ vinn --Cinn--+ x1n --+------+ +-- v1n --Ccpln-- x2n +--+------+      +-- voutn --> ADC (2 pF)
+              |                |                    |                |
+              +--- C1n, rst ---+                    +--- C2n, rst ---+
+
+  Cfb (switched) and Cdamp from each output back to its x1, as in echolp
+  ties (tgate) hold v1p, v1n, voutp and voutn at vag until the third counted p2d
+  cmfb precharges each control node cmc to its sink replica crep until the second counted p2d
+  clk, pd --> clkgen --> p1, p2, p1d, p2d, complements, rst, prech, tie
+  iref -----> bias ----> 250 nA to OTA1, 150 nA to OTA2, off in power-down
+```
+
+Each side is the single-ended network with the same unit counts, switches and phases, so the ratios and the pole polynomial are those of echolp. The sides meet only in the OTAs, the common-mode feedback and one switch: in the transfer phase the input plates of Cinp and Cinn are joined to each other instead of to vag, so each side transfers half the differential input and x1 stays at vag for any input common mode. OTA1 takes x1n on its non-inverting input, so each side integrates as the single-ended filter does.
+
+ota_fd is a weak-inversion folded cascode with an nMOS input pair, the tail and fold currents of ota, and cascoded nMOS output sinks whose gates are the common-mode control input cmc. Its bias branch carries a replica of one seventh of an output branch (four fold units less three tail units), whose gate voltage crep is the sink gate voltage that puts the output common mode at vag. Slew clamps on both fold nodes let it slew at its fold current in both directions.
+
+cmfb is the switched-capacitor common-mode feedback of one OTA: four cap_cmim units from each output to cmc sense the common mode, and one unit a side is charged between vag and crep in the OTA's transfer phase and shared with the sense capacitors in its hold phase. It also holds the nMOS that precharges cmc to crep.
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| vinp, vinn | input | differential signal around vag, from the previous stage |
+| voutp, voutn | output | to a differential ADC, 2 pF on each side |
+| vag | input | mid-rail analog ground and the common-mode reference |
+| iref | input | 100 nA bias reference, drawn from vdd |
+| clk | input | 16384 Hz, 50% duty, CMOS levels |
+| pd | input | power-down, active high |
+
+## Start-up
+
+In power-down the OTAs and their replicas are off, the ties hold all four outputs at vag and each control node sits on its replica, so every node has a DC path. After pd falls the bias and the replicas come up while the outputs are still tied, so the sense capacitors take their operating charge. clkgen releases the precharge at the second counted p2d (1.3 periods after pd falls), the ties at the third (2.3 periods) and the integrator reset at the fifth (4.3 periods), so both are released at least a period before the reset opens (clkgen_block at tt, schematic: prech_periods 1.30, tie_periods 2.30, tie_to_rst_periods 2.00). The release bench starts both control nodes at vss and at vdd and reads the output common mode when the reset opens.
+
+## Results
+
+RESULTS_FD
+
+# Working with the repository
+
 ## Tools
 
 The project needs ngspice, Magic and netgen, the IHP SG13G2 PDK under PDK_ROOT, Python 3 with the packages of requirements.txt (klayout and matplotlib among them), GNU make, and `signoff`, the sign-off command installed on the machine. make installs the Python packages into the Python that it runs before its first Python step, so `make step` and `make test` work from a fresh clone. On a machine without make, install it first (`apt-get install make`, as .ci/run does).
 
-`signoff run signoff/echolp.toml` runs every bench of the filter at the corners of the specification, with the mismatch samples, and judges every row. `signoff run signoff/ota.toml` checks the drawn OTA (DRC, LVS, extraction) and its gain row. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every unmet figure and every part not built yet.
+`signoff run signoff/echolp.toml` runs every bench of the single-ended filter at the corners of the specification, with the mismatch samples, and judges every row. `signoff run signoff/ota.toml` checks the drawn OTA (DRC, LVS, extraction) and its gain row. `signoff run signoff/echolp_fd.toml` does the same for echolp_fd, whose cells are all schematic so far. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every unmet figure and every part not built yet.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make step` | runs the filter's step response at tt and prints f0, Q and DC gain |
-| `make test` | runs what CI runs: the OTA layout and its rule script, pytest, both sign-off configurations, then prints signoff/pending |
+| `make step` | runs the step response of echolp at tt and prints f0, Q and DC gain |
+| `make step-fd` | the same for echolp_fd, on its differential output |
+| `make test` | runs what CI runs: the OTA layout and its rule script, pytest, the three sign-off configurations, then prints signoff/pending |
 | `make layout` | draws the OTA core in Magic (build/layout/ota.mag and ota.gds) |
 | `make rules` | measures LU.b and the wide-metal spacing on the drawn OTA |
 | `make budget` | runs ota_block and settle at every corner and writes the error budget, doc/budget.md |
-| `make top` | types out cells/echolp.spice from the unit counts of the budget |
+| `make top` | types out cells/echolp.spice and cells/echolp_fd.spice from the unit counts of the budget |
 | `make blocks` | runs the block benches at the four sign-off corners |
 | `make crossings` | runs the shortest benches at crossings of the specification's ranges and writes doc/crossings.md |
 | `make settle-mc-hot` | runs the 30 settling mismatch samples at ss_hot |
 | `make yield` | runs the model's blocks on 30 mismatch samples a corner and writes the yield estimate, doc/yield.md |
 | `make plots` | runs step, sine and the model at tt and draws the datasheet's plots and the OTA layout into doc/ |
+| `make input-cm` | runs the differential step of echolp_fd with its input common mode 0.3 V below and above vag, and prints x1's common mode with f0, Q and the gain |
 
-A corner other than tt is chosen with `make step CORNER=ss_cold`. The last five targets are outside CI, and their results are recorded in doc/.
+A corner other than tt is chosen with `make step CORNER=ss_cold`. The last six targets are outside CI, and their results are recorded in doc/.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block (ota, bias, clkgen, tgate), and the generated top netlist with its generator |
-| benches/ | ngspice decks of the filter, the block benches under blocks/, and the measurement scripts |
+| cells/ | one hand-written SPICE subcircuit a block (ota, ota_fd, cmfb, bias, clkgen, tgate), and the two generated top netlists with their generator |
+| benches/ | ngspice decks of echolp, those of echolp_fd under fd/, the block benches under blocks/, and the measurement scripts |
 | layout/ | the Magic Tcl script of the OTA core and the rule script |
 | model/ | the error budget, the filter model with its command bench, the yield estimate and the plot script |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
