@@ -31,5 +31,6 @@ let idd_ua = -idd_run*1e6
 let idd_pd_na = -idd_off*1e9
 echo "idd_ua = $&idd_ua"
 echo "idd_pd_na = $&idd_pd_na"
+rusage time
 .endc
 .end

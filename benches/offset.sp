@@ -16,11 +16,13 @@ xcadc vout 0 cap_cmim w=36.5u l=36.5u
 vin insrc 0 {vdd/2}
 rin insrc vin 10k
 
+* The run stops 21 samples after the counted reset opens, one more than the ring fit needs.
 .control
 save v(clk) v(vin) v(vout) v(vag) v(xdut.rst)
-tran 0.2u 3m 0 1u uic
+tran 0.2u 1.6m 0 1u uic
 set wr_singlescale
 set wr_vecnames
 wrdata offset.dat v(clk) v(vin) v(vout) v(vag) v(xdut.rst)
+rusage time
 .endc
 .end

@@ -80,5 +80,6 @@ foreach config p1 p2 rstp1 rstp2
     alter ipr$stage ac = 0
   end
 end
+rusage time
 .endc
 .end

@@ -48,5 +48,6 @@ tran 10n $&tstop 0 100n uic
 set wr_singlescale
 set wr_vecnames
 wrdata settle.dat v(v1) v(p1) v(vout) v(p2) v(rst)
+rusage time
 .endc
 .end

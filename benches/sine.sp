@@ -22,5 +22,6 @@ tran 0.2u 6m 0 1u uic
 set wr_singlescale
 set wr_vecnames
 wrdata sine.dat v(clk) v(vin) v(vout) v(vag) v(xdut.rst)
+rusage time
 .endc
 .end

@@ -17,11 +17,13 @@ xcadc vout 0 cap_cmim w=36.5u l=36.5u
 vin insrc 0 pwl(0 {vdd/2} {tstep} {vdd/2} {tstep+1u} {vdd/2+0.1})
 rin insrc vin 10k
 
+* The run stops 21 samples after the step, one more than the ring fit needs.
 .control
 save v(clk) v(vin) v(vout) v(vag) v(xdut.rst)
-tran 0.2u 4m 0 1u uic
+tran 0.2u 2.3m 0 1u uic
 set wr_singlescale
 set wr_vecnames
 wrdata step.dat v(clk) v(vin) v(vout) v(vag) v(xdut.rst)
+rusage time
 .endc
 .end

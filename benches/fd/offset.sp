@@ -19,9 +19,10 @@ rinp insrcp vinp 10k
 vinn insrcn 0 {vdd/2}
 rinn insrcn vinn 10k
 
+* The run stops 21 samples after the counted reset opens, one more than the ring fit needs.
 .control
 save v(clk) v(vinp) v(vinn) v(voutp) v(voutn) v(vag) v(xdut.rst)
-tran 0.2u 3m 0 1u uic
+tran 0.2u 1.6m 0 1u uic
 set wr_singlescale
 set wr_vecnames
 wrdata offset.dat v(clk) v(vinp) v(vinn) v(voutp) v(voutn) v(vag) v(xdut.rst)

@@ -20,9 +20,10 @@ rinp insrcp vinp 10k
 vinn insrcn 0 pwl(0 {vdd/2} {tstep} {vdd/2} {tstep+1u} {vdd/2-0.05})
 rinn insrcn vinn 10k
 
+* The run stops 21 samples after the step, one more than the ring fit needs.
 .control
 save v(clk) v(vinp) v(vinn) v(voutp) v(voutn) v(vag) v(xdut.rst)
-tran 0.2u 4m 0 1u uic
+tran 0.2u 2.3m 0 1u uic
 set wr_singlescale
 set wr_vecnames
 wrdata step.dat v(clk) v(vinp) v(vinn) v(voutp) v(voutn) v(vag) v(xdut.rst)

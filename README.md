@@ -63,7 +63,7 @@ Every figure below comes from the clean-clone run of CI (`make test` with an emp
 
 Each planted fault failed its row in the same run: the cascode swing fault read dr 49.42 dB at ff_hot (model), the cascode bias diode fault and the missing tap via failed ota_gain and LVS in the OTA's configuration. The noise in dr is an estimate from .noise plus kT/C. The yield estimate through the model is in doc/yield.md.
 
-The drawn OTA takes 10754 um2 and carries 914 fF of wiring. The project's rule script finds every N+ area within 8.03 um of a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. On small test layouts the kit's KLayout deck gave no marker for a 0.2 um gap between two 0.4 um Metal1 lines, only beside a narrow one, and it runs TM2.bR only among the recommended rules. The rule script therefore measures the space between two wide lines as well, and TM2.bR always. Settling holds the 13.5 us aim everywhere it was run, the 30 mismatch samples at ss_hot included (doc/failures.md). The crossings of the specification's ranges are recorded in doc/crossings.md. signoff/pending is empty: every binding row is met, and the stretch dynamic range, which gates nothing, is missed at ss_hot and ff_hot. The fully differential version that is to follow the specification is not started.
+The drawn OTA takes 10754 um2 and carries 914 fF of wiring. The project's rule script finds every N+ area within 8.03 um of a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. On small test layouts the kit's KLayout deck gave no marker for a 0.2 um gap between two 0.4 um Metal1 lines, only beside a narrow one, and it runs TM2.bR only among the recommended rules. The rule script therefore measures the space between two wide lines as well, and TM2.bR always. Settling holds the 13.5 us aim everywhere it was run, the 30 mismatch samples at ss_hot included (doc/failures.md). The crossings of the specification's ranges are recorded in doc/crossings.md. Every binding row of echolp is met, so signoff/pending holds no row of echolp, and the stretch dynamic range, which gates nothing, is missed at ss_hot and ff_hot.
 
 # echolp_fd, fully differential
 

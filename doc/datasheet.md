@@ -98,6 +98,6 @@ The drawn OTA core, 10754 um2, with a common-centroid input pair, dummies and su
 
 ## Not covered
 
-- The fully differential version that is to follow the specification is not started.
+- The fully differential version, echolp_fd, is a product of its own with its own configuration; this datasheet covers echolp alone.
 - idd, ota_pm, release_ring and the offset are judged on transistors only. The model does not estimate them.
 - The settling figure of the model is its single-pole-and-slew prediction, which the settle bench has measured 1.3 to 1.9 times longer (doc/budget.md).

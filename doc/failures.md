@@ -101,3 +101,9 @@ The control nodes have no DC path with the phases held, so the ota bench of echo
 ## Gate current of the common-mode switches
 
 With the servo through 10 Gohm, OTA2's output common mode sat 455 mV below vag in p1 and OTA1's 377 mV below in p2, the phase in which each OTA's refresh capacitors are shared with its control node (ota bench at tt, schematic). Each 0.3/0.4 um nMOS switch on the control-node side carried 11 pA of gate tunnelling current with its gate at vdd, more than the servo could return through 10 Gohm. In the running filter that current would charge the control node by about I T / Cr, 9 mV of common-mode error. The switches on the control-node side are now 0.15/0.13 um, and the precharge to the replica is one such nMOS in cmfb in place of a tgate, whose pMOS gate sat at vdd all the time.
+
+## Reset counter under looser simulator tolerances
+
+The transient benches were tried with looser options to cut CI time (hand runs of the step, offset, sine and idd decks of echolp, schematic cells). With reltol=5e-4 the counted reset opened after one period instead of four, and with reltol=1e-3 it glitched and rst rose again at 504 us. With method=trap at ss_cold in a mismatch sample, q1 to q5 all rose within 0.1 us of pd falling, so the reset opened at the release. f0, Q, the DC gain, the offset and the release ring still stayed within a tenth of their limits in every case, so a comparison of figures alone would have taken these options. With the options of the configuration (gear, reltol=1e-4, chgtol=1e-16) the reset opens at 259.5 us at every corner and sample run.
+
+Not mended yet. The counter's minimum-size latches are marginal at the pd release and where ck and ckb overlap, and they must hold their state for any simulator tolerance before the options can be loosened (trap would save 17 to 31% on these benches). Until then the options stay as they are, and the step and offset windows were shortened instead.
