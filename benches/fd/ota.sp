@@ -43,10 +43,16 @@ vpr2n voutn o2n dc 0 ac 0
 ipr2n 0 o2n dc 0 ac 0
 
 * DIFFERENTIAL DC SERVOS, OPEN ABOVE 0.01 HZ
-lsv1p v1p x1p 1e12
-lsv1n v1n x1n 1e12
-lsv2p voutp x2p 1e12
-lsv2n voutn x2n 1e12
+* The 1 Gohm in series carries only gate leakage, and without it the operating point of a reset
+* configuration failed in gmin and source stepping in a mismatch sample at ss_cold.
+rsv1p v1p sv1p 1e9
+lsv1p sv1p x1p 1e12
+rsv1n v1n sv1n 1e9
+lsv1n sv1n x1n 1e12
+rsv2p voutp sv2p 1e9
+lsv2p sv2p x2p 1e12
+rsv2n voutn sv2n 1e9
+lsv2n sv2n x2n 1e12
 
 * COMMON-MODE DC SERVOS, OPEN ABOVE 0.01 HZ
 * The control node has no DC path with the phases held, so each is driven to its replica plus 20
