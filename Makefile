@@ -49,15 +49,16 @@ pending:
 	@cat signoff/pending
 
 # The drawn OTA is built and measured first, because the single-ended configuration simulates its
-# extraction. The three configurations run side by side, since the OTA's DRC and LVS take a single core
-# and each filter configuration leaves cores idle at its end. The reports are printed one after another.
+# extraction. The three configurations run side by side, the OTA's on one core and each filter's on four.
+# With every configuration on all cores the 6 ms sines waited for a core and passed ngspice's 30-minute
+# limit. The reports are printed one after another.
 test: top $(PACKAGES)
 	$(MAKE) rules
 	$(PYTHON) -m pytest -q tests
 	mkdir -p build
-	signoff run signoff/ota.toml > build/ota-signoff.log 2>&1 & ota_job=$$!; \
-	  signoff run $(FD_CONFIG) > build/echolp_fd-signoff.log 2>&1 & fd_job=$$!; \
-	  signoff run $(CONFIG); filter=$$?; wait $$fd_job; fd=$$?; wait $$ota_job; ota=$$?; \
+	signoff run -j 1 signoff/ota.toml > build/ota-signoff.log 2>&1 & ota_job=$$!; \
+	  signoff run -j 4 $(FD_CONFIG) > build/echolp_fd-signoff.log 2>&1 & fd_job=$$!; \
+	  signoff run -j 4 $(CONFIG); filter=$$?; wait $$fd_job; fd=$$?; wait $$ota_job; ota=$$?; \
 	  echo "signoff run $(FD_CONFIG):"; cat build/echolp_fd-signoff.log; \
 	  echo "signoff run signoff/ota.toml:"; cat build/ota-signoff.log; \
 	  echo "signoff/pending:"; cat signoff/pending; \

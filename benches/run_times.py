@@ -24,27 +24,35 @@ def run_cpu_seconds(log):
         raise TimeError(f"{log}: analysis time {values[-1]!r} does not parse") from None
 
 
-def run_wall_seconds(folder):
+def run_log(folder):
+    """The log of a deck run (run.log) or of a command bench (command.log)."""
+    for name in ("run.log", "command.log"):
+        if Path(folder, name).is_file():
+            return Path(folder, name)
+    raise TimeError(f"{folder}: neither run.log nor command.log")
+
+
+def run_wall_seconds(folder, log):
     """From the run's command file, written when it starts, to the newest file it left."""
     folder = Path(folder)
-    start = folder / "run.log.cmd"
+    start = folder / f"{log.name}.cmd"
     if not start.is_file():
-        raise TimeError(f"{folder}: no run.log.cmd")
+        raise TimeError(f"{folder}: no {start.name}")
     newest = max(path.stat().st_mtime for path in folder.iterdir() if path.is_file())
     return newest - start.stat().st_mtime
 
 
 def bench_times(spec_folder):
-    """{bench: [(run, cpu, wall)]} for every run folder spec/BENCH/RUN that holds a run.log."""
+    """{bench: [(run, cpu, wall)]} for every run folder spec/BENCH/RUN."""
     spec_folder = Path(spec_folder)
     if not spec_folder.is_dir():
         raise TimeError(f"{spec_folder}: not a folder")
     times = {}
-    for log in sorted(spec_folder.glob("*/*/run.log")):
-        run = log.parent
-        times.setdefault(run.parent.name, []).append((run.name, run_cpu_seconds(log), run_wall_seconds(run)))
+    for run in sorted(path for path in spec_folder.glob("*/*") if path.is_dir()):
+        log = run_log(run)
+        times.setdefault(run.parent.name, []).append((run.name, run_cpu_seconds(log), run_wall_seconds(run, log)))
     if not times:
-        raise TimeError(f"{spec_folder}: no run.log under BENCH/RUN")
+        raise TimeError(f"{spec_folder}: no run folder under BENCH/RUN")
     return times
 
 

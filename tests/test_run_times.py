@@ -40,7 +40,11 @@ def test_a_smaller_bench_listed_first_goes_second(tmp_path):
 
 
 def test_command_bench_shows_wall_only(tmp_path):
-    make_run(tmp_path, "model", "tt", [], 0, 480)
+    folder = Path(tmp_path, "model", "tt")
+    folder.mkdir(parents=True)
+    for name, when in (("command.log.cmd", 0), ("command.log", 480)):
+        Path(folder, name).write_text("python3 -m model.bench\n")
+        os.utime(Path(folder, name), (when, when))
     rows = run_times.table(run_times.bench_times(tmp_path)).splitlines()
     assert rows[2] == "| model | 1 | not printed | not printed | 480 to 480 | 8.0 |"
 
@@ -66,3 +70,9 @@ def test_missing_command_file_fails(tmp_path):
 def test_empty_or_missing_folder_fails(tmp_path):
     assert run_times.main(["run_times", str(tmp_path)]) != 0
     assert run_times.main(["run_times", str(tmp_path / "nothing")]) != 0
+
+
+def test_run_folder_without_a_log_fails(tmp_path):
+    make_run(tmp_path, "step", "tt", [5.0], 0, 10)
+    Path(tmp_path, "step", "ff_hot").mkdir()
+    assert run_times.main(["run_times", str(tmp_path)]) != 0

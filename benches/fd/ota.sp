@@ -55,18 +55,20 @@ rsv2n voutn sv2n 1e9
 lsv2n sv2n x2n 1e12
 
 * COMMON-MODE DC SERVOS, OPEN ABOVE 0.01 HZ
-* The control node has no DC path with the phases held, so each is driven to its replica plus 20
-* times the output common-mode error, within 0.3 V of the replica so that the operating point cannot
-* settle with both outputs at a rail. The 1 Gohm in series carries the leakage of the sink gates and switches and lets
+* The control node has no DC path with the phases held, so each is driven to its replica plus 5
+* times the output common-mode error, within 0.5 V of the replica so that the operating point cannot
+* settle with both outputs at a rail. A gain of 20 left one mismatch sample without an operating point. The 1 Gohm in series carries the leakage of the sink gates and switches and lets
 * the operating point converge without stepping, and the inductor opens the servo above 0.01 Hz.
-bcm1 cmu1 0 v = v(crep1) + 0.3*tanh(20*((v(v1p) + v(v1n))/2 - v(vag))/0.3)
+bcm1 cmu1 0 v = v(crep1) + 0.5*tanh(5*((v(v1p) + v(v1n))/2 - v(vag))/0.5)
 rcm1 cmu1 cmr1 1e9
 lcm1 cmr1 cmc1 1e12
-bcm2 cmu2 0 v = v(crep2) + 0.3*tanh(20*((v(voutp) + v(voutn))/2 - v(vag))/0.3)
+bcm2 cmu2 0 v = v(crep2) + 0.5*tanh(5*((v(voutp) + v(voutn))/2 - v(vag))/0.5)
 rcm2 cmu2 cmr2 1e9
 lcm2 cmr2 cmc2 1e12
 
 * STARTING GUESS
+* The control nodes start between their replicas at the fast and the slow corner.
+.nodeset v(cmc1)=0.3 v(cmc2)=0.3
 .nodeset v(v1p)={vdd/2} v(v1n)={vdd/2} v(voutp)={vdd/2} v(voutn)={vdd/2}
 + v(x1p)={vdd/2} v(x1n)={vdd/2} v(x2p)={vdd/2} v(x2n)={vdd/2}
 

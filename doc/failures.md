@@ -107,3 +107,9 @@ With the servo through 10 Gohm, OTA2's output common mode sat 455 mV below vag i
 The transient benches were tried with looser options to cut CI time (hand runs of the step, offset, sine and idd decks of echolp, schematic cells). With reltol=5e-4 the counted reset opened after one period instead of four, and with reltol=1e-3 it glitched and rst rose again at 504 us. With method=trap at ss_cold in a mismatch sample, q1 to q5 all rose within 0.1 us of pd falling, so the reset opened at the release. f0, Q, the DC gain, the offset and the release ring still stayed within a tenth of their limits in every case, so a comparison of figures alone would have taken these options. With the options of the configuration (gear, reltol=1e-4, chgtol=1e-16) the reset opens at 259.5 us at every corner and sample run.
 
 Not mended yet. The counter's minimum-size latches are marginal at the pd release and where ck and ckb overlap, and they must hold their state for any simulator tolerance before the options can be loosened (trap would save 17 to 31% on these benches). Until then the options stay as they are, and the step and offset windows were shortened instead.
+
+## Operating points of the ota bench in mismatch
+
+In the clean-clone run on commit f37ab49 the ota bench of echolp_fd found no operating point in mismatch sample 20 at ss_cold. ngspice fell back on a transient operating point, in which the 1e12 H inductors of the servos hold them off, and the sample was measured with its output common mode 161 mV below vag. A servo of gain 5 within 0.5 V of crep, in place of gain 20 within 0.3 V, with the control nodes started at 0.3 V, gives that sample an operating point without stepping, and all 30 samples at ss_cold converge so (ota bench at ss_cold, 30 samples, schematic).
+
+Not mended yet: in a run of the same bench with 30 mismatch samples at tt, which no row asks for, 10 samples still fell back on the transient operating point, with each of the servo and option changes tried (gmin=1e-12, more gmin and source steps, a linear servo).
