@@ -39,12 +39,12 @@ The non-inverting inputs of both OTAs sit at vag, and the plates of each switche
 
 ## Results
 
-Every figure below comes from the clean-clone run of CI (`make test` with an empty HOME, commit 8808d0e), which ended SIGNOFF PASS for both configurations and exit 0 after 44 minutes. The filter's benches simulate the drawn OTA from its extraction, with parallel fingers merged (layout/extract.tcl), and the bias, clkgen and tgate cells from their schematics with estimated wire loads. signoff labels such rows "met on the schematic", because some cells are still schematic. The OTA's own configuration judges the extraction of the drawn cell alone. dr and model_f0 come from the model bench, whose parameters are block runs at the same corner on the same netlists. Corners are given in the order tt, ss_cold, ss_hot, ff_hot. doc/datasheet.md holds the full table and the plots.
+Every figure below comes from a clean-clone run of .ci/run (`make test` with an empty HOME, commit f6ea592, 50 minutes), in which signoff/echolp.toml and signoff/ota.toml ended SIGNOFF PASS. The filter's benches simulate the drawn OTA from its extraction, with parallel fingers merged (layout/extract.tcl), and the bias, clkgen and tgate cells from their schematics with estimated wire loads. signoff labels such rows "met on the schematic", because some cells are still schematic. The OTA's own configuration judges the extraction of the drawn cell alone. dr and model_f0 come from the model bench, whose parameters are block runs at the same corner on the same netlists. Corners are given in the order tt, ss_cold, ss_hot, ff_hot. doc/datasheet.md holds the full table and the plots.
 
 | Figure | Limit | Value | Corner | From |
 |---|---|---|---|---|
 | f0 from the step response | 1396.8 to 1483.2 Hz | 1440.1, 1440.1, 1440.0, 1439.9 Hz | all four | extracted OTA |
-| Q from the step response | 17.28 to 21.12 | 19.07, 19.06, 19.02, 19.04 | all four | extracted OTA |
+| Q from the step response | 17.28 to 21.12 | 19.08, 19.06, 19.02, 19.04 | all four | extracted OTA |
 | DC gain from the step response | -0.25 to 0.25 dB | 0.0000, -0.0001, -0.0001, 0.0009 dB | all four | extracted OTA |
 | gain of a 200 Hz sine | -0.33 to 0.67 dB | 0.173 dB | tt | extracted OTA |
 | OTA DC gain, worse OTA | at least 64 dB | 75.2, 74.6, 73.2, 75.4 dB | all four | extracted OTA |
@@ -52,12 +52,12 @@ Every figure below comes from the clean-clone run of CI (`make test` with an emp
 | settling of a 200 mV step to 0.1%, slower OTA | at most 15 us | 8.83, 10.05, 11.42, 9.31 us | all four | extracted OTA |
 | supply current, iref included | at most 8 uA | 6.87 uA | tt | extracted OTA |
 | OTA DC gain, 30 mismatch samples | at least 64 dB in each | 73.36 to 75.10 dB | ss_cold | extracted OTA |
-| settling, 30 mismatch samples | at most 15 us in each | 9.77 to 10.60 us | ss_cold | extracted OTA |
+| settling, 30 mismatch samples | at most 15 us in each | 9.80 to 10.66 us | ss_cold | extracted OTA |
 | dynamic range | at least 56 dB | 62.37, 63.12, 61.92, 61.38 dB | all four | model |
-| model f0 against the transistor step | -1 to 1 % | 0.003, 0.002, 0.003, 0.016 % | all four | model and extracted OTA |
-| ring after the reset opens (own row) | at most 10 mV | 2.92, 4.70, 2.56, 0.38 mV | all four | extracted OTA |
+| model f0 against the transistor step | -1 to 1 % | 0.003, 0.002, 0.003, 0.015 % | all four | model and extracted OTA |
+| ring after the reset opens (own row) | at most 10 mV | 2.92, 4.70, 2.56, 0.37 mV | all four | extracted OTA |
 | dynamic range, stretch | at least 62 dB | missed at ss_hot and ff_hot (as above) | all four | model |
-| output offset, stretch | -10 to 10 mV, mean and 3 sigma | -1.80 to 5.98 mV, 10 samples | ss_cold | extracted OTA |
+| output offset, stretch | -10 to 10 mV, mean and 3 sigma | -2.26 to 6.11 mV, 10 samples | ss_cold | extracted OTA |
 | drawn OTA gain (ota_block, OTA alone) | at least 64 dB | 73.36 dB worst | ss_hot | extracted layout |
 | drawn OTA DRC, LVS | clean, match | no violation, 21 devices and 6 ports match | | extracted layout |
 
@@ -109,7 +109,29 @@ In power-down the OTAs and their replicas are off, the ties hold all four output
 
 ## Results
 
-RESULTS_FD
+Every figure below comes from the same clean-clone run on commit f6ea592. Every cell of echolp_fd is simulated from its schematic with estimated wire loads, so every figure is schematic. Corners are given in the order tt, ss_cold, ss_hot, ff_hot, and the mismatch rows run 30 samples at ss_cold (10 for the offset).
+
+| Figure | Limit | Value | Corner | From |
+|---|---|---|---|---|
+| f0 from the differential step | 1396.8 to 1483.2 Hz | 1440.2, 1440.2, 1440.1, 1440.0 Hz | all four | schematic |
+| Q from the differential step | 17.28 to 21.12 | 19.12, 19.12, 19.08, 19.08 | all four | schematic |
+| differential DC gain from the step | -0.25 to 0.25 dB | 0.0001, -0.0000, 0.0000, 0.0005 dB | all four | schematic |
+| gain of a 200 Hz sine | -0.33 to 0.67 dB | 0.173 dB | tt | schematic |
+| differential OTA DC gain, worse OTA | at least 64 dB | 77.9, 76.8, 75.2, 78.6 dB | all four | schematic |
+| differential phase margin, worst OTA and phase | at least 60 deg | 84.2, 84.3, 84.3, 84.0 deg | all four | schematic |
+| common-mode phase margin, worst OTA and phase | at least 60 deg | 86.6, 86.7, 86.8, 86.7 deg | all four | schematic |
+| settling of a 400 mV differential step to 0.1%, slower OTA | at most 15 us | 10.04, 11.68, 12.91, 9.61 us | all four | schematic |
+| supply current, iref included | at most 8 uA | 7.29 uA | tt | schematic |
+| differential OTA DC gain, 30 mismatch samples | at least 64 dB in each | 75.27 to 77.75 dB | ss_cold | schematic |
+| settling, 30 mismatch samples | at most 15 us in each | 11.04 to 12.70 us | ss_cold | schematic |
+| output common mode when the reset opens, control nodes from vss and vdd (own row) | -20 to 20 mV | 0.70 to 1.91 mV | all four | schematic |
+| differential ring after the reset opens, control nodes from vss and vdd (own row) | at most 10 mV | 0.0004 to 0.0011 mV | all four | schematic |
+| output common mode at the ota bench's operating point (own row) | -5 to 5 mV | 0.97, 0.53, 0.50, 1.64 mV | all four | schematic |
+| smallest sink current there (own row) | at least 130 nA | 249, 273, 244, 218 nA | all four | schematic |
+| largest sink current there (own row) | at most 660 nA | 412, 447, 406, 369 nA | all four | schematic |
+| output offset, stretch | -10 to 10 mV, mean and 3 sigma | -5.52 to 5.20 mV | ss_cold | schematic |
+
+In that run signoff/echolp_fd.toml ended SIGNOFF FAIL on one item alone: signoff/pending still held a row for the stretch row dr_stretch, which gates nothing and may not stand there. The row is removed since, so the configuration is expected to end SIGNOFF OPEN with dr and model_f0 pending; this was not run again. dr and model_f0 wait for the model of echolp_fd. The error budget estimates dr at 67.05, 67.83, 66.61 and 66.04 dB at the four corners from the single-ended model bench (doc/budget.md), an estimate and not a sign-off figure. The drawn ota_fd, its faults, the datasheet and the crossings of echolp_fd are not built yet and stand in signoff/pending. The input common-mode run at tt is in doc/input_common_mode.md. In the ten offset samples at ss_cold the differential ring after the reset opens reached 9.45 mV, against 0.001 mV without mismatch (a separate `signoff sim` of offset at ss_cold on commit f37ab49), so the release rows in mismatch are the next figure to watch.
 
 # Working with the repository
 
