@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.budget import UNITS  # noqa: E402
+from model.budget import UNITS, UNITS_FD  # noqa: E402
 from model.equations import CAP_AREA_FF_UM2, V1_LOAD_PF  # noqa: E402
 
 UNIT = "w=7u l=7u"
@@ -206,7 +206,7 @@ def fd_wire_loads(units):
     return lines
 
 
-def fd_netlist(units=UNITS):
+def fd_netlist(units=UNITS_FD):
     return "\n".join(fd_top() + fd_core_header() + fd_switches() + fd_arrays(units) + fd_wire_loads(units)
                      + ["", ".ends echolp_fd_core", ""])
 
