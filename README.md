@@ -131,7 +131,7 @@ Every figure below comes from the same clean-clone run on commit f6ea592. Every 
 | largest sink current there (own row) | at most 660 nA | 412, 447, 406, 369 nA | all four | schematic |
 | output offset, stretch | -10 to 10 mV, mean and 3 sigma | -5.52 to 5.20 mV | ss_cold | schematic |
 
-In that run signoff/echolp_fd.toml ended SIGNOFF FAIL on one item alone: signoff/pending still held a row for the stretch row dr_stretch, which gates nothing and may not stand there. The row is removed since, so the configuration is expected to end SIGNOFF OPEN with dr and model_f0 pending; this was not run again. dr and model_f0 wait for the model of echolp_fd. The error budget estimates dr at 67.05, 67.83, 66.61 and 66.04 dB at the four corners from the single-ended model bench (doc/budget.md), an estimate and not a sign-off figure. The drawn ota_fd, its faults, the datasheet and the crossings of echolp_fd are not built yet and stand in signoff/pending. The input common-mode run at tt is in doc/input_common_mode.md. In the ten offset samples at ss_cold the differential ring after the reset opens reached 9.45 mV, against 0.001 mV without mismatch (a separate `signoff sim` of offset at ss_cold on commit f37ab49), so the release rows in mismatch are the next figure to watch.
+In that run signoff/echolp_fd.toml ended SIGNOFF FAIL on one item alone: signoff/pending still held a row for the stretch row dr_stretch, which gates nothing and may not stand there. The row is removed since. A whole `signoff run signoff/echolp_fd.toml` in the working tree on commit 4b2416a (not a clean clone) then ended SIGNOFF OPEN with only dr and model_f0 open, exit 0. dr and model_f0 wait for the model of echolp_fd. The error budget estimates dr at 67.05, 67.83, 66.61 and 66.04 dB at the four corners from the single-ended model bench (doc/budget.md), an estimate and not a sign-off figure. The drawn ota_fd, its faults, the datasheet and the crossings of echolp_fd are not built yet and stand in signoff/pending. The input common-mode run at tt is in doc/input_common_mode.md. In the ten offset samples at ss_cold the differential ring after the reset opens reached 9.45 mV, against 0.001 mV without mismatch (a separate `signoff sim` of offset at ss_cold on commit f37ab49), so the release rows in mismatch are the next figure to watch.
 
 # Working with the repository
 

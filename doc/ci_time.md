@@ -4,7 +4,7 @@ CI runs `make test` on 8 cores, with one ngspice thread a run. It draws and meas
 
 ## Whole run
 
-A run of .ci/run on a clean clone with an empty HOME took 50 minutes (06:23:56 to 07:14:12 on this machine, commit f6ea592), with each filter configuration on four cores and the OTA's on one. signoff/echolp.toml ended SIGNOFF PASS after 2107 s in its spec check and 356 s in its fault, and signoff/ota.toml ended SIGNOFF PASS (DRC 184 s, spec 599 s, faults 600 s). signoff/echolp_fd.toml took 2962 s in its spec check and ended SIGNOFF FAIL, only because signoff/pending held a row for the stretch row dr_stretch, which may not stand there. That row is removed since, and the configuration was not run again, so the exit status of .ci/run was 2 in that run. Layout, rules and pytest took about two minutes.
+A run of .ci/run on a clean clone with an empty HOME took 50 minutes (06:23:56 to 07:14:12 on this machine, commit f6ea592), with each filter configuration on four cores and the OTA's on one. signoff/echolp.toml ended SIGNOFF PASS after 2107 s in its spec check and 356 s in its fault, and signoff/ota.toml ended SIGNOFF PASS (DRC 184 s, spec 599 s, faults 600 s). signoff/echolp_fd.toml took 2962 s in its spec check and ended SIGNOFF FAIL, only because signoff/pending held a row for the stretch row dr_stretch, which may not stand there. That row is removed since, and the exit status of .ci/run was 2 in that run. A whole run of signoff/echolp_fd.toml alone on eight cores, in the working tree on commit 4b2416a and not a clean clone, then ended SIGNOFF OPEN with exit 0 after about 27 minutes. Layout, rules and pytest took about two minutes.
 
 Both configurations together are within the 75-minute target, and 20 minutes over the 30-minute aim. The runs in the tables below cost about 320 CPU minutes of ngspice, with the model bench counted by its wall time, and the faults add about 25.
 
