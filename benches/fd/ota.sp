@@ -57,8 +57,9 @@ lsv2n sv2n x2n 1e12
 * COMMON-MODE DC SERVOS, OPEN ABOVE 0.01 HZ
 * The control node has no DC path with the phases held, so each is driven to its replica plus 5
 * times the output common-mode error, within 0.5 V of the replica so that the operating point cannot
-* settle with both outputs at a rail. A gain of 20 left one mismatch sample without an operating point. The 1 Gohm in series carries the leakage of the sink gates and switches and lets
-* the operating point converge without stepping, and the inductor opens the servo above 0.01 Hz.
+* settle with both outputs at a rail. A gain of 20 left one mismatch sample without an operating point.
+* The 1 Gohm in series carries the leakage of the sink gates and switches and lets the operating point
+* converge without stepping, and the inductor opens the servo above 0.01 Hz.
 bcm1 cmu1 0 v = v(crep1) + 0.5*tanh(5*((v(v1p) + v(v1n))/2 - v(vag))/0.5)
 rcm1 cmu1 cmr1 1e9
 lcm1 cmr1 cmc1 1e12
