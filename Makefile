@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all top budget step step-fd test pytest signoff pending blocks crossings settle-mc-hot yield plots input-cm clean
+.PHONY: all top budget step step-fd test pytest signoff pending blocks crossings settle-mc-hot release-mc-fd counter-options counter-options-step counter-mc yield plots input-cm clean
 
 all: top
 
@@ -72,19 +72,66 @@ blocks: layout
 	  $(SIM) $$bench --corner $$corner --out build/blocks/$$bench-$$corner -j 1 || exit 1; done; done
 
 # CROSSINGS
-# Outside CI: the shortest benches at the corners that crossings/echolp-crossings.toml adds. A row missed
+# Outside CI: the shortest benches of both products at the corners of crossings/corners.toml. A row missed
 # there is recorded rather than stopping make, and record.py fails on a run that printed nothing.
 CROSS_CORNERS := ff_1v08_hot,ff_1v32_cold,ss_1v32_cold,ss_bcs_cold,ff_wcs_hot
 
 crossings: top layout $(PACKAGES)
 	signoff sim crossings/echolp-crossings.toml $(BLOCKS) ota settle --corner $(CROSS_CORNERS) --samples 0 \
-	  --out build/crossings -j 3 || true
-	$(PYTHON) crossings/record.py build/crossings doc/crossings.md
+	  --out build/crossings -j 4 > build/crossings.log 2>&1 & \
+	signoff sim crossings/echolp_fd-crossings.toml ota_fd_block ota settle release --corner $(CROSS_CORNERS) \
+	  --samples 0 --out build/crossings-fd -j 4 > build/crossings-fd.log 2>&1; wait; \
+	cat build/crossings.log build/crossings-fd.log
+	$(PYTHON) crossings/record.py build/crossings build/crossings-fd doc/crossings.md
 
 # SETTLING MISMATCH AT SS_HOT
 # Outside CI: settle_mc is judged at ss_cold, and this run repeats its 30 samples where the OTAs are slowest.
 settle-mc-hot: top layout $(PACKAGES)
 	$(SIM) settle --corner ss_hot --samples 30 --out build/settle-mc-hot -j 4
+	signoff sim $(FD_CONFIG) settle --corner ss_hot --samples 30 --out build/settle-mc-hot-fd -j 4
+
+# RELEASE OF ECHOLP_FD IN MISMATCH FROM VDD
+# Outside CI: the release bench in ten mismatch samples at ss_cold with both control nodes started at vdd;
+# the offset bench gives the same samples from vss in CI.
+release-mc-fd: top $(PACKAGES)
+	signoff sim $(FD_CONFIG) release --corner ss_cold --samples 10 --at cmstart=1 --out build/release-mc-fd -j 4
+
+# RESET COUNTER UNDER OTHER SIMULATOR OPTIONS
+# Outside CI: clkgen_block at the four corners (counter-options), and one step of each product at tt and
+# ss_cold (counter-options-step, after it), with each of the options that once broke the counter, one at a
+# time in place of the configuration's. The copies of the configurations differ from them only in the
+# options line and live in build/tolerance.
+COUNTER_OPTIONS := trap reltol chgtol
+OPTIONS_trap := method=trap reltol=1e-4 chgtol=1e-16 gmin=1e-15
+OPTIONS_reltol := method=gear reltol=1e-3 chgtol=1e-16 gmin=1e-15
+OPTIONS_chgtol := method=gear reltol=1e-4 gmin=1e-15
+
+counter-options: top $(PACKAGES)
+	mkdir -p build/tolerance
+	status=0; for opt in $(COUNTER_OPTIONS); do \
+	  case $$opt in trap) o="$(OPTIONS_trap)";; reltol) o="$(OPTIONS_reltol)";; chgtol) o="$(OPTIONS_chgtol)";; esac; \
+	  for cfg in echolp echolp_fd; do \
+	    sed 's/^options = ".*"$$/options = "'"$$o"'"/' signoff/$$cfg.toml > build/tolerance/$$cfg-$$opt.toml; \
+	    grep -q "^options = \"$$o\"$$" build/tolerance/$$cfg-$$opt.toml || exit 1; \
+	  done; \
+	  signoff sim build/tolerance/echolp-$$opt.toml clkgen_block --corner tt,ss_cold,ss_hot,ff_hot --schematic \
+	    --out build/tolerance/clkgen-$$opt -j 4 || status=1; \
+	done; exit $$status
+
+counter-options-step: top layout $(PACKAGES)
+	status=0; for opt in $(COUNTER_OPTIONS); do \
+	  test -s build/tolerance/echolp-$$opt.toml || exit 1; \
+	  signoff sim build/tolerance/echolp-$$opt.toml step --corner tt,ss_cold --samples 0 \
+	    --out build/tolerance/step-$$opt -j 2 & \
+	  signoff sim build/tolerance/echolp_fd-$$opt.toml step --corner tt,ss_cold --samples 0 \
+	    --out build/tolerance/step-fd-$$opt -j 2 || status=1; \
+	  wait $$! || status=1; \
+	done; exit $$status
+
+# RESET COUNTER IN MISMATCH
+# Outside CI: clkgen_block in 30 mismatch samples at ss_cold with the configuration's options.
+counter-mc: top $(PACKAGES)
+	$(SIM) clkgen_block --corner ss_cold --schematic --samples 30 --out build/counter-mc -j 3
 
 # YIELD
 # Outside CI: the model's blocks at 30 MOS mismatch samples a corner, each then under capacitor draws in the model.

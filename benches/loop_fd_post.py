@@ -15,6 +15,23 @@ CONFIGS = ("p1", "p2", "rstp1", "rstp2")
 STAGES = (1, 2)
 MODES = ("dm", "cm")
 OP_NAMES = ("v(v1p)", "v(v1n)", "v(voutp)", "v(voutn)", "v(vag)", "sink1_na", "sink2_na")
+LOG = "run.log"
+TRANSIENT_OP = "Transient op started"
+FINISHED = "No. of Data Rows"
+
+
+def transient_operating_points(folder):
+    """How many analyses of the run took their operating point from ngspice's transient fallback.
+
+    In that fallback the 1e12 H inductors of the servos hold them off, so the operating point and the
+    margins read from it are not those of the held circuit."""
+    path = Path(folder, LOG)
+    if not path.is_file():
+        raise BadInput(f"{path}: missing")
+    text = path.read_text(errors="replace")
+    if FINISHED not in text:
+        raise BadInput(f"{path}: no analysis finished")
+    return text.count(TRANSIENT_OP)
 
 
 def read_operating_point(path):
@@ -101,6 +118,7 @@ def figures(folder):
     results["gain_db"] = min(value for name, value in results.items() if re.fullmatch(r"gain_\w+_db", name))
     results["pm_deg"] = min(value for name, value in results.items() if re.fullmatch(r"pm_\w+_deg", name))
     results["cm_pm_deg"] = min(value for name, value in results.items() if re.fullmatch(r"cm_pm_\w+_deg", name))
+    results["op_transient"] = transient_operating_points(folder)
     return results
 
 

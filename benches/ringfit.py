@@ -110,6 +110,16 @@ def reset_opening(time, reset):
     return falls[-1]
 
 
+def reset_figures(time, reset):
+    """How many times the reset crosses its midpoint, which is once for a counter that opens it once
+    and never again, and the time of its last fall from the start of the record."""
+    falls = crossings(time, reset, rising=False)
+    rises = crossings(time, reset, rising=True)
+    if len(falls) == 0:
+        raise FitError("v(xdut.rst) never falls")
+    return {"reset_edges": float(len(falls) + len(rises)), "reset_open_us": 1e6 * float(falls[-1])}
+
+
 def sample(table):
     """vin, vout and vag at the end of each p2 after the reset opens."""
     time = table["time"]
@@ -275,6 +285,9 @@ def offset_figures(instants, period, values):
     return {
         "offset_mv": 1000 * (level - np.mean(vag)),
         "release_mv": 1000 * release_excursion(vout, vag),
+        # About the fitted settled output rather than vag: the part of the excursion that opening the
+        # reset causes, without the run's own offset.
+        "release_settled_mv": 1000 * release_excursion(vout, level),
     }
 
 
@@ -323,6 +336,8 @@ def measure(mode, path, differential=False):
     else:
         table = read_table(path, COLUMNS)
     figures = MODES[mode](*sample(table))
+    if mode == "step":
+        figures.update(reset_figures(table["time"], table["v(xdut.rst)"]))
     if differential:
         figures.update(common_mode_figures(table))
     return figures

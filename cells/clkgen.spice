@@ -79,140 +79,209 @@ xclear2_n clear2 busy2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p 
 xclear2_p clear2 busy2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 
 * RESET COUNTER
-xck_n ck p2d vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; clock of five flops
-xck_p ck p2d vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; clock
-xckb_n ckb ck vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; clock
-xckb_p ckb ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; clock
+* Four master-slave stages count the p1 pulses after the release. Each master is open while p1 is high and
+* each slave while p2d is high; p1 rises only after p2d has fallen and its guard delay has run, and p2 (and
+* with it p2d) only after p1d has fallen and its guard has run, so no master and slave are ever open
+* together, and the non-overlap gap of the phases is the hold margin of every stage, whatever the edge
+* rates. A slave takes its new state at a p2d rise. Three output latches pass stages 1, 2 and 4 on to prech,
+* tie and rst in a window from a p2d fall to the rise of clear2, which starts the next p1, so those open 1.3,
+* 2.3 and 4.3 periods after pd falls, in the gap before a p1. The window ends half a period before the next
+* slave can move.
+* Every latch takes its input through a transmission gate onto a storage node with 100 fF of its own, holds
+* it through a second gate from the inverse of its NAND, and drives the next stage from a separate inverter
+* outside its loop, so the charge that a stage shares with the next when it opens never reaches a loop. A
+* stored state of 110 to 130 fC stands far above any charge that the phase lines couple in and above
+* ngspice's default charge tolerance of 10 fC, with which latches of 10 fF lost their state (doc/failures.md).
+* A minimum gate and buffer charge the 100 fF in under 20 ns, against a window of 60 ns or more. The
+* NAND forces every latch to 0 in power-down, the state that it already holds at the release (masters shut
+* as p1 parks low, slaves open as p2d parks high, output latches shut), so nothing moves when pd falls. The
+* counter has no clock buffer of its own: its gates hang on the phase lines (eight minimum gates on p1, p1b
+* and p2db, ten on p2d, a few fF beside their 100 fF loads), and once the count is full no node of it moves
+* again; only the window gate toggles after the reset has opened.
 
-* FLOP 1
-xm1_in_n m1 ckb vdd vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xm1_in_p m1 ck vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xmb1_pa mb1 m1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xmb1_pb mb1 pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xmb1_na mb1 m1 mb1_stack vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xmb1_nb mb1_stack pdb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xmf1_n mf1 mb1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xmf1_p mf1 mb1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xm1_fb_n m1 ck mf1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xm1_fb_p m1 ckb mf1 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs1_in_n s1 ck mb1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs1_in_p s1 ckb mb1 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xq1_pa q1_stack pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-xq1_pb q1 s1 q1_stack vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-xq1_na q1 s1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xq1_nb q1 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xsf1_n sf1 q1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xsf1_p sf1 q1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs1_fb_n s1 ckb sf1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs1_fb_p s1 ck sf1 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+* OUTPUT WINDOW
+xwin_pa win_stack p2d vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum stack of two
+xwin_pb win clear2 win_stack vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum stack of two
+xwin_na win p2d vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xwin_nb win clear2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xwinb_n winb win vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, drives six gates
+xwinb_p winb win vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 
-* FLOP 2
-xm2_in_n m2 ckb q1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xm2_in_p m2 ck q1 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xmb2_pa mb2 m2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xmb2_pb mb2 pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xmb2_na mb2 m2 mb2_stack vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xmb2_nb mb2_stack pdb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xmf2_n mf2 mb2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xmf2_p mf2 mb2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xm2_fb_n m2 ck mf2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xm2_fb_p m2 ckb mf2 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs2_in_n s2 ck mb2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs2_in_p s2 ckb mb2 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xq2_pa q2_stack pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-xq2_pb q2 s2 q2_stack vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-xq2_na q2 s2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xq2_nb q2 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xsf2_n sf2 q2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xsf2_p sf2 q2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs2_fb_n s2 ckb sf2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs2_fb_p s2 ck sf2 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+* STAGE 1
+xm1_in_n m1 p1 vdd vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open while p1 is high
+xm1_in_p m1 p1b vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xcm1 m1 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
+xm1x_pa m1x m1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xm1x_pb m1x pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, forces the latch to 0 in power-down
+xm1x_na m1x m1 m1x_stack vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xm1x_nb m1x_stack pdb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xm1y_n m1y m1x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xm1y_p m1y m1x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xm1_fb_n m1 p1b m1y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds while p1 is low
+xm1_fb_p m1 p1 m1y vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xa1_n a1 m1x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer, outside the loop
+xa1_p a1 m1x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer, outside the loop
+xs1_in_n s1 p2d a1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open while p2d is high
+xs1_in_p s1 p2db a1 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xcs1 s1 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
+xs1x_pa s1x s1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xs1x_pb s1x pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, forces the latch to 0 in power-down
+xs1x_na s1x s1 s1x_stack vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xs1x_nb s1x_stack pdb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xs1y_n s1y s1x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xs1y_p s1y s1x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xs1_fb_n s1 p2db s1y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds while p2d is low
+xs1_fb_p s1 p2d s1y vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xq1_n q1 s1x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer, outside the loop
+xq1_p q1 s1x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer, outside the loop
 
-* FLOP 3
-xm3_in_n m3 ckb q2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xm3_in_p m3 ck q2 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xmb3_pa mb3 m3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xmb3_pb mb3 pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xmb3_na mb3 m3 mb3_stack vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xmb3_nb mb3_stack pdb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xmf3_n mf3 mb3 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xmf3_p mf3 mb3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xm3_fb_n m3 ck mf3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xm3_fb_p m3 ckb mf3 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs3_in_n s3 ck mb3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs3_in_p s3 ckb mb3 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xq3_pa q3_stack pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-xq3_pb q3 s3 q3_stack vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-xq3_na q3 s3 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xq3_nb q3 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xsf3_n sf3 q3 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xsf3_p sf3 q3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs3_fb_n s3 ckb sf3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs3_fb_p s3 ck sf3 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+* STAGE 2
+xm2_in_n m2 p1 q1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open while p1 is high
+xm2_in_p m2 p1b q1 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xcm2 m2 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
+xm2x_pa m2x m2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xm2x_pb m2x pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, forces the latch to 0 in power-down
+xm2x_na m2x m2 m2x_stack vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xm2x_nb m2x_stack pdb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xm2y_n m2y m2x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xm2y_p m2y m2x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xm2_fb_n m2 p1b m2y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds while p1 is low
+xm2_fb_p m2 p1 m2y vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xa2_n a2 m2x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer, outside the loop
+xa2_p a2 m2x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer, outside the loop
+xs2_in_n s2 p2d a2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open while p2d is high
+xs2_in_p s2 p2db a2 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xcs2 s2 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
+xs2x_pa s2x s2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xs2x_pb s2x pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, forces the latch to 0 in power-down
+xs2x_na s2x s2 s2x_stack vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xs2x_nb s2x_stack pdb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xs2y_n s2y s2x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xs2y_p s2y s2x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xs2_fb_n s2 p2db s2y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds while p2d is low
+xs2_fb_p s2 p2d s2y vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xq2_n q2 s2x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer, outside the loop
+xq2_p q2 s2x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer, outside the loop
 
-* FLOP 4
-xm4_in_n m4 ckb q3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xm4_in_p m4 ck q3 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xmb4_pa mb4 m4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xmb4_pb mb4 pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xmb4_na mb4 m4 mb4_stack vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xmb4_nb mb4_stack pdb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xmf4_n mf4 mb4 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xmf4_p mf4 mb4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xm4_fb_n m4 ck mf4 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xm4_fb_p m4 ckb mf4 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs4_in_n s4 ck mb4 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs4_in_p s4 ckb mb4 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xq4_pa q4_stack pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-xq4_pb q4 s4 q4_stack vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-xq4_na q4 s4 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xq4_nb q4 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xsf4_n sf4 q4 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xsf4_p sf4 q4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs4_fb_n s4 ckb sf4 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs4_fb_p s4 ck sf4 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+* STAGE 3
+xm3_in_n m3 p1 q2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open while p1 is high
+xm3_in_p m3 p1b q2 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xcm3 m3 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
+xm3x_pa m3x m3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xm3x_pb m3x pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, forces the latch to 0 in power-down
+xm3x_na m3x m3 m3x_stack vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xm3x_nb m3x_stack pdb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xm3y_n m3y m3x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xm3y_p m3y m3x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xm3_fb_n m3 p1b m3y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds while p1 is low
+xm3_fb_p m3 p1 m3y vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xa3_n a3 m3x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer, outside the loop
+xa3_p a3 m3x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer, outside the loop
+xs3_in_n s3 p2d a3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open while p2d is high
+xs3_in_p s3 p2db a3 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xcs3 s3 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
+xs3x_pa s3x s3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xs3x_pb s3x pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, forces the latch to 0 in power-down
+xs3x_na s3x s3 s3x_stack vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xs3x_nb s3x_stack pdb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xs3y_n s3y s3x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xs3y_p s3y s3x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xs3_fb_n s3 p2db s3y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds while p2d is low
+xs3_fb_p s3 p2d s3y vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xq3_n q3 s3x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer, outside the loop
+xq3_p q3 s3x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer, outside the loop
 
-* FLOP 5
-xm5_in_n m5 ckb q4 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xm5_in_p m5 ck q4 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xmb5_pa mb5 m5 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xmb5_pb mb5 pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xmb5_na mb5 m5 mb5_stack vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xmb5_nb mb5_stack pdb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xmf5_n mf5 mb5 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xmf5_p mf5 mb5 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xm5_fb_n m5 ck mf5 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xm5_fb_p m5 ckb mf5 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs5_in_n s5 ck mb5 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs5_in_p s5 ckb mb5 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xq5_pa q5_stack pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-xq5_pb q5 s5 q5_stack vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-xq5_na q5 s5 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xq5_nb q5 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xsf5_n sf5 q5 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xsf5_p sf5 q5 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs5_fb_n s5 ckb sf5 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs5_fb_p s5 ck sf5 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+* STAGE 4
+xm4_in_n m4 p1 q3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open while p1 is high
+xm4_in_p m4 p1b q3 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xcm4 m4 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
+xm4x_pa m4x m4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xm4x_pb m4x pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, forces the latch to 0 in power-down
+xm4x_na m4x m4 m4x_stack vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xm4x_nb m4x_stack pdb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xm4y_n m4y m4x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xm4y_p m4y m4x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xm4_fb_n m4 p1b m4y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds while p1 is low
+xm4_fb_p m4 p1 m4y vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xa4_n a4 m4x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer, outside the loop
+xa4_p a4 m4x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer, outside the loop
+xs4_in_n s4 p2d a4 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open while p2d is high
+xs4_in_p s4 p2db a4 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xcs4 s4 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
+xs4x_pa s4x s4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xs4x_pb s4x pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, forces the latch to 0 in power-down
+xs4x_na s4x s4 s4x_stack vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xs4x_nb s4x_stack pdb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xs4y_n s4y s4x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xs4y_p s4y s4x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xs4_fb_n s4 p2db s4y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds while p2d is low
+xs4_fb_p s4 p2d s4y vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xq4_n q4 s4x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer, outside the loop
+xq4_p q4 s4x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer, outside the loop
+
+* OUTPUT LATCHES
+xo1_in_n o1 win q1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open in the window
+xo1_in_p o1 winb q1 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xco1 o1 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
+xo1x_pa o1x o1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xo1x_pb o1x pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, forces the latch to 0 in power-down
+xo1x_na o1x o1 o1x_stack vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xo1x_nb o1x_stack pdb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xo1y_n o1y o1x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xo1y_p o1y o1x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xo1_fb_n o1 winb o1y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds outside the window
+xo1_fb_p o1 win o1y vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xrel1_n rel1 o1x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer, outside the loop
+xrel1_p rel1 o1x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer, outside the loop
+
+xo2_in_n o2 win q2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open in the window
+xo2_in_p o2 winb q2 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xco2 o2 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
+xo2x_pa o2x o2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xo2x_pb o2x pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, forces the latch to 0 in power-down
+xo2x_na o2x o2 o2x_stack vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xo2x_nb o2x_stack pdb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xo2y_n o2y o2x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xo2y_p o2y o2x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xo2_fb_n o2 winb o2y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds outside the window
+xo2_fb_p o2 win o2y vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xrel2_n rel2 o2x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer, outside the loop
+xrel2_p rel2 o2x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer, outside the loop
+
+xo4_in_n o4 win q4 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open in the window
+xo4_in_p o4 winb q4 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xco4 o4 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
+xo4x_pa o4x o4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xo4x_pb o4x pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, forces the latch to 0 in power-down
+xo4x_na o4x o4 o4x_stack vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xo4x_nb o4x_stack pdb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xo4y_n o4y o4x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xo4y_p o4y o4x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xo4_fb_n o4 winb o4y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds outside the window
+xo4_fb_p o4 win o4y vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xrel4_n rel4 o4x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer, outside the loop
+xrel4_p rel4 o4x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer, outside the loop
 
 * RESET OUTPUTS
-xrst_n rst q5 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; edge
-xrst_p rst q5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; edge
-xq5b_n q5b q5 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xq5b_p q5b q5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-xrstb_n rstb q5b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; edge
-xrstb_p rstb q5b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; edge
+xrst_n rst rel4 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; edge
+xrst_p rst rel4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; edge
+xrel4b_n rel4b rel4 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xrel4b_p rel4b rel4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+xrstb_n rstb rel4b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; edge
+xrstb_p rstb rel4b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; edge
 
 * START-UP OUTPUTS
-* The fully differential filter precharges its common-mode control nodes until the second counted p2d and
-* ties its outputs to vag until the third, so both are released at least a period before the reset opens.
-xprech0_n prech0 q2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, q2 drives flop 3 too
-xprech0_p prech0 q2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+* The fully differential filter precharges its common-mode control nodes until the first count leaves its
+* output latch (1.3 periods) and ties its outputs to vag until the second (2.3 periods), so both are released
+* at least a period before the reset opens.
+xprech0_n prech0 rel1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, keeps the output latch light
+xprech0_p prech0 rel1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 xprechb_n prechb prech0 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xprechb_p prechb prech0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 xprech_n prech prechb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; edge
 xprech_p prech prechb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; edge
-xtie0_n tie0 q3 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, q3 drives flop 4 too
-xtie0_p tie0 q3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+xtie0_n tie0 rel2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, keeps the output latch light
+xtie0_p tie0 rel2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 xtieb_n tieb tie0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; edge
 xtieb_p tieb tie0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; edge
 xtie_n tie tieb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; edge
@@ -246,49 +315,65 @@ cw_late2b late2b vss 1f
 cw_guard2_s1 guard2_s1 vss 1f
 cw_guard2 guard2 vss 1f
 cw_busy2 busy2 vss 1f
-cw_ck ck vss 3f
-cw_ckb ckb vss 3f
+cw_win_stack win_stack vss 1f
+cw_win win vss 1f
+cw_winb winb vss 1f
 cw_m1 m1 vss 1f
-cw_mb1 mb1 vss 1f
-cw_mb1_stack mb1_stack vss 1f
-cw_mf1 mf1 vss 1f
-cw_s1 s1 vss 1f
-cw_q1_stack q1_stack vss 1f
-cw_q1 q1 vss 1f
-cw_sf1 sf1 vss 1f
+cw_m1x m1x vss 1f
+cw_m1x_stack m1x_stack vss 1f
+cw_m1y m1y vss 1f
 cw_m2 m2 vss 1f
-cw_mb2 mb2 vss 1f
-cw_mb2_stack mb2_stack vss 1f
-cw_mf2 mf2 vss 1f
-cw_s2 s2 vss 1f
-cw_q2_stack q2_stack vss 1f
-cw_q2 q2 vss 1f
-cw_sf2 sf2 vss 1f
+cw_m2x m2x vss 1f
+cw_m2x_stack m2x_stack vss 1f
+cw_m2y m2y vss 1f
 cw_m3 m3 vss 1f
-cw_mb3 mb3 vss 1f
-cw_mb3_stack mb3_stack vss 1f
-cw_mf3 mf3 vss 1f
-cw_s3 s3 vss 1f
-cw_q3_stack q3_stack vss 1f
-cw_q3 q3 vss 1f
-cw_sf3 sf3 vss 1f
+cw_m3x m3x vss 1f
+cw_m3x_stack m3x_stack vss 1f
+cw_m3y m3y vss 1f
 cw_m4 m4 vss 1f
-cw_mb4 mb4 vss 1f
-cw_mb4_stack mb4_stack vss 1f
-cw_mf4 mf4 vss 1f
+cw_m4x m4x vss 1f
+cw_m4x_stack m4x_stack vss 1f
+cw_m4y m4y vss 1f
+cw_s1 s1 vss 1f
+cw_s1x s1x vss 1f
+cw_s1x_stack s1x_stack vss 1f
+cw_s1y s1y vss 1f
+cw_s2 s2 vss 1f
+cw_s2x s2x vss 1f
+cw_s2x_stack s2x_stack vss 1f
+cw_s2y s2y vss 1f
+cw_s3 s3 vss 1f
+cw_s3x s3x vss 1f
+cw_s3x_stack s3x_stack vss 1f
+cw_s3y s3y vss 1f
 cw_s4 s4 vss 1f
-cw_q4_stack q4_stack vss 1f
+cw_s4x s4x vss 1f
+cw_s4x_stack s4x_stack vss 1f
+cw_s4y s4y vss 1f
+cw_o1 o1 vss 1f
+cw_o1x o1x vss 1f
+cw_o1x_stack o1x_stack vss 1f
+cw_o1y o1y vss 1f
+cw_o2 o2 vss 1f
+cw_o2x o2x vss 1f
+cw_o2x_stack o2x_stack vss 1f
+cw_o2y o2y vss 1f
+cw_o4 o4 vss 1f
+cw_o4x o4x vss 1f
+cw_o4x_stack o4x_stack vss 1f
+cw_o4y o4y vss 1f
+cw_a1 a1 vss 1f
+cw_a2 a2 vss 1f
+cw_a3 a3 vss 1f
+cw_a4 a4 vss 1f
+cw_q1 q1 vss 1f
+cw_q2 q2 vss 1f
+cw_q3 q3 vss 1f
 cw_q4 q4 vss 1f
-cw_sf4 sf4 vss 1f
-cw_m5 m5 vss 1f
-cw_mb5 mb5 vss 1f
-cw_mb5_stack mb5_stack vss 1f
-cw_mf5 mf5 vss 1f
-cw_s5 s5 vss 1f
-cw_q5_stack q5_stack vss 1f
-cw_q5 q5 vss 1f
-cw_sf5 sf5 vss 1f
-cw_q5b q5b vss 1f
+cw_rel1 rel1 vss 1f
+cw_rel2 rel2 vss 1f
+cw_rel4 rel4 vss 1f
+cw_rel4b rel4b vss 1f
 cw_prech0 prech0 vss 1f
 cw_prechb prechb vss 1f
 cw_tie0 tie0 vss 1f

@@ -49,4 +49,29 @@ def test_empty_runs_fail(tmp_path, log, cells, message):
 def test_missing_run_fails(tmp_path):
     with pytest.raises(BudgetError):
         record.bench_figures(tmp_path, "ota", "tt")
-    assert record.main(["record.py", str(tmp_path), str(tmp_path / "out.md")]) == 1
+    assert record.main(["record.py", str(tmp_path), str(tmp_path), str(tmp_path / "out.md")]) == 1
+
+
+def test_one_folder_for_two_products_is_a_usage_error(tmp_path):
+    assert record.main(["record.py", str(tmp_path), str(tmp_path / "out.md")]) == 2
+
+
+def test_runs_of_a_parameter_are_named_by_its_setting(tmp_path):
+    write_run(tmp_path, "release", "ss_cold_cmstart_0", log="cm_open_mv = 1.5\n")
+    write_run(tmp_path, "release", "ss_cold_cmstart_1", log="cm_open_mv = -2.5\n")
+    write_run(tmp_path, "release", "ss_cold_sample_3", log="cm_open_mv = 9\n")
+    figures = record.bench_figures(tmp_path, "release", "ss_cold")
+    assert figures == {"cm_open_mv (cmstart=0)": 1.5, "cm_open_mv (cmstart=1)": -2.5}
+
+
+def test_corner_of_its_own_is_taken_alone(tmp_path):
+    write_run(tmp_path, "ota", "ss_cold", log="gain_db = 70\n")
+    write_run(tmp_path, "ota", "ss_cold_sample_1", log="gain_db = 60\n")
+    assert record.bench_figures(tmp_path, "ota", "ss_cold") == {"gain_db": 70.0}
+
+
+def test_runs_that_simulated_other_netlists_fail(tmp_path):
+    write_run(tmp_path, "release", "tt_cmstart_0")
+    write_run(tmp_path, "release", "tt_cmstart_1", cells="* The cells\n* ota\n* bias\n")
+    with pytest.raises(BudgetError, match="other netlists"):
+        record.bench_sources(tmp_path, "release", "tt")

@@ -48,9 +48,15 @@ def write_op(folder, config, row):
                                                     + " ".join(f"{row[name]:.8e}" for name in names) + "\n")
 
 
-def fill(folder, dm=None, cm=None, op=None):
+DIRECT_LOG = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n\nNo. of Data Rows : 1\n"
+FALLBACK_LOG = ("Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+                "\nNo. of Data Rows : 1\n")
+
+
+def fill(folder, dm=None, cm=None, op=None, log=DIRECT_LOG * 4):
     dm, cm, op = dm or {}, cm or {}, op or {}
     margins = {}
+    Path(folder, "run.log").write_text(log)
     for config in loop_fd_post.CONFIGS:
         write_op(folder, config, op.get(config, OP_ROW))
         for stage in loop_fd_post.STAGES:
@@ -77,6 +83,24 @@ def test_known_loops(tmp_path):
     assert results["cm_out_mv"] == pytest.approx(2.0, abs=1e-6)
     assert results["sink_min_na"] == pytest.approx(260.0)
     assert results["sink_max_na"] == pytest.approx(430.0)
+
+
+@pytest.mark.parametrize("log, count", [(DIRECT_LOG * 4, 0), (DIRECT_LOG + FALLBACK_LOG + DIRECT_LOG * 2, 1),
+                                        (FALLBACK_LOG * 3 + DIRECT_LOG, 3)])
+def test_transient_operating_points_are_counted(tmp_path, log, count):
+    fill(tmp_path, log=log)
+    assert loop_fd_post.figures(tmp_path)["op_transient"] == count
+
+
+@pytest.mark.parametrize("log", [None, "", "Error: no such device\n"])
+def test_missing_or_unfinished_log_fails(tmp_path, log):
+    fill(tmp_path)
+    path = Path(tmp_path, "run.log")
+    if log is None:
+        path.unlink()
+    else:
+        path.write_text(log)
+    assert loop_fd_post.main(["loop_fd_post", str(tmp_path)]) != 0
 
 
 def test_gain_of_half_the_difference_is_6_db_lower(tmp_path):

@@ -42,7 +42,7 @@ def sampled_output(vin, f0, q, ring, phase, offset, noise, seed=7):
 
 
 def write_bench(path, vin, periods=300, f0=1440.0, q=19.2, ring=0.004, phase=0.3, offset=0.0025,
-                noise=20e-6, invert=False):
+                noise=20e-6, invert=False, reset_knots=None):
     """A clk square wave, vin, vout held per period and moving in p2, vag and the reset."""
     edges = np.arange(1, periods + 1) * PERIOD
     instants = edges - 200e-9
@@ -64,6 +64,8 @@ def write_bench(path, vin, periods=300, f0=1440.0, q=19.2, ring=0.004, phase=0.3
     levels = np.ravel(np.column_stack([np.concatenate([[vo[0]], vo[:-1]]), vo]))
     vout = VAG + np.interp(time, knots, levels)
     reset = np.interp(time, [0, opening - RAMP / 2, opening + RAMP / 2, time[-1] + 1], [HIGH, HIGH, 0, 0])
+    if reset_knots is not None:
+        reset = np.interp(time, *zip(*reset_knots))
 
     columns = {"time": time, "v(clk)": clk, "v(vin)": vin(time), "v(vout)": vout,
                "v(vag)": np.full_like(time, VAG), "v(xdut.rst)": reset}
@@ -147,8 +149,37 @@ def test_step_cli_prints_figures_only(tmp_path):
     result = run("step", env=env)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert set(values) == {"f0_hz", "q", "dc_gain_db", "offset_mv", "release_mv"}
+    assert set(values) == {"f0_hz", "q", "dc_gain_db", "offset_mv", "release_mv", "reset_edges", "reset_open_us"}
     assert values["f0_hz"] == pytest.approx(1440.0, rel=0.002)
+
+
+# RESET
+
+def test_reset_opens_once_at_its_fall(tmp_path):
+    path = tmp_path / "step.dat"
+    write_bench(path, step_input(0.1))
+    result = ringfit.measure("step", path)
+    assert result["reset_edges"] == 1
+    assert result["reset_open_us"] == pytest.approx(1e6 * (OPEN_PERIOD + 0.25) * PERIOD, abs=0.01)
+
+
+def test_reset_that_opens_early_and_closes_again_is_counted(tmp_path):
+    """Opened after one period, closed again, opened for good ten periods later: three edges, the last fall."""
+    early, closed, final = 1.25 * PERIOD, 4.0 * PERIOD, (OPEN_PERIOD + 0.25) * PERIOD
+    knots = [(0, HIGH), (early - RAMP / 2, HIGH), (early + RAMP / 2, 0), (closed - RAMP / 2, 0),
+             (closed + RAMP / 2, HIGH), (final - RAMP / 2, HIGH), (final + RAMP / 2, 0), (1, 0)]
+    path = tmp_path / "step.dat"
+    write_bench(path, step_input(0.1), reset_knots=knots)
+    result = ringfit.measure("step", path)
+    assert result["reset_edges"] == 3
+    assert result["reset_open_us"] == pytest.approx(1e6 * final, abs=0.01)
+
+
+def test_reset_that_never_moves_fails(tmp_path):
+    path = tmp_path / "step.dat"
+    write_bench(path, step_input(0.1), reset_knots=[(0, HIGH), (1, HIGH)])
+    with pytest.raises(ringfit.FitError):
+        ringfit.reset_figures(*(lambda t: (t["time"], t["v(xdut.rst)"]))(ringfit.read_table(path, ringfit.COLUMNS)))
 
 
 def test_step_needs_enough_samples(tmp_path):
@@ -173,6 +204,19 @@ def test_offset(tmp_path):
     result = ringfit.measure("offset", path)
     assert result["offset_mv"] == pytest.approx(-3.1, abs=0.02)
     assert result["release_mv"] == pytest.approx(1000 * np.max(np.abs(samples)), rel=1e-6)
+    assert result["release_settled_mv"] == pytest.approx(1000 * np.max(np.abs(samples + 0.0031)), abs=0.05)
+
+
+@pytest.mark.parametrize("offset", [-0.0031, 0.0031])
+def test_offset_release_about_the_settled_output(tmp_path, offset):
+    """The same 5 mV ring on offsets of either sign: the excursion about vag takes the offset, the one
+    about the settled output does not."""
+    path = tmp_path / "offset.dat"
+    samples = write_bench(path, lambda t: VAG + 0 * t, ring=0.005, phase=0.0, offset=offset, noise=0.0)
+    result = ringfit.measure("offset", path)
+    assert result["release_settled_mv"] == pytest.approx(5.0, abs=0.05)
+    assert result["release_mv"] == pytest.approx(1000 * np.max(np.abs(samples)), rel=1e-6)
+    assert result["release_mv"] > result["release_settled_mv"] + 1.0
 
 
 def test_sine_gain_and_ring(tmp_path):

@@ -1,6 +1,5 @@
 clkgen block testbench
 
-.param vdd=1.2
 .param period={1/16384}
 .param release={1.7*period}
 .param reassert={10.25*period}

@@ -113,3 +113,5 @@ Not mended yet. The counter's minimum-size latches are marginal at the pd releas
 In the clean-clone run on commit f37ab49 the ota bench of echolp_fd found no operating point in mismatch sample 20 at ss_cold. ngspice fell back on a transient operating point, in which the 1e12 H inductors of the servos hold them off, and the sample was measured with its output common mode 161 mV below vag. A servo of gain 5 within 0.5 V of crep, in place of gain 20 within 0.3 V, with the control nodes started at 0.3 V, gives that sample an operating point without stepping, and all 30 samples at ss_cold converge so (ota bench at ss_cold, 30 samples, schematic).
 
 Not mended yet: in a run of the same bench with 30 mismatch samples at tt, which no row asks for, 10 samples still fell back on the transient operating point, with each of the servo and option changes tried (gmin=1e-12, more gmin and source steps, a linear servo).
+
+A repeat on the counter of clkgen that ships (`signoff sim signoff/echolp_fd.toml ota --corner tt --samples 30`, schematic) gave the same 10 samples: in each, all four of the operating point's methods failed (direct, dynamic and true gmin stepping, source stepping) in one held configuration, p1 in samples 2, 3, 6, 10 and 18 and p2 in samples 15, 16, 20, 21 and 27, never in the reset, and that configuration's nine analyses (its operating point and eight ac runs) took the transient fallback. Seven of the ten then read the output common mode between -143 and -307 mV; samples 2, 18 and 20 read -1.2, -3.5 and -1.0 mV. The other 20 samples converged by dynamic gmin stepping. The fallback is therefore a wrong measurement, not a slow one. The ota bench now counts the analyses whose operating point came from the transient fallback (op_transient, from the run's log), and the own rows ota_op_direct and ota_op_direct_mc hold it at 0 at the four corners and in the 30 samples at ss_cold, so a sample measured that way fails where the bench runs in CI instead of passing with a servo that never acted. tt mismatch is not run in CI, and its 10 samples stay unmended.
