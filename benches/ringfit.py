@@ -111,12 +111,16 @@ def reset_opening(time, reset):
 
 
 def reset_figures(time, reset):
-    """How many times the reset crosses its midpoint, which is once for a counter that opens it once
-    and never again, and the time of its last fall from the start of the record."""
+    """How many times the reset crosses its midpoint from its first fall on, which is once for a counter
+    that opens it once and never again, and the time of its last fall from the start of the record.
+
+    A record that starts from zero (uic) sees the reset rise as the supply comes up; that rise comes before
+    the first fall and is not counted."""
     falls = crossings(time, reset, rising=False)
-    rises = crossings(time, reset, rising=True)
     if len(falls) == 0:
         raise FitError("v(xdut.rst) never falls")
+    rises = crossings(time, reset, rising=True)
+    rises = rises[rises > falls[0]]
     return {"reset_edges": float(len(falls) + len(rises)), "reset_open_us": 1e6 * float(falls[-1])}
 
 

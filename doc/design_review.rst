@@ -26,7 +26,7 @@ The plan was reviewed against the specification before any circuit was designed.
      - After power-down the summing nodes and switched plates float. A reset that opens together with pd, while the bias is still settling, loses the first transfers and leaves a ring of 50 to 310 mV at 1440 Hz for about 15 ms.
      - high
      - clkgen holds the integrator reset for four counted clock periods after release, with the phases running and each OTA a follower, and opens it at the phase boundary before a p1.
-     - The own row release_ring (step.release_mv at most 10 mV at every corner); the ota bench's phase margin in the two reset configurations.
+     - The own row release_ring (step.release_mv at most 10 mV at every corner); the ota bench's phase margin in the two reset configurations; the own rows reset_count and reset_count_near (clkgen_block.rst_periods within 4.2 to 4.4 periods, and 3.9 to 4.1 when pd falls 15 ns before a rising clk edge, at every corner) and reset_once (step.reset_edges, the reset crosses its midpoint once in the whole filter's step run of each product); ``make counter-mc`` (30 mismatch samples at ss_cold) and ``make counter-options`` (the counter under method=trap, reltol=1e-3 and the default chgtol, doc/failures.md).
    * - R4
      - No bench started from a defined state. x1 and x2 have no DC path, so an operating point sets them through gmin and leakage. In settle, an input offset of 9 mV (3 sigma at ss_cold) ramps an open integrator by about 5 mV a period.
      - high
@@ -146,17 +146,17 @@ The fully differential version was reviewed against the specification before its
      - Common-mode start-up. In power-down the sink replica is off, so sense capacitors precharged then hold the wrong charge, and in the counted reset no output is tied to vag. The output common mode starts near the pMOS cascode limit, and a refresh removes only Cr/(Cs + Cr) of the error a period, so 143 mV would be left when the reset opens. Precharging with the outputs free opens the loop, and a sink mismatch then drives both outputs to a rail.
      - high
      - Tgate ties hold all four outputs at vag from power-down until the third counted p2d, and an nMOS in cmfb holds each control node on its replica until the second, while the bias is up. The precharge is released 1.3 periods and the ties 2.3 periods after pd falls, two periods before the reset opens (clkgen outputs prech and tie).
-     - The release bench at every corner, with both control nodes started at vss and at vdd: own rows release_cm (within 20 mV of vag when the reset opens) and release_ring (under 10 mV). The clkgen block bench (prech_periods, tie_periods, tie_to_rst_periods). The mismatch samples of the release rows are not run yet.
+     - The release bench at every corner, with both control nodes started at vss and at vdd: own rows release_cm (within 20 mV of vag when the reset opens) and release_ring (under 10 mV). In mismatch, the offset bench's ten samples at ss_cold, which start both control nodes at vss: own rows release_cm_mc and release_ring_mc, with the excursion about each sample's settled output printed beside them (release_settled_mv); ``make release-mc-fd`` repeats the ten samples from vdd outside CI. The clkgen block bench (prech_periods, tie_periods, tie_to_rst_periods).
    * - F2
      - CI time. The single-ended configuration alone is about 260 CPU minutes, so fully differential benches at twice the cost would bring CI near its 120-minute limit.
      - high
-     - One clock period of echolp_fd was timed before its benches were written (9.7 s against 7.4 s for echolp at tt, about 1.3 times and not twice; 1.4 times bench for bench in the clean-clone run). The step window is cut from 4 to 2.3 ms and the offset window from 3 to 1.6 ms in both products, which leaves 21 samples for the ring fit, one more than it needs. Looser solver options were not taken, because reltol of 5e-4 or more and method=trap let the reset counter open early (doc/failures.md). The three configurations run side by side in make test.
+     - One clock period of echolp_fd was timed before its benches were written (9.7 s against 7.4 s for echolp at tt, about 1.3 times and not twice; 1.4 times bench for bench in the clean-clone run). The step window is cut from 4 to 2.3 ms and the offset window from 3 to 1.6 ms in both products, which leaves 21 samples for the ring fit, one more than it needs. Looser solver options were not taken, because reltol of 5e-4 or more and method=trap let the reset counter open early (doc/failures.md). The counter is since redesigned and holds its count under method=trap and the default chgtol at the four corners, and the options that CI takes are chosen once the drawn ota_fd is in the benches. The three configurations run side by side in make test.
      - doc/ci_time.md (measured clean-clone time and the table of benches); tests/test_ringfit_window.py (f0 and Q within a tenth of their limits from the shortened windows on synthetic rings, a factor of 2 in f0 caught).
    * - F3
      - Operating points. The control node has no DC path, so the OTA gain run and the loop probes either stop or leave it where gmin puts it, with the outputs at a rail.
      - medium
-     - The ota bench holds each output common mode with a servo of its own on the control node (limited to 0.3 V about crep, through 1 Gohm and a 1e12 H inductor, open above 0.01 Hz) beside the differential servos, and prints the output common mode and the sink current in every configuration.
-     - Own rows ota_cm_out (within 5 mV of vag) and ota_sink_low and ota_sink_high on the ota bench at every corner and in the mismatch samples; tests/test_loop_fd_post.py.
+     - The ota bench holds each output common mode with a servo of its own on the control node (gain 5, limited to 0.5 V about crep, through 1 Gohm and a 1e12 H inductor, open above 0.01 Hz) beside the differential servos, and prints the output common mode and the sink current in every configuration, and the number of its analyses whose operating point came from ngspice's transient fallback, in which the servos never act.
+     - Own rows ota_cm_out (within 5 mV of vag) and ota_sink_low and ota_sink_high on the ota bench at every corner and in the mismatch samples, and ota_op_direct and ota_op_direct_mc (no transient fallback at the four corners and in the 30 samples at ss_cold); tests/test_loop_fd_post.py. Ten of 30 samples at tt, which no row runs, fall back (doc/failures.md).
    * - F4
      - Input common mode. With the output common mode held at vag, input common-mode charge moves x1 by half the input error, and OTA1's tail leaves saturation above about vag + 0.12 V of input common mode at ss_cold.
      - medium

@@ -175,6 +175,17 @@ def test_reset_that_opens_early_and_closes_again_is_counted(tmp_path):
     assert result["reset_open_us"] == pytest.approx(1e6 * final, abs=0.01)
 
 
+def test_reset_rising_from_a_zero_start_is_not_an_edge(tmp_path):
+    """A uic record: the reset rises from 0 as the supply comes up, then opens once."""
+    final = (OPEN_PERIOD + 0.25) * PERIOD
+    knots = [(0, 0), (PERIOD / 16, HIGH), (final - RAMP / 2, HIGH), (final + RAMP / 2, 0), (1, 0)]
+    path = tmp_path / "step.dat"
+    write_bench(path, step_input(0.1), reset_knots=knots)
+    result = ringfit.measure("step", path)
+    assert result["reset_edges"] == 1
+    assert result["reset_open_us"] == pytest.approx(1e6 * final, abs=0.01)
+
+
 def test_reset_that_never_moves_fails(tmp_path):
     path = tmp_path / "step.dat"
     write_bench(path, step_input(0.1), reset_knots=[(0, HIGH), (1, HIGH)])

@@ -106,7 +106,28 @@ With the servo through 10 Gohm, OTA2's output common mode sat 455 mV below vag i
 
 The transient benches were tried with looser options to cut CI time (hand runs of the step, offset, sine and idd decks of echolp, schematic cells). With reltol=5e-4 the counted reset opened after one period instead of four, and with reltol=1e-3 it glitched and rst rose again at 504 us. With method=trap at ss_cold in a mismatch sample, q1 to q5 all rose within 0.1 us of pd falling, so the reset opened at the release. f0, Q, the DC gain, the offset and the release ring still stayed within a tenth of their limits in every case, so a comparison of figures alone would have taken these options. With the options of the configuration (gear, reltol=1e-4, chgtol=1e-16) the reset opens at 259.5 us at every corner and sample run.
 
-Not mended yet. The counter's minimum-size latches are marginal at the pd release and where ck and ckb overlap, and they must hold their state for any simulator tolerance before the options can be loosened (trap would save 17 to 31% on these benches). Until then the options stay as they are, and the step and offset windows were shortened instead.
+That counter shifted five transmission-gate flops on the fall of p2d, with ck and ckb made from p2d by two inverters, so master and slave gates were both partly on while ck and ckb crossed; its latches kept their state on nodes of 2 to 3 fF, 2 to 4 fC of charge, and the slave's storage node shared its charge with the master's NAND output, which sits inside the master's own loop.
+
+Mended in three steps, each run with clkgen_block (schematic, both passes: pd released mid-period and 15 ns before a rising clk edge) at tt, ss_cold, ss_hot and ff_hot under the configuration's options and under each of method=trap, reltol=1e-3 and chgtol left at its default, one at a time (`make counter-options`).
+
+1. Masters open while p1 is high and slaves while p2d is high, so the non-overlap gap of the phases (60 to 103 ns) separates every master from its slave; three output latches, open in a window from a p2d fall to the rise of clear2, pass stages 1, 2 and 4 on to prech, tie and rst in the gap before a p1. Right under the configuration's options at the four corners. Under trap at ss_hot three shut masters fell together in one time step at 6.0018 periods, with no edge on their clocks or inputs; under reltol=1e-3 the count was wrong at every corner (the reset opened 0.3 to 3.8 periods after the release).
+2. Every latch taking its input through a clocked inverter, so that a stage loads the next only with a gate, with 10 fF and then 100 fF of storage. Right under trap at ss_hot; under reltol=1e-3 at tt a shut master and a shut slave, 10 fF each, changed state together in one 3 ns step, which needs 4 uA that no device in the run delivered. The inner nodes of the clocked inverters float whenever clock and data devices are both off, and ngspice moved them freely.
+3. Transmission-gate latches again, each driving the next stage from an inverter outside its loop, so the charge shared with the next stage never reaches a loop; with 10 fF of storage right under the configuration's options and trap at the four corners, wrong under the default chgtol at tt, ss_cold and ff_hot (reset after 1.3 to 2.8 periods) and under reltol=1e-3 everywhere. With the default chgtol of 1e-14 C a latch holding 10 to 30 fC lies within the charge tolerance of the truncation check, which then does not hold the time step at the edges next to it. With 100 fF of storage, a state of 110 to 130 fC, the counter is the one that ships.
+
+| options | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| configuration (gear, reltol 1e-4, chgtol 1e-16) | 4.3014 / 4.0017 | 4.3019 / 4.0022 | 4.3023 / 4.0025 | 4.3013 / 4.0015 |
+| method=trap | 4.3014 / 4.0017 | 4.3019 / 4.0022 | 4.3023 / 4.0025 | 4.3013 / 4.0015 |
+| chgtol default (1e-14) | 4.3014 / 4.0017 | 4.3019 / 4.0022 | 4.3023 / 4.0025 | 4.3013 / 4.0015 |
+| reltol=1e-3 | 4.3012 / 4.0014 | stopped | 4.3023 / 4.0025 | stopped |
+
+rst_periods / rst_periods_near of clkgen_block (schematic), the reset's opening in clock periods after pd falls in the two passes (4.3 and 4.0 designed); prech_periods and tie_periods read 1.30 and 2.30 (1.00 and 2.00 in the second pass) in every run that finished. Runs: build/cg-corners (configuration) and build/tolerance/clkgen-trap, -chgtol and -reltol.
+
+Still open under reltol=1e-3: at ss_cold and ff_hot the second pass stopped with "timestep too small" at node enable2 of the clock gating (at 366 us and 626 us), so those runs gave no figure. A hand run at ff_hot with a 10 fF cap_cmim on enable2 finished, and there a shut master took its input's edge at a p2d rise and the reset opened at 3.30 periods, one period early; at ss_cold the same capacitor only moved the stop to 244 us, and with 10 fF on enable2 and on its stack node that run finished and counted right. Three attempts stand recorded here, and the item stays in signoff/pending. The circuit gives no physical path for what these runs show: every latch that moved was shut, with 100 fF on its node, and moved by 0.6 V or more in one step of a few ns.
+
+## clkgen block bench at 1.2 V at every corner
+
+The clkgen block bench set `.param vdd=1.2` after the corner's own vdd in the run deck, and the later one won, so every clkgen_block figure up to the counter's redesign was made at 1.2 V, at ss_cold and ss_hot (1.08 V) and at the crossings alike. The line is removed, and the bench now runs at each corner's supply; its figures in doc/crossings.md and in the tables are from runs after the change.
 
 ## Operating points of the ota bench in mismatch
 
