@@ -88,16 +88,18 @@ xclear2_p clear2 busy2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p p
 * 2.3 and 4.3 periods after pd falls, in the gap before a p1. The window ends half a period before the next
 * slave can move.
 * Every latch takes its input through a transmission gate onto a storage node with 100 fF of its own, holds
-* it through a second gate from the inverse of its NAND, and drives the next stage from a separate inverter
-* outside its loop, so the charge that a stage shares with the next when it opens never reaches a loop. A
-* stored state of 110 to 130 fC stands far above any charge that the phase lines couple in and above
-* ngspice's default charge tolerance of 10 fC, with which latches of 10 fF lost their state (doc/failures.md).
-* A minimum gate and buffer charge the 100 fF in under 20 ns, against a window of 60 ns or more. The
-* NAND forces every latch to 0 in power-down, the state that it already holds at the release (masters shut
-* as p1 parks low, slaves open as p2d parks high, output latches shut), so nothing moves when pd falls. The
-* counter has no clock buffer of its own: its gates hang on the phase lines (eight minimum gates on p1, p1b
-* and p2db, ten on p2d, a few fF beside their 100 fF loads), and once the count is full no node of it moves
-* again; only the window gate toggles after the reset has opened.
+* it through a second gate from two inverters, and drives the next stage from a separate inverter outside its
+* loop, so the charge that a stage shares with the next when it opens never reaches a loop. A stored state of
+* 110 to 130 fC stands far above any charge that the phase lines couple in and above ngspice's default charge
+* tolerance of 10 fC, with which latches of 10 fF lost their state (doc/failures.md). A minimum gate and
+* buffer charge the 100 fF in under 20 ns, against a window of 60 ns or more. No node of the counter is left
+* between two devices that are both off: the power-down clear is an nMOS on each storage node rather than a
+* NAND, whose stack node floated in power-down and stopped the operating point of a mismatch sample. The
+* clear takes every latch to 0, the state that it already holds at the release (masters shut as p1 parks
+* low, slaves open as p2d parks high, output latches shut), so nothing moves when pd falls. The counter has
+* no clock buffer of its own: its gates hang on the phase lines (eight minimum gates on p1, p1b and p2db, ten
+* on p2d, a few fF beside their 100 fF loads), and once the count is full no node of it moves again; only
+* the window gate toggles after the reset has opened.
 
 * OUTPUT WINDOW
 xwin_pa win_stack p2d vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum stack of two
@@ -111,10 +113,9 @@ xwinb_p winb win vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28
 xm1_in_n m1 p1 vdd vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open while p1 is high
 xm1_in_p m1 p1b vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xcm1 m1 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
-xm1x_pa m1x m1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xm1x_pb m1x pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, forces the latch to 0 in power-down
-xm1x_na m1x m1 m1x_stack vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xm1x_nb m1x_stack pdb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xm1_pd m1 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down; outruns the feedback pair
+xm1x_n m1x m1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xm1x_p m1x m1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 xm1y_n m1y m1x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xm1y_p m1y m1x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xm1_fb_n m1 p1b m1y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds while p1 is low
@@ -124,10 +125,9 @@ xa1_p a1 m1x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd
 xs1_in_n s1 p2d a1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open while p2d is high
 xs1_in_p s1 p2db a1 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xcs1 s1 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
-xs1x_pa s1x s1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs1x_pb s1x pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, forces the latch to 0 in power-down
-xs1x_na s1x s1 s1x_stack vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs1x_nb s1x_stack pdb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xs1_pd s1 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down; outruns the feedback pair
+xs1x_n s1x s1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xs1x_p s1x s1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 xs1y_n s1y s1x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xs1y_p s1y s1x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xs1_fb_n s1 p2db s1y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds while p2d is low
@@ -139,10 +139,9 @@ xq1_p q1 s1x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd
 xm2_in_n m2 p1 q1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open while p1 is high
 xm2_in_p m2 p1b q1 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xcm2 m2 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
-xm2x_pa m2x m2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xm2x_pb m2x pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, forces the latch to 0 in power-down
-xm2x_na m2x m2 m2x_stack vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xm2x_nb m2x_stack pdb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xm2_pd m2 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down; outruns the feedback pair
+xm2x_n m2x m2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xm2x_p m2x m2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 xm2y_n m2y m2x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xm2y_p m2y m2x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xm2_fb_n m2 p1b m2y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds while p1 is low
@@ -152,10 +151,9 @@ xa2_p a2 m2x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd
 xs2_in_n s2 p2d a2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open while p2d is high
 xs2_in_p s2 p2db a2 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xcs2 s2 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
-xs2x_pa s2x s2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs2x_pb s2x pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, forces the latch to 0 in power-down
-xs2x_na s2x s2 s2x_stack vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs2x_nb s2x_stack pdb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xs2_pd s2 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down; outruns the feedback pair
+xs2x_n s2x s2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xs2x_p s2x s2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 xs2y_n s2y s2x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xs2y_p s2y s2x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xs2_fb_n s2 p2db s2y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds while p2d is low
@@ -167,10 +165,9 @@ xq2_p q2 s2x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd
 xm3_in_n m3 p1 q2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open while p1 is high
 xm3_in_p m3 p1b q2 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xcm3 m3 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
-xm3x_pa m3x m3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xm3x_pb m3x pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, forces the latch to 0 in power-down
-xm3x_na m3x m3 m3x_stack vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xm3x_nb m3x_stack pdb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xm3_pd m3 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down; outruns the feedback pair
+xm3x_n m3x m3 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xm3x_p m3x m3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 xm3y_n m3y m3x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xm3y_p m3y m3x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xm3_fb_n m3 p1b m3y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds while p1 is low
@@ -180,10 +177,9 @@ xa3_p a3 m3x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd
 xs3_in_n s3 p2d a3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open while p2d is high
 xs3_in_p s3 p2db a3 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xcs3 s3 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
-xs3x_pa s3x s3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs3x_pb s3x pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, forces the latch to 0 in power-down
-xs3x_na s3x s3 s3x_stack vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs3x_nb s3x_stack pdb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xs3_pd s3 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down; outruns the feedback pair
+xs3x_n s3x s3 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xs3x_p s3x s3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 xs3y_n s3y s3x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xs3y_p s3y s3x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xs3_fb_n s3 p2db s3y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds while p2d is low
@@ -195,10 +191,9 @@ xq3_p q3 s3x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd
 xm4_in_n m4 p1 q3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open while p1 is high
 xm4_in_p m4 p1b q3 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xcm4 m4 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
-xm4x_pa m4x m4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xm4x_pb m4x pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, forces the latch to 0 in power-down
-xm4x_na m4x m4 m4x_stack vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xm4x_nb m4x_stack pdb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xm4_pd m4 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down; outruns the feedback pair
+xm4x_n m4x m4 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xm4x_p m4x m4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 xm4y_n m4y m4x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xm4y_p m4y m4x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xm4_fb_n m4 p1b m4y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds while p1 is low
@@ -208,10 +203,9 @@ xa4_p a4 m4x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd
 xs4_in_n s4 p2d a4 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open while p2d is high
 xs4_in_p s4 p2db a4 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xcs4 s4 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
-xs4x_pa s4x s4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs4x_pb s4x pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, forces the latch to 0 in power-down
-xs4x_na s4x s4 s4x_stack vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs4x_nb s4x_stack pdb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xs4_pd s4 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down; outruns the feedback pair
+xs4x_n s4x s4 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xs4x_p s4x s4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 xs4y_n s4y s4x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xs4y_p s4y s4x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xs4_fb_n s4 p2db s4y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds while p2d is low
@@ -223,10 +217,9 @@ xq4_p q4 s4x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd
 xo1_in_n o1 win q1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open in the window
 xo1_in_p o1 winb q1 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xco1 o1 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
-xo1x_pa o1x o1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xo1x_pb o1x pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, forces the latch to 0 in power-down
-xo1x_na o1x o1 o1x_stack vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xo1x_nb o1x_stack pdb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xo1_pd o1 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down; outruns the feedback pair
+xo1x_n o1x o1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xo1x_p o1x o1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 xo1y_n o1y o1x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xo1y_p o1y o1x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xo1_fb_n o1 winb o1y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds outside the window
@@ -237,10 +230,9 @@ xrel1_p rel1 o1x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28
 xo2_in_n o2 win q2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open in the window
 xo2_in_p o2 winb q2 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xco2 o2 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
-xo2x_pa o2x o2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xo2x_pb o2x pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, forces the latch to 0 in power-down
-xo2x_na o2x o2 o2x_stack vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xo2x_nb o2x_stack pdb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xo2_pd o2 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down; outruns the feedback pair
+xo2x_n o2x o2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xo2x_p o2x o2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 xo2y_n o2y o2x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xo2y_p o2y o2x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xo2_fb_n o2 winb o2y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds outside the window
@@ -251,10 +243,9 @@ xrel2_p rel2 o2x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28
 xo4_in_n o4 win q4 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open in the window
 xo4_in_p o4 winb q4 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xco4 o4 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
-xo4x_pa o4x o4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xo4x_pb o4x pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, forces the latch to 0 in power-down
-xo4x_na o4x o4 o4x_stack vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xo4x_nb o4x_stack pdb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xo4_pd o4 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down; outruns the feedback pair
+xo4x_n o4x o4 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xo4x_p o4x o4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 xo4y_n o4y o4x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xo4y_p o4y o4x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xo4_fb_n o4 winb o4y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds outside the window
@@ -320,47 +311,36 @@ cw_win win vss 1f
 cw_winb winb vss 1f
 cw_m1 m1 vss 1f
 cw_m1x m1x vss 1f
-cw_m1x_stack m1x_stack vss 1f
 cw_m1y m1y vss 1f
 cw_m2 m2 vss 1f
 cw_m2x m2x vss 1f
-cw_m2x_stack m2x_stack vss 1f
 cw_m2y m2y vss 1f
 cw_m3 m3 vss 1f
 cw_m3x m3x vss 1f
-cw_m3x_stack m3x_stack vss 1f
 cw_m3y m3y vss 1f
 cw_m4 m4 vss 1f
 cw_m4x m4x vss 1f
-cw_m4x_stack m4x_stack vss 1f
 cw_m4y m4y vss 1f
 cw_s1 s1 vss 1f
 cw_s1x s1x vss 1f
-cw_s1x_stack s1x_stack vss 1f
 cw_s1y s1y vss 1f
 cw_s2 s2 vss 1f
 cw_s2x s2x vss 1f
-cw_s2x_stack s2x_stack vss 1f
 cw_s2y s2y vss 1f
 cw_s3 s3 vss 1f
 cw_s3x s3x vss 1f
-cw_s3x_stack s3x_stack vss 1f
 cw_s3y s3y vss 1f
 cw_s4 s4 vss 1f
 cw_s4x s4x vss 1f
-cw_s4x_stack s4x_stack vss 1f
 cw_s4y s4y vss 1f
 cw_o1 o1 vss 1f
 cw_o1x o1x vss 1f
-cw_o1x_stack o1x_stack vss 1f
 cw_o1y o1y vss 1f
 cw_o2 o2 vss 1f
 cw_o2x o2x vss 1f
-cw_o2x_stack o2x_stack vss 1f
 cw_o2y o2y vss 1f
 cw_o4 o4 vss 1f
 cw_o4x o4x vss 1f
-cw_o4x_stack o4x_stack vss 1f
 cw_o4y o4y vss 1f
 cw_a1 a1 vss 1f
 cw_a2 a2 vss 1f

@@ -25,7 +25,7 @@ This repository holds two products on IHP SG13G2, both micropower switched-capac
   iref -----> bias ----> 250 nA to OTA1, 150 nA to OTA2, off in power-down
 ```
 
-The non-inverting inputs of both OTAs sit at vag, and the plates of each switched capacitor go to vag in the phase in which it is not transferring. Summing-node switches take the early phases p1 and p2 and signal-side switches the late ones, so the summing node always opens first. In power-down the OTAs are off, p2 is parked high, the reset is closed and two ties hold v1 and vout at vag, so every node has a DC path. After pd falls, clkgen keeps both integrators reset (each OTA a follower) for the parked p2 and four more p2d pulses, and opens the reset just before a p1.
+The non-inverting inputs of both OTAs sit at vag, and the plates of each switched capacitor go to vag in the phase in which it is not transferring. Summing-node switches take the early phases p1 and p2 and signal-side switches the late ones, so the summing node always opens first. In power-down the OTAs are off, p2 is parked high, the reset is closed and two ties hold v1 and vout at vag, so every node has a DC path. After pd falls, clkgen keeps both integrators reset (each OTA a follower) for four counted clock periods and opens the reset in the gap before a p1, 4.3 periods after a release in mid-period. Its counter's masters take p1 and its slaves p2d, which never overlap, and each latch holds its state on 100 fF, so the count stays right under method=trap and ngspice's default chgtol as well as under the configuration's options (doc/failures.md).
 
 | Port | Direction | Function |
 |---|---|---|
@@ -105,7 +105,7 @@ cmfb is the switched-capacitor common-mode feedback of one OTA: four cap_cmim un
 
 ## Start-up
 
-In power-down the OTAs and their replicas are off, the ties hold all four outputs at vag and each control node sits on its replica, so every node has a DC path. After pd falls the bias and the replicas come up while the outputs are still tied, so the sense capacitors take their operating charge. clkgen releases the precharge at the second counted p2d (1.3 periods after pd falls), the ties at the third (2.3 periods) and the integrator reset at the fifth (4.3 periods), so both are released at least a period before the reset opens (clkgen_block at tt, schematic: prech_periods 1.30, tie_periods 2.30, tie_to_rst_periods 2.00). The release bench starts both control nodes at vss and at vdd and reads the output common mode when the reset opens.
+In power-down the OTAs and their replicas are off, the ties hold all four outputs at vag and each control node sits on its replica, so every node has a DC path. After pd falls the bias and the replicas come up while the outputs are still tied, so the sense capacitors take their operating charge. clkgen releases the precharge 1.3 periods after pd falls, the ties 2.3 periods after and the integrator reset 4.3 periods after, each at a p2d fall in the gap before a p1, so both are released at least a period before the reset opens (clkgen_block at tt, schematic: prech_periods 1.30, tie_periods 2.30, tie_to_rst_periods 2.00). The release bench starts both control nodes at vss and at vdd and reads the output common mode when the reset opens.
 
 ## Results
 
@@ -153,13 +153,17 @@ The project needs ngspice, Magic and netgen, the IHP SG13G2 PDK under PDK_ROOT, 
 | `make budget` | runs ota_block and settle at every corner and writes the error budget, doc/budget.md |
 | `make top` | types out cells/echolp.spice and cells/echolp_fd.spice from the unit counts of the budget |
 | `make blocks` | runs the block benches at the four sign-off corners |
-| `make crossings` | runs the shortest benches at crossings of the specification's ranges and writes doc/crossings.md |
-| `make settle-mc-hot` | runs the 30 settling mismatch samples at ss_hot |
+| `make crossings` | runs the shortest benches of both products at crossings of the specification's ranges and writes doc/crossings.md |
+| `make settle-mc-hot` | runs the 30 settling mismatch samples of both products at ss_hot |
+| `make release-mc-fd` | runs the release bench of echolp_fd in ten mismatch samples at ss_cold with both control nodes started at vdd |
+| `make counter-mc` | runs clkgen_block in 30 mismatch samples at ss_cold |
+| `make counter-options` | runs clkgen_block at the four corners under each of method=trap, reltol=1e-3 and the default chgtol, in copies of the configurations under build/tolerance |
+| `make counter-options-step` | then runs one step of each product at tt and ss_cold under each of those options |
 | `make yield` | runs the model's blocks on 30 mismatch samples a corner and writes the yield estimate, doc/yield.md |
 | `make plots` | runs step, sine and the model at tt and draws the datasheet's plots and the OTA layout into doc/ |
 | `make input-cm` | runs the differential step of echolp_fd with its input common mode 0.3 V below and above vag, and prints x1's common mode with f0, Q and the gain |
 
-A corner other than tt is chosen with `make step CORNER=ss_cold`. The last six targets are outside CI, and their results are recorded in doc/.
+A corner other than tt is chosen with `make step CORNER=ss_cold`. The last ten targets are outside CI, and their results are recorded in doc/.
 
 ## Layout of the repository
 
@@ -170,7 +174,7 @@ A corner other than tt is chosen with `make step CORNER=ss_cold`. The last six t
 | layout/ | the Magic Tcl script of the OTA core and the rule script |
 | model/ | the error budget, the filter model with its command bench, the yield estimate and the plot script |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| crossings/ | the configuration of the crossing corners and the script that records them |
+| crossings/ | the crossing corners, the two configurations that add them to the products' and the script that records them |
 | tests/ | pytest cases, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | the datasheet with its plots, the error budget, the yield estimate, the design review, the design failures, the crossings and the CI time |
 

@@ -123,7 +123,17 @@ Mended in three steps, each run with clkgen_block (schematic, both passes: pd re
 
 rst_periods / rst_periods_near of clkgen_block (schematic), the reset's opening in clock periods after pd falls in the two passes (4.3 and 4.0 designed); prech_periods and tie_periods read 1.30 and 2.30 (1.00 and 2.00 in the second pass) in every run that finished. Runs: build/cg-corners (configuration) and build/tolerance/clkgen-trap, -chgtol and -reltol.
 
-Still open under reltol=1e-3: at ss_cold and ff_hot the second pass stopped with "timestep too small" at node enable2 of the clock gating (at 366 us and 626 us), so those runs gave no figure. A hand run at ff_hot with a 10 fF cap_cmim on enable2 finished, and there a shut master took its input's edge at a p2d rise and the reset opened at 3.30 periods, one period early; at ss_cold the same capacitor only moved the stop to 244 us, and with 10 fF on enable2 and on its stack node that run finished and counted right. Three attempts stand recorded here, and the item stays in signoff/pending. The circuit gives no physical path for what these runs show: every latch that moved was shut, with 100 fF on its node, and moved by 0.6 V or more in one step of a few ns.
+One step run of each product at tt and ss_cold under each of the three options (`make counter-options-step`, schematic cells, echolp with its extracted OTA; pd released at 20 us), read with benches/ringfit.py:
+
+| options | echolp tt | echolp ss_cold | echolp_fd tt | echolp_fd ss_cold |
+|---|---|---|---|---|
+| method=trap | 259.50 us, once | 259.52 us, once | 259.50 us, once | 259.52 us, once |
+| chgtol default | 259.50 us, once | 259.52 us, once | 259.50 us, once | stopped at 107 us |
+| reltol=1e-3 | 259.48 us, once | 198.49 us, once | 259.50 us, three crossings | 259.52 us, once |
+
+Each cell gives the reset's last fall (reset_open_us) and how often it crossed its midpoint from its first fall on (reset_edges); 259.5 us is the count's opening for this release. Under the default chgtol the step of echolp_fd at ss_cold stopped with "timestep too small" at node iref, the bias input, at 107 us, before the reset opened, so it read no figure. Under reltol=1e-3 the reset of echolp opened one period early at ss_cold, and that of echolp_fd at tt fell, rose for 3.4 ns and fell again at its opening. Runs: build/tolerance/step-* and step-fd-*.
+
+Still open under reltol=1e-3: at ss_cold and ff_hot the second pass stopped with "timestep too small" at node enable2 of the clock gating (at 366 us and 626 us), so those runs gave no figure. A hand run at ff_hot with a 10 fF cap_cmim on enable2 finished, and there a shut master took its input's edge at a p2d rise and the reset opened at 3.30 periods, one period early; at ss_cold the same capacitor only moved the stop to 244 us, and with 10 fF on enable2 and on its stack node that run finished and counted right. Three attempts stand recorded here, and the item stays in signoff/pending, as does the stop at iref of echolp_fd's step under the default chgtol. The circuit gives no physical path for what these runs show: every latch that moved was shut, with 100 fF on its node, and moved by 0.6 V or more in one step of a few ns.
 
 ## clkgen block bench at 1.2 V at every corner
 
