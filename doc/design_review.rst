@@ -150,7 +150,7 @@ The fully differential version was reviewed against the specification before its
    * - F2
      - CI time. The single-ended configuration alone is about 260 CPU minutes, so fully differential benches at twice the cost would bring CI near its 120-minute limit.
      - high
-     - One clock period of echolp_fd was timed before its benches were written (9.7 s against 7.4 s for echolp at tt, about 1.3 times and not twice; 1.4 times bench for bench in the clean-clone run). The step window is cut from 4 to 2.3 ms and the offset window from 3 to 1.6 ms in both products, which leaves 21 samples for the ring fit, one more than it needs. Looser solver options were not taken, because reltol of 5e-4 or more and method=trap let the reset counter open early (doc/failures.md). The counter is since redesigned and holds its count under method=trap and the default chgtol at the four corners, and the options that CI takes are chosen once the drawn ota_fd is in the benches. The three configurations run side by side in make test.
+     - One clock period of echolp_fd was timed before its benches were written (9.7 s against 7.4 s for echolp at tt, about 1.3 times and not twice; 1.4 times bench for bench in the clean-clone run). The step window is cut from 4 to 2.3 ms and the offset window from 3 to 1.6 ms in both products, which leaves 21 samples for the ring fit, one more than it needs. Looser solver options were not taken, because reltol of 5e-4 or more and method=trap let the reset counter open early (doc/failures.md). The counter is since redesigned: it holds its count under method=trap and the default chgtol at the four corners in its block bench and in the steps of both products at tt and ss_cold, and under reltol=1e-3 in its block bench but not in the step of echolp at ss_cold (doc/failures.md). The options that CI takes are chosen once the drawn ota_fd is in the benches. The three configurations run side by side in make test.
      - doc/ci_time.md (measured clean-clone time and the table of benches); tests/test_ringfit_window.py (f0 and Q within a tenth of their limits from the shortened windows on synthetic rings, a factor of 2 in f0 caught).
    * - F3
      - Operating points. The control node has no DC path, so the OTA gain run and the loop probes either stop or leave it where gmin puts it, with the outputs at a rail.

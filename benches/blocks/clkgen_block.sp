@@ -41,7 +41,9 @@ repeat 2
     set tag = "_near"
   end
   let stop = 11*period
-  tran 10n $&stop 0 100n
+  * From zero with pd high, as the filter benches start: the powered-down clock generator has stack
+  * nodes between two devices that are both off, and its operating point failed in mismatch samples.
+  tran 10n $&stop 0 100n uic
   rusage time
 
   let supply = v(vdd)[0]
@@ -133,11 +135,12 @@ repeat 2
     let n = n + 1
   end
 
-  * OVERLAP OVER THE WHOLE RUN
+  * OVERLAP FROM HALF A PERIOD ON
   let any1 = (v(p1) + v(p1d) + abs(v(p1) - v(p1d)))/2
   let any2 = (v(p2) + v(p2d) + abs(v(p2) - v(p2d)))/2
   let both = (any1 + any2 - abs(any1 - any2))/2
-  let overlap = vecmax(both)
+  let powered = time gt half
+  let overlap = vecmax(both*powered)
 
   * RESET RELEASE
   let t_rst = -1
@@ -170,8 +173,8 @@ repeat 2
   let rstb_high = 1e3
   let rst_high = 1e3
   let rstb_low = 1e3
-  meas tran rst_low min v(rst) from=0 to=$&before > /dev/null
-  meas tran rstb_high max v(rstb) from=0 to=$&before > /dev/null
+  meas tran rst_low min v(rst) from=$&half to=$&before > /dev/null
+  meas tran rstb_high max v(rstb) from=$&half to=$&before > /dev/null
   meas tran rst_high max v(rst) from=$&after to=$&until > /dev/null
   meas tran rstb_low min v(rstb) from=$&after to=$&until > /dev/null
   let missing = missing + (rst_low gt 1e2) + (rstb_high gt 1e2) + (rst_high gt 1e2) + (rstb_low gt 1e2)

@@ -108,32 +108,35 @@ The transient benches were tried with looser options to cut CI time (hand runs o
 
 That counter shifted five transmission-gate flops on the fall of p2d, with ck and ckb made from p2d by two inverters, so master and slave gates were both partly on while ck and ckb crossed; its latches kept their state on nodes of 2 to 3 fF, 2 to 4 fC of charge, and the slave's storage node shared its charge with the master's NAND output, which sits inside the master's own loop.
 
-Mended in three steps, each run with clkgen_block (schematic, both passes: pd released mid-period and 15 ns before a rising clk edge) at tt, ss_cold, ss_hot and ff_hot under the configuration's options and under each of method=trap, reltol=1e-3 and chgtol left at its default, one at a time (`make counter-options`).
+Mended in four steps, each run with clkgen_block (schematic, both passes: pd released mid-period and 15 ns before a rising clk edge) at tt, ss_cold, ss_hot and ff_hot under the configuration's options and under each of method=trap, reltol=1e-3 and chgtol left at its default, one at a time (`make counter-options`; the first steps partly by hand runs of the same deck).
 
 1. Masters open while p1 is high and slaves while p2d is high, so the non-overlap gap of the phases (60 to 103 ns) separates every master from its slave; three output latches, open in a window from a p2d fall to the rise of clear2, pass stages 1, 2 and 4 on to prech, tie and rst in the gap before a p1. Right under the configuration's options at the four corners. Under trap at ss_hot three shut masters fell together in one time step at 6.0018 periods, with no edge on their clocks or inputs; under reltol=1e-3 the count was wrong at every corner (the reset opened 0.3 to 3.8 periods after the release).
-2. Every latch taking its input through a clocked inverter, so that a stage loads the next only with a gate, with 10 fF and then 100 fF of storage. Right under trap at ss_hot; under reltol=1e-3 at tt a shut master and a shut slave, 10 fF each, changed state together in one 3 ns step, which needs 4 uA that no device in the run delivered. The inner nodes of the clocked inverters float whenever clock and data devices are both off, and ngspice moved them freely.
-3. Transmission-gate latches again, each driving the next stage from an inverter outside its loop, so the charge shared with the next stage never reaches a loop; with 10 fF of storage right under the configuration's options and trap at the four corners, wrong under the default chgtol at tt, ss_cold and ff_hot (reset after 1.3 to 2.8 periods) and under reltol=1e-3 everywhere. With the default chgtol of 1e-14 C a latch holding 10 to 30 fC lies within the charge tolerance of the truncation check, which then does not hold the time step at the edges next to it. With 100 fF of storage, a state of 110 to 130 fC, the counter is the one that ships.
+2. Every latch taking its input through a clocked inverter, so that a stage loads the next only with a gate, with 10 fF and then 100 fF of storage. Right under trap at ss_hot; under reltol=1e-3 at tt a shut master and a shut slave, 10 fF each, changed state together in one 3 ns step, which needs 4 uA that no device in the run delivered. The inner nodes of the clocked inverters float whenever clock and data devices are both off.
+3. Transmission-gate latches again, each driving the next stage from an inverter outside its loop, so the charge shared with the next stage never reaches a loop. With 10 fF of storage right under the configuration's options and trap at the four corners, wrong under the default chgtol at tt, ss_cold and ff_hot (reset after 1.3 to 2.8 periods): with the default chgtol of 1e-14 C a latch holding 10 to 30 fC lies within the charge tolerance of the truncation check. With 100 fF, right under the default chgtol too, but under reltol=1e-3 the runs at ss_cold and ff_hot stopped with "timestep too small" at node enable2, and in a mismatch sample at ss_cold (sample 10 of `make counter-mc`) the operating point failed with every node at nan. Each latch's power-down clear was a NAND with pdb, and in power-down the node between its two nMOS sat between two devices that were both off.
+4. The clear is an nMOS from each storage node to vss, gate on pd, and the NAND an inverter, so no node of the counter is left between two off devices. This is the counter that ships. In `make counter-mc` its operating point still failed in sample 5 at ss_cold, every node at nan and node enable1 named: the powered-down phase generator keeps such nodes of its own (between the two pMOS of enable1, and the nMOS stacks of p1n and of enable2 while clk is low). The clkgen block bench now starts from zero with pd high (uic), as every filter bench does, and reads its glitch and overlap figures from half a period on; sample 5 then runs and counts right.
 
 | options | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | configuration (gear, reltol 1e-4, chgtol 1e-16) | 4.3014 / 4.0017 | 4.3019 / 4.0022 | 4.3023 / 4.0025 | 4.3013 / 4.0015 |
 | method=trap | 4.3014 / 4.0017 | 4.3019 / 4.0022 | 4.3023 / 4.0025 | 4.3013 / 4.0015 |
+| reltol=1e-3 | 4.3012 / 4.0014 | 4.3019 / 4.0022 | 4.3023 / 4.0025 | 4.3010 / 4.0013 |
 | chgtol default (1e-14) | 4.3014 / 4.0017 | 4.3019 / 4.0022 | 4.3023 / 4.0025 | 4.3013 / 4.0015 |
-| reltol=1e-3 | 4.3012 / 4.0014 | stopped | 4.3023 / 4.0025 | stopped |
 
-rst_periods / rst_periods_near of clkgen_block (schematic), the reset's opening in clock periods after pd falls in the two passes (4.3 and 4.0 designed); prech_periods and tie_periods read 1.30 and 2.30 (1.00 and 2.00 in the second pass) in every run that finished. Runs: build/cg-corners (configuration) and build/tolerance/clkgen-trap, -chgtol and -reltol.
+rst_periods / rst_periods_near of clkgen_block (schematic) on the fourth counter, the reset's opening in clock periods after pd falls in the two passes (4.3 and 4.0 designed); prech_periods and tie_periods read 1.30 and 2.30 (1.00 and 2.00 in the second pass) in every run. Runs: build/cg-corners (configuration) and build/tolerance/clkgen-trap, -reltol and -chgtol.
 
-One step run of each product at tt and ss_cold under each of the three options (`make counter-options-step`, schematic cells, echolp with its extracted OTA; pd released at 20 us), read with benches/ringfit.py:
+MISMATCH_PLACEHOLDER
+
+One step run of each product at tt and ss_cold under each of the three options, on the fourth counter (`make counter-options-step`, schematic cells, echolp with its extracted OTA; pd released at 20 us), read with benches/ringfit.py:
 
 | options | echolp tt | echolp ss_cold | echolp_fd tt | echolp_fd ss_cold |
 |---|---|---|---|---|
 | method=trap | 259.50 us, once | 259.52 us, once | 259.50 us, once | 259.52 us, once |
-| chgtol default | 259.50 us, once | 259.52 us, once | 259.50 us, once | stopped at 107 us |
-| reltol=1e-3 | 259.48 us, once | 198.49 us, once | 259.50 us, three crossings | 259.52 us, once |
+| chgtol default | 259.50 us, once | 259.52 us, once | 259.50 us, once | 259.52 us, once |
+| reltol=1e-3 | 259.48 us, once | 137.45 us, once | 259.49 us, once | stopped at 199 us |
 
-Each cell gives the reset's last fall (reset_open_us) and how often it crossed its midpoint from its first fall on (reset_edges); 259.5 us is the count's opening for this release. Under the default chgtol the step of echolp_fd at ss_cold stopped with "timestep too small" at node iref, the bias input, at 107 us, before the reset opened, so it read no figure. Under reltol=1e-3 the reset of echolp opened one period early at ss_cold, and that of echolp_fd at tt fell, rose for 3.4 ns and fell again at its opening. Runs: build/tolerance/step-* and step-fd-*.
+Each cell gives the reset's last fall (reset_open_us) and how often it crossed its midpoint from its first fall on (reset_edges); 259.5 us is the count's opening for this release. f0, Q and the DC gain stayed within 0.2 Hz, 0.02 and 0.001 dB of those of the clean-clone run on commit f6ea592 with the configuration's options, in every run that finished. Runs: build/tolerance/step-* and step-fd-*.
 
-Still open under reltol=1e-3: at ss_cold and ff_hot the second pass stopped with "timestep too small" at node enable2 of the clock gating (at 366 us and 626 us), so those runs gave no figure. A hand run at ff_hot with a 10 fF cap_cmim on enable2 finished, and there a shut master took its input's edge at a p2d rise and the reset opened at 3.30 periods, one period early; at ss_cold the same capacitor only moved the stop to 244 us, and with 10 fF on enable2 and on its stack node that run finished and counted right. Three attempts stand recorded here, and the item stays in signoff/pending, as does the stop at iref of echolp_fd's step under the default chgtol. The circuit gives no physical path for what these runs show: every latch that moved was shut, with 100 fF on its node, and moved by 0.6 V or more in one step of a few ns.
+Still open under reltol=1e-3, in the whole filter only: in the step of echolp at ss_cold, masters 3 and 4 rose together at 2.2517 periods after the start, while p1 was low and the input of master 4 was low, 1.5 ns before p2d fell, so the reset opened two periods early; a hand run of the same deck to 300 us saved the counter's nodes and showed it, with an average time step of 130 ns. The step of echolp_fd at ss_cold stopped with "timestep too small" at node iref, the bias input, at 199 us. No device in the circuit can move a shut latch of 100 fF up against an input that is low, and clkgen_block counts right under the same option at the same corner. The counter under the configuration's options, method=trap and the default chgtol is mended; reltol=1e-3 is recorded here after the four steps and stays in signoff/pending.
 
 ## clkgen block bench at 1.2 V at every corner
 
