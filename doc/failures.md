@@ -51,6 +51,10 @@ Fix: the bias cell gives OTA1 250 nA and OTA2 150 nA from 2 x 8 um units, the ta
 
 idd at tt is 6.87 uA (was 6.56 uA) and the ota bench reads 74.2 deg of phase margin at tt.
 
+## Settling of echolp_fd in mismatch at ss_hot
+
+The 30 mismatch samples of echolp_fd's settle bench at ss_hot (`signoff sim signoff/echolp_fd.toml settle --corner ss_hot --samples 30`, the second line of `make settle-mc-hot`, schematic, on the reset counter of commit bb88919) read 12.29 to 13.63 us, the slower OTA always OTA1 (OTA2 at most 10.68 us). Every sample meets the 15 us row, but two, samples 1 and 19 at 13.63 and 13.55 us, pass the 13.5 us aim that the single-ended filter holds at ss_hot in mismatch. Without mismatch echolp_fd's OTA1 settles in 12.91 us at ss_hot (clean-clone run on commit f6ea592) against 11.42 us for echolp's, with the same bias current of 250 nA: the common-mode sense capacitors of cmfb load each output of OTA1. Not mended yet; no attempt on the circuit is made here, and the miss stands in signoff/pending with its best figure.
+
 ## Slew clamp short of the fold current
 
 With its pair fully steered, the OTA at 200 nA sources 0.70 uA and sinks 1.21 uA at ss_hot, against a fold current of 1.45 uA a side (ota_block, schematic, islew_up_ua and islew_down_ua). When the input pair takes the whole tail from fold1, the clamp supply of 16 units does not cover the deficit, so fold1 falls and the other input transistor takes back part of the tail. A rising v1 therefore ramps at 37 to 46 mV/us for the first 3 us of its transfer at ss_hot before it settles linearly (settle bench, schematic). The clamp only conducts while the OTA slews, so a larger clamp supply costs no static current. It is not changed yet, because settling holds the 13.5 us aim at every corner and in every mismatch sample run, and the drawn OTA would have to change with it.
@@ -119,12 +123,12 @@ Mended in four steps, each run with clkgen_block (schematic, both passes: pd rel
 |---|---|---|---|---|
 | configuration (gear, reltol 1e-4, chgtol 1e-16) | 4.3014 / 4.0017 | 4.3019 / 4.0022 | 4.3023 / 4.0025 | 4.3013 / 4.0015 |
 | method=trap | 4.3014 / 4.0017 | 4.3019 / 4.0022 | 4.3023 / 4.0025 | 4.3013 / 4.0015 |
-| reltol=1e-3 | 4.3012 / 4.0014 | 4.3019 / 4.0022 | 4.3023 / 4.0025 | 4.3010 / 4.0013 |
+| reltol=1e-3 | stopped | 4.3019 / 4.0022 | 4.3023 / 4.0025 | 4.3010 / 4.0013 |
 | chgtol default (1e-14) | 4.3014 / 4.0017 | 4.3019 / 4.0022 | 4.3023 / 4.0025 | 4.3013 / 4.0015 |
 
-rst_periods / rst_periods_near of clkgen_block (schematic) on the fourth counter, the reset's opening in clock periods after pd falls in the two passes (4.3 and 4.0 designed); prech_periods and tie_periods read 1.30 and 2.30 (1.00 and 2.00 in the second pass) in every run. Runs: build/cg-corners (configuration) and build/tolerance/clkgen-trap, -reltol and -chgtol.
+rst_periods / rst_periods_near of clkgen_block (schematic) on the fourth counter and the bench that starts from zero, the reset's opening in clock periods after pd falls in the two passes (4.3 and 4.0 designed); prech_periods and tie_periods read 1.30 and 2.30 (1.00 and 2.00 in the second pass) in every run that finished. Under reltol=1e-3 the run at tt stopped with "timestep too small" at node enable2 of the clock gating at 183 us, after the first pass had counted right; the same run from an operating point, before the bench started from zero, finished with 4.3012 / 4.0014. Runs: build/cg-corners (configuration) and build/tolerance/clkgen-trap, -reltol and -chgtol.
 
-MISMATCH_PLACEHOLDER
+In 30 mismatch samples at ss_cold with the configuration's options (`make counter-mc`, schematic, on the bench that starts from zero) every sample counts right: rst_periods 4.3018 to 4.3020, rst_periods_near 4.0021 to 4.0022, prech_periods 1.3019 to 1.3020, tie_periods 2.3019 to 2.3020, the reset opening 5.9 to 7.7 ns after p2 or p2d falls and 75.0 to 81.7 ns before p1 rises, gap_ns 81.7 to 85.6 ns and rst_glitch_mv at most 2.3e-5 mV. Run: build/counter-mc.
 
 One step run of each product at tt and ss_cold under each of the three options, on the fourth counter (`make counter-options-step`, schematic cells, echolp with its extracted OTA; pd released at 20 us), read with benches/ringfit.py:
 
@@ -136,7 +140,7 @@ One step run of each product at tt and ss_cold under each of the three options, 
 
 Each cell gives the reset's last fall (reset_open_us) and how often it crossed its midpoint from its first fall on (reset_edges); 259.5 us is the count's opening for this release. f0, Q and the DC gain stayed within 0.2 Hz, 0.02 and 0.001 dB of those of the clean-clone run on commit f6ea592 with the configuration's options, in every run that finished. Runs: build/tolerance/step-* and step-fd-*.
 
-Still open under reltol=1e-3, in the whole filter only: in the step of echolp at ss_cold, masters 3 and 4 rose together at 2.2517 periods after the start, while p1 was low and the input of master 4 was low, 1.5 ns before p2d fell, so the reset opened two periods early; a hand run of the same deck to 300 us saved the counter's nodes and showed it, with an average time step of 130 ns. The step of echolp_fd at ss_cold stopped with "timestep too small" at node iref, the bias input, at 199 us. No device in the circuit can move a shut latch of 100 fF up against an input that is low, and clkgen_block counts right under the same option at the same corner. The counter under the configuration's options, method=trap and the default chgtol is mended; reltol=1e-3 is recorded here after the four steps and stays in signoff/pending.
+Still open under reltol=1e-3, in the block bench the stop at tt above, and in the whole filter: in the step of echolp at ss_cold, masters 3 and 4 rose together at 2.2517 periods after the start, while p1 was low and the input of master 4 was low, 1.5 ns before p2d fell, so the reset opened two periods early; a hand run of the same deck to 300 us saved the counter's nodes and showed it, with an average time step of 130 ns. The step of echolp_fd at ss_cold stopped with "timestep too small" at node iref, the bias input, at 199 us. No device in the circuit can move a shut latch of 100 fF up against an input that is low, and clkgen_block counts right under the same option at the same corner. The counter under the configuration's options, method=trap and the default chgtol is mended; reltol=1e-3 is recorded here after the four steps and stays in signoff/pending.
 
 ## clkgen block bench at 1.2 V at every corner
 
