@@ -1,12 +1,14 @@
 # CI time
 
-CI runs `make test` on 8 cores, with one ngspice thread a run. It draws and measures the OTA, runs pytest, then runs `signoff run signoff/ota.toml`, `signoff run signoff/echolp_fd.toml` and `signoff run signoff/echolp.toml` side by side, each on all cores. The aim is 30 minutes, the target for both filter configurations together is 75 minutes and the limit is 120 minutes.
+CI runs `make test` on 8 cores, with one ngspice thread a run. It draws and measures the OTA, runs pytest, then runs `signoff run signoff/ota.toml` on one core and `signoff run signoff/echolp_fd.toml` and `signoff run signoff/echolp.toml` on four cores each, side by side. The aim is 30 minutes, the target for both filter configurations together is 75 minutes and the limit is 120 minutes.
 
 ## Whole run
 
-A run of .ci/run on a clean clone with an empty HOME took 50 minutes (06:23:56 to 07:14:12 on this machine, commit f6ea592), with each filter configuration on four cores and the OTA's on one. signoff/echolp.toml ended SIGNOFF PASS after 2107 s in its spec check and 356 s in its fault, and signoff/ota.toml ended SIGNOFF PASS (DRC 184 s, spec 599 s, faults 600 s). signoff/echolp_fd.toml took 2962 s in its spec check and ended SIGNOFF FAIL, only because signoff/pending held a row for the stretch row dr_stretch, which may not stand there. That row is removed since, and the exit status of .ci/run was 2 in that run. A whole run of signoff/echolp_fd.toml alone on eight cores, in the working tree on commit 4b2416a and not a clean clone, then ended SIGNOFF OPEN with exit 0 after about 27 minutes. Layout, rules and pytest took about two minutes.
+The latest run of .ci/run on a clean clone with an empty HOME took 54 minutes (14:06:42 to 15:00:41 on this machine, commit f9db478, exit status 0), on the redesigned reset counter and with the counter's, the release's and the operating point's own rows added. signoff/echolp.toml ended SIGNOFF PASS after 2608 s in its spec check and 300 s in its fault, signoff/ota.toml ended SIGNOFF PASS (DRC 311 s, spec 577 s, faults 797 s), and signoff/echolp_fd.toml ended SIGNOFF OPEN with only dr and model_f0 open after 3188 s in its spec check. The tables below are from the earlier run described next and were not remade for this one.
 
-Both configurations together are within the 75-minute target, and 20 minutes over the 30-minute aim. The runs in the tables below cost about 320 CPU minutes of ngspice, with the model bench counted by its wall time, and the faults add about 25.
+An earlier run of .ci/run on a clean clone with an empty HOME took 50 minutes (06:23:56 to 07:14:12 on this machine, commit f6ea592), with each filter configuration on four cores and the OTA's on one. signoff/echolp.toml ended SIGNOFF PASS after 2107 s in its spec check and 356 s in its fault, and signoff/ota.toml ended SIGNOFF PASS (DRC 184 s, spec 599 s, faults 600 s). signoff/echolp_fd.toml took 2962 s in its spec check and ended SIGNOFF FAIL, only because signoff/pending held a row for the stretch row dr_stretch, which may not stand there. That row is removed since, and the exit status of .ci/run was 2 in that run. A whole run of signoff/echolp_fd.toml alone on eight cores, in the working tree on commit 4b2416a and not a clean clone, then ended SIGNOFF OPEN with exit 0 after about 27 minutes. Layout, rules and pytest took about two minutes.
+
+Both runs are within the 75-minute target, 20 and 24 minutes over the 30-minute aim. The runs in the tables below cost about 320 CPU minutes of ngspice, with the model bench counted by its wall time, and the faults add about 25.
 
 An earlier clean-clone run on commit f37ab49, with every configuration on all eight cores, took 51 minutes and failed: the sines of both filters waited for a core and passed ngspice's 30-minute limit. Each configuration now has its own cores and the sines are allowed 45 minutes.
 
@@ -19,7 +21,7 @@ A whole 4 ms step of echolp at tt took 113,119 time points (79,087 accepted, 34,
 We cut the windows, not the options:
 
 - step and offset stop 21 samples after the step and after the reset opens (2.3 ms and 1.6 ms, from 4 ms and 3 ms), one more sample than the ring fit takes. On the transistors at tt the shorter step moved f0 by 0.002 Hz and Q by 0.0005, and the shorter offset window moved the offset by 0.0001 mV at tt and in two mismatch samples at ss_cold. tests/test_ringfit_window.py fits synthetic rings at these windows, with drifts and sample noise, and holds f0 and Q within a tenth of their limits.
-- A deck's own `.options` line follows signoff's and wins, so options could be changed bench by bench. method=trap saved 17 to 31% on step, offset, sine and idd and kept every figure within its tolerance, and reltol=1e-3 saved a factor of 3. Neither is taken, because both let the reset counter open early (doc/failures.md).
+- A deck's own `.options` line follows signoff's and wins, so options could be changed bench by bench. method=trap saved 17 to 31% on step, offset, sine and idd and kept every figure within its tolerance, and reltol=1e-3 saved a factor of 3. Neither was taken, because both let the reset counter open early. The counter is since redesigned and counts right under method=trap and the default chgtol (doc/failures.md); the options are chosen once the drawn ota_fd is in the benches.
 
 ## Benches
 
