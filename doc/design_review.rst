@@ -161,4 +161,4 @@ The fully differential version was reviewed against the specification before its
      - Input common mode. With the output common mode held at vag, input common-mode charge moves x1 by half the input error, and OTA1's tail leaves saturation above about vag + 0.12 V of input common mode at ss_cold.
      - medium
      - In the transfer phase the input plates of Cinp and Cinn are joined to each other instead of to vag, so each side transfers half the differential input and x1 stays at vag.
-     - ``make input-cm``, vag - 0.3 V and vag + 0.3 V at tt, recorded in doc/input_common_mode.md. The run at ss_cold and ff_hot is not made yet.
+     - ``make input-cm``, vag - 0.3 V and vag + 0.3 V at tt, ss_cold and ff_hot, recorded in doc/input_common_mode.md (x1's common mode within 1.3 mV of vag, f0, Q and the gain unmoved).
