@@ -163,27 +163,22 @@ def test_reset_opens_once_at_its_fall(tmp_path):
     assert result["reset_open_us"] == pytest.approx(1e6 * (OPEN_PERIOD + 0.25) * PERIOD, abs=0.01)
 
 
-def test_reset_that_opens_early_and_closes_again_is_counted(tmp_path):
-    """Opened after one period, closed again, opened for good ten periods later: three edges, the last fall."""
-    early, closed, final = 1.25 * PERIOD, 4.0 * PERIOD, (OPEN_PERIOD + 0.25) * PERIOD
-    knots = [(0, HIGH), (early - RAMP / 2, HIGH), (early + RAMP / 2, 0), (closed - RAMP / 2, 0),
-             (closed + RAMP / 2, HIGH), (final - RAMP / 2, HIGH), (final + RAMP / 2, 0), (1, 0)]
+EARLY, CLOSED, FINAL = 1.25 * PERIOD, 4.0 * PERIOD, (OPEN_PERIOD + 0.25) * PERIOD
+
+
+@pytest.mark.parametrize("knots, edges", [
+    # Opened after one period, closed again, opened for good ten periods later: three edges, the last fall.
+    ([(0, HIGH), (EARLY - RAMP / 2, HIGH), (EARLY + RAMP / 2, 0), (CLOSED - RAMP / 2, 0),
+      (CLOSED + RAMP / 2, HIGH), (FINAL - RAMP / 2, HIGH), (FINAL + RAMP / 2, 0), (1, 0)], 3),
+    # A uic record: the reset rises from 0 as the supply comes up, then opens once.
+    ([(0, 0), (PERIOD / 16, HIGH), (FINAL - RAMP / 2, HIGH), (FINAL + RAMP / 2, 0), (1, 0)], 1),
+])
+def test_reset_edges_from_the_first_fall_and_the_last_fall(tmp_path, knots, edges):
     path = tmp_path / "step.dat"
     write_bench(path, step_input(0.1), reset_knots=knots)
     result = ringfit.measure("step", path)
-    assert result["reset_edges"] == 3
-    assert result["reset_open_us"] == pytest.approx(1e6 * final, abs=0.01)
-
-
-def test_reset_rising_from_a_zero_start_is_not_an_edge(tmp_path):
-    """A uic record: the reset rises from 0 as the supply comes up, then opens once."""
-    final = (OPEN_PERIOD + 0.25) * PERIOD
-    knots = [(0, 0), (PERIOD / 16, HIGH), (final - RAMP / 2, HIGH), (final + RAMP / 2, 0), (1, 0)]
-    path = tmp_path / "step.dat"
-    write_bench(path, step_input(0.1), reset_knots=knots)
-    result = ringfit.measure("step", path)
-    assert result["reset_edges"] == 1
-    assert result["reset_open_us"] == pytest.approx(1e6 * final, abs=0.01)
+    assert result["reset_edges"] == edges
+    assert result["reset_open_us"] == pytest.approx(1e6 * FINAL, abs=0.01)
 
 
 def test_reset_that_never_moves_fails(tmp_path):
