@@ -14,6 +14,13 @@ xenable1_nb enable1 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p 
 xpdb_n pdb pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xpdb_p pdb pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 
+* DELAYS
+* The late phases and the non-overlap gaps come from a current-starved pull-up (two pMOS of 10 um length in
+* series) charging a MIM capacitor to vss, read by an inverter of long L. The capacitors are linear: with pMOS
+* gate capacitors, whose capacitance steps as the gate passes the threshold, ngspice stopped with "timestep
+* too small" in the quiet ramp of guard2 under reltol=1e-3 (doc/failures.md). The sizes give the gaps and
+* late delays of the gate capacitors within 5% at tt.
+
 * PHASE 1
 xp1n_pa p1n enable1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 xp1n_pb p1n clear2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
@@ -28,7 +35,7 @@ xp1b_p p1b early1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.8
 xdelay1_p1 delay1_s1 early1 vdd vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; late delay current
 xdelay1_p2 delay1 early1 delay1_s1 vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; late delay current
 xdelay1_n delay1 early1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; resets fast
-xdelay1_c vdd delay1 vdd vdd sg13_lv_pmos w=1.5u l=1.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; late delay cap
+xdelay1_c delay1 vss cap_cmim w=4.2u l=4.2u ; late delay cap, about 27 fF MIM, linear, see the delay notes
 xlate1_n late1 delay1 vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long L restore
 xlate1_p late1 delay1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long L restore
 xlate1b_n late1b late1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
@@ -40,7 +47,7 @@ xp1db_p p1db late1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.
 xguard1_p1 guard1_s1 p1d vdd vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; gap delay current
 xguard1_p2 guard1 p1d guard1_s1 vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; gap delay current
 xguard1_n guard1 p1d vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; resets fast
-xguard1_c vdd guard1 vdd vdd sg13_lv_pmos w=1u l=1.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gap delay cap
+xguard1_c guard1 vss cap_cmim w=3.4u l=3.4u ; gap delay cap, about 17 fF MIM, linear, see the delay notes
 xbusy1_n busy1 guard1 vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long L restore
 xbusy1_p busy1 guard1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long L restore
 xclear1_n clear1 busy1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
@@ -60,7 +67,7 @@ xp2b_p p2b early2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.8
 xdelay2_p1 delay2_s1 early2 vdd vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; late delay current
 xdelay2_p2 delay2 early2 delay2_s1 vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; late delay current
 xdelay2_n delay2 early2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; resets fast
-xdelay2_c vdd delay2 vdd vdd sg13_lv_pmos w=1.5u l=1.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; late delay cap
+xdelay2_c delay2 vss cap_cmim w=4.2u l=4.2u ; late delay cap, about 27 fF MIM, linear, see the delay notes
 xlate2_n late2 delay2 vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long L restore
 xlate2_p late2 delay2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long L restore
 xlate2b_n late2b late2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
@@ -72,7 +79,7 @@ xp2db_p p2db late2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.
 xguard2_p1 guard2_s1 p2d vdd vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; gap delay current
 xguard2_p2 guard2 p2d guard2_s1 vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; gap delay current
 xguard2_n guard2 p2d vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; resets fast
-xguard2_c vdd guard2 vdd vdd sg13_lv_pmos w=1u l=1.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gap delay cap
+xguard2_c guard2 vss cap_cmim w=3.4u l=3.4u ; gap delay cap, about 17 fF MIM, linear, see the delay notes
 xbusy2_n busy2 guard2 vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long L restore
 xbusy2_p busy2 guard2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long L restore
 xclear2_n clear2 busy2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
@@ -87,19 +94,25 @@ xclear2_p clear2 busy2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p p
 * tie and rst in a window from a p2d fall to the rise of clear2, which starts the next p1, so those open 1.3,
 * 2.3 and 4.3 periods after pd falls, in the gap before a p1. The window ends half a period before the next
 * slave can move.
-* Every latch takes its input through a transmission gate onto a storage node with 100 fF of its own, holds
-* it through a second gate from two inverters, and drives the next stage from a separate inverter outside its
-* loop, so the charge that a stage shares with the next when it opens never reaches a loop. A stored state of
-* 110 to 130 fC stands far above any charge that the phase lines couple in and above ngspice's default charge
-* tolerance of 10 fC, with which latches of 10 fF lost their state (doc/failures.md). A minimum gate and
-* buffer charge the 100 fF in under 20 ns, against a window of 60 ns or more. No node of the counter is left
-* between two devices that are both off: the power-down clear is an nMOS on each storage node rather than a
-* NAND, whose stack node floated in power-down and stopped the operating point of a mismatch sample. The
-* clear takes every latch to 0, the state that it already holds at the release (masters shut as p1 parks
-* low, slaves open as p2d parks high, output latches shut), so nothing moves when pd falls. The counter has
-* no clock buffer of its own: its gates hang on the phase lines (eight minimum gates on p1, p1b and p2db, ten
-* on p2d, a few fF beside their 100 fF loads), and once the count is full no node of it moves again; only
-* the window gate toggles after the reset has opened.
+* Every latch takes its input through a transmission gate onto a storage node with 100 fF of its own and
+* drives the next stage through two inverters; there is no feedback, so a latch has one state for each
+* stored charge and no second stable state that the simulator can land in. Latches that regenerated (a
+* feedback gate from two inverters) were seen to flip shut, with every gate on them off, in one accepted time
+* step under reltol=1e-3, in this block at ff_hot and in the whole filter at ss_cold (doc/failures.md). A
+* stored state of 110 to 130 fC stands far above any charge that the phase lines couple in and above
+* ngspice's default charge tolerance of 10 fC, with which latches of 10 fF lost their state. Leakage moves it
+* between refreshes: every latch is rewritten each period (stage 1 from vdd, the others from the stage
+* before), and an output latch, which holds longest, drifts by 115 mV at ff_hot and 3 mV at tt in a period
+* (hold_mv of clkgen_block, schematic), against a reading inverter that switches near vdd/2. The counter
+* therefore needs the clock to run while pd is low, as the filter does. A minimum gate and buffer charge the
+* 100 fF in under 20 ns, against a window of 60 ns or more. No node of the counter is left between two
+* devices that are both off in power-down: the clear is an nMOS on each storage node rather than a NAND, whose
+* stack node floated in power-down and stopped the operating point of a mismatch sample. The clear takes
+* every latch to 0, the state that it already holds at the release (masters shut as p1 parks low, slaves
+* open as p2d parks high, output latches shut), so nothing moves when pd falls. The counter has no clock
+* buffer of its own: its gates hang on the phase lines (four minimum gates on each of p1, p1b and p2db, six
+* on p2d, a few fF beside their 100 fF loads), and once the count is full its latches only take the same
+* state again each period.
 
 * OUTPUT WINDOW
 xwin_pa win_stack p2d vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum stack of two
@@ -113,145 +126,101 @@ xwinb_p winb win vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28
 xm1_in_n m1 p1 vdd vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open while p1 is high
 xm1_in_p m1 p1b vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xcm1 m1 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
-xm1_pd m1 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down; outruns the feedback pair
+xm1_pd m1 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down
 xm1x_n m1x m1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xm1x_p m1x m1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-xm1y_n m1y m1x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xm1y_p m1y m1x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xm1_fb_n m1 p1b m1y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds while p1 is low
-xm1_fb_p m1 p1 m1y vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xa1_n a1 m1x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer, outside the loop
-xa1_p a1 m1x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer, outside the loop
+xa1_n a1 m1x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer
+xa1_p a1 m1x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer
 xs1_in_n s1 p2d a1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open while p2d is high
 xs1_in_p s1 p2db a1 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xcs1 s1 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
-xs1_pd s1 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down; outruns the feedback pair
+xs1_pd s1 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down
 xs1x_n s1x s1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xs1x_p s1x s1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-xs1y_n s1y s1x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs1y_p s1y s1x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs1_fb_n s1 p2db s1y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds while p2d is low
-xs1_fb_p s1 p2d s1y vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xq1_n q1 s1x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer, outside the loop
-xq1_p q1 s1x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer, outside the loop
+xq1_n q1 s1x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer
+xq1_p q1 s1x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer
 
 * STAGE 2
 xm2_in_n m2 p1 q1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open while p1 is high
 xm2_in_p m2 p1b q1 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xcm2 m2 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
-xm2_pd m2 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down; outruns the feedback pair
+xm2_pd m2 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down
 xm2x_n m2x m2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xm2x_p m2x m2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-xm2y_n m2y m2x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xm2y_p m2y m2x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xm2_fb_n m2 p1b m2y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds while p1 is low
-xm2_fb_p m2 p1 m2y vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xa2_n a2 m2x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer, outside the loop
-xa2_p a2 m2x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer, outside the loop
+xa2_n a2 m2x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer
+xa2_p a2 m2x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer
 xs2_in_n s2 p2d a2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open while p2d is high
 xs2_in_p s2 p2db a2 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xcs2 s2 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
-xs2_pd s2 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down; outruns the feedback pair
+xs2_pd s2 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down
 xs2x_n s2x s2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xs2x_p s2x s2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-xs2y_n s2y s2x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs2y_p s2y s2x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs2_fb_n s2 p2db s2y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds while p2d is low
-xs2_fb_p s2 p2d s2y vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xq2_n q2 s2x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer, outside the loop
-xq2_p q2 s2x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer, outside the loop
+xq2_n q2 s2x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer
+xq2_p q2 s2x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer
 
 * STAGE 3
 xm3_in_n m3 p1 q2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open while p1 is high
 xm3_in_p m3 p1b q2 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xcm3 m3 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
-xm3_pd m3 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down; outruns the feedback pair
+xm3_pd m3 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down
 xm3x_n m3x m3 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xm3x_p m3x m3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-xm3y_n m3y m3x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xm3y_p m3y m3x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xm3_fb_n m3 p1b m3y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds while p1 is low
-xm3_fb_p m3 p1 m3y vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xa3_n a3 m3x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer, outside the loop
-xa3_p a3 m3x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer, outside the loop
+xa3_n a3 m3x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer
+xa3_p a3 m3x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer
 xs3_in_n s3 p2d a3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open while p2d is high
 xs3_in_p s3 p2db a3 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xcs3 s3 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
-xs3_pd s3 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down; outruns the feedback pair
+xs3_pd s3 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down
 xs3x_n s3x s3 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xs3x_p s3x s3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-xs3y_n s3y s3x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs3y_p s3y s3x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs3_fb_n s3 p2db s3y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds while p2d is low
-xs3_fb_p s3 p2d s3y vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xq3_n q3 s3x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer, outside the loop
-xq3_p q3 s3x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer, outside the loop
+xq3_n q3 s3x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer
+xq3_p q3 s3x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer
 
 * STAGE 4
 xm4_in_n m4 p1 q3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open while p1 is high
 xm4_in_p m4 p1b q3 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xcm4 m4 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
-xm4_pd m4 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down; outruns the feedback pair
+xm4_pd m4 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down
 xm4x_n m4x m4 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xm4x_p m4x m4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-xm4y_n m4y m4x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xm4y_p m4y m4x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xm4_fb_n m4 p1b m4y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds while p1 is low
-xm4_fb_p m4 p1 m4y vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xa4_n a4 m4x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer, outside the loop
-xa4_p a4 m4x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer, outside the loop
+xa4_n a4 m4x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer
+xa4_p a4 m4x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer
 xs4_in_n s4 p2d a4 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open while p2d is high
 xs4_in_p s4 p2db a4 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xcs4 s4 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
-xs4_pd s4 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down; outruns the feedback pair
+xs4_pd s4 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down
 xs4x_n s4x s4 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xs4x_p s4x s4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-xs4y_n s4y s4x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs4y_p s4y s4x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xs4_fb_n s4 p2db s4y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds while p2d is low
-xs4_fb_p s4 p2d s4y vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xq4_n q4 s4x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer, outside the loop
-xq4_p q4 s4x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer, outside the loop
+xq4_n q4 s4x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer
+xq4_p q4 s4x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer
 
 * OUTPUT LATCHES
 xo1_in_n o1 win q1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open in the window
 xo1_in_p o1 winb q1 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xco1 o1 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
-xo1_pd o1 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down; outruns the feedback pair
+xo1_pd o1 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down
 xo1x_n o1x o1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xo1x_p o1x o1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-xo1y_n o1y o1x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xo1y_p o1y o1x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xo1_fb_n o1 winb o1y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds outside the window
-xo1_fb_p o1 win o1y vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xrel1_n rel1 o1x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer, outside the loop
-xrel1_p rel1 o1x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer, outside the loop
+xrel1_n rel1 o1x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer
+xrel1_p rel1 o1x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer
 
 xo2_in_n o2 win q2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open in the window
 xo2_in_p o2 winb q2 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xco2 o2 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
-xo2_pd o2 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down; outruns the feedback pair
+xo2_pd o2 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down
 xo2x_n o2x o2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xo2x_p o2x o2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-xo2y_n o2y o2x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xo2y_p o2y o2x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xo2_fb_n o2 winb o2y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds outside the window
-xo2_fb_p o2 win o2y vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xrel2_n rel2 o2x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer, outside the loop
-xrel2_p rel2 o2x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer, outside the loop
+xrel2_n rel2 o2x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer
+xrel2_p rel2 o2x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer
 
 xo4_in_n o4 win q4 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, open in the window
 xo4_in_p o4 winb q4 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xco4 o4 vss cap_cmim w=8.2u l=8.2u ; 100 fF storage, see the counter notes
-xo4_pd o4 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down; outruns the feedback pair
+xo4_pd o4 pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, clears the latch in power-down
 xo4x_n o4x o4 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xo4x_p o4x o4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-xo4y_n o4y o4x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xo4y_p o4y o4x vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xo4_fb_n o4 winb o4y vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, holds outside the window
-xo4_fb_p o4 win o4y vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xrel4_n rel4 o4x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer, outside the loop
-xrel4_p rel4 o4x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer, outside the loop
+xrel4_n rel4 o4x vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum output buffer
+xrel4_p rel4 o4x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum output buffer
 
 * RESET OUTPUTS
 xrst_n rst rel4 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; edge
@@ -311,37 +280,26 @@ cw_win win vss 1f
 cw_winb winb vss 1f
 cw_m1 m1 vss 1f
 cw_m1x m1x vss 1f
-cw_m1y m1y vss 1f
 cw_m2 m2 vss 1f
 cw_m2x m2x vss 1f
-cw_m2y m2y vss 1f
 cw_m3 m3 vss 1f
 cw_m3x m3x vss 1f
-cw_m3y m3y vss 1f
 cw_m4 m4 vss 1f
 cw_m4x m4x vss 1f
-cw_m4y m4y vss 1f
 cw_s1 s1 vss 1f
 cw_s1x s1x vss 1f
-cw_s1y s1y vss 1f
 cw_s2 s2 vss 1f
 cw_s2x s2x vss 1f
-cw_s2y s2y vss 1f
 cw_s3 s3 vss 1f
 cw_s3x s3x vss 1f
-cw_s3y s3y vss 1f
 cw_s4 s4 vss 1f
 cw_s4x s4x vss 1f
-cw_s4y s4y vss 1f
 cw_o1 o1 vss 1f
 cw_o1x o1x vss 1f
-cw_o1y o1y vss 1f
 cw_o2 o2 vss 1f
 cw_o2x o2x vss 1f
-cw_o2y o2y vss 1f
 cw_o4 o4 vss 1f
 cw_o4x o4x vss 1f
-cw_o4y o4y vss 1f
 cw_a1 a1 vss 1f
 cw_a2 a2 vss 1f
 cw_a3 a3 vss 1f

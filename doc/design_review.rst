@@ -26,7 +26,7 @@ The plan was reviewed against the specification before any circuit was designed.
      - After power-down the summing nodes and switched plates float. A reset that opens together with pd, while the bias is still settling, loses the first transfers and leaves a ring of 50 to 310 mV at 1440 Hz for about 15 ms.
      - high
      - clkgen holds the integrator reset for four counted clock periods after release, with the phases running and each OTA a follower, and opens it at the phase boundary before a p1.
-     - The own row release_ring (step.release_mv at most 10 mV at every corner); the ota bench's phase margin in the two reset configurations; the own rows reset_count and reset_count_near (clkgen_block.rst_periods within 4.2 to 4.4 periods, and 3.9 to 4.1 when pd falls 15 ns before a rising clk edge, at every corner) and reset_once (step.reset_edges, the reset crosses its midpoint once in the whole filter's step run of each product); ``make counter-mc`` (30 mismatch samples at ss_cold) and ``make counter-options`` (the counter under method=trap, reltol=1e-3 and the default chgtol, doc/failures.md).
+     - The own row release_ring (step.release_mv at most 10 mV at every corner); the ota bench's phase margin in the two reset configurations; the own rows reset_count and reset_count_near (clkgen_block.rst_periods within 4.2 to 4.4 periods, and 3.9 to 4.1 when pd falls 15 ns before a rising clk edge, at every corner), reset_hold (clkgen_block.hold_mv, the drift of a counter latch between refreshes, at most 300 mV) and reset_once (step.reset_edges, the reset crosses its midpoint once in the whole filter's step run of each product); ``make counter-mc`` (30 mismatch samples at ss_cold) and ``make counter-options`` (the counter under method=trap, reltol=1e-3 and the default chgtol, doc/failures.md).
    * - R4
      - No bench started from a defined state. x1 and x2 have no DC path, so an operating point sets them through gmin and leakage. In settle, an input offset of 9 mV (3 sigma at ss_cold) ramps an open integrator by about 5 mV a period.
      - high

@@ -182,6 +182,28 @@ repeat 2
   let glitch = (glitch + rst_high + abs(glitch - rst_high))/2
   let glitch = (glitch + supply - rstb_low + abs(glitch - supply + rstb_low))/2
 
+  * HOLD OF THE STORED COUNT
+  * Every latch of the counter keeps its state as charge on 100 fF between refreshes. The output latches
+  * hold longest (a whole period at 1, half a period at 0 against a high input), so their drift bounds
+  * that of the masters and slaves, which hold for half a period: the largest distance of o1, o2 and o4
+  * from the rail that they hold, at 0 from the release until a microsecond before their count leaves
+  * them and at 1 from a microsecond after until pd rises again.
+  let hold = 0
+  let t_out1 = t_prech
+  let t_out2 = t_tie
+  let t_out4 = t_rst
+  foreach k 1 2 4
+    let held_to = t_out$k - 1u
+    let held_from = t_out$k + 1u
+    let level0 = 1e3
+    let level1 = 1e3
+    meas tran level0 max v(xdut.o$k) from=$&t_pd to=$&held_to > /dev/null
+    meas tran level1 min v(xdut.o$k) from=$&held_from to=$&until > /dev/null
+    let missing = missing + (level0 gt 1e2) + (level1 gt 1e2)
+    let hold = (hold + level0 + abs(hold - level0))/2
+    let hold = (hold + supply - level1 + abs(hold - supply + level1))/2
+  end
+
   * POWER-DOWN AGAIN
   * p1 parks low and p2 high.
   let rst_on = 1
@@ -222,7 +244,7 @@ repeat 2
   * FIGURES
   if missing gt 0
     echo "note: $&missing measures$tag found nothing"
-    foreach name gap_ns late_min_ns late_max_ns edge_ns skew_ns dead_max_ns overlap_mv rst_periods rst_edge p2_to_rst_ns rst_to_p1_ns rst_glitch_mv rst_on_ns park_ns parked_mv idd_na idd_pd_na prech_periods tie_periods tie_to_rst_periods
+    foreach name gap_ns late_min_ns late_max_ns edge_ns skew_ns dead_max_ns overlap_mv rst_periods rst_edge p2_to_rst_ns rst_to_p1_ns rst_glitch_mv rst_on_ns park_ns parked_mv idd_na idd_pd_na prech_periods tie_periods tie_to_rst_periods hold_mv
       echo "$name$tag = failed"
     end
   else
@@ -245,6 +267,7 @@ repeat 2
     let parked_mv = parked*1e3
     let idd_na = -idd_run*1e9
     let idd_pd_na = -idd_off*1e9
+    let hold_mv = hold*1e3
     echo "gap_ns$tag = $&gap_ns"
     echo "late_min_ns$tag = $&late_min_ns"
     echo "late_max_ns$tag = $&late_max_ns"
@@ -265,6 +288,7 @@ repeat 2
     echo "parked_mv$tag = $&parked_mv"
     echo "idd_na$tag = $&idd_na"
     echo "idd_pd_na$tag = $&idd_pd_na"
+    echo "hold_mv$tag = $&hold_mv"
   end
   let pass = pass + 1
 end

@@ -25,7 +25,7 @@ This repository holds two products on IHP SG13G2, both micropower switched-capac
   iref -----> bias ----> 250 nA to OTA1, 150 nA to OTA2, off in power-down
 ```
 
-The non-inverting inputs of both OTAs sit at vag, and the plates of each switched capacitor go to vag in the phase in which it is not transferring. Summing-node switches take the early phases p1 and p2 and signal-side switches the late ones, so the summing node always opens first. In power-down the OTAs are off, p2 is parked high, the reset is closed and two ties hold v1 and vout at vag, so every node has a DC path. After pd falls, clkgen keeps both integrators reset (each OTA a follower) for four counted clock periods and opens the reset in the gap before a p1, 4.3 periods after a release in mid-period. Its counter's masters take p1 and its slaves p2d, which never overlap, and each latch holds its state on 100 fF, so the count stays right under method=trap and ngspice's default chgtol as well as under the configuration's options; under reltol=1e-3 it holds in its block bench but not in the whole filter at ss_cold (doc/failures.md).
+The non-inverting inputs of both OTAs sit at vag, and the plates of each switched capacitor go to vag in the phase in which it is not transferring. Summing-node switches take the early phases p1 and p2 and signal-side switches the late ones, so the summing node always opens first. In power-down the OTAs are off, p2 is parked high, the reset is closed and two ties hold v1 and vout at vag, so every node has a DC path. After pd falls, clkgen keeps both integrators reset (each OTA a follower) for four counted clock periods and opens the reset in the gap before a p1, 4.3 periods after a release in mid-period. Its counter's masters take p1 and its slaves p2d, which never overlap, and each latch keeps its state as charge on 100 fF without feedback, rewritten every period, so the count stays right under method=trap, reltol=1e-3 and ngspice's default chgtol as well as under the configuration's options (doc/failures.md). The counter therefore needs the clock to run while pd is low.
 
 | Port | Direction | Function |
 |---|---|---|

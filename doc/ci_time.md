@@ -21,7 +21,7 @@ A whole 4 ms step of echolp at tt took 113,119 time points (79,087 accepted, 34,
 We cut the windows, not the options:
 
 - step and offset stop 21 samples after the step and after the reset opens (2.3 ms and 1.6 ms, from 4 ms and 3 ms), one more sample than the ring fit takes. On the transistors at tt the shorter step moved f0 by 0.002 Hz and Q by 0.0005, and the shorter offset window moved the offset by 0.0001 mV at tt and in two mismatch samples at ss_cold. tests/test_ringfit_window.py fits synthetic rings at these windows, with drifts and sample noise, and holds f0 and Q within a tenth of their limits.
-- A deck's own `.options` line follows signoff's and wins, so options could be changed bench by bench. method=trap saved 17 to 31% on step, offset, sine and idd and kept every figure within its tolerance, and reltol=1e-3 saved a factor of 3. Neither was taken, because both let the reset counter open early. The counter is since redesigned and counts right under method=trap and the default chgtol (doc/failures.md); the options are chosen once the drawn ota_fd is in the benches.
+- A deck's own `.options` line follows signoff's and wins, so options could be changed bench by bench. method=trap saved 17 to 31% on step, offset, sine and idd and kept every figure within its tolerance, and reltol=1e-3 saved a factor of 3. Neither was taken, because both let the reset counter open early. The counter is since redesigned and counts right under method=trap, reltol=1e-3 and the default chgtol in every run that finished; under reltol=1e-3 one step run of echolp at ss_cold stopped with "timestep too small" at a phase edge (doc/failures.md). The options are chosen once the drawn ota_fd is in the benches.
 
 ## Benches
 

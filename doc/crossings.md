@@ -31,9 +31,10 @@ The rows of the sign-off configuration that these benches print, judged at the c
 |---|---|---|---|---|---|---|---|
 | OTA DC gain at the bias point, worse of the two OTAs | at least 64 | 73.25 | dB | ff_1v08_hot | 73.25 | 76.573 | met on the schematic |
 | OTA loop phase margin into the filter load, worst OTA and clock phase | at least 60 | 68.801 | deg | ff_1v08_hot | 68.801 | 73.231 | met on the schematic |
-| Settling of a 200 mV step to 0.1%, slower of the two OTAs | at least 0, at most 15 | 10.768 | us | ff_wcs_hot | 7.1824 | 10.768 | met on the schematic |
-| Integrator reset opening after pd falls mid-period: the parked p2 and four counted periods, in the gap before a p1 | at least 4.2, at most 4.4 | 4.3019 | periods | ss_bcs_cold | 4.301 | 4.3019 | met on the schematic |
-| Integrator reset opening after pd falls 15 ns before a rising clk edge | at least 3.9, at most 4.1 | 4.0022 | periods | ss_bcs_cold | 4.0013 | 4.0022 | met on the schematic |
+| Settling of a 200 mV step to 0.1%, slower of the two OTAs | at least 0, at most 15 | 10.768 | us | ff_wcs_hot | 7.1827 | 10.768 | met on the schematic |
+| Integrator reset opening after pd falls mid-period: the parked p2 and four counted periods, in the gap before a p1 | at least 4.2, at most 4.4 | 4.3018 | periods | ss_bcs_cold | 4.301 | 4.3018 | met on the schematic |
+| Integrator reset opening after pd falls 15 ns before a rising clk edge | at least 3.9, at most 4.1 | 4.0021 | periods | ss_bcs_cold | 4.0012 | 4.0021 | met on the schematic |
+| Largest drift of a counter output latch from the rail it holds between refreshes, its state kept as charge on 100 fF; the reading inverter switches near vdd/2 | at least 0, at most 300 | 0.852 | mV | ss_1v32_cold | 0.852 | 100.11 | met on the schematic |
 
 ## echolp: ota_block
 
@@ -83,46 +84,48 @@ Netlists: clkgen schematic.
 
 | figure | ff_1v08_hot | ff_1v32_cold | ss_1v32_cold | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|
-| gap_ns | 75.357 | 49.23 | 59.902 | 84.491 | 60.844 |
-| late_min_ns | 93.576 | 61.064 | 75.301 | 107.44 | 75.174 |
-| late_max_ns | 94.889 | 62.483 | 77.506 | 110.83 | 76.278 |
-| edge_ns | 3.059 | 1.9843 | 2.3464 | 2.9228 | 2.6744 |
-| skew_ns | 0.62122 | 0.35776 | 0.74046 | 0.93897 | 0.35152 |
-| dead_max_ns | 170.87 | 112.6 | 138.92 | 197.88 | 137.58 |
-| overlap_mv | 0.73336 | 0.91449 | 0.6998 | 0.63772 | 0.81043 |
-| rst_periods | 4.3016 | 4.301 | 4.3013 | 4.3019 | 4.3013 |
-| prech_periods | 1.3016 | 1.301 | 1.3013 | 1.3019 | 1.3013 |
-| tie_periods | 2.3016 | 2.3011 | 2.3013 | 2.3019 | 2.3013 |
+| gap_ns | 70.692 | 45.815 | 62.96 | 80.841 | 62.292 |
+| late_min_ns | 86.865 | 56.112 | 80.295 | 102.35 | 77.709 |
+| late_max_ns | 86.909 | 56.158 | 80.369 | 102.47 | 77.749 |
+| edge_ns | 2.9345 | 1.8845 | 2.428 | 2.9162 | 2.7281 |
+| skew_ns | 0.59859 | 0.3424 | 0.80065 | 0.94151 | 0.35197 |
+| dead_max_ns | 157.65 | 102.06 | 143.48 | 183.59 | 140.06 |
+| overlap_mv | 0.75062 | 0.94243 | 0.70423 | 0.64957 | 0.81404 |
+| rst_periods | 4.3015 | 4.301 | 4.3014 | 4.3018 | 4.3013 |
+| prech_periods | 1.3015 | 1.301 | 1.3014 | 1.3018 | 1.3013 |
+| tie_periods | 2.3015 | 2.301 | 2.3014 | 2.3018 | 2.3013 |
 | tie_to_rst_periods | 2 | 2 | 2 | 2 | 2 |
 | rst_edge | 5 | 5 | 5 | 5 | 5 |
-| p2_to_rst_ns | 2.6102 | 1.7198 | 3.6291 | 5.812 | 2.1071 |
-| rst_to_p1_ns | 72.826 | 47.56 | 56.355 | 78.818 | 58.791 |
-| rst_glitch_mv | 0.004211 | 0.00029239 | 2.6543e-05 | 2.4071e-05 | 0.0040085 |
-| rst_on_ns | 14.083 | 12.979 | 15.77 | 17.738 | 13.057 |
-| park_ns | 102.37 | 69.313 | 84.8 | 118.57 | 83.493 |
-| parked_mv | 0.0051813 | 0.0012973 | 0.00021991 | 0.00014527 | 0.0058005 |
-| idd_na | 81.543 | 47.827 | 35.566 | 23.131 | 110.32 |
-| idd_pd_na | 44.858 | 6.6072 | 0.4944 | 0.20879 | 54.832 |
-| gap_ns_near | 75.358 | 49.23 | 59.902 | 84.492 | 60.844 |
-| late_min_ns_near | 93.576 | 61.063 | 75.302 | 107.44 | 75.174 |
-| late_max_ns_near | 93.611 | 61.092 | 75.322 | 107.46 | 75.209 |
-| edge_ns_near | 3.0578 | 1.984 | 2.3447 | 2.9206 | 2.6729 |
-| skew_ns_near | 0.62122 | 0.35793 | 0.73992 | 0.93899 | 0.35147 |
-| dead_max_ns_near | 169.01 | 110.34 | 135.29 | 192.08 | 136.08 |
-| overlap_mv_near | 0.73334 | 0.91446 | 0.69977 | 0.63654 | 0.81045 |
-| rst_periods_near | 4.0019 | 4.0013 | 4.0016 | 4.0022 | 4.0015 |
-| prech_periods_near | 1.0018 | 1.0013 | 1.0016 | 1.0022 | 1.0015 |
-| tie_periods_near | 2.0019 | 2.0013 | 2.0016 | 2.0022 | 2.0015 |
+| p2_to_rst_ns | 2.3759 | 1.6529 | 3.5287 | 5.6441 | 1.9347 |
+| rst_to_p1_ns | 68.388 | 44.206 | 59.508 | 75.326 | 60.406 |
+| rst_glitch_mv | 0.0041903 | 0.00025779 | 5.948e-06 | 4.569e-06 | 0.0039855 |
+| rst_on_ns | 11.409 | 10.039 | 13.641 | 16.093 | 10.116 |
+| park_ns | 95.659 | 64.366 | 89.798 | 113.48 | 86.036 |
+| parked_mv | 0.0051849 | 0.0012973 | 0.00022132 | 0.00015057 | 0.0058028 |
+| idd_na | 84.034 | 45.5 | 36.348 | 23.319 | 114.55 |
+| idd_pd_na | 40.458 | 5.2924 | 0.35396 | 0.14764 | 48.766 |
+| hold_mv | 96.112 | 14.992 | 0.852 | 0.903 | 100.11 |
+| gap_ns_near | 70.692 | 45.815 | 62.96 | 80.84 | 62.291 |
+| late_min_ns_near | 86.865 | 56.112 | 80.295 | 102.35 | 77.71 |
+| late_max_ns_near | 86.911 | 56.146 | 80.322 | 102.37 | 77.749 |
+| edge_ns_near | 2.9346 | 1.8845 | 2.4276 | 2.9163 | 2.7281 |
+| skew_ns_near | 0.59848 | 0.3424 | 0.80061 | 0.94167 | 0.35189 |
+| dead_max_ns_near | 157.63 | 101.97 | 143.34 | 183.32 | 140.05 |
+| overlap_mv_near | 0.75279 | 0.94419 | 0.70426 | 0.64958 | 0.81498 |
+| rst_periods_near | 4.0017 | 4.0012 | 4.0016 | 4.0021 | 4.0016 |
+| prech_periods_near | 1.0017 | 1.0012 | 1.0016 | 1.0021 | 1.0016 |
+| tie_periods_near | 2.0017 | 2.0012 | 2.0017 | 2.0021 | 2.0016 |
 | tie_to_rst_periods_near | 2 | 2 | 2 | 2 | 2 |
 | rst_edge_near | 5 | 5 | 5 | 5 | 5 |
-| p2_to_rst_ns_near | 2.6101 | 1.7198 | 3.6291 | 5.812 | 2.1073 |
-| rst_to_p1_ns_near | 72.826 | 47.56 | 56.355 | 78.818 | 58.792 |
-| rst_glitch_mv_near | 0.004211 | 0.00029239 | 2.6539e-05 | 2.4101e-05 | 0.0040087 |
-| rst_on_ns_near | 14.083 | 12.979 | 15.77 | 17.738 | 13.057 |
-| park_ns_near | 102.37 | 69.313 | 84.799 | 118.57 | 83.493 |
-| parked_mv_near | 0.0051818 | 0.0012973 | 0.00021991 | 0.00014548 | 0.0058005 |
-| idd_na_near | 81.544 | 47.828 | 35.566 | 23.132 | 110.32 |
-| idd_pd_na_near | 44.858 | 6.6072 | 0.4944 | 0.20879 | 54.832 |
+| p2_to_rst_ns_near | 2.3759 | 1.6529 | 3.5286 | 5.6439 | 1.9347 |
+| rst_to_p1_ns_near | 68.388 | 44.206 | 59.508 | 75.326 | 60.407 |
+| rst_glitch_mv_near | 0.0041903 | 0.00025779 | 5.9484e-06 | 4.5705e-06 | 0.0039855 |
+| rst_on_ns_near | 11.409 | 10.041 | 13.636 | 16.094 | 10.116 |
+| park_ns_near | 95.66 | 64.365 | 89.799 | 113.48 | 86.036 |
+| parked_mv_near | 0.0051848 | 0.0012973 | 0.00022132 | 0.00014994 | 0.0058028 |
+| idd_na_near | 84.048 | 45.502 | 36.348 | 23.32 | 114.56 |
+| idd_pd_na_near | 40.458 | 5.2924 | 0.35396 | 0.14764 | 48.766 |
+| hold_mv_near | 96.082 | 14.97 | 0.852 | 0.903 | 100.11 |
 
 ## echolp: tgate_block
 
@@ -192,9 +195,9 @@ Netlists: bias schematic, clkgen schematic, ota extracted, tgate schematic.
 
 | figure | ff_1v08_hot | ff_1v32_cold | ss_1v32_cold | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|
-| t_settle_us | 8.6529 | 7.1824 | 9.1813 | 8.2958 | 10.768 |
-| t_settle_1_us | 8.6529 | 7.1824 | 9.1813 | 8.2958 | 10.768 |
-| t_settle_2_us | 6.427 | 6.1026 | 7.3794 | 7.172 | 7.6998 |
+| t_settle_us | 8.6521 | 7.1827 | 9.1808 | 8.2962 | 10.768 |
+| t_settle_1_us | 8.6521 | 7.1827 | 9.1808 | 8.2962 | 10.768 |
+| t_settle_2_us | 6.429 | 6.1029 | 7.3795 | 7.1725 | 7.699 |
 
 # echolp_fd
 
@@ -209,9 +212,9 @@ The rows of the sign-off configuration that these benches print, judged at the c
 | Differential OTA DC gain at the bias point, worse of the two OTAs | at least 64 | 76.385 | dB | ff_1v08_hot | 76.385 | 80.029 | met on the schematic |
 | Differential loop phase margin into the filter load, worst OTA and clock phase | at least 60 | 83.399 | deg | ss_bcs_cold | 83.399 | 84.777 | met on the schematic |
 | Common-mode loop phase margin into the filter load, worst OTA and clock phase | at least 60 | 86.39 | deg | ff_1v32_cold | 86.39 | 86.975 | met on the schematic |
-| Settling of a 200 mV step on each output (400 mV differential) to 0.1% of the differential step, slower of the two OTAs | at least 0, at most 15 | 11.65 | us | ff_wcs_hot | 8.372 | 11.65 | met on the schematic |
-| Output common mode against vag when the integrator reset opens, control nodes started at vss and at vdd | at least -20, at most 20 | 2.6413 | mV | ff_1v32_cold cmstart=0 | 0.13731 | 2.6413 | met on the schematic |
-| Largest differential output excursion after the integrator reset opens, control nodes started at vss and at vdd | at least 0, at most 10 | 0.00029057 | mV | ff_1v08_hot cmstart=0 | 0.00029057 | 0.00064291 | met on the schematic |
+| Settling of a 200 mV step on each output (400 mV differential) to 0.1% of the differential step, slower of the two OTAs | at least 0, at most 15 | 11.65 | us | ff_wcs_hot | 8.3722 | 11.65 | met on the schematic |
+| Output common mode against vag when the integrator reset opens, control nodes started at vss and at vdd | at least -20, at most 20 | 2.633 | mV | ff_1v32_cold cmstart=0 | 0.12261 | 2.633 | met on the schematic |
+| Largest differential output excursion after the integrator reset opens, control nodes started at vss and at vdd | at least 0, at most 10 | 0.00014678 | mV | ff_wcs_hot cmstart=1 | 0.00014678 | 0.00062507 | met on the schematic |
 | Output common mode against vag at the operating point of the held ota bench, worst OTA and phase | at least -5, at most 5 | 1.7729 | mV | ff_1v32_cold | 0.51766 | 1.7729 | met on the schematic |
 | Analyses of the held ota bench whose operating point came from the transient fallback | at least 0, at most 0 | 0 |  | ff_1v08_hot | 0 | 0 | met on the schematic |
 | Smallest output sink current at the operating point of the held ota bench, half the design value of OTA2 | at least 130 | 217.53 | nA | ff_wcs_hot | 217.53 | 272.84 | met on the schematic |
@@ -351,9 +354,9 @@ Netlists: bias schematic, clkgen schematic, cmfb schematic, ota_fd schematic, tg
 
 | figure | ff_1v08_hot | ff_1v32_cold | ss_1v32_cold | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|
-| t_settle_us | 9.8286 | 8.372 | 10.47 | 9.6414 | 11.65 |
-| t_settle_1_us | 9.8286 | 8.372 | 10.47 | 9.6414 | 11.65 |
-| t_settle_2_us | 7.9217 | 7.2739 | 8.9719 | 7.9511 | 9.436 |
+| t_settle_us | 9.8286 | 8.3722 | 10.471 | 9.6428 | 11.65 |
+| t_settle_1_us | 9.8286 | 8.3722 | 10.471 | 9.6428 | 11.65 |
+| t_settle_2_us | 7.9232 | 7.2725 | 8.9725 | 7.9535 | 9.436 |
 
 ## echolp_fd: release
 
@@ -361,9 +364,9 @@ Netlists: bias schematic, clkgen schematic, cmfb schematic, ota_fd schematic, tg
 
 | figure | ff_1v08_hot | ff_1v32_cold | ss_1v32_cold | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|
-| release_mv (cmstart=0) | 0.00029057 | 0.00051835 | 0.00030467 | 0.00041046 | 0.00043661 |
-| cm_open_mv (cmstart=0) | 0.75652 | 2.6413 | 1.0628 | 0.70623 | 0.13731 |
-| cm_max_mv (cmstart=0) | 2.426 | 4.9638 | 1.8547 | 1.3066 | 1.2296 |
-| release_mv (cmstart=1) | 0.0005104 | 0.00056561 | 0.00050093 | 0.00036614 | 0.00064291 |
-| cm_open_mv (cmstart=1) | 0.75662 | 2.6405 | 1.0633 | 0.70625 | 0.13731 |
-| cm_max_mv (cmstart=1) | 2.4258 | 4.9636 | 1.8547 | 1.307 | 1.2293 |
+| release_mv (cmstart=0) | 0.00032692 | 0.0003782 | 0.00055709 | 0.0003064 | 0.00062507 |
+| cm_open_mv (cmstart=0) | 0.74496 | 2.633 | 1.0438 | 0.69765 | 0.12262 |
+| cm_max_mv (cmstart=0) | 2.4279 | 4.9635 | 1.8446 | 1.3007 | 1.2478 |
+| release_mv (cmstart=1) | 0.00056989 | 0.0002592 | 0.00025205 | 0.00042573 | 0.00014678 |
+| cm_open_mv (cmstart=1) | 0.74517 | 2.6326 | 1.0439 | 0.69793 | 0.12261 |
+| cm_max_mv (cmstart=1) | 2.428 | 4.9635 | 1.8446 | 1.3006 | 1.2477 |

@@ -112,35 +112,37 @@ The transient benches were tried with looser options to cut CI time (hand runs o
 
 That counter shifted five transmission-gate flops on the fall of p2d, with ck and ckb made from p2d by two inverters, so master and slave gates were both partly on while ck and ckb crossed; its latches kept their state on nodes of 2 to 3 fF, 2 to 4 fC of charge, and the slave's storage node shared its charge with the master's NAND output, which sits inside the master's own loop.
 
-Mended in four steps, each run with clkgen_block (schematic, both passes: pd released mid-period and 15 ns before a rising clk edge) at tt, ss_cold, ss_hot and ff_hot under the configuration's options and under each of method=trap, reltol=1e-3 and chgtol left at its default, one at a time (`make counter-options`; the first steps partly by hand runs of the same deck).
+Mended in six steps, each run with clkgen_block (schematic, both passes: pd released mid-period and 15 ns before a rising clk edge) at tt, ss_cold, ss_hot and ff_hot under the configuration's options and under each of method=trap, reltol=1e-3 and chgtol left at its default, one at a time (`make counter-options`; the first steps partly by hand runs of the same deck).
 
 1. Masters open while p1 is high and slaves while p2d is high, so the non-overlap gap of the phases (60 to 103 ns) separates every master from its slave; three output latches, open in a window from a p2d fall to the rise of clear2, pass stages 1, 2 and 4 on to prech, tie and rst in the gap before a p1. Right under the configuration's options at the four corners. Under trap at ss_hot three shut masters fell together in one time step at 6.0018 periods, with no edge on their clocks or inputs; under reltol=1e-3 the count was wrong at every corner (the reset opened 0.3 to 3.8 periods after the release).
 2. Every latch taking its input through a clocked inverter, so that a stage loads the next only with a gate, with 10 fF and then 100 fF of storage. Right under trap at ss_hot; under reltol=1e-3 at tt a shut master and a shut slave, 10 fF each, changed state together in one 3 ns step, which needs 4 uA that no device in the run delivered. The inner nodes of the clocked inverters float whenever clock and data devices are both off.
 3. Transmission-gate latches again, each driving the next stage from an inverter outside its loop, so the charge shared with the next stage never reaches a loop. With 10 fF of storage right under the configuration's options and trap at the four corners, wrong under the default chgtol at tt, ss_cold and ff_hot (reset after 1.3 to 2.8 periods): with the default chgtol of 1e-14 C a latch holding 10 to 30 fC lies within the charge tolerance of the truncation check. With 100 fF, right under the default chgtol too, but under reltol=1e-3 the runs at ss_cold and ff_hot stopped with "timestep too small" at node enable2, and in a mismatch sample at ss_cold (sample 10 of `make counter-mc`) the operating point failed with every node at nan. Each latch's power-down clear was a NAND with pdb, and in power-down the node between its two nMOS sat between two devices that were both off.
-4. The clear is an nMOS from each storage node to vss, gate on pd, and the NAND an inverter, so no node of the counter is left between two off devices. This is the counter that ships. In `make counter-mc` its operating point still failed in sample 5 at ss_cold, every node at nan and node enable1 named: the powered-down phase generator keeps such nodes of its own (between the two pMOS of enable1, and the nMOS stacks of p1n and of enable2 while clk is low). The clkgen block bench now starts from zero with pd high (uic), as every filter bench does, and reads its glitch and overlap figures from half a period on; sample 5 then runs and counts right.
+4. The clear is an nMOS from each storage node to vss, gate on pd, and the NAND an inverter, so no node of the counter is left between two off devices. In `make counter-mc` its operating point still failed in sample 5 at ss_cold, every node at nan and node enable1 named: the powered-down phase generator keeps such nodes of its own (between the two pMOS of enable1, and the nMOS stacks of p1n and of enable2 while clk is low). The clkgen block bench now starts from zero with pd high (uic), as every filter bench does, and reads its glitch and overlap figures from half a period on; sample 5 then runs and counts right. Right under the configuration's options, trap and the default chgtol at the four corners and under reltol=1e-3 at ss_cold, ss_hot and ff_hot (4.3019, 4.3023, 4.3010 periods), but under reltol=1e-3 the run at tt stopped with "timestep too small" at node enable2 at 183 us, after the first pass had counted right. In the whole filter under reltol=1e-3, the step of echolp at ss_cold opened the reset at 137.45 us, 1.92 periods after the release: masters 3 and 4 rose together at 2.2517 periods after the start, while p1 was low and the input of master 4 was low, 1.5 ns before p2d fell (a hand run of the same deck to 300 us that saved the counter's nodes, average time step 130 ns); the step of echolp_fd at ss_cold stopped with "timestep too small" at node iref at 199 us.
+5. The delays' capacitors linear. The stop at tt came 155 ns after a rising clk edge, while nothing moved but the slow ramp of guard2 through its capacitor, a pMOS gate whose capacitance steps as the gate passes the threshold. A hand run of the saved deck with ideal capacitors in the four delays finished; MIM capacitors of 4.2 um (late delays) and 3.4 um (gaps) squares to vss keep the gaps and late delays within 5% of the gate capacitors' at tt (gap_ns 65.6 against 66.3, late_max_ns 82.4 against 85.1), and the run at tt then finished and counted right. The run at ff_hot under reltol=1e-3 then counted wrong (reset after 3.30 periods): in one accepted time step of 3 ns, the shut slave s1 rose from 0 to 0.74 V, and the shut output latch o1 with it, while p2d was low, p2db high and the window closed, 7 ns before p2db began to fall; m1 had done the same 7 ns before the p1 that should have loaded it. A shut latch with feedback has a second stable state, and in that step its feedback gate supplies the current that the jump takes, so the point satisfies the circuit equations; under reltol=1e-3 the truncation check let it pass. Masters 3 and 4 in the step of echolp at ss_cold had risen the same way.
+6. Latches without feedback: each storage node takes its input through a transmission gate onto 100 fF and is read by an inverter and a buffer, so a latch has one solution for each stored charge. Once counted, every latch is rewritten every period (stage 1 from vdd, each other from the stage before); between refreshes leakage moves an output latch, which holds longest, by 115 mV at ff_hot and 3 mV at tt, against a reading inverter that switches near vdd/2. clkgen_block prints that drift as hold_mv, and the own row reset_hold holds it at 300 mV. The counter needs the clock to run while pd is low, as the whole filter does. This is the counter that ships.
 
 | options | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| configuration (gear, reltol 1e-4, chgtol 1e-16) | 4.3014 / 4.0017 | 4.3019 / 4.0022 | 4.3023 / 4.0025 | 4.3013 / 4.0015 |
-| method=trap | 4.3014 / 4.0017 | 4.3019 / 4.0022 | 4.3023 / 4.0025 | 4.3013 / 4.0015 |
-| reltol=1e-3 | stopped | 4.3019 / 4.0022 | 4.3023 / 4.0025 | 4.3010 / 4.0013 |
-| chgtol default (1e-14) | 4.3014 / 4.0017 | 4.3019 / 4.0022 | 4.3023 / 4.0025 | 4.3013 / 4.0015 |
+| configuration (gear, reltol 1e-4, chgtol 1e-16) | 4.3014 / 4.0017 | 4.3021 / 4.0023 | 4.3025 / 4.0027 | 4.3012 / 4.0014 |
+| method=trap | 4.3014 / 4.0017 | 4.3021 / 4.0023 | 4.3025 / 4.0027 | 4.3012 / 4.0014 |
+| reltol=1e-3 | 4.3013 / 4.0016 | 4.3020 / 4.0023 | 4.3024 / 4.0027 | 4.3012 / 4.0014 |
+| chgtol default (1e-14) | 4.3014 / 4.0017 | 4.3021 / 4.0023 | 4.3025 / 4.0027 | 4.3012 / 4.0014 |
 
-rst_periods / rst_periods_near of clkgen_block (schematic) on the fourth counter and the bench that starts from zero, the reset's opening in clock periods after pd falls in the two passes (4.3 and 4.0 designed); prech_periods and tie_periods read 1.30 and 2.30 (1.00 and 2.00 in the second pass) in every run that finished. Under reltol=1e-3 the run at tt stopped with "timestep too small" at node enable2 of the clock gating at 183 us, after the first pass had counted right; the same run from an operating point, before the bench started from zero, finished with 4.3012 / 4.0014. Runs: build/cg-corners (configuration) and build/tolerance/clkgen-trap, -reltol and -chgtol.
+rst_periods / rst_periods_near of clkgen_block (schematic) on the sixth counter, the reset's opening in clock periods after pd falls in the two passes (4.3 and 4.0 designed). prech_periods and tie_periods read 1.30 and 2.30 (1.00 and 2.00 in the second pass) in every run, and hold_mv 2.9 to 3.2 mV at tt, 0.1 to 1.2 mV at ss_cold and ss_hot and 115.3 to 115.5 mV at ff_hot. Runs: build/cg-corners (configuration) and build/tolerance/clkgen-trap, -reltol and -chgtol.
 
-In 30 mismatch samples at ss_cold with the configuration's options (`make counter-mc`, schematic, on the bench that starts from zero) every sample counts right: rst_periods 4.3018 to 4.3020, rst_periods_near 4.0021 to 4.0022, prech_periods 1.3019 to 1.3020, tie_periods 2.3019 to 2.3020, the reset opening 5.9 to 7.7 ns after p2 or p2d falls and 75.0 to 81.7 ns before p1 rises, gap_ns 81.7 to 85.6 ns and rst_glitch_mv at most 2.3e-5 mV. Run: build/counter-mc.
+In 30 mismatch samples at ss_cold with the configuration's options (`make counter-mc`, schematic, sixth counter) every sample counts right: rst_periods 4.3020 to 4.3021, rst_periods_near 4.0023 to 4.0024, prech_periods 1.3020 to 1.3021, tie_periods 2.3020 to 2.3022, the reset opening 6.0 to 7.2 ns after p2 or p2d falls and 79.8 to 86.8 ns before p1 rises, gap_ns 86.2 to 92.1 ns, rst_glitch_mv at most 4.3e-6 mV and hold_mv 0.73 to 0.80 mV. Run: build/counter-mc.
 
-One step run of each product at tt and ss_cold under each of the three options, on the fourth counter (`make counter-options-step`, schematic cells, echolp with its extracted OTA; pd released at 20 us), read with benches/ringfit.py:
+One step run of each product at tt and ss_cold under each of the three options, on the sixth counter (`make counter-options-step`, schematic cells, echolp with its extracted OTA; pd released at 20 us), read with benches/ringfit.py:
 
 | options | echolp tt | echolp ss_cold | echolp_fd tt | echolp_fd ss_cold |
 |---|---|---|---|---|
-| method=trap | 259.50 us, once | 259.52 us, once | 259.50 us, once | 259.52 us, once |
-| chgtol default | 259.50 us, once | 259.52 us, once | 259.50 us, once | 259.52 us, once |
-| reltol=1e-3 | 259.48 us, once | 137.45 us, once | 259.49 us, once | stopped at 199 us |
+| method=trap | 259.50 us, once | 259.53 us, once | 259.50 us, once | 259.53 us, once |
+| chgtol default | 259.49 us, once | 259.53 us, once | 259.49 us, once | 259.53 us, once |
+| reltol=1e-3 | 259.49 us, once | stopped at 229 us | 259.49 us, once | 259.53 us, once |
 
-Each cell gives the reset's last fall (reset_open_us) and how often it crossed its midpoint from its first fall on (reset_edges); 259.5 us is the count's opening for this release. f0, Q and the DC gain stayed within 0.2 Hz, 0.02 and 0.001 dB of those of the clean-clone run on commit f6ea592 with the configuration's options, in every run that finished. Runs: build/tolerance/step-* and step-fd-*.
+Each cell gives the reset's last fall (reset_open_us) and how often it crossed its midpoint from its first fall on (reset_edges); 259.5 us is the count's opening for this release. In every run that finished f0, Q and the DC gain read 1440.03 to 1440.08 Hz, 19.05 to 19.08 and within 0.0002 dB for echolp, and 1440.15 to 1440.28 Hz, 19.11 to 19.20 and within 0.0008 dB for echolp_fd. Runs: build/tolerance/step-* and step-fd-*.
 
-Still open under reltol=1e-3, in the block bench the stop at tt above, and in the whole filter: in the step of echolp at ss_cold, masters 3 and 4 rose together at 2.2517 periods after the start, while p1 was low and the input of master 4 was low, 1.5 ns before p2d fell, so the reset opened two periods early; a hand run of the same deck to 300 us saved the counter's nodes and showed it, with an average time step of 130 ns. The step of echolp_fd at ss_cold stopped with "timestep too small" at node iref, the bias input, at 199 us. No device in the circuit can move a shut latch of 100 fF up against an input that is low, and clkgen_block counts right under the same option at the same corner. The counter under the configuration's options, method=trap and the default chgtol is mended; reltol=1e-3 is recorded here after the four steps and stays in signoff/pending.
+Still open under reltol=1e-3: the step of echolp at ss_cold stopped with "timestep too small" at node iref at 229.085 us, at a rising edge of p2 3.43 periods after the release, before the count was full; the counter had counted right up to there. A hand run of the same deck to 229.1 us showed the whole phase-2 chain switching in one accepted step of 3.6 ns, and the node between the two 10 um pMOS of the delay2 pull-up, which turn off together, at 1.88 V with vdd at 1.08 V. One pMOS of 20 um length in place of each pair let that step run to its end and count right (reset at 259.52 us, once), but clkgen_block under it then stopped with "timestep too small" under reltol=1e-3 at ss_cold (node p1n, 183.3 us) and under the default chgtol at tt (node enable2, 122.2 us), so the pairs stay and the stop of that step run is listed in signoff/pending. These stops are failures of the simulator's time step at phase edges, not counts: the counter counts right in every run that finished under every option.
 
 ## clkgen block bench at 1.2 V at every corner
 
