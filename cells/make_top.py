@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.budget import UNITS, UNITS_FD  # noqa: E402
-from model.equations import CAP_AREA_FF_UM2, V1_LOAD_PF  # noqa: E402
+from model.equations import CAP_AREA_FF_UM2, FD_V1_LOAD_PF, V1_LOAD_PF  # noqa: E402
 
 UNIT = "w=7u l=7u"
 V1_LOAD_SIDE_UM = round((V1_LOAD_PF * 1e3 / CAP_AREA_FF_UM2) ** 0.5, 1)
@@ -160,8 +160,13 @@ def fd_core_header():
         "",
         "* OTA1 LOAD",
     ]
-    for suffix in "pn":
-        lines.append(f"xcload1{suffix} v1{suffix} vss cap_cmim w={V1_LOAD_SIDE_UM}u l={V1_LOAD_SIDE_UM}u")
+    if FD_V1_LOAD_PF > 0:
+        side = round((FD_V1_LOAD_PF * 1e3 / CAP_AREA_FF_UM2) ** 0.5, 1)
+        lines += [f"xcload1{suffix} v1{suffix} vss cap_cmim w={side}u l={side}u" for suffix in "pn"]
+    else:
+        lines += [
+            "* None beside cmfb's sense capacitors: with them OTA1 keeps 78 deg or more in every phase at the four",
+            "* corners, and the 2 pF of the single-ended filter slowed its settling at ss_hot by a tenth."]
     lines += [
         "",
         "* START-UP",

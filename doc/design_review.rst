@@ -66,7 +66,7 @@ The whole filter, built and run at typical and at the corners, was measured with
      - settle read 14.15 us at ss, 1.08 V and 70 C (OTA1, with OTA2 at 7.35 us) and 14.84 us in the worst mismatch sample at ss_cold, against 15 us. With a fixed reference current a weak-inversion OTA is slowest hot. OTA2 had twice the speed it needs while OTA1 was short, and the tail current followed single reference units.
      - high
      - The bias cell gives OTA1 250 nA and OTA2 150 nA, from 2 x 8 um units. The OTA's tail reference branch has four units. The corner ss_hot is judged with the others. The aim is 13.5 us at every corner and in every sample.
-     - The settle and settle_mc rows; a run of 30 mismatch samples at ss_hot outside CI, recorded in doc/failures.md.
+     - The settle and settle_mc rows of both products; a run of 30 mismatch samples at ss_hot of each product outside CI (``make settle-mc-hot``), recorded in doc/failures.md, where echolp_fd met the aim once its fixed v1 load was taken out.
    * - B2
      - The error budget predicted 7 us of settling against 11 to 14 us on the transistors.
      - medium
@@ -90,7 +90,7 @@ The whole filter, built and run at typical and at the corners, was measured with
    * - B6
      - The 2 pF OTA1 load was written twice, in the top netlist generator and in the budget.
      - low
-     - The budget holds it once (V1_LOAD_PF), and the generator and the budget's OTA1 load both read it.
+     - The budget holds it once (V1_LOAD_PF, and FD_V1_LOAD_PF for echolp_fd, which has none beside cmfb's sense capacitors), and the generator and the budget's OTA1 load both read it.
      - cells/make_top.py and model/budget.py.
 
 Review of the model

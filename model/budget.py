@@ -9,8 +9,9 @@ from scipy import optimize
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import equations  # noqa: E402
 from model.equations import (  # noqa: E402
-    ADC_LOAD_PF, BLOCK_BIAS_NA, CAP_AREA_FF_UM2, CAP_PERIMETER_FF_UM, FCLK_HZ, KT_C_SOURCES, OTA_BIAS_NA,
-    PASSBAND_HZ, SETTLE_ACCURACY, SETTLE_STEP_V, UNIT_L_UM, UNIT_W_UM, Corner, EquationError, capacitances,
+    ADC_LOAD_PF, BLOCK_BIAS_NA, CAP_AREA_FF_UM2, CAP_PERIMETER_FF_UM, CMFB_SENSE_UNITS, FCLK_HZ, KT_C_SOURCES,
+    OTA_BIAS_NA, PASSBAND_HZ, SETTLE_ACCURACY, SETTLE_STEP_V, UNIT_L_UM, UNIT_W_UM, V1_LOAD_PF, Corner,
+    EquationError, capacitances,
     check_sides, f0_q_finite_gain, f0_q_of_ratios, gain_at, noise_gain, noise_sources, ota_loads, output_swing,
     plate_area_um2, power_gain_sum, predicted_settling, ratios_of, sampled_noise, settled_ratios,
     settling_residual, settling_time, solve_ratios, thermal_voltage, transfer, unit_area_term, unit_capacitance,
@@ -164,11 +165,11 @@ def cell_tail(name):
     return CELL_TAIL_UA * 1e-6 * OTA_BIAS_NA[name] / BLOCK_BIAS_NA
 
 
-def design_tail(units, cap_multiplier=1.0):
+def design_tail(units, cap_multiplier=1.0, sides=1):
     """Largest tail over corners and both OTAs, with the corner of the worst case."""
     worst = (0.0, None, None)
     for corner in CORNERS:
-        for name, (beta, c_eff) in ota_loads(capacitances(units, corner.cap_scale * cap_multiplier)).items():
+        for name, (beta, c_eff) in ota_loads(capacitances(units, corner.cap_scale * cap_multiplier, sides)).items():
             tail = required_tail(corner, beta, c_eff)
             if tail > worst[0]:
                 worst = (tail, corner.name, name)
@@ -189,7 +190,7 @@ def cell_supply_current(sides=1):
 
 def output_noise(units, corner, gamma=GAMMA, cap_multiplier=1.0, sides=1):
     """rms contribution of each source at vout and the total, in V."""
-    return sampled_noise(capacitances(units, corner.cap_scale * cap_multiplier), corner, gamma, sides)
+    return sampled_noise(capacitances(units, corner.cap_scale * cap_multiplier, sides), corner, gamma, sides)
 
 
 def dynamic_range_db(noise_rms, sides=1):
@@ -569,12 +570,12 @@ def fd_section():
     se_area, fd_area = plate_area_um2(UNITS), plate_area_um2(UNITS_FD, SIDES_FD)
     swing_gain = 20 * math.log10(output_swing(1.0, SIDES_FD) / output_swing(1.0))
     flicker, flicker_high = MODEL_FLICKER_V
-    tail, tail_corner, tail_ota = design_tail(UNITS_FD)
+    tail, tail_corner, tail_ota = design_tail(UNITS_FD, sides=SIDES_FD)
 
     count_rows = [["units a side", se_total, fd_total],
                   ["capacitance a side at typical (pF)", f"{se_total * unit_capacitance() * 1e12:.2f}",
                    f"{fd_total * unit_capacitance() * 1e12:.2f}"],
-                  ["plate area of the arrays and v1 loads of every side (mm2)", f"{se_area * 1e-6:.4f}",
+                  ["plate area of the arrays and fixed v1 loads of every side (mm2)", f"{se_area * 1e-6:.4f}",
                    f"{fd_area * 1e-6:.4f}"]]
 
     dr = {corner.name: fd_dynamic_range_db(corner) for corner in CORNERS}
@@ -606,15 +607,19 @@ def fd_section():
         "the same noise.", "",
         f"Each side holds the {se_total} units of echolp in the same counts, which the netlist takes as UNITS_FD. "
         "The ratios and the f0 and Q errors are those of the Ratios section, and both sides together take exactly "
-        "twice the capacitor area of echolp. In the differential half circuit each OTA sees the feedback factor "
-        "and load of echolp, with the sense capacitors of the common-mode feedback as the only added load, so the "
-        f"sizing rule asks for the same tail of {tail * 1e6:.3f} uA ({tail_ota} at {tail_corner}).", "",
+        "twice the array area of echolp. In the differential half circuit each OTA sees the feedback factor and "
+        "load of echolp but for v1: echolp_fd has no fixed v1 load, and OTA1 carries there only the sense "
+        "capacitors of its common-mode feedback, "
+        f"{CMFB_SENSE_UNITS} units a side, in place of the {V1_LOAD_PF:g} pF of echolp, because its phase margin "
+        "needs no more (78 deg or more at the four corners, ota bench, schematic). The sizing rule then asks for "
+        f"a tail of {tail * 1e6:.3f} uA ({tail_ota} at {tail_corner}).", "",
         table(["quantity", "echolp", "echolp_fd"], count_rows), "",
         "The dynamic range of echolp_fd is estimated from that of echolp on the model bench (model, clean-clone "
         "CI run on commit 8808d0e), which takes the 1%-THD amplitude of the cells, 0.44 to 0.46 V, and counts "
         f"the OTAs' flicker noise. To that dr we add {swing_gain:.1f} dB for the doubled amplitude and take off "
-        "the rise in noise power from echolp to echolp_fd. The kT/C power doubles and the OTA white noise stays "
-        "as in echolp, both from the budget's sources at the corner. The OTA flicker noise is held at "
+        "the rise in noise power from echolp to echolp_fd. The kT/C power doubles, and the OTA white noise is "
+        "that of each product's loads (OTA1's rises with its lighter v1 load), both from the budget's sources at "
+        "the corner. The OTA flicker noise is held at "
         f"{flicker * 1e6:.0f} uV rms in both, the lowest that the same run found over the corners (the highest "
         f"was {flicker_high * 1e6:.0f} uV). Less flicker leaves kT/C a larger share of the noise and so gives the "
         f"lower estimate, although the highest figure would raise it by only {flicker_shift:.2f} dB. With the "

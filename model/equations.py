@@ -15,6 +15,8 @@ PASSBAND_HZ = 200.0  # tone of the 1%-THD amplitude
 ADC_LOAD_PF = 2.0  # on each output
 SUMMING_NODE_PF = 0.4  # x2 input pair and switch junctions, estimate
 V1_LOAD_PF = 2.0  # fixed cap_cmim from v1 to vss for OTA1 phase margin in p2
+FD_V1_LOAD_PF = 0.0  # echolp_fd has no fixed v1 load: its OTA1 keeps 78 deg without one
+CMFB_SENSE_UNITS = 4  # units of cmfb's sense capacitors on each output of echolp_fd, which load OTA1
 
 # UNIT CAPACITOR
 
@@ -82,8 +84,16 @@ def unit_sigma():
     return AREA_SIGMA_UM / math.sqrt(UNIT_W_UM * UNIT_L_UM)
 
 
-def capacitances(units, scale=1.0):
-    """One side's capacitors from unit counts at a corner's factor, with the fixed v1 load (cload1)."""
+def v1_load(sides=1, scale=1.0):
+    """Load on each v1 beside the filter's arrays: the fixed capacitor of the single-ended filter, and in
+    echolp_fd the fixed capacitor (none) and the sense capacitors of cmfb."""
+    if check_sides(sides) == 1:
+        return V1_LOAD_PF * 1e-12 * scale
+    return FD_V1_LOAD_PF * 1e-12 * scale + CMFB_SENSE_UNITS * unit_capacitance(scale)
+
+
+def capacitances(units, scale=1.0, sides=1):
+    """One side's capacitors from unit counts at a corner's factor, with the v1 load (cload1)."""
     for name in UNIT_ARRAYS:
         if name not in units:
             raise EquationError(f"no unit count for {name}")
@@ -91,15 +101,15 @@ def capacitances(units, scale=1.0):
         if not (isinstance(count, numbers.Real) and count > 0 and math.isfinite(count)):
             raise EquationError(f"{name} has {count!r} units")
     caps = {name: count * unit_capacitance(scale) for name, count in units.items()}
-    caps["cload1"] = V1_LOAD_PF * 1e-12 * scale
+    caps["cload1"] = v1_load(sides, scale)
     return caps
 
 
 def plate_area_um2(units, sides=1):
-    """Plate area of the unit arrays and the v1 load of every side."""
-    check_sides(sides)
-    v1_load = V1_LOAD_PF * 1e3 / CAP_AREA_FF_UM2
-    return sides * (sum(units[name] for name in UNIT_ARRAYS) * UNIT_W_UM * UNIT_L_UM + v1_load)
+    """Plate area of the unit arrays and the fixed v1 load of every side."""
+    fixed_pf = V1_LOAD_PF if check_sides(sides) == 1 else FD_V1_LOAD_PF
+    arrays = sum(units[name] for name in UNIT_ARRAYS) * UNIT_W_UM * UNIT_L_UM
+    return sides * (arrays + fixed_pf * 1e3 / CAP_AREA_FF_UM2)
 
 
 def ratios_of(caps):

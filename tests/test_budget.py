@@ -257,10 +257,11 @@ def test_the_faster_biased_ota_gets_more_gm():
 
 # FULLY DIFFERENTIAL
 
-def test_units_fd_are_the_single_ended_counts_at_twice_the_area():
+def test_units_fd_are_the_single_ended_counts_at_twice_the_array_area():
     assert budget.UNITS_FD == budget.UNITS
     area = equations.plate_area_um2(budget.UNITS_FD, sides=2)
-    assert area == pytest.approx(2 * equations.plate_area_um2(budget.UNITS), rel=1e-12, abs=0)
+    fixed = equations.V1_LOAD_PF * 1e3 / equations.CAP_AREA_FF_UM2
+    assert area == pytest.approx(2 * (equations.plate_area_um2(budget.UNITS) - fixed), rel=1e-12, abs=0)
 
 
 def test_fd_estimate_meets_the_target_at_every_corner():
@@ -285,14 +286,24 @@ def test_differential_dr_of_the_same_noise_is_6_db_more():
                                                                                                abs=1e-12)
 
 
-def test_same_counts_gain_6_db_less_the_kt_c_doubling():
+def test_same_capacitors_gain_6_db_less_the_kt_c_doubling():
     corner = budget.CORNERS[-1]
-    single = budget.output_noise(budget.UNITS, corner)
-    double = budget.output_noise(budget.UNITS, corner, sides=2)
+    caps = equations.capacitances(budget.UNITS, corner.cap_scale, sides=2)
+    single = equations.sampled_noise(caps, corner, budget.GAMMA)
+    double = equations.sampled_noise(caps, corner, budget.GAMMA, sides=2)
     kt_c = sum(single[name] ** 2 for name in equations.KT_C_SOURCES)
     expected = 20 * math.log10(2) - 10 * math.log10(1 + kt_c / single["total"] ** 2)
     assert (budget.dynamic_range_db(double["total"], 2) - budget.dynamic_range_db(single["total"])
             == pytest.approx(expected, abs=1e-9))
+
+
+def test_fd_noise_takes_the_fd_v1_load():
+    corner = budget.CORNERS[0]
+    caps = equations.capacitances(budget.UNITS, corner.cap_scale, sides=2)
+    expected = equations.sampled_noise(caps, corner, budget.GAMMA, sides=2)["total"]
+    assert budget.output_noise(budget.UNITS, corner, sides=2)["total"] == pytest.approx(expected, rel=1e-12)
+    single_load = equations.capacitances(budget.UNITS, corner.cap_scale)
+    assert equations.sampled_noise(single_load, corner, budget.GAMMA, sides=2)["total"] < expected
 
 
 def test_fd_current_adds_the_replica_branch():

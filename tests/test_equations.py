@@ -26,10 +26,22 @@ def test_capacitances_at_a_corner():
     assert caps["cload1"] == pytest.approx(0.9 * 2e-12, rel=1e-12, abs=0)
 
 
-def test_plate_area_doubles_with_the_sides():
+def test_fully_differential_v1_load_is_the_sense_capacitors():
+    caps = equations.capacitances(UNITS, 0.9, sides=2)
+    assert caps["cload1"] == pytest.approx(4 * 0.9 * 74.62e-15, rel=1e-12, abs=0)
+    assert caps["c1"] == pytest.approx(equations.capacitances(UNITS, 0.9)["c1"], rel=1e-12, abs=0)
+
+
+def test_plate_area_doubles_the_arrays_without_the_fixed_load():
     single = equations.plate_area_um2(UNITS)
     assert single == pytest.approx(565 * 49 + 2000 / 1.5, rel=1e-12, abs=0)
-    assert equations.plate_area_um2(UNITS, sides=2) == pytest.approx(2 * single, rel=1e-12, abs=0)
+    assert equations.plate_area_um2(UNITS, sides=2) == pytest.approx(2 * 565 * 49, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("sides", [0, 3])
+def test_v1_load_of_a_wrong_side_count_fails(sides):
+    with pytest.raises(equations.EquationError):
+        equations.v1_load(sides)
 
 
 @pytest.mark.parametrize("units", [

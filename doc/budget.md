@@ -75,7 +75,7 @@ With a finite DC gain A each summing node sits at -v/A. The charge equations are
 
 Each OTA slews down to its linear range and then settles as a single pole of time constant C_eff / (beta gm). The OTA block bench (ota_block) gives gm, the largest output current (the slew current) and the crossover of the OTA1 integrator network at each corner, with the cell at 200 nA. In weak inversion all three scale with the bias, so they are scaled to the 250 nA of OTA1 and the 150 nA of OTA2. OTA1 takes the feedback factor that the bench crossover implies, 2 pi fc C_bench / gm, so the gate capacitance of the input pair is counted. OTA2 is loaded by C2 in series with Ccpl and its summing node, plus Cdamp and the 2 pF ADC load. The step is 200 mV.
 
-The last column compares the settle bench (run signoff sim of ota_block and settle in build/h2/budget) with the prediction. Both columns come from runs with the extracted OTA and the other cells as schematics.
+The last column compares the settle bench (run signoff sim of ota_block and settle in build/budget) with the prediction. Both columns come from runs with the extracted OTA and the other cells as schematics.
 
 | corner | OTA | bias (nA) | gm (uS) | slew current (uA) | beta | C_eff (pF) | tau (us) | predicted (us) | settle bench (us) | bench / predicted |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -175,22 +175,22 @@ echolp_fd has every capacitor and switch of echolp once on each side, so each si
 - A fully differential OTA with the devices and current of ota has the same differential transconductance and load, so its sampled noise reaches the differential output as that of ota reaches vout. Its flicker noise does the same.
 - The sides swing in antiphase, so the 1%-THD amplitude doubles and dr gains 6.0 dB for the same noise.
 
-Each side holds the 565 units of echolp in the same counts, which the netlist takes as UNITS_FD. The ratios and the f0 and Q errors are those of the Ratios section, and both sides together take exactly twice the capacitor area of echolp. In the differential half circuit each OTA sees the feedback factor and load of echolp, with the sense capacitors of the common-mode feedback as the only added load, so the sizing rule asks for the same tail of 1.877 uA (OTA1 at ss_hot).
+Each side holds the 565 units of echolp in the same counts, which the netlist takes as UNITS_FD. The ratios and the f0 and Q errors are those of the Ratios section, and both sides together take exactly twice the array area of echolp. In the differential half circuit each OTA sees the feedback factor and load of echolp but for v1: echolp_fd has no fixed v1 load, and OTA1 carries there only the sense capacitors of its common-mode feedback, 4 units a side, in place of the 2 pF of echolp, because its phase margin needs no more (78 deg or more at the four corners, ota bench, schematic). The sizing rule then asks for a tail of 1.649 uA (OTA1 at ss_hot).
 
 | quantity | echolp | echolp_fd |
 |---|---|---|
 | units a side | 565 | 565 |
 | capacitance a side at typical (pF) | 42.16 | 42.16 |
-| plate area of the arrays and v1 loads of every side (mm2) | 0.0290 | 0.0580 |
+| plate area of the arrays and fixed v1 loads of every side (mm2) | 0.0290 | 0.0554 |
 
-The dynamic range of echolp_fd is estimated from that of echolp on the model bench (model, clean-clone CI run on commit 8808d0e), which takes the 1%-THD amplitude of the cells, 0.44 to 0.46 V, and counts the OTAs' flicker noise. To that dr we add 6.0 dB for the doubled amplitude and take off the rise in noise power from echolp to echolp_fd. The kT/C power doubles and the OTA white noise stays as in echolp, both from the budget's sources at the corner. The OTA flicker noise is held at 60 uV rms in both, the lowest that the same run found over the corners (the highest was 67 uV). Less flicker leaves kT/C a larger share of the noise and so gives the lower estimate, although the highest figure would raise it by only 0.02 dB. With the echolp counts on each side dr reaches 66.04 dB at ff_hot against the 63 dB target.
+The dynamic range of echolp_fd is estimated from that of echolp on the model bench (model, clean-clone CI run on commit 8808d0e), which takes the 1%-THD amplitude of the cells, 0.44 to 0.46 V, and counts the OTAs' flicker noise. To that dr we add 6.0 dB for the doubled amplitude and take off the rise in noise power from echolp to echolp_fd. The kT/C power doubles, and the OTA white noise is that of each product's loads (OTA1's rises with its lighter v1 load), both from the budget's sources at the corner. The OTA flicker noise is held at 60 uV rms in both, the lowest that the same run found over the corners (the highest was 67 uV). Less flicker leaves kT/C a larger share of the noise and so gives the lower estimate, although the highest figure would raise it by only 0.02 dB. With the echolp counts on each side dr reaches 65.92 dB at ff_hot against the 63 dB target.
 
 | corner | kT/C echolp_fd (uV rms) | OTA white (uV rms) | OTA flicker (uV rms) | total echolp (uV rms) | total echolp_fd (uV rms) | dr_db echolp, model bench | dr_db echolp_fd | target 63 dB | dr_db echolp_fd, planned swing and white noise |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 206.2 | 184.7 | 60.0 | 242.8 | 283.3 | 62.37 | 67.05 | pass | 63.11 |
-| ss_cold | 187.5 | 169.2 | 60.0 | 223.2 | 259.6 | 63.12 | 67.83 | pass | 63.91 |
-| ss_hot | 210.2 | 189.6 | 60.0 | 248.3 | 289.4 | 61.92 | 66.61 | pass | 62.91 |
-| ff_hot | 232.4 | 206.5 | 60.0 | 270.6 | 316.6 | 61.38 | 66.04 | pass | 62.10 |
+| tt | 206.2 | 190.4 | 60.0 | 242.8 | 287.0 | 62.37 | 66.94 | pass | 62.99 |
+| ss_cold | 187.5 | 174.3 | 60.0 | 223.2 | 263.0 | 63.12 | 67.72 | pass | 63.79 |
+| ss_hot | 210.2 | 195.4 | 60.0 | 248.3 | 293.2 | 61.92 | 66.50 | pass | 62.80 |
+| ff_hot | 232.4 | 212.9 | 60.0 | 270.6 | 320.8 | 61.38 | 65.92 | pass | 61.98 |
 
 The last column carries the estimate of the Dynamic range section over to echolp_fd, with the planned swing of 0.28 V a side and white noise only. It is the pessimistic one and does not choose the counts, because the planned swing lies far below the amplitude that the model bench measured on the cells.
 

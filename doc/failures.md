@@ -55,6 +55,8 @@ idd at tt is 6.87 uA (was 6.56 uA) and the ota bench reads 74.2 deg of phase mar
 
 The 30 mismatch samples of echolp_fd's settle bench at ss_hot (`signoff sim signoff/echolp_fd.toml settle --corner ss_hot --samples 30`, the second line of `make settle-mc-hot`, schematic, on the reset counter of commit bb88919) read 12.29 to 13.63 us, the slower OTA always OTA1 (OTA2 at most 10.68 us). Every sample meets the 15 us row, but two, samples 1 and 19 at 13.63 and 13.55 us, pass the 13.5 us aim that the single-ended filter holds at ss_hot in mismatch. Without mismatch echolp_fd's OTA1 settles in 12.91 us at ss_hot (clean-clone run on commit f6ea592) against 11.42 us for echolp's, with the same bias current of 250 nA: the common-mode sense capacitors of cmfb load each output of OTA1. Not mended yet; no attempt on the circuit is made here, and the miss stands in signoff/pending with its best figure.
 
+Cause: each v1 of echolp_fd carried the fixed 2 pF load that the single-ended filter needs for OTA1's phase margin in p2 ("OTA1 phase margin in p2" above), and the 0.3 pF of cmfb's sense capacitors beside it, while ota_fd keeps far more margin than ota (84 deg at every corner with the load). Settle and ota benches of echolp_fd at ss_hot and ff_hot (schematic, hand edits of the generated netlist) with 1.7, 1.0, 0.5 pF and no fixed load read OTA1's settling at ss_hot 12.72, 12.25, 11.93 and 11.59 us and the worst differential phase margin 83.5, 82.1, 80.7 and 78.6 deg. Fix: echolp_fd has no fixed v1 load (FD_V1_LOAD_PF = 0 in model/equations.py, which cells/make_top.py and the budget read; the budget's OTA1 load of echolp_fd is the four sense units). Without mismatch OTA1 then settles in 10.50 to 11.59 us at the four corners, with the worst phase margin 78.6 deg and common-mode margin 82.6 deg (settle and ota at the four corners, schematic, build/fdload-0), and the 30 samples at ss_hot read 11.11 to 11.97 us, OTA2 at most 10.71 us (`signoff sim signoff/echolp_fd.toml settle --corner ss_hot --samples 30`, schematic, build/settle-mc-hot-fd), under the 13.5 us aim. The error budget's dr estimate of echolp_fd falls by 0.11 to 0.12 dB with the lighter OTA1 load (doc/budget.md).
+
 ## Slew clamp short of the fold current
 
 With its pair fully steered, the OTA at 200 nA sources 0.70 uA and sinks 1.21 uA at ss_hot, against a fold current of 1.45 uA a side (ota_block, schematic, islew_up_ua and islew_down_ua). When the input pair takes the whole tail from fold1, the clamp supply of 16 units does not cover the deficit, so fold1 falls and the other input transistor takes back part of the tail. A rising v1 therefore ramps at 37 to 46 mV/us for the first 3 us of its transfer at ss_hot before it settles linearly (settle bench, schematic). The clamp only conducts while the OTA slews, so a larger clamp supply costs no static current. It is not changed yet, because settling holds the 13.5 us aim at every corner and in every mismatch sample run, and the drawn OTA would have to change with it.
