@@ -39,28 +39,29 @@ The non-inverting inputs of both OTAs sit at vag, and the plates of each switche
 
 ## Results
 
-Every figure below comes from a clean-clone run of .ci/run (`make test` with an empty HOME, commit f9db478, 54 minutes), in which signoff/echolp.toml and signoff/ota.toml ended SIGNOFF PASS. The filter's benches simulate the drawn OTA from its extraction, with parallel fingers merged (layout/extract.tcl), and the bias, clkgen and tgate cells from their schematics with estimated wire loads. signoff labels such rows "met on the schematic", because some cells are still schematic. The OTA's own configuration judges the extraction of the drawn cell alone. dr and model_f0 come from the model bench, whose parameters are block runs at the same corner on the same netlists. Corners are given in the order tt, ss_cold, ss_hot, ff_hot. doc/datasheet.md holds the full table and the plots.
+Every figure below comes from a clean-clone run of .ci/run (`make test` with an empty HOME, commit 012e9c1, 55 minutes), in which signoff/echolp.toml and signoff/ota.toml ended SIGNOFF PASS. The filter's benches simulate the drawn OTA from its extraction, with parallel fingers merged (layout/extract.tcl), and the bias, clkgen and tgate cells from their schematics with estimated wire loads. signoff labels such rows "met on the schematic", because some cells are still schematic. The OTA's own configuration judges the extraction of the drawn cell alone. dr and model_f0 come from the model bench, whose parameters are block runs at the same corner on the same netlists. Corners are given in the order tt, ss_cold, ss_hot, ff_hot. doc/datasheet.md holds the full table and the plots.
 
 | Figure | Limit | Value | Corner | From |
 |---|---|---|---|---|
 | f0 from the step response | 1396.8 to 1483.2 Hz | 1440.1, 1440.1, 1440.0, 1439.9 Hz | all four | extracted OTA |
-| Q from the step response | 17.28 to 21.12 | 19.08, 19.05, 19.02, 19.05 | all four | extracted OTA |
-| DC gain from the step response | -0.25 to 0.25 dB | 0.0000, -0.0000, -0.0001, 0.0009 dB | all four | extracted OTA |
+| Q from the step response | 17.28 to 21.12 | 19.08, 19.05, 19.02, 19.04 | all four | extracted OTA |
+| DC gain from the step response | -0.25 to 0.25 dB | 0.0000, 0.0000, -0.0000, 0.0008 dB | all four | extracted OTA |
 | gain of a 200 Hz sine | -0.33 to 0.67 dB | 0.173 dB | tt | extracted OTA |
 | OTA DC gain, worse OTA | at least 64 dB | 75.2, 74.6, 73.2, 75.4 dB | all four | extracted OTA |
 | OTA phase margin, worst OTA and phase | at least 60 deg | 71.3, 73.3, 72.5, 68.7 deg | all four | extracted OTA |
 | settling of a 200 mV step to 0.1%, slower OTA | at most 15 us | 8.83, 10.05, 11.42, 9.31 us | all four | extracted OTA |
 | supply current, iref included | at most 8 uA | 6.87 uA | tt | extracted OTA |
 | OTA DC gain, 30 mismatch samples | at least 64 dB in each | 73.36 to 75.10 dB | ss_cold | extracted OTA |
-| settling, 30 mismatch samples | at most 15 us in each | 9.57 to 10.63 us | ss_cold | extracted OTA |
+| settling, 30 mismatch samples | at most 15 us in each | 9.26 to 10.78 us | ss_cold | extracted OTA |
 | dynamic range | at least 56 dB | 62.37, 63.12, 61.92, 61.38 dB | all four | model |
 | model f0 against the transistor step | -1 to 1 % | 0.003, 0.002, 0.003, 0.016 % | all four | model and extracted OTA |
-| ring after the reset opens (own row) | at most 10 mV | 2.92, 4.70, 2.56, 0.38 mV | all four | extracted OTA |
-| reset opening after pd falls mid-period (own row) | 4.2 to 4.4 periods | 4.3014, 4.3019, 4.3023, 4.3013 | all four | schematic (clkgen_block) |
-| reset opening after pd falls 15 ns before a rising clk edge (own row) | 3.9 to 4.1 periods | 4.0017, 4.0022, 4.0025, 4.0015 | all four | schematic (clkgen_block) |
+| ring after the reset opens (own row) | at most 10 mV | 2.92, 4.70, 2.56, 0.37 mV | all four | extracted OTA |
+| reset opening after pd falls mid-period (own row) | 4.2 to 4.4 periods | 4.3014, 4.3021, 4.3025, 4.3012 | all four | schematic (clkgen_block) |
+| reset opening after pd falls 15 ns before a rising clk edge (own row) | 3.9 to 4.1 periods | 4.0017, 4.0023, 4.0027, 4.0014 | all four | schematic (clkgen_block) |
+| drift of a counter latch between refreshes (own row) | at most 300 mV | 3.2, 0.7, 1.2, 115.4 mV | all four | schematic (clkgen_block) |
 | reset crossings in the step run, from its first fall (own row) | exactly 1 | 1, 1, 1, 1 | all four | extracted OTA |
 | dynamic range, stretch | at least 62 dB | missed at ss_hot and ff_hot (as above) | all four | model |
-| output offset, stretch | -10 to 10 mV, mean and 3 sigma | -3.23 to 7.96 mV, 10 samples | ss_cold | extracted OTA |
+| output offset, stretch | -10 to 10 mV, mean and 3 sigma | -0.48 to 5.32 mV, 10 samples | ss_cold | extracted OTA |
 | drawn OTA gain (ota_block, OTA alone) | at least 64 dB | 73.36 dB worst | ss_hot | extracted layout |
 | drawn OTA DRC, LVS | clean, match | no violation, 21 devices and 6 ports match | | extracted layout |
 
@@ -108,40 +109,40 @@ cmfb is the switched-capacitor common-mode feedback of one OTA: four cap_cmim un
 
 ## Start-up
 
-In power-down the OTAs and their replicas are off, the ties hold all four outputs at vag and each control node sits on its replica, so every node has a DC path. After pd falls the bias and the replicas come up while the outputs are still tied, so the sense capacitors take their operating charge. clkgen releases the precharge 1.3 periods after pd falls, the ties 2.3 periods after and the integrator reset 4.3 periods after, each at a p2d fall in the gap before a p1, so both are released at least a period before the reset opens (clkgen_block at tt in the clean-clone run on commit f9db478, schematic: prech_periods 1.30, tie_periods 2.30, tie_to_rst_periods 2.00). The release bench starts both control nodes at vss and at vdd and reads the output common mode when the reset opens.
+In power-down the OTAs and their replicas are off, the ties hold all four outputs at vag and each control node sits on its replica, so every node has a DC path. After pd falls the bias and the replicas come up while the outputs are still tied, so the sense capacitors take their operating charge. clkgen releases the precharge 1.3 periods after pd falls, the ties 2.3 periods after and the integrator reset 4.3 periods after, each at a p2d fall in the gap before a p1, so both are released at least a period before the reset opens (clkgen_block at tt in the clean-clone run on commit 012e9c1, schematic: prech_periods 1.30, tie_periods 2.30, tie_to_rst_periods 2.00). The release bench starts both control nodes at vss and at vdd and reads the output common mode when the reset opens.
 
 ## Results
 
-Every figure below comes from the same clean-clone run on commit f9db478 as the table of echolp. Every cell of echolp_fd is simulated from its schematic with estimated wire loads, so every figure is schematic. Corners are given in the order tt, ss_cold, ss_hot, ff_hot, and the mismatch rows run 30 samples at ss_cold (10 for the offset and the release in mismatch, which are the offset bench's samples).
+Every figure below comes from the same clean-clone run on commit 012e9c1 as the table of echolp. Every cell of echolp_fd is simulated from its schematic with estimated wire loads, so every figure is schematic. Corners are given in the order tt, ss_cold, ss_hot, ff_hot, and the mismatch rows run 30 samples at ss_cold (10 for the offset and the release in mismatch, which are the offset bench's samples).
 
 | Figure | Limit | Value | Corner | From |
 |---|---|---|---|---|
 | f0 from the differential step | 1396.8 to 1483.2 Hz | 1440.2, 1440.2, 1440.1, 1440.0 Hz | all four | schematic |
-| Q from the differential step | 17.28 to 21.12 | 19.12, 19.12, 19.07, 19.08 | all four | schematic |
-| differential DC gain from the step | -0.25 to 0.25 dB | 0.0001, -0.0001, -0.0000, 0.0006 dB | all four | schematic |
+| Q from the differential step | 17.28 to 21.12 | 19.12, 19.11, 19.08, 19.08 | all four | schematic |
+| differential DC gain from the step | -0.25 to 0.25 dB | 0.0001, -0.0000, -0.0000, 0.0005 dB | all four | schematic |
 | gain of a 200 Hz sine | -0.33 to 0.67 dB | 0.173 dB | tt | schematic |
 | differential OTA DC gain, worse OTA | at least 64 dB | 77.9, 76.8, 75.2, 78.6 dB | all four | schematic |
-| differential phase margin, worst OTA and phase | at least 60 deg | 84.2, 84.3, 84.3, 84.0 deg | all four | schematic |
-| common-mode phase margin, worst OTA and phase (p1, p2 and the reset) | at least 60 deg | 86.6, 86.7, 86.8, 86.7 deg | all four | schematic |
-| settling of a 400 mV differential step to 0.1%, slower OTA | at most 15 us | 10.04, 11.68, 12.91, 9.61 us | all four | schematic |
+| differential phase margin, worst OTA and phase | at least 60 deg | 79.5, 81.1, 80.7, 78.6 deg | all four | schematic |
+| common-mode phase margin, worst OTA and phase (p1, p2 and the reset) | at least 60 deg | 83.0, 83.5, 83.6, 82.6 deg | all four | schematic |
+| settling of a 400 mV differential step to 0.1%, slower OTA | at most 15 us | 9.00, 10.50, 11.59, 8.60 us | all four | schematic |
 | supply current, iref included | at most 8 uA | 7.29 uA | tt | schematic |
 | differential OTA DC gain, 30 mismatch samples | at least 64 dB in each | 75.27 to 77.75 dB | ss_cold | schematic |
-| settling, 30 mismatch samples | at most 15 us in each | 11.02 to 12.47 us | ss_cold | schematic |
-| output common mode when the reset opens, control nodes from vss / vdd (own row) | -20 to 20 mV | 1.66 / 1.66, 0.56 / 0.56, 0.94 / 0.94, 0.45 / 0.45 mV | all four | schematic |
-| differential ring after the reset opens, control nodes from vss / vdd (own row) | at most 10 mV | 0.0005 / 0.0001, 0.0003 / 0.0003, 0.0002 / 0.0008, 0.0005 / 0.0007 mV | all four | schematic |
-| output common mode when the reset opens, 10 mismatch samples (own row) | -20 to 20 mV in each | -12.62 to 7.76 mV | ss_cold | schematic |
-| differential excursion from vag after the reset opens, 10 mismatch samples (own row) | at most 10 mV in each | 0.73 to 3.66 mV | ss_cold | schematic |
-| the same excursion about each sample's settled output (printed, no row) | | 0.41 to 2.04 mV | ss_cold | schematic |
+| settling, 30 mismatch samples | at most 15 us in each | 9.95 to 10.86 us | ss_cold | schematic |
+| output common mode when the reset opens, control nodes from vss / vdd (own row) | -20 to 20 mV | 1.63 / 1.63, 0.51 / 0.51, 0.90 / 0.90, 0.47 / 0.47 mV | all four | schematic |
+| differential ring after the reset opens, control nodes from vss / vdd (own row) | at most 10 mV | 0.0006 / 0.0003, 0.0003 / 0.0005, 0.0004 / 0.0008, 0.0011 / 0.0004 mV | all four | schematic |
+| output common mode when the reset opens, 10 mismatch samples (own row) | -20 to 20 mV in each | -8.50 to 12.39 mV | ss_cold | schematic |
+| differential excursion from vag after the reset opens, 10 mismatch samples (own row) | at most 10 mV in each | 1.17 to 4.85 mV | ss_cold | schematic |
+| the same excursion about each sample's settled output (printed, no row) | | 0.83 to 2.86 mV | ss_cold | schematic |
 | reset crossings in the step run, from its first fall (own row) | exactly 1 | 1, 1, 1, 1 | all four | schematic |
 | output common mode at the ota bench's operating point (own row) | -5 to 5 mV | 0.97, 0.53, 0.50, 1.64 mV | all four | schematic |
 | analyses of the ota bench on the transient operating point (own rows) | 0 | 0, 0, 0, 0; 0 in each of 30 samples at ss_cold | all four | schematic |
 | smallest sink current there (own row) | at least 130 nA | 249, 273, 244, 218 nA | all four | schematic |
 | largest sink current there (own row) | at most 660 nA | 412, 447, 406, 369 nA | all four | schematic |
-| output offset, stretch | -10 to 10 mV, mean and 3 sigma | -3.18 to 3.08 mV | ss_cold | schematic |
+| output offset, stretch | -10 to 10 mV, mean and 3 sigma | -3.55 to 3.89 mV | ss_cold | schematic |
 
-In that run signoff/echolp_fd.toml ended SIGNOFF OPEN with only dr and model_f0 open, which wait for the model of echolp_fd; its spec check took 3188 s. The error budget estimates dr at 67.05, 67.83, 66.61 and 66.04 dB at the four corners from the single-ended model bench (doc/budget.md), an estimate and not a sign-off figure. The drawn ota_fd, its faults and the datasheet of echolp_fd are not built yet and stand in signoff/pending.
+In that run signoff/echolp_fd.toml ended SIGNOFF OPEN with only dr and model_f0 open, which wait for the model of echolp_fd; its spec check took 3204 s. The error budget estimates dr at 66.94, 67.72, 66.50 and 65.92 dB at the four corners from the single-ended model bench (doc/budget.md), an estimate and not a sign-off figure. The drawn ota_fd, its faults and the datasheet of echolp_fd are not built yet and stand in signoff/pending.
 
-Outside CI, on the same circuits (schematic): the release bench from control nodes started at vdd in the same ten mismatch samples at ss_cold (`make release-mc-fd`) read the output common mode -12.62 to 7.76 mV when the reset opens and a differential excursion of 0.73 to 3.66 mV, the figures of the start from vss, since the precharge sets both control nodes before the reset opens. The settle bench in 30 mismatch samples at ss_hot (`make settle-mc-hot`) read 12.29 to 13.63 us, within the 15 us row but above the 13.5 us aim in two samples (doc/failures.md, and signoff/pending). The input common-mode runs at tt, ss_cold and ff_hot are in doc/input_common_mode.md, and the crossings of both products in doc/crossings.md, where every row of both configurations that their benches print is met.
+Outside CI, on the same circuits (schematic): the release bench from control nodes started at vdd in the same ten mismatch samples at ss_cold (`make release-mc-fd`) read the output common mode -8.50 to 12.39 mV when the reset opens and a differential excursion of 1.17 to 4.85 mV, the figures of the start from vss, since the precharge sets both control nodes before the reset opens. The settle bench in 30 mismatch samples at ss_hot (the second line of `make settle-mc-hot`) read 11.11 to 11.97 us, under the 13.5 us aim, once the fixed v1 load that echolp_fd had taken over from echolp was taken out (doc/failures.md). The input common-mode runs at tt, ss_cold and ff_hot are in doc/input_common_mode.md, and the crossings of both products in doc/crossings.md, where every row of both configurations that their benches print is met.
 
 # Working with the repository
 

@@ -4,7 +4,7 @@ CI runs `make test` on 8 cores, with one ngspice thread a run. It draws and meas
 
 ## Whole run
 
-The latest run of .ci/run on a clean clone with an empty HOME took 54 minutes (14:06:42 to 15:00:41 on this machine, commit f9db478, exit status 0), on the redesigned reset counter and with the counter's, the release's and the operating point's own rows added. signoff/echolp.toml ended SIGNOFF PASS after 2608 s in its spec check and 300 s in its fault, signoff/ota.toml ended SIGNOFF PASS (DRC 311 s, spec 577 s, faults 797 s), and signoff/echolp_fd.toml ended SIGNOFF OPEN with only dr and model_f0 open after 3188 s in its spec check. The tables below are from the earlier run described next and were not remade for this one.
+The latest run of .ci/run on a clean clone with an empty HOME took 55 minutes (18:02:41 to 18:57:13 on this machine, commit 012e9c1, exit status 0), on the reset counter without feedback, with its drift row reset_hold, and on echolp_fd without its fixed v1 load. signoff/echolp.toml ended SIGNOFF PASS after 2349 s in its spec check and 377 s in its fault, signoff/ota.toml ended SIGNOFF PASS (DRC 232 s, spec 814 s, faults 608 s), and signoff/echolp_fd.toml ended SIGNOFF OPEN with only dr and model_f0 open after 3204 s in its spec check. The run before it, on commit f9db478 with the earlier counter, took 54 minutes (echolp spec 2608 s, echolp_fd spec 3188 s). The tables below are from the earlier run described next and were not remade for these.
 
 An earlier run of .ci/run on a clean clone with an empty HOME took 50 minutes (06:23:56 to 07:14:12 on this machine, commit f6ea592), with each filter configuration on four cores and the OTA's on one. signoff/echolp.toml ended SIGNOFF PASS after 2107 s in its spec check and 356 s in its fault, and signoff/ota.toml ended SIGNOFF PASS (DRC 184 s, spec 599 s, faults 600 s). signoff/echolp_fd.toml took 2962 s in its spec check and ended SIGNOFF FAIL, only because signoff/pending held a row for the stretch row dr_stretch, which may not stand there. That row is removed since, and the exit status of .ci/run was 2 in that run. A whole run of signoff/echolp_fd.toml alone on eight cores, in the working tree on commit 4b2416a and not a clean clone, then ended SIGNOFF OPEN with exit 0 after about 27 minutes. Layout, rules and pytest took about two minutes.
 

@@ -31,7 +31,7 @@ The rows of the sign-off configuration that these benches print, judged at the c
 |---|---|---|---|---|---|---|---|
 | OTA DC gain at the bias point, worse of the two OTAs | at least 64 | 73.25 | dB | ff_1v08_hot | 73.25 | 76.573 | met on the schematic |
 | OTA loop phase margin into the filter load, worst OTA and clock phase | at least 60 | 68.801 | deg | ff_1v08_hot | 68.801 | 73.231 | met on the schematic |
-| Settling of a 200 mV step to 0.1%, slower of the two OTAs | at least 0, at most 15 | 10.768 | us | ff_wcs_hot | 7.1827 | 10.768 | met on the schematic |
+| Settling of a 200 mV step to 0.1%, slower of the two OTAs | at least 0, at most 15 | 10.768 | us | ff_wcs_hot | 7.1833 | 10.768 | met on the schematic |
 | Integrator reset opening after pd falls mid-period: the parked p2 and four counted periods, in the gap before a p1 | at least 4.2, at most 4.4 | 4.3018 | periods | ss_bcs_cold | 4.301 | 4.3018 | met on the schematic |
 | Integrator reset opening after pd falls 15 ns before a rising clk edge | at least 3.9, at most 4.1 | 4.0021 | periods | ss_bcs_cold | 4.0012 | 4.0021 | met on the schematic |
 | Largest drift of a counter output latch from the rail it holds between refreshes, its state kept as charge on 100 fF; the reading inverter switches near vdd/2 | at least 0, at most 300 | 0.852 | mV | ss_1v32_cold | 0.852 | 100.11 | met on the schematic |
@@ -195,9 +195,9 @@ Netlists: bias schematic, clkgen schematic, ota extracted, tgate schematic.
 
 | figure | ff_1v08_hot | ff_1v32_cold | ss_1v32_cold | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|
-| t_settle_us | 8.6521 | 7.1827 | 9.1808 | 8.2962 | 10.768 |
-| t_settle_1_us | 8.6521 | 7.1827 | 9.1808 | 8.2962 | 10.768 |
-| t_settle_2_us | 6.429 | 6.1029 | 7.3795 | 7.1725 | 7.699 |
+| t_settle_us | 8.6524 | 7.1833 | 9.1805 | 8.2958 | 10.768 |
+| t_settle_1_us | 8.6524 | 7.1833 | 9.1805 | 8.2958 | 10.768 |
+| t_settle_2_us | 6.4294 | 6.1027 | 7.3777 | 7.1737 | 7.6999 |
 
 # echolp_fd
 
@@ -210,12 +210,12 @@ The rows of the sign-off configuration that these benches print, judged at the c
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Differential OTA DC gain at the bias point, worse of the two OTAs | at least 64 | 76.385 | dB | ff_1v08_hot | 76.385 | 80.029 | met on the schematic |
-| Differential loop phase margin into the filter load, worst OTA and clock phase | at least 60 | 83.399 | deg | ss_bcs_cold | 83.399 | 84.777 | met on the schematic |
-| Common-mode loop phase margin into the filter load, worst OTA and clock phase | at least 60 | 86.39 | deg | ff_1v32_cold | 86.39 | 86.975 | met on the schematic |
-| Settling of a 200 mV step on each output (400 mV differential) to 0.1% of the differential step, slower of the two OTAs | at least 0, at most 15 | 11.65 | us | ff_wcs_hot | 8.3722 | 11.65 | met on the schematic |
-| Output common mode against vag when the integrator reset opens, control nodes started at vss and at vdd | at least -20, at most 20 | 2.633 | mV | ff_1v32_cold cmstart=0 | 0.12261 | 2.633 | met on the schematic |
-| Largest differential output excursion after the integrator reset opens, control nodes started at vss and at vdd | at least 0, at most 10 | 0.00014678 | mV | ff_wcs_hot cmstart=1 | 0.00014678 | 0.00062507 | met on the schematic |
-| Output common mode against vag at the operating point of the held ota bench, worst OTA and phase | at least -5, at most 5 | 1.7729 | mV | ff_1v32_cold | 0.51766 | 1.7729 | met on the schematic |
+| Differential loop phase margin into the filter load, worst OTA and clock phase | at least 60 | 78.52 | deg | ff_1v32_cold | 78.52 | 80.317 | met on the schematic |
+| Common-mode loop phase margin into the filter load, worst OTA and clock phase | at least 60 | 82.555 | deg | ff_1v32_cold | 82.555 | 83.289 | met on the schematic |
+| Settling of a 200 mV step on each output (400 mV differential) to 0.1% of the differential step, slower of the two OTAs | at least 0, at most 15 | 10.427 | us | ff_wcs_hot | 7.4973 | 10.427 | met on the schematic |
+| Output common mode against vag when the integrator reset opens, control nodes started at vss and at vdd | at least -20, at most 20 | 2.6415 | mV | ff_1v32_cold cmstart=1 | 0.15231 | 2.6415 | met on the schematic |
+| Largest differential output excursion after the integrator reset opens, control nodes started at vss and at vdd | at least 0, at most 10 | 0.00016472 | mV | ff_1v32_cold cmstart=1 | 0.00016472 | 0.00077417 | met on the schematic |
+| Output common mode against vag at the operating point of the held ota bench, worst OTA and phase | at least -5, at most 5 | 1.7729 | mV | ff_1v32_cold | 0.51765 | 1.7729 | met on the schematic |
 | Analyses of the held ota bench whose operating point came from the transient fallback | at least 0, at most 0 | 0 |  | ff_1v08_hot | 0 | 0 | met on the schematic |
 | Smallest output sink current at the operating point of the held ota bench, half the design value of OTA2 | at least 130 | 217.53 | nA | ff_wcs_hot | 217.53 | 272.84 | met on the schematic |
 | Largest output sink current at the operating point of the held ota bench, 1.5 times the design value of OTA1 | at least 0, at most 660 | 447.44 | nA | ss_bcs_cold | 368.72 | 447.44 | met on the schematic |
@@ -284,68 +284,68 @@ Netlists: bias schematic, cmfb schematic, ota_fd schematic, tgate schematic.
 
 | figure | ff_1v08_hot | ff_1v32_cold | ss_1v32_cold | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|
-| cm_out_1_p1_mv | 1.6595 | 1.7683 | 0.51766 | 0.53287 | 1.6267 |
+| cm_out_1_p1_mv | 1.6595 | 1.7682 | 0.51765 | 0.53284 | 1.6267 |
 | sink_1_p1_na | 372.38 | 408.24 | 442.25 | 447.44 | 368.35 |
-| cm_out_2_p1_mv | 0.33655 | 0.44269 | 0.29408 | 0.33025 | -1.0163 |
+| cm_out_2_p1_mv | 0.33666 | 0.44238 | 0.29274 | 0.33009 | -1.0168 |
 | sink_2_p1_na | 219.66 | 246.88 | 270.1 | 272.84 | 217.61 |
-| cm_out_1_p2_mv | 1.2929 | 1.1861 | 0.49362 | 0.53056 | 0.10884 |
+| cm_out_1_p2_mv | 1.2936 | 1.1845 | 0.49283 | 0.53019 | 0.10911 |
 | sink_1_p2_na | 372.4 | 408.3 | 442.24 | 447.44 | 368.43 |
-| cm_out_2_p2_mv | 0.77058 | 1.1028 | 0.3228 | 0.33447 | 0.75017 |
+| cm_out_2_p2_mv | 0.77058 | 1.1028 | 0.3228 | 0.33444 | 0.75011 |
 | sink_2_p2_na | 219.64 | 246.84 | 270.1 | 272.84 | 217.53 |
-| cm_out_1_rstp1_mv | 1.6662 | 1.7729 | 0.5174 | 0.5326 | 1.6419 |
-| sink_1_rstp1_na | 372.57 | 408.4 | 442.24 | 447.43 | 368.72 |
-| cm_out_2_rstp1_mv | 0.34425 | 0.44556 | 0.29291 | 0.33059 | -1.0068 |
+| cm_out_1_rstp1_mv | 1.6662 | 1.7729 | 0.51741 | 0.5326 | 1.6419 |
+| sink_1_rstp1_na | 372.57 | 408.41 | 442.24 | 447.43 | 368.72 |
+| cm_out_2_rstp1_mv | 0.34307 | 0.4453 | 0.29246 | 0.33035 | -1.0067 |
 | sink_2_rstp1_na | 219.75 | 246.95 | 270.1 | 272.84 | 217.78 |
-| cm_out_1_rstp2_mv | 1.2997 | 1.1886 | 0.49281 | 0.53039 | 0.11764 |
+| cm_out_1_rstp2_mv | 1.2992 | 1.1866 | 0.49168 | 0.52897 | 0.11904 |
 | sink_1_rstp2_na | 372.56 | 408.39 | 442.25 | 447.43 | 368.69 |
-| cm_out_2_rstp2_mv | 0.77781 | 1.1066 | 0.32275 | 0.33434 | 0.76393 |
+| cm_out_2_rstp2_mv | 0.77782 | 1.1066 | 0.32274 | 0.33433 | 0.76394 |
 | sink_2_rstp2_na | 219.75 | 246.94 | 270.1 | 272.84 | 217.75 |
-| cm_out_mv | 1.6662 | 1.7729 | 0.51766 | 0.53287 | 1.6419 |
+| cm_out_mv | 1.6662 | 1.7729 | 0.51765 | 0.53284 | 1.6419 |
 | sink_min_na | 219.64 | 246.84 | 270.1 | 272.84 | 217.53 |
-| sink_max_na | 372.57 | 408.4 | 442.25 | 447.44 | 368.72 |
-| pm_p1_1_deg | 97.636 | 97.044 | 98.294 | 101.49 | 97.146 |
-| ugf_p1_1_khz | 181.93 | 229.23 | 185.84 | 222.69 | 153.63 |
-| gain_p1_1_db | 76.385 | 80.029 | 78.9 | 76.806 | 78.62 |
-| cm_pm_p1_1_deg | 94.692 | 94.454 | 95.179 | 95.813 | 94.943 |
-| cm_ugf_p1_1_khz | 80.154 | 104.2 | 92.585 | 109.33 | 68.005 |
-| pm_p1_2_deg | 96.209 | 95.647 | 97.338 | 100.35 | 95.947 |
-| ugf_p1_2_khz | 449.12 | 565.98 | 468.76 | 552.93 | 388.44 |
+| sink_max_na | 372.57 | 408.41 | 442.25 | 447.44 | 368.72 |
+| pm_p1_1_deg | 99.016 | 98.265 | 99.85 | 103.91 | 98.398 |
+| ugf_p1_1_khz | 214.27 | 269.9 | 219.33 | 263.62 | 181.11 |
+| gain_p1_1_db | 76.385 | 80.029 | 78.899 | 76.806 | 78.62 |
+| cm_pm_p1_1_deg | 96.224 | 95.947 | 96.975 | 97.987 | 96.492 |
+| cm_ugf_p1_1_khz | 97.99 | 127.27 | 113.47 | 133.49 | 83.49 |
+| pm_p1_2_deg | 97.07 | 96.535 | 98.22 | 101.11 | 96.861 |
+| ugf_p1_2_khz | 447.14 | 563.52 | 466.76 | 550.21 | 386.88 |
 | gain_p1_2_db | 77.069 | 80.365 | 79.488 | 77.542 | 79.147 |
-| cm_pm_p1_2_deg | 94.223 | 93.942 | 94.511 | 94.769 | 94.536 |
-| cm_ugf_p1_2_khz | 109.74 | 147.63 | 134.81 | 157.19 | 94.218 |
-| pm_p2_1_deg | 85.185 | 85.093 | 86.115 | 85.597 | 85.832 |
-| ugf_p2_1_khz | 1452 | 1851.5 | 1554.3 | 1770.8 | 1278.4 |
+| cm_pm_p1_2_deg | 95.584 | 95.34 | 95.998 | 96.143 | 95.99 |
+| cm_ugf_p1_2_khz | 110.18 | 148.36 | 135.61 | 157.97 | 94.659 |
+| pm_p2_1_deg | 79.638 | 79.257 | 81.122 | 80.631 | 80.461 |
+| ugf_p2_1_khz | 3208.9 | 4133.6 | 3670.8 | 3986.2 | 2979.3 |
 | gain_p2_1_db | 76.393 | 80.048 | 78.897 | 76.805 | 78.649 |
-| cm_pm_p2_1_deg | 86.597 | 86.39 | 86.725 | 86.39 | 86.975 |
-| cm_ugf_p2_1_khz | 315.63 | 411.8 | 371.79 | 429.52 | 273.07 |
-| pm_p2_2_deg | 91.22 | 90.498 | 92.14 | 95.954 | 90.667 |
-| ugf_p2_2_khz | 319.7 | 401.63 | 327.46 | 389.92 | 272.34 |
+| cm_pm_p2_1_deg | 82.577 | 82.555 | 83.289 | 82.881 | 83.158 |
+| cm_ugf_p2_1_khz | 897.42 | 1178.8 | 1132.9 | 1225.5 | 831.71 |
+| pm_p2_2_deg | 91.197 | 90.475 | 92.116 | 95.93 | 90.644 |
+| ugf_p2_2_khz | 319.58 | 401.47 | 327.32 | 389.77 | 272.23 |
 | gain_p2_2_db | 77.064 | 80.359 | 79.489 | 77.543 | 79.134 |
-| cm_pm_p2_2_deg | 89.171 | 88.97 | 89.409 | 89.926 | 89.264 |
-| cm_ugf_p2_2_khz | 91.338 | 122.2 | 110.14 | 129.91 | 77.419 |
-| pm_rstp1_1_deg | 96.092 | 95.849 | 96.675 | 98.041 | 96.095 |
-| ugf_rstp1_1_khz | 282 | 355.7 | 286.93 | 338.84 | 238.47 |
+| cm_pm_p2_2_deg | 89.183 | 88.983 | 89.422 | 89.939 | 89.276 |
+| cm_ugf_p2_2_khz | 91.279 | 122.11 | 110.06 | 129.81 | 77.366 |
+| pm_rstp1_1_deg | 97.486 | 97.075 | 98.254 | 100.54 | 97.355 |
+| ugf_rstp1_1_khz | 315.64 | 398.2 | 321.91 | 380.02 | 267.34 |
 | gain_rstp1_1_db | 76.442 | 80.067 | 78.898 | 76.803 | 78.713 |
-| cm_pm_rstp1_1_deg | 99.737 | 99.486 | 100.27 | 100.94 | 100.02 |
-| cm_ugf_rstp1_1_khz | 70.449 | 91.202 | 81.523 | 96.53 | 60.016 |
-| pm_rstp1_2_deg | 96.729 | 96.058 | 98.09 | 101.64 | 96.407 |
-| ugf_rstp1_2_khz | 430.96 | 540.22 | 444 | 535.69 | 368.64 |
+| cm_pm_rstp1_1_deg | 101.86 | 101.62 | 102.69 | 103.64 | 102.19 |
+| cm_ugf_rstp1_1_khz | 85.399 | 110.38 | 99.173 | 117.04 | 73.132 |
+| pm_rstp1_2_deg | 97.496 | 96.865 | 98.879 | 102.22 | 97.25 |
+| ugf_rstp1_2_khz | 433.47 | 543.34 | 446.82 | 538.54 | 370.96 |
 | gain_rstp1_2_db | 77.108 | 80.382 | 79.489 | 77.542 | 79.199 |
-| cm_pm_rstp1_2_deg | 99.632 | 99.284 | 100.12 | 100.91 | 99.898 |
-| cm_ugf_rstp1_2_khz | 87.479 | 117.82 | 107.33 | 127.26 | 74.428 |
-| pm_rstp2_1_deg | 83.712 | 83.915 | 84.686 | 83.399 | 84.777 |
-| ugf_rstp2_1_khz | 1545.9 | 1970.5 | 1638.9 | 1842.6 | 1358.1 |
+| cm_pm_rstp1_2_deg | 101.63 | 101.34 | 102.28 | 102.92 | 101.99 |
+| cm_ugf_rstp1_2_khz | 87.813 | 118.44 | 108.06 | 128.27 | 74.707 |
+| pm_rstp2_1_deg | 78.747 | 78.52 | 80.317 | 79.783 | 79.811 |
+| ugf_rstp2_1_khz | 3253.5 | 4190.5 | 3702 | 3990.1 | 3022.3 |
 | gain_rstp2_1_db | 76.445 | 80.068 | 78.898 | 76.803 | 78.719 |
-| cm_pm_rstp2_1_deg | 86.748 | 86.51 | 86.872 | 86.724 | 87.075 |
-| cm_ugf_rstp2_1_khz | 306.24 | 399.52 | 362.04 | 417.97 | 265.68 |
-| pm_rstp2_2_deg | 90.322 | 89.779 | 91.251 | 94.204 | 90.002 |
-| ugf_rstp2_2_khz | 373.32 | 468.7 | 381.11 | 452.28 | 317.84 |
+| cm_pm_rstp2_1_deg | 83.822 | 83.621 | 84.708 | 85.037 | 84.179 |
+| cm_ugf_rstp2_1_khz | 823.53 | 1079.5 | 1046.8 | 1147.8 | 764 |
+| pm_rstp2_2_deg | 90.325 | 89.782 | 91.254 | 94.204 | 90.006 |
+| ugf_rstp2_2_khz | 373.23 | 468.58 | 381.01 | 452.18 | 317.75 |
 | gain_rstp2_2_db | 77.106 | 80.383 | 79.489 | 77.542 | 79.199 |
-| cm_pm_rstp2_2_deg | 89.984 | 89.706 | 90.407 | 91.804 | 89.906 |
-| cm_ugf_rstp2_2_khz | 69.489 | 92.953 | 83.967 | 99.206 | 58.986 |
+| cm_pm_rstp2_2_deg | 89.989 | 89.711 | 90.413 | 91.808 | 89.911 |
+| cm_ugf_rstp2_2_khz | 69.465 | 92.919 | 83.934 | 99.168 | 58.964 |
 | gain_db | 76.385 | 80.029 | 78.897 | 76.803 | 78.62 |
-| pm_deg | 83.712 | 83.915 | 84.686 | 83.399 | 84.777 |
-| cm_pm_deg | 86.597 | 86.39 | 86.725 | 86.39 | 86.975 |
+| pm_deg | 78.747 | 78.52 | 80.317 | 79.783 | 79.811 |
+| cm_pm_deg | 82.577 | 82.555 | 83.289 | 82.881 | 83.158 |
 | op_transient | 0 | 0 | 0 | 0 | 0 |
 
 ## echolp_fd: settle
@@ -354,9 +354,9 @@ Netlists: bias schematic, clkgen schematic, cmfb schematic, ota_fd schematic, tg
 
 | figure | ff_1v08_hot | ff_1v32_cold | ss_1v32_cold | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|
-| t_settle_us | 9.8286 | 8.3722 | 10.471 | 9.6428 | 11.65 |
-| t_settle_1_us | 9.8286 | 8.3722 | 10.471 | 9.6428 | 11.65 |
-| t_settle_2_us | 7.9232 | 7.2725 | 8.9725 | 7.9535 | 9.436 |
+| t_settle_us | 8.8094 | 7.4973 | 9.3854 | 8.6721 | 10.427 |
+| t_settle_1_us | 8.8094 | 7.4973 | 9.3854 | 8.6721 | 10.427 |
+| t_settle_2_us | 7.9216 | 7.2728 | 8.9712 | 7.9523 | 9.4345 |
 
 ## echolp_fd: release
 
@@ -364,9 +364,9 @@ Netlists: bias schematic, clkgen schematic, cmfb schematic, ota_fd schematic, tg
 
 | figure | ff_1v08_hot | ff_1v32_cold | ss_1v32_cold | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|
-| release_mv (cmstart=0) | 0.00032692 | 0.0003782 | 0.00055709 | 0.0003064 | 0.00062507 |
-| cm_open_mv (cmstart=0) | 0.74496 | 2.633 | 1.0438 | 0.69765 | 0.12262 |
-| cm_max_mv (cmstart=0) | 2.4279 | 4.9635 | 1.8446 | 1.3007 | 1.2478 |
-| release_mv (cmstart=1) | 0.00056989 | 0.0002592 | 0.00025205 | 0.00042573 | 0.00014678 |
-| cm_open_mv (cmstart=1) | 0.74517 | 2.6326 | 1.0439 | 0.69793 | 0.12261 |
-| cm_max_mv (cmstart=1) | 2.428 | 4.9635 | 1.8446 | 1.3006 | 1.2477 |
+| release_mv (cmstart=0) | 0.00065993 | 0.000598 | 0.00039955 | 0.00029791 | 0.00070958 |
+| cm_open_mv (cmstart=0) | 0.76496 | 2.6413 | 1.0255 | 0.65697 | 0.15259 |
+| cm_max_mv (cmstart=0) | 2.4235 | 4.9593 | 1.8413 | 1.2993 | 1.2426 |
+| release_mv (cmstart=1) | 0.00046009 | 0.00016472 | 0.00024213 | 0.00077417 | 0.00069046 |
+| cm_open_mv (cmstart=1) | 0.76518 | 2.6415 | 1.0253 | 0.65673 | 0.15231 |
+| cm_max_mv (cmstart=1) | 2.4241 | 4.9595 | 1.8416 | 1.2994 | 1.2432 |

@@ -134,7 +134,7 @@ rst_periods / rst_periods_near of clkgen_block (schematic) on the sixth counter,
 
 In 30 mismatch samples at ss_cold with the configuration's options (`make counter-mc`, schematic, sixth counter) every sample counts right: rst_periods 4.3020 to 4.3021, rst_periods_near 4.0023 to 4.0024, prech_periods 1.3020 to 1.3021, tie_periods 2.3020 to 2.3022, the reset opening 6.0 to 7.2 ns after p2 or p2d falls and 79.8 to 86.8 ns before p1 rises, gap_ns 86.2 to 92.1 ns, rst_glitch_mv at most 4.3e-6 mV and hold_mv 0.73 to 0.80 mV. Run: build/counter-mc.
 
-One step run of each product at tt and ss_cold under each of the three options, on the sixth counter (`make counter-options-step`, schematic cells, echolp with its extracted OTA; pd released at 20 us), read with benches/ringfit.py:
+One step run of each product at tt and ss_cold under each of the three options, on the sixth counter (`make counter-options-step`, schematic cells, echolp with its extracted OTA, echolp_fd still with the fixed v1 load that it has since lost; pd released at 20 us), read with benches/ringfit.py:
 
 | options | echolp tt | echolp ss_cold | echolp_fd tt | echolp_fd ss_cold |
 |---|---|---|---|---|
