@@ -9,7 +9,14 @@ from model.budget import UNITS, UNITS_FD  # noqa: E402
 from model.equations import CAP_AREA_FF_UM2, FD_V1_LOAD_PF, V1_LOAD_PF  # noqa: E402
 
 UNIT = "w=7u l=7u"
-V1_LOAD_SIDE_UM = round((V1_LOAD_PF * 1e3 / CAP_AREA_FF_UM2) ** 0.5, 1)
+
+
+def load_side_um(pf):
+    """Side of a square cap_cmim of pf picofarads."""
+    return round((pf * 1e3 / CAP_AREA_FF_UM2) ** 0.5, 1)
+
+
+V1_LOAD_SIDE_UM = load_side_um(V1_LOAD_PF)
 
 # Bottom-plate parasitic of a Metal5 plate over field and the top-plate via landing, per unit.
 BOTTOM_FF_PER_UNIT = 1.0
@@ -161,7 +168,7 @@ def fd_core_header():
         "* OTA1 LOAD",
     ]
     if FD_V1_LOAD_PF > 0:
-        side = round((FD_V1_LOAD_PF * 1e3 / CAP_AREA_FF_UM2) ** 0.5, 1)
+        side = load_side_um(FD_V1_LOAD_PF)
         lines += [f"xcload1{suffix} v1{suffix} vss cap_cmim w={side}u l={side}u" for suffix in "pn"]
     else:
         lines += [

@@ -84,12 +84,16 @@ def unit_sigma():
     return AREA_SIGMA_UM / math.sqrt(UNIT_W_UM * UNIT_L_UM)
 
 
+def fixed_v1_load_pf(sides=1):
+    """The fixed capacitor from each v1 to vss of the single-ended (1) or fully differential (2) filter."""
+    return V1_LOAD_PF if check_sides(sides) == 1 else FD_V1_LOAD_PF
+
+
 def v1_load(sides=1, scale=1.0):
-    """Load on each v1 beside the filter's arrays: the fixed capacitor of the single-ended filter, and in
-    echolp_fd the fixed capacitor (none) and the sense capacitors of cmfb."""
-    if check_sides(sides) == 1:
-        return V1_LOAD_PF * 1e-12 * scale
-    return FD_V1_LOAD_PF * 1e-12 * scale + CMFB_SENSE_UNITS * unit_capacitance(scale)
+    """Load on each v1 beside the filter's arrays: the fixed capacitor, and in echolp_fd the sense
+    capacitors of cmfb beside it."""
+    sense = CMFB_SENSE_UNITS * unit_capacitance(scale) if check_sides(sides) == 2 else 0.0
+    return fixed_v1_load_pf(sides) * 1e-12 * scale + sense
 
 
 def capacitances(units, scale=1.0, sides=1):
@@ -107,9 +111,8 @@ def capacitances(units, scale=1.0, sides=1):
 
 def plate_area_um2(units, sides=1):
     """Plate area of the unit arrays and the fixed v1 load of every side."""
-    fixed_pf = V1_LOAD_PF if check_sides(sides) == 1 else FD_V1_LOAD_PF
     arrays = sum(units[name] for name in UNIT_ARRAYS) * UNIT_W_UM * UNIT_L_UM
-    return sides * (arrays + fixed_pf * 1e3 / CAP_AREA_FF_UM2)
+    return sides * (arrays + fixed_v1_load_pf(sides) * 1e3 / CAP_AREA_FF_UM2)
 
 
 def ratios_of(caps):
