@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all top budget step step-fd test pytest signoff pending blocks crossings settle-mc-hot release-mc-fd counter-options counter-options-step counter-mc yield plots input-cm clean
+.PHONY: options options-behavioural all top budget step step-fd test pytest signoff pending blocks crossings settle-mc-hot release-mc-fd counter-options counter-options-step counter-mc yield plots input-cm clean
 
 all: top
 
@@ -41,6 +41,7 @@ pytest: $(PACKAGES)
 
 signoff: top layout
 	signoff run signoff/ota.toml
+	signoff run signoff/ota_fd.toml
 	signoff run $(CONFIG)
 	signoff run $(FD_CONFIG)
 
@@ -48,21 +49,24 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# The drawn OTA is built and measured first, because the single-ended configuration simulates its
-# extraction. The three configurations run side by side, the OTA's on one core and each filter's on four.
-# With every configuration on all cores the 6 ms sines waited for a core and passed ngspice's 30-minute
-# limit. The reports are printed one after another.
+# The drawn OTAs are built first, because the filter configurations simulate their extractions. The four
+# configurations run side by side, each OTA's on one core and each filter's on three, and their reports
+# are printed one after another. With every configuration on all cores the 6 ms sines waited for a core
+# and passed ngspice's 30-minute limit.
 test: top $(PACKAGES)
 	$(MAKE) rules
 	$(PYTHON) -m pytest -q tests
 	mkdir -p build
 	signoff run -j 1 signoff/ota.toml > build/ota-signoff.log 2>&1 & ota_job=$$!; \
-	  signoff run -j 4 $(FD_CONFIG) > build/echolp_fd-signoff.log 2>&1 & fd_job=$$!; \
-	  signoff run -j 4 $(CONFIG); filter=$$?; wait $$fd_job; fd=$$?; wait $$ota_job; ota=$$?; \
+	  signoff run -j 1 signoff/ota_fd.toml > build/ota_fd-signoff.log 2>&1 & ota_fd_job=$$!; \
+	  signoff run -j 3 $(FD_CONFIG) > build/echolp_fd-signoff.log 2>&1 & fd_job=$$!; \
+	  signoff run -j 3 $(CONFIG); filter=$$?; wait $$fd_job; fd=$$?; wait $$ota_fd_job; ota_fd=$$?; \
+	  wait $$ota_job; ota=$$?; \
 	  echo "signoff run $(FD_CONFIG):"; cat build/echolp_fd-signoff.log; \
 	  echo "signoff run signoff/ota.toml:"; cat build/ota-signoff.log; \
+	  echo "signoff run signoff/ota_fd.toml:"; cat build/ota_fd-signoff.log; \
 	  echo "signoff/pending:"; cat signoff/pending; \
-	  test $$ota -eq 0 && test $$filter -eq 0 && test $$fd -eq 0
+	  test $$ota -eq 0 && test $$ota_fd -eq 0 && test $$filter -eq 0 && test $$fd -eq 0
 
 # BLOCK BENCHES
 BLOCKS := ota_block clkgen_block tgate_block bias_block
@@ -128,6 +132,45 @@ counter-options-step: top layout $(PACKAGES)
 	  wait $$! || status=1; \
 	done; exit $$status
 
+# SIMULATOR OPTIONS
+# Outside CI: every filter bench of a product (PRODUCT=echolp or echolp_fd) at the four corners, and the
+# mismatch benches in two samples at ss_cold, under each option set in place of the configuration's. The
+# copies differ from the configuration in the options line and read a copy of the drawn cells' layouts and
+# extractions, so that make layout can run meanwhile. doc/ci_time.md records the comparison.
+PRODUCT ?= echolp
+OPTION_SETS ?= reference trap chgtol together reltol
+OPTIONS_reference := method=gear reltol=1e-4 chgtol=1e-16 gmin=1e-15
+OPTIONS_together := method=trap reltol=1e-3 gmin=1e-15
+FILTER_BENCHES_echolp := step sine offset idd ota settle model
+FILTER_BENCHES_echolp_fd := step sine offset idd ota settle release
+OPTIONS_DIR := build/options
+OPTIONS_JOBS ?= 5
+
+options: top layout $(PACKAGES)
+	mkdir -p $(OPTIONS_DIR)/layout-$(PRODUCT) && cp build/layout/*.mag build/layout/*_merged.spice $(OPTIONS_DIR)/layout-$(PRODUCT)/
+	status=0; for opt in $(OPTION_SETS); do \
+	  case $$opt in reference) o="$(OPTIONS_reference)";; trap) o="$(OPTIONS_trap)";; \
+	    reltol) o="$(OPTIONS_reltol)";; chgtol) o="$(OPTIONS_chgtol)";; together) o="$(OPTIONS_together)";; \
+	    *) exit 1;; esac; \
+	  config=$(OPTIONS_DIR)/$(PRODUCT)-$$opt.toml; \
+	  sed -e 's/^options = ".*"$$/options = "'"$$o"'"/' -e 's|"build/layout/|"$(OPTIONS_DIR)/layout-$(PRODUCT)/|' \
+	    signoff/$(PRODUCT).toml > $$config; \
+	  grep -q "^options = \"$$o\"$$" $$config || exit 1; \
+	  signoff sim $$config offset ota settle --corner ss_cold --samples 2 \
+	    --out $(OPTIONS_DIR)/$(PRODUCT)-$$opt-mc -j 2 > $(OPTIONS_DIR)/$(PRODUCT)-$$opt-mc.log 2>&1 & mc=$$!; \
+	  signoff sim $$config $(FILTER_BENCHES_$(PRODUCT)) --corner tt,ss_cold,ss_hot,ff_hot --samples 0 \
+	    --out $(OPTIONS_DIR)/$(PRODUCT)-$$opt -j $(OPTIONS_JOBS) > $(OPTIONS_DIR)/$(PRODUCT)-$$opt.log 2>&1 || status=1; \
+	  wait $$mc || status=1; \
+	done; exit $$status
+
+# The step with a behavioural input source at fs, 1.08 V, 0 C under each option set, after make options.
+options-behavioural: top layout $(PACKAGES)
+	status=0; for opt in $(OPTION_SETS); do \
+	  test -s $(OPTIONS_DIR)/echolp-$$opt.toml || exit 1; \
+	  signoff sim benches/options/behavioural.toml -D set=$$opt behavioural_step --corner fs_cold \
+	    --out $(OPTIONS_DIR)/behavioural-$$opt -j 1 || status=1; \
+	done; exit $$status
+
 # RESET COUNTER IN MISMATCH
 # Outside CI: clkgen_block in 30 mismatch samples at ss_cold with the configuration's options.
 counter-mc: top $(PACKAGES)
@@ -145,6 +188,7 @@ plots: top layout $(PACKAGES)
 	$(SIM) step sine model --corner tt --samples 0 --out build/plots -j 3
 	$(PYTHON) -m model.plots build/plots doc
 	$(RULES_PYTHON) layout/render.py build/layout/ota.gds doc/ota_layout.png
+	$(RULES_PYTHON) layout/render.py build/layout/ota_fd.gds doc/ota_fd_layout.png --cell ota_fd
 
 # INPUT COMMON MODE OF ECHOLP_FD
 # Outside CI: the differential step with the input common mode 0.3 V below and above vag, with x1's common mode.
@@ -156,18 +200,23 @@ clean:
 
 # LAYOUT
 # Magic reads the script from the project's root. Its outputs are removed first, so a script that stops
-# early fails here rather than leaving the previous layout behind.
+# early fails here rather than leaving the previous layout behind. The extraction's devices take their
+# schematic names, which the benches' probes use.
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout
 
+DRAWN := ota ota_fd
+
 layout:
-	rm -f build/layout/ota.mag build/layout/ota.gds
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ota.tcl < /dev/null
-	test -s build/layout/ota.mag && test -s build/layout/ota.gds
-	rm -f build/layout/ota_merged.spice
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/extract.tcl < /dev/null
-	test -s build/layout/ota_merged.spice
+	for cell in $(DRAWN); do \
+	  rm -f build/layout/$$cell.mag build/layout/$$cell.gds build/layout/$${cell}_magic.spice build/layout/$${cell}_merged.spice; \
+	  magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$$cell.tcl < /dev/null || exit 1; \
+	  test -s build/layout/$$cell.mag && test -s build/layout/$$cell.gds || exit 1; \
+	  (cd build/layout && CELL=$$cell magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/extract.tcl < /dev/null) || exit 1; \
+	  $(PYTHON) layout/name_devices.py cells/$$cell.spice build/layout/$${cell}_magic.spice \
+	    build/layout/$${cell}_merged.spice || exit 1; \
+	done
 
 # LAYOUT RULES
 RULES_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
@@ -175,4 +224,4 @@ RULES_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 .PHONY: rules
 
 rules: layout
-	$(RULES_PYTHON) layout/rules.py build/layout/ota.gds --cell ota
+	for cell in $(DRAWN); do $(RULES_PYTHON) layout/rules.py build/layout/$$cell.gds --cell $$cell || exit 1; done

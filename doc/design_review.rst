@@ -156,7 +156,7 @@ The fully differential version was reviewed against the specification before its
      - Operating points. The control node has no DC path, so the OTA gain run and the loop probes either stop or leave it where gmin puts it, with the outputs at a rail.
      - medium
      - The ota bench holds each output common mode with a servo of its own on the control node (gain 5, limited to 0.5 V about crep, through 1 Gohm and a 1e12 H inductor, open above 0.01 Hz) beside the differential servos, and prints the output common mode and the sink current in every configuration, and the number of its analyses whose operating point came from ngspice's transient fallback, in which the servos never act.
-     - Own rows ota_cm_out (within 5 mV of vag) and ota_sink_low and ota_sink_high on the ota bench at every corner and in the mismatch samples, and ota_op_direct and ota_op_direct_mc (no transient fallback at the four corners and in the 30 samples at ss_cold); tests/test_loop_fd_post.py. Ten of 30 samples at tt, which no row runs, fall back (doc/failures.md).
+     - Own rows ota_cm_out (within 5 mV of vag) and ota_sink_low and ota_sink_high on the ota bench at every corner and in the mismatch samples, and ota_op_direct and ota_op_direct_mc (no transient fallback at the four corners and in the 30 samples at ss_cold); tests/test_loop_post_differential.py. Ten of 30 samples at tt, which no row runs, fall back (doc/failures.md).
    * - F4
      - Input common mode. With the output common mode held at vag, input common-mode charge moves x1 by half the input error, and OTA1's tail leaves saturation above about vag + 0.12 V of input common mode at ss_cold.
      - medium

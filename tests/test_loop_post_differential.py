@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import loop_fd_post  # noqa: E402
+import loop_post  # noqa: E402
 from test_loop_post import FREQUENCY, expected_margin, network  # noqa: E402
 
 OP_ROW = {"v(v1p)": 0.601, "v(v1n)": 0.603, "v(voutp)": 0.598, "v(voutn)": 0.600, "v(vag)": 0.6,
@@ -57,9 +57,9 @@ def fill(folder, dm=None, cm=None, op=None, log=DIRECT_LOG * 4):
     dm, cm, op = dm or {}, cm or {}, op or {}
     margins = {}
     Path(folder, "run.log").write_text(log)
-    for config in loop_fd_post.CONFIGS:
+    for config in loop_post.CONFIGS:
         write_op(folder, config, op.get(config, OP_ROW))
-        for stage in loop_fd_post.STAGES:
+        for stage in loop_post.STAGES:
             settings = {"a0": 5000.0, **dm.get((config, stage), {})}
             runs, expected = network(**settings)
             write_runs(folder, config, stage, "dm", differential_runs(runs, settings["a0"]))
@@ -75,7 +75,7 @@ def fill(folder, dm=None, cm=None, op=None, log=DIRECT_LOG * 4):
 
 def test_known_loops(tmp_path):
     margins = fill(tmp_path)
-    results = loop_fd_post.figures(tmp_path)
+    results = loop_post.differential_figures(tmp_path)
     assert results["pm_p1_1_deg"] == pytest.approx(margins["dm", "p1", 1], abs=0.5)
     assert results["cm_pm_p1_1_deg"] == pytest.approx(margins["cm", "p1", 1], abs=0.5)
     assert abs(results["pm_p1_1_deg"] - results["cm_pm_p1_1_deg"]) > 2
@@ -89,7 +89,7 @@ def test_known_loops(tmp_path):
                                         (FALLBACK_LOG * 3 + DIRECT_LOG, 3)])
 def test_transient_operating_points_are_counted(tmp_path, log, count):
     fill(tmp_path, log=log)
-    assert loop_fd_post.figures(tmp_path)["op_transient"] == count
+    assert loop_post.differential_figures(tmp_path)["op_transient"] == count
 
 
 @pytest.mark.parametrize("log", [None, "", "Error: no such device\n"])
@@ -100,17 +100,17 @@ def test_missing_or_unfinished_log_fails(tmp_path, log):
         path.unlink()
     else:
         path.write_text(log)
-    assert loop_fd_post.main(["loop_fd_post", str(tmp_path)]) != 0
+    assert loop_post.main(["loop_post", "--differential", str(tmp_path)]) != 0
 
 
 def test_gain_of_half_the_difference_is_6_db_lower(tmp_path):
-    fill(tmp_path, dm={(config, stage): {"a0": 2500.0} for config in loop_fd_post.CONFIGS for stage in (1, 2)})
-    assert loop_fd_post.figures(tmp_path)["gain_db"] == pytest.approx(20 * np.log10(2500), abs=0.01)
+    fill(tmp_path, dm={(config, stage): {"a0": 2500.0} for config in loop_post.CONFIGS for stage in (1, 2)})
+    assert loop_post.differential_figures(tmp_path)["gain_db"] == pytest.approx(20 * np.log10(2500), abs=0.01)
 
 
 def test_common_mode_margin_does_not_leak_into_the_differential_one(tmp_path):
     margins = fill(tmp_path, cm={("p2", 2): {"load": 0.3e-12, "gm": 40e-6}})
-    results = loop_fd_post.figures(tmp_path)
+    results = loop_post.differential_figures(tmp_path)
     assert results["cm_pm_deg"] == pytest.approx(margins["cm", "p2", 2], abs=0.5)
     assert results["pm_deg"] == pytest.approx(min(value for key, value in margins.items() if key[0] == "dm"), abs=0.5)
     assert results["cm_pm_deg"] < results["pm_deg"] - 5
@@ -120,16 +120,16 @@ def test_common_mode_margin_does_not_leak_into_the_differential_one(tmp_path):
 def test_worst_common_mode_margin_either_order(tmp_path, worse):
     other = ("rstp2", 2) if worse == ("p1", 1) else ("p1", 1)
     margins = fill(tmp_path, cm={worse: {"load": 0.3e-12, "gm": 40e-6}, other: {"load": 0.5e-12, "gm": 40e-6}})
-    assert loop_fd_post.figures(tmp_path)["cm_pm_deg"] == pytest.approx(margins["cm", *worse], abs=0.5)
+    assert loop_post.differential_figures(tmp_path)["cm_pm_deg"] == pytest.approx(margins["cm", *worse], abs=0.5)
 
 
 @pytest.mark.parametrize("first, second", [(-7.0, 3.0), (3.0, -7.0), (7.0, -3.0)])
 def test_worst_output_common_mode_either_order(tmp_path, first, second):
-    rows = {config: dict(OP_ROW) for config in loop_fd_post.CONFIGS}
+    rows = {config: dict(OP_ROW) for config in loop_post.CONFIGS}
     rows["p1"].update({"v(v1p)": 0.6 + first / 1e3, "v(v1n)": 0.6 + first / 1e3})
     rows["rstp2"].update({"v(voutp)": 0.6 + second / 1e3, "v(voutn)": 0.6 + second / 1e3})
     fill(tmp_path, op=rows)
-    assert loop_fd_post.figures(tmp_path)["cm_out_mv"] == pytest.approx(first if abs(first) > abs(second) else second,
+    assert loop_post.differential_figures(tmp_path)["cm_out_mv"] == pytest.approx(first if abs(first) > abs(second) else second,
                                                                        abs=1e-6)
 
 
@@ -137,20 +137,20 @@ def test_worst_output_common_mode_either_order(tmp_path, first, second):
 
 def test_positive_common_mode_feedback_fails(tmp_path):
     fill(tmp_path, cm={("p1", 2): {"positive": True}})
-    with pytest.raises(loop_fd_post.BadInput):
-        loop_fd_post.figures(tmp_path)
+    with pytest.raises(loop_post.BadInput):
+        loop_post.differential_figures(tmp_path)
 
 
 def test_missing_operating_point_fails(tmp_path):
     fill(tmp_path)
     Path(tmp_path, "ota_rstp1_op.dat").unlink()
-    assert loop_fd_post.main(["loop_fd_post", str(tmp_path)]) != 0
+    assert loop_post.main(["loop_post", "--differential", str(tmp_path)]) != 0
 
 
 def test_operating_point_without_sink_fails(tmp_path):
     row = {name: value for name, value in OP_ROW.items() if name != "sink2_na"}
     fill(tmp_path, op={"p2": row})
-    assert loop_fd_post.main(["loop_fd_post", str(tmp_path)]) != 0
+    assert loop_post.main(["loop_post", "--differential", str(tmp_path)]) != 0
 
 
 def test_garbled_run_fails(tmp_path):
@@ -159,11 +159,11 @@ def test_garbled_run_fails(tmp_path):
     lines = path.read_text().splitlines()
     lines[30] = lines[30].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
-    assert loop_fd_post.main(["loop_fd_post", str(tmp_path)]) != 0
+    assert loop_post.main(["loop_post", "--differential", str(tmp_path)]) != 0
 
 
 def test_missing_side_fails(tmp_path):
     fill(tmp_path)
     path = Path(tmp_path, "ota_p1_2_dm_v.dat")
     path.write_text(path.read_text().replace("v(o2n)", "v(q2n)"))
-    assert loop_fd_post.main(["loop_fd_post", str(tmp_path)]) != 0
+    assert loop_post.main(["loop_post", "--differential", str(tmp_path)]) != 0

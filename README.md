@@ -158,9 +158,9 @@ The project needs ngspice, Magic and netgen, the IHP SG13G2 PDK under PDK_ROOT, 
 |---|---|
 | `make step` | runs the step response of echolp at tt and prints f0, Q and DC gain |
 | `make step-fd` | the same for echolp_fd, on its differential output |
-| `make test` | runs what CI runs: the OTA layout and its rule script, pytest, the three sign-off configurations, then prints signoff/pending |
-| `make layout` | draws the OTA core in Magic (build/layout/ota.mag and ota.gds) |
-| `make rules` | measures LU.b and the wide-metal spacing on the drawn OTA |
+| `make test` | runs what CI runs: both OTA layouts and the rule script, pytest, the four sign-off configurations, then prints signoff/pending |
+| `make layout` | draws both OTA cores in Magic (build/layout/ota and ota_fd, .mag and .gds) and writes their extractions with merged fingers |
+| `make rules` | measures LU.b and the wide-metal spacing on both drawn OTAs |
 | `make budget` | runs ota_block and settle at every corner and writes the error budget, doc/budget.md |
 | `make top` | types out cells/echolp.spice and cells/echolp_fd.spice from the unit counts of the budget |
 | `make blocks` | runs the block benches at the four sign-off corners |
@@ -171,10 +171,12 @@ The project needs ngspice, Magic and netgen, the IHP SG13G2 PDK under PDK_ROOT, 
 | `make counter-options` | runs clkgen_block at the four corners under each of method=trap, reltol=1e-3 and the default chgtol, in copies of the configurations under build/tolerance |
 | `make counter-options-step` | then runs one step of each product at tt and ss_cold under each of those options |
 | `make yield` | runs the model's blocks on 30 mismatch samples a corner and writes the yield estimate, doc/yield.md |
-| `make plots` | runs step, sine and the model at tt and draws the datasheet's plots and the OTA layout into doc/ |
+| `make plots` | runs step, sine and the model at tt and draws the datasheet's plots and both OTA layouts into doc/ |
+| `make options` | runs every filter bench of one product (PRODUCT=echolp or echolp_fd) at the four corners and in two mismatch samples at ss_cold under each simulator option set, in copies of the configuration under build/options |
+| `make options-behavioural` | then runs the step with a behavioural input source at fs, 1.08 V, 0 C under each set |
 | `make input-cm` | runs the differential step of echolp_fd with its input common mode 0.3 V below and above vag, and prints x1's common mode with f0, Q and the gain |
 
-A corner other than tt is chosen with `make step CORNER=ss_cold`. The last ten targets are outside CI, and their results are recorded in doc/.
+A corner other than tt is chosen with `make step CORNER=ss_cold`. The last twelve targets are outside CI, and their results are recorded in doc/.
 
 ## Layout of the repository
 
@@ -182,7 +184,7 @@ A corner other than tt is chosen with `make step CORNER=ss_cold`. The last ten t
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block (ota, ota_fd, cmfb, bias, clkgen, tgate), and the two generated top netlists with their generator |
 | benches/ | ngspice decks of echolp, those of echolp_fd under fd/, the block benches under blocks/, and the measurement scripts |
-| layout/ | the Magic Tcl script of the OTA core and the rule script |
+| layout/ | the Magic Tcl scripts of the two OTA cores with the row and drawing code they share, the extraction and device-naming steps, the rule script and the layout plotter |
 | model/ | the error budget, the filter model with its command bench, the yield estimate and the plot script |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the crossing corners, the two configurations that add them to the products' and the script that records them |

@@ -72,6 +72,12 @@ On the first extracted OTA the follower phase margin of the block bench at tt fe
 - Metal2 spines of nets with a single track were below the minimum area (M2.d). Every spine now extends one wire width past its end tracks.
 - The planted cascode-diode fault first sized xmncn at 4/1 um and 1/2 um. The OTA then collapsed (-151 dB and -35 dB), the unity crossing went missing and the run was void, which is no catch. At 0.5/4 um every measure is valid and the gain row fails (41.5 to 47.2 dB).
 
+## Layout checks of the drawn ota_fd
+
+- The seven 0.3 um sink fingers of each side were first drawn as one segment sharing diffusion. The gate strip across the inner contacts came 0.135 um from their Metal1 (M1.b, 39 markers). Every sink finger is now a segment of its own, as the single 0.3 um diodes already were.
+- The tail reference row held the pMOS cascode bias and the replica's tail units as well and came out 152 um wide against 117 um for the others. Those four fingers moved beside the input pair.
+- The block bench of ota_fd probes its devices by name (sink current and saturation margins), and signoff's own extraction renumbers them, so every ota_block run stopped with "no such device". Every net of both OTAs is now labelled in the layout, layout/name_devices.py gives each merged device its schematic name where the match of type, gate, bulk and the drain-source pair is unique, and signoff/ota_fd.toml signs off on that netlist, which is also the one that echolp_fd simulates. signoff/ota.toml still checks its cell on signoff's own extraction.
+
 ## Filter benches slowed by the extracted OTA
 
 With the drawn OTA in every filter bench, signoff's extraction gives one device for every finger (about 150 MOS an OTA against 21 in the schematic). A settle run took more than three CPU minutes against about 80 s on the schematic, and a clean-clone run of CI had not finished the filter's configuration after 41 minutes, with the ten offset samples still running. Fix: make layout also writes Magic's extraction with parallel fingers merged into devices with m (layout/extract.tcl), and the filter's configuration simulates that netlist. The kit's model scales the mismatch of a device with m, so the spread of the fingers is kept. settle at ss_hot reads 11.42 us on it against 11.41 us on the extraction by finger, and the run took 96 s. signoff/ota.toml still checks the cell on signoff's own extraction.
