@@ -50,17 +50,18 @@ pending:
 	@cat signoff/pending
 
 # The drawn OTAs are built first, because the filter configurations simulate their extractions. The four
-# configurations run side by side, each OTA's on one core and each filter's on three, and their reports
-# are printed one after another. With every configuration on all cores the 6 ms sines waited for a core
-# and passed ngspice's 30-minute limit.
+# configurations run side by side and their reports are printed one after another. echolp_fd keeps the
+# tight simulator options and is the longest, so it takes six cores, echolp two and each OTA one; the OTAs'
+# cores come free early. With every configuration on all cores the 6 ms sines waited for a core and passed
+# ngspice's 30-minute limit.
 test: top $(PACKAGES)
 	$(MAKE) rules
 	$(PYTHON) -m pytest -q tests
 	mkdir -p build
 	signoff run -j 1 signoff/ota.toml > build/ota-signoff.log 2>&1 & ota_job=$$!; \
 	  signoff run -j 1 signoff/ota_fd.toml > build/ota_fd-signoff.log 2>&1 & ota_fd_job=$$!; \
-	  signoff run -j 3 $(FD_CONFIG) > build/echolp_fd-signoff.log 2>&1 & fd_job=$$!; \
-	  signoff run -j 3 $(CONFIG); filter=$$?; wait $$fd_job; fd=$$?; wait $$ota_fd_job; ota_fd=$$?; \
+	  signoff run -j 6 $(FD_CONFIG) > build/echolp_fd-signoff.log 2>&1 & fd_job=$$!; \
+	  signoff run -j 2 $(CONFIG); filter=$$?; wait $$fd_job; fd=$$?; wait $$ota_fd_job; ota_fd=$$?; \
 	  wait $$ota_job; ota=$$?; \
 	  echo "signoff run $(FD_CONFIG):"; cat build/echolp_fd-signoff.log; \
 	  echo "signoff run signoff/ota.toml:"; cat build/ota-signoff.log; \
@@ -105,15 +106,17 @@ release-mc-fd: top $(PACKAGES)
 # ss_cold (counter-options-step, after it), with each of the options that once broke the counter, one at a
 # time in place of the configuration's. The copies of the configurations differ from them only in the
 # options line and live in build/tolerance.
-COUNTER_OPTIONS := trap reltol chgtol
+COUNTER_OPTIONS ?= trap reltol chgtol trap_chgtol
 OPTIONS_trap := method=trap reltol=1e-4 chgtol=1e-16 gmin=1e-15
 OPTIONS_reltol := method=gear reltol=1e-3 chgtol=1e-16 gmin=1e-15
 OPTIONS_chgtol := method=gear reltol=1e-4 gmin=1e-15
+OPTIONS_trap_chgtol := method=trap reltol=1e-4 gmin=1e-15
 
 counter-options: top $(PACKAGES)
 	mkdir -p build/tolerance
 	status=0; for opt in $(COUNTER_OPTIONS); do \
-	  case $$opt in trap) o="$(OPTIONS_trap)";; reltol) o="$(OPTIONS_reltol)";; chgtol) o="$(OPTIONS_chgtol)";; esac; \
+	  case $$opt in trap) o="$(OPTIONS_trap)";; reltol) o="$(OPTIONS_reltol)";; chgtol) o="$(OPTIONS_chgtol)";; \
+	    trap_chgtol) o="$(OPTIONS_trap_chgtol)";; *) exit 1;; esac; \
 	  for cfg in echolp echolp_fd; do \
 	    sed 's/^options = ".*"$$/options = "'"$$o"'"/' signoff/$$cfg.toml > build/tolerance/$$cfg-$$opt.toml; \
 	    grep -q "^options = \"$$o\"$$" build/tolerance/$$cfg-$$opt.toml || exit 1; \
@@ -151,7 +154,7 @@ options: top layout $(PACKAGES)
 	status=0; for opt in $(OPTION_SETS); do \
 	  case $$opt in reference) o="$(OPTIONS_reference)";; trap) o="$(OPTIONS_trap)";; \
 	    reltol) o="$(OPTIONS_reltol)";; chgtol) o="$(OPTIONS_chgtol)";; together) o="$(OPTIONS_together)";; \
-	    *) exit 1;; esac; \
+	    trap_chgtol) o="$(OPTIONS_trap_chgtol)";; *) exit 1;; esac; \
 	  config=$(OPTIONS_DIR)/$(PRODUCT)-$$opt.toml; \
 	  sed -e 's/^options = ".*"$$/options = "'"$$o"'"/' -e 's|"build/layout/|"$(OPTIONS_DIR)/layout-$(PRODUCT)/|' \
 	    signoff/$(PRODUCT).toml > $$config; \

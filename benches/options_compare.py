@@ -3,6 +3,7 @@
 
 import csv
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -10,6 +11,7 @@ from pathlib import Path
 from run_times import TimeError, bench_times
 
 SHARE_OF_WIDTH = 0.1
+DATA_ROWS = re.compile(r"^No\. of Data Rows : (\d+)\s*$", re.MULTILINE)
 
 
 class CompareError(Exception):
@@ -64,18 +66,21 @@ def read_limits(config):
 # JUDGING
 
 def tolerance(bounds, reference):
-    """A tenth of the limit's width, or of the reference's margin where only one bound is given."""
+    """A tenth of the limit's width, or of the reference's distance from its bound where only one is given
+    (a stretch row that the reference misses included). An exact count has none: it must not change."""
     low, high = bounds
+    if low is not None and low == high:
+        return 0.0
     if low is not None and high is not None:
         width = high - low
     elif low is not None:
-        width = reference - low
+        width = abs(reference - low)
     elif high is not None:
-        width = high - reference
+        width = abs(high - reference)
     else:
         raise CompareError("a row without limits")
     if width <= 0:
-        raise CompareError(f"reference {reference:g} is outside its limits {low}, {high}")
+        raise CompareError(f"reference {reference:g} leaves no width to its limits {low}, {high}")
     return SHARE_OF_WIDTH * width
 
 
@@ -90,7 +95,9 @@ def compare(reference, candidate, limits):
         if key not in candidate:
             missing.append(f"{row} at {where}")
             continue
-        share = abs(candidate[key] - value) / tolerance(limits[row], value)
+        allowed = tolerance(limits[row], value)
+        change = abs(candidate[key] - value)
+        share = change / allowed if allowed else (math.inf if change else 0.0)
         if row not in worst or share > worst[row][0]:
             worst[row] = (share, where)
     return worst, missing
@@ -103,6 +110,23 @@ def cpu_minutes(folder):
     except TimeError as error:
         raise CompareError(str(error)) from None
     return sum(cpu if cpu is not None else wall for runs in times.values() for _, cpu, wall in runs) / 60
+
+
+def time_points(folder):
+    """Accepted time points over every deck run of a signoff output folder, which unlike the analysis time
+    does not depend on the machine's load, and the runs that printed none (stopped). Command benches print
+    none and are left out."""
+    logs = sorted(Path(folder, "spec").glob("*/*/run.log"))
+    if not logs:
+        raise CompareError(f"{folder}: no run.log under spec/BENCH/RUN")
+    total, stopped = 0, []
+    for log in logs:
+        rows = DATA_ROWS.findall(log.read_text(errors="replace"))
+        if rows:
+            total += sum(int(row) for row in rows)
+        else:
+            stopped.append(f"{log.parent.parent.name} at {log.parent.name}")
+    return total, stopped
 
 
 # TABLE
@@ -119,6 +143,11 @@ def table(config, folder, product, sets):
     reference = values[sets[0]]
     results = {name: compare(reference, values[name], limits) for name in sets[1:]}
     minutes = {name: sum(cpu_minutes(part) for part in parts) for name, parts in runs.items()}
+    points, stopped = {}, {}
+    for name, parts in runs.items():
+        counts = [time_points(part) for part in parts]
+        points[name] = sum(total for total, _ in counts)
+        stopped[name] = [run for _, runs_stopped in counts for run in runs_stopped]
 
     rows = sorted({row for row, _, _ in reference})
     lines = ["| Row | " + " | ".join(sets[1:]) + " |", "|---|" + "---|" * (len(sets) - 1)]
@@ -128,12 +157,17 @@ def table(config, folder, product, sets):
             worst, _ = results[name]
             if row in worst:
                 share, where = worst[row]
-                cells.append(f"{share:.2f} ({where})" if share > 1 else f"{share:.2f}")
+                if math.isinf(share):
+                    cells.append(f"changed ({where})")
+                else:
+                    cells.append(f"{share:.2f} ({where})" if share > 1 else f"{share:.2f}")
             else:
                 cells.append("not measured")
         lines.append(f"| {row} | " + " | ".join(cells) + " |")
     lines.append("| CPU (min) | " + " | ".join(f"{minutes[name]:.0f} of {minutes[sets[0]]:.0f}"
                                                for name in sets[1:]) + " |")
+    lines.append("| Time points | " + " | ".join(f"{points[name] / points[sets[0]]:.2f} of the reference"
+                                                for name in sets[1:]) + " |")
     verdicts = []
     for name in sets[1:]:
         worst, missing = results[name]
@@ -146,6 +180,7 @@ def table(config, folder, product, sets):
             verdicts.append("within")
     lines.append("| Verdict | " + " | ".join(verdicts) + " |")
     notes = [f"- {name}: not measured at " + "; ".join(results[name][1]) for name in sets[1:] if results[name][1]]
+    notes += [f"- {name}: stopped without data in " + "; ".join(stopped[name]) for name in sets if stopped[name]]
     return "\n".join(lines + ([""] + notes if notes else []))
 
 

@@ -163,3 +163,7 @@ In the clean-clone run on commit f37ab49 the ota bench of echolp_fd found no ope
 Not mended yet: in a run of the same bench with 30 mismatch samples at tt, which no row asks for, 10 samples still fell back on the transient operating point, with each of the servo and option changes tried (gmin=1e-12, more gmin and source steps, a linear servo).
 
 A repeat on the counter of clkgen that ships (`signoff sim signoff/echolp_fd.toml ota --corner tt --samples 30`, schematic) gave the same 10 samples: in each, all four of the operating point's methods failed (direct, dynamic and true gmin stepping, source stepping) in one held configuration, p1 in samples 2, 3, 6, 10 and 18 and p2 in samples 15, 16, 20, 21 and 27, never in the reset, and that configuration's nine analyses (its operating point and eight ac runs) took the transient fallback. Seven of the ten then read the output common mode between -143 and -307 mV; samples 2, 18 and 20 read -1.2, -3.5 and -1.0 mV. The other 20 samples converged by dynamic gmin stepping. The fallback is therefore a wrong measurement, not a slow one. The ota bench now counts the analyses whose operating point came from the transient fallback (op_transient, from the run's log), and the own rows ota_op_direct and ota_op_direct_mc hold it at 0 at the four corners and in the 30 samples at ss_cold, so a sample measured that way fails where the bench runs in CI instead of passing with a servo that never acted. tt mismatch is not run in CI, and its 10 samples stay unmended.
+
+## Time step stops at iref under looser simulator options
+
+With the counter mended, every filter bench of both products was run under the default chgtol, method=trap, reltol=1e-3 and combinations of them (make options, doc/ci_time.md). echolp ran through under each of them except reltol=1e-3, where its step at tt and one settle mismatch sample stopped. echolp_fd stopped in many runs under every looser set (13 of 40 under method=trap with the default chgtol, among them step, sine, settle, idd, offset and release runs at several corners), each with "timestep too small" at iref, mostly just after a phase edge. A hand run of the stopped offset sample (ss_cold, sample 1, default chgtol, stop at 107.0 us) stopped at the same time with itl4=100 and earlier (76.5 us) with chgtol=1e-15, and ran past that time once the benches' 20 um MIM unit at iref, whose 55 mOhm series resistor puts a node with a time constant of some 30 fs behind iref, was a plain 0.6 pF capacitor. A second pass with the plain capacitor still stopped echolp_fd runs at iref, under the default chgtol (step at ss_cold, sine at ss_hot, an offset and both settle samples at ss_cold) and under method=trap with it (sines and steps at ss_cold and ss_hot, both offset samples), only at other times. The MIM unit therefore stays, echolp takes method=trap with the default chgtol, under which all of its runs finished, and echolp_fd keeps gear with chgtol=1e-16. The cause at iref is not found.
