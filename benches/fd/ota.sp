@@ -67,6 +67,12 @@ bcm2 cmu2 0 v = v(crep2) + 0.5*tanh(5*((v(voutp) + v(voutn))/2 - v(vag))/0.5)
 rcm2 cmu2 cmr2 1e9
 lcm2 cmr2 cmc2 1e12
 
+* OPERATING POINT ITERATIONS
+* With the extracted ota_fd, the p1 operating point of mismatch sample 18 at ss_cold failed gmin and
+* source stepping within the default 100 iterations and fell back on a transient one; with 1000 it
+* converges by gmin stepping.
+.option itl1=1000
+
 * STARTING GUESS
 * The control nodes start between their replicas at the fast and the slow corner.
 .nodeset v(cmc1)=0.3 v(cmc2)=0.3

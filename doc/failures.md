@@ -164,6 +164,8 @@ Not mended yet: in a run of the same bench with 30 mismatch samples at tt, which
 
 A repeat on the counter of clkgen that ships (`signoff sim signoff/echolp_fd.toml ota --corner tt --samples 30`, schematic) gave the same 10 samples: in each, all four of the operating point's methods failed (direct, dynamic and true gmin stepping, source stepping) in one held configuration, p1 in samples 2, 3, 6, 10 and 18 and p2 in samples 15, 16, 20, 21 and 27, never in the reset, and that configuration's nine analyses (its operating point and eight ac runs) took the transient fallback. Seven of the ten then read the output common mode between -143 and -307 mV; samples 2, 18 and 20 read -1.2, -3.5 and -1.0 mV. The other 20 samples converged by dynamic gmin stepping. The fallback is therefore a wrong measurement, not a slow one. The ota bench now counts the analyses whose operating point came from the transient fallback (op_transient, from the run's log), and the own rows ota_op_direct and ota_op_direct_mc hold it at 0 at the four corners and in the 30 samples at ss_cold, so a sample measured that way fails where the bench runs in CI instead of passing with a servo that never acted. tt mismatch is not run in CI, and its 10 samples stay unmended.
 
+In the first clean-clone run with the extracted ota_fd (commit da20221), sample 18 at ss_cold fell back on the transient operating point in the p1 configuration, and ota_op_direct_mc failed with 5 analyses so measured (output common mode -45 mV, a sink at 1525 nA). The extracted netlist draws the mismatch in another order than the schematic, so its samples are others. A hand run of that configuration converged by dynamic gmin stepping with itl1=1000 in place of the default 100 DC iterations (output common mode 2.6 mV), and failed as before with more gmin and source steps alone. The ota bench of echolp_fd now sets itl1=1000.
+
 ## Time step stops at iref under looser simulator options
 
-With the counter mended, every filter bench of both products was run under the default chgtol, method=trap, reltol=1e-3 and combinations of them (make options, doc/ci_time.md). echolp ran through under each of them except reltol=1e-3, where its step at tt and one settle mismatch sample stopped. echolp_fd stopped in many runs under every looser set (13 of 40 under method=trap with the default chgtol, among them step, sine, settle, idd, offset and release runs at several corners), each with "timestep too small" at iref, mostly just after a phase edge. A hand run of the stopped offset sample (ss_cold, sample 1, default chgtol, stop at 107.0 us) stopped at the same time with itl4=100 and earlier (76.5 us) with chgtol=1e-15, and ran past that time once the benches' 20 um MIM unit at iref, whose 55 mOhm series resistor puts a node with a time constant of some 30 fs behind iref, was a plain 0.6 pF capacitor. A second pass with the plain capacitor still stopped echolp_fd runs at iref, under the default chgtol (step at ss_cold, sine at ss_hot, an offset and both settle samples at ss_cold) and under method=trap with it (sines and steps at ss_cold and ss_hot, both offset samples), only at other times. The MIM unit therefore stays, echolp takes method=trap with the default chgtol, under which all of its runs finished, and echolp_fd keeps gear with chgtol=1e-16. The cause at iref is not found.
+With the counter mended, every filter bench of both products was run under the default chgtol, method=trap, reltol=1e-3 and combinations of them (make options, doc/ci_time.md). echolp ran through under each of them except reltol=1e-3, where its step at tt and one settle mismatch sample stopped. echolp_fd stopped in many runs under every looser set (13 of 40 under method=trap with the default chgtol, among them step, sine, settle, idd, offset and release runs at several corners), each with "timestep too small" at iref, mostly just after a phase edge. A hand run of the stopped offset sample (ss_cold, sample 1, default chgtol, stop at 107.0 us) stopped at the same time with itl4=100 and earlier (76.5 us) with chgtol=1e-15, and ran past that time once the benches' 20 um MIM unit at iref, whose 55 mOhm series resistor puts a node with a time constant of some 30 fs behind iref, was a plain 0.6 pF capacitor. A second pass with the plain capacitor still stopped echolp_fd runs at iref, under the default chgtol (step at ss_cold, sine at ss_hot, an offset and both settle samples at ss_cold) and under method=trap with it (sines and steps at ss_cold and ss_hot, both offset samples), only at other times. The MIM unit therefore stays. echolp, whose 32 study runs all finished under method=trap with the default chgtol, took those options for one clean-clone run (commit da20221), and there its settle sample 24 at ss_cold stopped the same way at 107.0 us, one of the 30 samples that the study did not run. Both products therefore keep gear with chgtol=1e-16, under which every run of the study and of CI finished. The cause at iref is not found.
