@@ -5,7 +5,7 @@ This repository holds two products on IHP SG13G2, both micropower switched-capac
 | Product | What it is | Sign-off |
 |---|---|---|
 | echolp | the single-ended filter, with its OTA core drawn and extracted | signoff/echolp.toml and signoff/ota.toml |
-| echolp_fd | the fully differential version: the same loop with every capacitor and switch doubled, two fully differential OTAs and switched-capacitor common-mode feedback. It rejects the supply and electrode common mode of a pacing pulse and doubles the swing at 1.08 V | signoff/echolp_fd.toml |
+| echolp_fd | the fully differential version: the same loop with every capacitor and switch doubled, two fully differential OTAs and switched-capacitor common-mode feedback. It rejects the supply and electrode common mode of a pacing pulse and doubles the swing at 1.08 V | signoff/echolp_fd.toml and signoff/ota_fd.toml |
 
 # echolp, single-ended
 
@@ -39,13 +39,13 @@ The non-inverting inputs of both OTAs sit at vag, and the plates of each switche
 
 ## Results
 
-Every figure below comes from a clean-clone run of .ci/run (`make test` with an empty HOME, commit 012e9c1, 55 minutes), in which signoff/echolp.toml and signoff/ota.toml ended SIGNOFF PASS. The filter's benches simulate the drawn OTA from its extraction, with parallel fingers merged (layout/extract.tcl), and the bias, clkgen and tgate cells from their schematics with estimated wire loads. signoff labels such rows "met on the schematic", because some cells are still schematic. The OTA's own configuration judges the extraction of the drawn cell alone. dr and model_f0 come from the model bench, whose parameters are block runs at the same corner on the same netlists. Corners are given in the order tt, ss_cold, ss_hot, ff_hot. doc/datasheet.md holds the full table and the plots.
+Every figure below comes from a clean-clone run of .ci/run (`make test` with an empty HOME, commit 81f3112, 60 minutes), in which signoff/echolp.toml and signoff/ota.toml ended SIGNOFF PASS. The filter's benches simulate the drawn OTA from its extraction, with parallel fingers merged (layout/extract.tcl) and the devices named as in the schematic (layout/name_devices.py), and the bias, clkgen and tgate cells from their schematics with estimated wire loads. signoff labels such rows "met on the schematic", because some cells are still schematic. The OTA's own configuration judges the extraction of the drawn cell alone. dr and model_f0 come from the model bench, whose parameters are block runs at the same corner on the same netlists. Corners are given in the order tt, ss_cold, ss_hot, ff_hot. doc/datasheet.md holds the full table and the plots.
 
 | Figure | Limit | Value | Corner | From |
 |---|---|---|---|---|
 | f0 from the step response | 1396.8 to 1483.2 Hz | 1440.1, 1440.1, 1440.0, 1439.9 Hz | all four | extracted OTA |
-| Q from the step response | 17.28 to 21.12 | 19.08, 19.05, 19.02, 19.04 | all four | extracted OTA |
-| DC gain from the step response | -0.25 to 0.25 dB | 0.0000, 0.0000, -0.0000, 0.0008 dB | all four | extracted OTA |
+| Q from the step response | 17.28 to 21.12 | 19.07, 19.06, 19.02, 19.04 | all four | extracted OTA |
+| DC gain from the step response | -0.25 to 0.25 dB | 0.0000, 0.0000, -0.0001, 0.0010 dB | all four | extracted OTA |
 | gain of a 200 Hz sine | -0.33 to 0.67 dB | 0.173 dB | tt | extracted OTA |
 | OTA DC gain, worse OTA | at least 64 dB | 75.2, 74.6, 73.2, 75.4 dB | all four | extracted OTA |
 | OTA phase margin, worst OTA and phase | at least 60 deg | 71.3, 73.3, 72.5, 68.7 deg | all four | extracted OTA |
@@ -54,7 +54,7 @@ Every figure below comes from a clean-clone run of .ci/run (`make test` with an 
 | OTA DC gain, 30 mismatch samples | at least 64 dB in each | 73.36 to 75.10 dB | ss_cold | extracted OTA |
 | settling, 30 mismatch samples | at most 15 us in each | 9.26 to 10.78 us | ss_cold | extracted OTA |
 | dynamic range | at least 56 dB | 62.37, 63.12, 61.92, 61.38 dB | all four | model |
-| model f0 against the transistor step | -1 to 1 % | 0.003, 0.002, 0.003, 0.016 % | all four | model and extracted OTA |
+| model f0 against the transistor step | -1 to 1 % | 0.003, 0.002, 0.002, 0.016 % | all four | model and extracted OTA |
 | ring after the reset opens (own row) | at most 10 mV | 2.92, 4.70, 2.56, 0.37 mV | all four | extracted OTA |
 | reset opening after pd falls mid-period (own row) | 4.2 to 4.4 periods | 4.3014, 4.3021, 4.3025, 4.3012 | all four | schematic (clkgen_block) |
 | reset opening after pd falls 15 ns before a rising clk edge (own row) | 3.9 to 4.1 periods | 4.0017, 4.0023, 4.0027, 4.0014 | all four | schematic (clkgen_block) |
@@ -95,6 +95,8 @@ Each side is the single-ended network with the same unit counts, switches and ph
 
 ota_fd is a weak-inversion folded cascode with an nMOS input pair, the tail and fold currents of ota, and cascoded nMOS output sinks whose gates are the common-mode control input cmc. Its bias branch carries a replica of one seventh of an output branch (four fold units less three tail units), whose gate voltage crep is the sink gate voltage that puts the output common mode at vag. Slew clamps on both fold nodes let it slew at its fold current in both directions.
 
+ota_fd is drawn in Magic by layout/ota_fd.tcl with the row and routing code that it shares with ota (layout/rows.tcl and layout/draw.tcl): the input pair as a common centroid between dummies, the tail, fold and clamp sources as interleaved unit arrays, the pMOS cascodes and output sink cascodes in ABBA order, the 0.3 um sinks interleaved finger by finger, and the sink replica beside the sinks and their cascodes. doc/ota_fd_layout.png shows it.
+
 cmfb is the switched-capacitor common-mode feedback of one OTA: four cap_cmim units from each output to cmc sense the common mode, and one unit a side is charged between vag and crep in the OTA's transfer phase and shared with the sense capacitors in its hold phase. It also holds the nMOS that precharges cmc to crep.
 
 | Port | Direction | Function |
@@ -113,36 +115,40 @@ In power-down the OTAs and their replicas are off, the ties hold all four output
 
 ## Results
 
-Every figure below comes from the same clean-clone run on commit 012e9c1 as the table of echolp. Every cell of echolp_fd is simulated from its schematic with estimated wire loads, so every figure is schematic. Corners are given in the order tt, ss_cold, ss_hot, ff_hot, and the mismatch rows run 30 samples at ss_cold (10 for the offset and the release in mismatch, which are the offset bench's samples).
+Every figure below comes from the clean-clone run of .ci/run on commit 81f3112 (60 minutes). Both OTAs are simulated from their extractions with parallel fingers merged, and cmfb, bias, clkgen and tgate from their schematics with estimated wire loads; signoff labels such rows "met on the schematic". Corners are given in the order tt, ss_cold, ss_hot, ff_hot, and the mismatch rows run 30 samples at ss_cold (10 for the offset and the release in mismatch, which are the offset bench's samples).
 
 | Figure | Limit | Value | Corner | From |
 |---|---|---|---|---|
-| f0 from the differential step | 1396.8 to 1483.2 Hz | 1440.2, 1440.2, 1440.1, 1440.0 Hz | all four | schematic |
-| Q from the differential step | 17.28 to 21.12 | 19.12, 19.11, 19.08, 19.08 | all four | schematic |
-| differential DC gain from the step | -0.25 to 0.25 dB | 0.0001, -0.0000, -0.0000, 0.0005 dB | all four | schematic |
-| gain of a 200 Hz sine | -0.33 to 0.67 dB | 0.173 dB | tt | schematic |
-| differential OTA DC gain, worse OTA | at least 64 dB | 77.9, 76.8, 75.2, 78.6 dB | all four | schematic |
-| differential phase margin, worst OTA and phase | at least 60 deg | 79.5, 81.1, 80.7, 78.6 deg | all four | schematic |
-| common-mode phase margin, worst OTA and phase (p1, p2 and the reset) | at least 60 deg | 83.0, 83.5, 83.6, 82.6 deg | all four | schematic |
-| settling of a 400 mV differential step to 0.1%, slower OTA | at most 15 us | 9.00, 10.50, 11.59, 8.60 us | all four | schematic |
-| supply current, iref included | at most 8 uA | 7.29 uA | tt | schematic |
-| differential OTA DC gain, 30 mismatch samples | at least 64 dB in each | 75.27 to 77.75 dB | ss_cold | schematic |
-| settling, 30 mismatch samples | at most 15 us in each | 9.95 to 10.86 us | ss_cold | schematic |
-| output common mode when the reset opens, control nodes from vss / vdd (own row) | -20 to 20 mV | 1.63 / 1.63, 0.51 / 0.51, 0.90 / 0.90, 0.47 / 0.47 mV | all four | schematic |
-| differential ring after the reset opens, control nodes from vss / vdd (own row) | at most 10 mV | 0.0006 / 0.0003, 0.0003 / 0.0005, 0.0004 / 0.0008, 0.0011 / 0.0004 mV | all four | schematic |
-| output common mode when the reset opens, 10 mismatch samples (own row) | -20 to 20 mV in each | -8.50 to 12.39 mV | ss_cold | schematic |
-| differential excursion from vag after the reset opens, 10 mismatch samples (own row) | at most 10 mV in each | 1.17 to 4.85 mV | ss_cold | schematic |
-| the same excursion about each sample's settled output (printed, no row) | | 0.83 to 2.86 mV | ss_cold | schematic |
-| reset crossings in the step run, from its first fall (own row) | exactly 1 | 1, 1, 1, 1 | all four | schematic |
-| output common mode at the ota bench's operating point (own row) | -5 to 5 mV | 0.97, 0.53, 0.50, 1.64 mV | all four | schematic |
-| analyses of the ota bench on the transient operating point (own rows) | 0 | 0, 0, 0, 0; 0 in each of 30 samples at ss_cold | all four | schematic |
-| smallest sink current there (own row) | at least 130 nA | 249, 273, 244, 218 nA | all four | schematic |
-| largest sink current there (own row) | at most 660 nA | 412, 447, 406, 369 nA | all four | schematic |
-| output offset, stretch | -10 to 10 mV, mean and 3 sigma | -3.55 to 3.89 mV | ss_cold | schematic |
+| f0 from the differential step | 1396.8 to 1483.2 Hz | 1440.1, 1440.1, 1440.0, 1439.9 Hz | all four | extracted OTA |
+| Q from the differential step | 17.28 to 21.12 | 19.09, 19.08, 19.05, 19.05 | all four | extracted OTA |
+| differential DC gain from the step | -0.25 to 0.25 dB | 0.0001, 0.0000, 0.0000, 0.0006 dB | all four | extracted OTA |
+| gain of a 200 Hz sine | -0.33 to 0.67 dB | 0.173 dB | tt | extracted OTA |
+| differential OTA DC gain, worse OTA | at least 64 dB | 76.6, 75.8, 74.2, 76.6 dB | all four | extracted OTA |
+| differential phase margin, worst OTA and phase | at least 60 deg | 73.2, 75.4, 74.7, 71.5 deg | all four | extracted OTA |
+| common-mode phase margin, worst OTA and phase (p1, p2 and the reset) | at least 60 deg | 83.8, 84.1, 84.3, 83.6 deg | all four | extracted OTA |
+| settling of a 400 mV differential step to 0.1%, slower OTA | at most 15 us | 9.13, 10.33, 11.54, 8.72 us | all four | extracted OTA |
+| supply current, iref included | at most 8 uA | 7.29 uA | tt | extracted OTA |
+| differential OTA DC gain, 30 mismatch samples | at least 64 dB in each | 73.36 to 76.30 dB | ss_cold | extracted OTA |
+| settling, 30 mismatch samples | at most 15 us in each | 9.59 to 10.72 us | ss_cold | extracted OTA |
+| output common mode when the reset opens, control nodes from vss / vdd (own row) | -20 to 20 mV | 4.56 / 4.56, 3.20 / 3.20, 4.34 / 4.34, 4.64 / 4.64 mV | all four | extracted OTA |
+| differential ring after the reset opens, control nodes from vss / vdd (own row) | at most 10 mV | 0.0047 / 0.0051, 0.0034 / 0.0034, 0.0034 / 0.0032, 0.0050 / 0.0047 mV | all four | extracted OTA |
+| output common mode when the reset opens, 10 mismatch samples (own row) | -20 to 20 mV in each | -5.20 to 6.71 mV | ss_cold | extracted OTA |
+| differential excursion from vag after the reset opens, 10 mismatch samples (own row) | at most 10 mV in each | 0.61 to 5.94 mV | ss_cold | extracted OTA |
+| the same excursion about each sample's settled output (printed, no row) | | 0.47 to 3.56 mV | ss_cold | extracted OTA |
+| reset crossings in the step run, from its first fall (own row) | exactly 1 | 1, 1, 1, 1 | all four | extracted OTA |
+| output common mode at the ota bench's operating point (own row) | -5 to 5 mV | 1.60, 1.06, 1.16, 2.56 mV | all four | extracted OTA |
+| analyses of the ota bench on the transient operating point (own rows) | 0 | 0, 0, 0, 0; 0 in each of 30 samples at ss_cold | all four | extracted OTA |
+| smallest sink current there (own row) | at least 130 nA | 272, 296, 267, 240 nA | all four | extracted OTA |
+| largest sink current there (own row) | at most 660 nA | 446, 484, 440, 400 nA | all four | extracted OTA |
+| output offset, stretch | -10 to 10 mV, mean and 3 sigma | -3.23 to 4.46 mV | ss_cold | extracted OTA |
+| drawn ota_fd gain (ota_block, ota_fd alone) | at least 64 dB | 76.8, 76.0, 74.5, 77.2 dB | all four | extracted layout |
+| drawn ota_fd DRC, LVS | clean, match | no violation, 28 devices and 9 ports match | | extracted layout |
 
-In that run signoff/echolp_fd.toml ended SIGNOFF OPEN with only dr and model_f0 open, which wait for the model of echolp_fd; its spec check took 3204 s. The error budget estimates dr at 66.94, 67.72, 66.50 and 65.92 dB at the four corners from the single-ended model bench (doc/budget.md), an estimate and not a sign-off figure. The drawn ota_fd, its faults and the datasheet of echolp_fd are not built yet and stand in signoff/pending.
+In that run signoff/echolp_fd.toml ended SIGNOFF OPEN with only dr and model_f0 open, which wait for the model of echolp_fd, and signoff/ota_fd.toml ended SIGNOFF PASS. The error budget estimates dr at 66.94, 67.72, 66.50 and 65.92 dB at the four corners from the single-ended model bench (doc/budget.md), an estimate and not a sign-off figure. Each planted fault failed its item in the same run: OTA2's common-mode feedback taken to OTA1's control node failed release_cm, and an input finger of ota_fd drawn on the other input failed LVS. A run of the release bench at tt on a copy with the first fault read 555.5 and -507.8 mV of output common mode from the two starts (`signoff sim` on the patched copy, extracted ota_fd). The datasheet of echolp_fd is not written yet and stands in signoff/pending.
 
-Outside CI, on the same circuits (schematic): the release bench from control nodes started at vdd in the same ten mismatch samples at ss_cold (`make release-mc-fd`) read the output common mode -8.50 to 12.39 mV when the reset opens and a differential excursion of 1.17 to 4.85 mV, the figures of the start from vss, since the precharge sets both control nodes before the reset opens. The settle bench in 30 mismatch samples at ss_hot (the second line of `make settle-mc-hot`) read 11.11 to 11.97 us, under the 13.5 us aim, once the fixed v1 load that echolp_fd had taken over from echolp was taken out (doc/failures.md). The input common-mode runs at tt, ss_cold and ff_hot are in doc/input_common_mode.md, and the crossings of both products in doc/crossings.md, where every row of both configurations that their benches print is met.
+The drawn ota_fd takes 13067 um2 and carries 1258 fF of wiring (signoff's extraction). The rule script finds every N+ area within 9.73 um of a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. Its layout is doc/ota_fd_layout.png.
+
+Outside CI, on the circuits before ota_fd was drawn (schematic ota_fd, other mismatch samples): the release bench from control nodes started at vdd in the ten mismatch samples of the offset bench at ss_cold (`make release-mc-fd`) read the output common mode -8.50 to 12.39 mV when the reset opens and a differential excursion of 1.17 to 4.85 mV, the figures of the start from vss, since the precharge sets both control nodes before the reset opens. The settle bench in 30 mismatch samples at ss_hot (the second line of `make settle-mc-hot`) read 11.11 to 11.97 us, under the 13.5 us aim, once the fixed v1 load that echolp_fd had taken over from echolp was taken out (doc/failures.md). The input common-mode runs at tt, ss_cold and ff_hot are in doc/input_common_mode.md, and the crossings of both products in doc/crossings.md, where every row of both configurations that their benches print is met. These runs are not repeated on the extracted ota_fd yet.
 
 # Working with the repository
 
@@ -150,7 +156,7 @@ Outside CI, on the same circuits (schematic): the release bench from control nod
 
 The project needs ngspice, Magic and netgen, the IHP SG13G2 PDK under PDK_ROOT, Python 3 with the packages of requirements.txt (klayout and matplotlib among them), GNU make, and `signoff`, the sign-off command installed on the machine. make installs the Python packages into the Python that it runs before its first Python step, so `make step` and `make test` work from a fresh clone. On a machine without make, install it first (`apt-get install make`, as .ci/run does).
 
-`signoff run signoff/echolp.toml` runs every bench of the single-ended filter at the corners of the specification, with the mismatch samples, and judges every row. `signoff run signoff/ota.toml` checks the drawn OTA (DRC, LVS, extraction) and its gain row. `signoff run signoff/echolp_fd.toml` does the same for echolp_fd, whose cells are all schematic so far. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every unmet figure and every part not built yet.
+`signoff run signoff/echolp.toml` runs every bench of the single-ended filter at the corners of the specification, with the mismatch samples, and judges every row. `signoff run signoff/ota.toml` checks the drawn OTA (DRC, LVS, extraction) and its gain row. `signoff run signoff/echolp_fd.toml` and `signoff run signoff/ota_fd.toml` do the same for echolp_fd and its drawn OTA. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every unmet figure and every part not built yet.
 
 ## Use
 
@@ -168,7 +174,7 @@ The project needs ngspice, Magic and netgen, the IHP SG13G2 PDK under PDK_ROOT, 
 | `make settle-mc-hot` | runs the 30 settling mismatch samples of both products at ss_hot |
 | `make release-mc-fd` | runs the release bench of echolp_fd in ten mismatch samples at ss_cold with both control nodes started at vdd |
 | `make counter-mc` | runs clkgen_block in 30 mismatch samples at ss_cold |
-| `make counter-options` | runs clkgen_block at the four corners under each of method=trap, reltol=1e-3 and the default chgtol, in copies of the configurations under build/tolerance |
+| `make counter-options` | runs clkgen_block at the four corners under each of method=trap, reltol=1e-3, the default chgtol and method=trap with the default chgtol, in copies of the configurations under build/tolerance |
 | `make counter-options-step` | then runs one step of each product at tt and ss_cold under each of those options |
 | `make yield` | runs the model's blocks on 30 mismatch samples a corner and writes the yield estimate, doc/yield.md |
 | `make plots` | runs step, sine and the model at tt and draws the datasheet's plots and both OTA layouts into doc/ |
