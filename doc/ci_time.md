@@ -6,7 +6,7 @@ CI runs `make test` on 8 cores, with one ngspice thread a run. It draws both OTA
 
 The latest run of .ci/run on a clean clone with an empty HOME took 60 minutes (00:33:01 to 01:33:09 on this machine, commit 81f3112, exit status 0), with the drawn ota_fd in every bench of echolp_fd and both products on the configuration's options (the next section). signoff/echolp.toml ended SIGNOFF PASS after 2940 s in its spec check and 609 s in its fault, signoff/echolp_fd.toml SIGNOFF OPEN with only dr and model_f0 open after 2737 s and 323 s, signoff/ota.toml SIGNOFF PASS (DRC 314 s, spec 608 s, faults 590 s) and signoff/ota_fd.toml SIGNOFF PASS (DRC 42 s, spec 130 s, fault 6 s). Layout, rules and pytest took about a minute.
 
-That is within the 120-minute limit but 30 minutes over the aim and 20 over the 40 minutes asked of it, and stands in signoff/pending as ci_time. The run before it, on 012e9c1 with three configurations, took 55 minutes. The filter benches cost about the same as there, and the new costs are the drawn ota_fd's configuration and the ota bench of echolp_fd, whose 34 runs now take 78 to 117 s each against 32 to 48 s, 53 minutes of one core, with the extracted ota_fd and 1000 DC iterations. The looser simulator options that would have cut the filter benches to between a quarter and a half of their time points stop runs at iref.
+That is within the 120-minute limit but 30 minutes over the aim and 20 over the 40-minute bound, and stands in signoff/pending as ci_time. The run before it, on 012e9c1 with three configurations, took 55 minutes. The filter benches cost about the same as there, and the new costs are the drawn ota_fd's configuration and the ota bench of echolp_fd, whose 34 runs now take 78 to 117 s each against 32 to 48 s, 53 minutes of one core, with the extracted ota_fd and 1000 DC iterations. The looser simulator options that would have cut the filter benches to between a quarter and a half of their time points stop runs at iref.
 
 ## Simulator options
 
