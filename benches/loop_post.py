@@ -90,14 +90,20 @@ def ota_gain(voltage_run, stage, path):
     return 20.0 * np.log10(abs(column(voltage_run, f"v(o{stage})", path)[index] / differential))
 
 
+def probe_runs(folder, stem):
+    """The voltage and current injection runs of one probe, STEM_v.dat and STEM_i.dat, on one frequency grid."""
+    paths = [Path(folder, f"{stem}_{run}.dat") for run in ("v", "i")]
+    voltage_run, current_run = (read_complex(path) for path in paths)
+    if not np.allclose(voltage_run["frequency"], current_run["frequency"]):
+        raise BadInput(f"{paths[0]} and {paths[1]} have different frequencies")
+    return voltage_run, current_run, paths
+
+
 def figures(folder):
     results = {}
     for config in CONFIGS:
         for stage in STAGES:
-            paths = [Path(folder, f"ota_{config}_{stage}_{run}.dat") for run in ("v", "i")]
-            voltage_run, current_run = (read_complex(path) for path in paths)
-            if not np.allclose(voltage_run["frequency"], current_run["frequency"]):
-                raise BadInput(f"{paths[0]} and {paths[1]} have different frequencies")
+            voltage_run, current_run, paths = probe_runs(folder, f"ota_{config}_{stage}")
             gain = loop_gain(voltage_run, current_run, stage, paths)
             margin, crossing = phase_margin(voltage_run["frequency"], gain)
             results[f"pm_{config}_{stage}_deg"] = margin
@@ -200,10 +206,7 @@ def differential_figures(folder):
     for config in CONFIGS:
         for stage in STAGES:
             for mode in MODES:
-                paths = [Path(folder, f"ota_{config}_{stage}_{mode}_{run}.dat") for run in ("v", "i")]
-                voltage_run, current_run = (read_complex(path) for path in paths)
-                if not np.allclose(voltage_run["frequency"], current_run["frequency"]):
-                    raise BadInput(f"{paths[0]} and {paths[1]} have different frequencies")
+                voltage_run, current_run, paths = probe_runs(folder, f"ota_{config}_{stage}_{mode}")
                 gain = loop_gain(mode_view(voltage_run, stage, mode, paths[0]),
                                  mode_view(current_run, stage, mode, paths[1]), stage, paths)
                 margin, crossing = phase_margin(voltage_run["frequency"], gain)

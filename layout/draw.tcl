@@ -166,7 +166,11 @@ rect nwell -0.9 $well_bottom [expr {$width + 0.9}] [expr {$height + 0.4}]
 flatten $cell
 load $cell
 set index 1
-foreach net [concat $ports [lsort [lsearch -all -inline -not -regexp [dict keys $spine_x] "^([join $ports |])\$"]]] {
+set inner {}
+foreach net [dict keys $spine_x] {
+    if {$net ni $ports} {lappend inner $net}
+}
+foreach net [concat $ports [lsort $inner]] {
     set sx [dict get $spine_x $net]
     set spans [lsort -real [dict get $spine_span $net]]
     set sy [lindex $spans 0]
