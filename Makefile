@@ -51,16 +51,18 @@ pending:
 
 # The drawn OTAs are built first, because the filter configurations simulate their extractions. The four
 # configurations run side by side and their reports are printed one after another: echolp_fd, the longest,
-# on five cores, echolp on three and each OTA on one, whose cores come free early. With every configuration
-# on all cores the 6 ms sines waited for a core and passed ngspice's 30-minute limit.
+# with six runs at a time, echolp with five and each OTA with one, thirteen runs on eight cores, so that the
+# cores the OTAs free and the cores one filter frees at its end are taken by the other. With every
+# configuration on all cores the 6 ms sines waited for a core and passed ngspice's 30-minute limit; they
+# now have 45 minutes each (minutes = 45 in both configurations).
 test: top $(PACKAGES)
 	$(MAKE) rules
 	$(PYTHON) -m pytest -q tests
 	mkdir -p build
 	signoff run -j 1 signoff/ota.toml > build/ota-signoff.log 2>&1 & ota_job=$$!; \
 	  signoff run -j 1 signoff/ota_fd.toml > build/ota_fd-signoff.log 2>&1 & ota_fd_job=$$!; \
-	  signoff run -j 5 $(FD_CONFIG) > build/echolp_fd-signoff.log 2>&1 & fd_job=$$!; \
-	  signoff run -j 3 $(CONFIG); filter=$$?; wait $$fd_job; fd=$$?; wait $$ota_fd_job; ota_fd=$$?; \
+	  signoff run -j 6 $(FD_CONFIG) > build/echolp_fd-signoff.log 2>&1 & fd_job=$$!; \
+	  signoff run -j 5 $(CONFIG); filter=$$?; wait $$fd_job; fd=$$?; wait $$ota_fd_job; ota_fd=$$?; \
 	  wait $$ota_job; ota=$$?; \
 	  echo "signoff run $(FD_CONFIG):"; cat build/echolp_fd-signoff.log; \
 	  echo "signoff run signoff/ota.toml:"; cat build/ota-signoff.log; \

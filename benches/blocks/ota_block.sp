@@ -172,7 +172,9 @@ alter @vsh_ol[dc] = 0
 
 * INTEGRATOR STEPS
 * A 200 mV rise at 1 us and the fall back at 32 us, each judged against its value 0.1 us before the next edge.
-tran 5n 62u 0 5n
+* A 25 ns longest step: at 5 ns the 12,400 forced points took about 300 s at tt on signoff's extraction,
+* against 52 s here, and the settling times moved by 1 ns (doc/ci_time.md).
+tran 5n 62u 0 25n
 meas tran rest_level find v(fb_in) at=0.9u
 meas tran high_level find v(fb_in) at=31.9u
 meas tran low_level find v(fb_in) at=61.9u

@@ -372,8 +372,8 @@ alter @vsh_ol[dc] = 0
 
 * INTEGRATOR STEPS
 * 200 mV a side (400 mV differential) at 1 us and back at 32 us, each judged against its value 0.1 us
-* before the next edge, to 0.1% of the differential step.
-tran 5n 62u 0 5n
+* before the next edge, to 0.1% of the differential step. The longest step is 25 ns, as in the ota block bench.
+tran 5n 62u 0 25n
 let vdiff_in = v(fbp_in) - v(fbn_in)
 let vcm_in = ((v(fbp_in) + v(fbn_in))/2 - v(vag))*1e3
 let rest_level = -1000

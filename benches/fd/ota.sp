@@ -70,8 +70,10 @@ lcm2 cmr2 cmc2 1e12
 * OPERATING POINT ITERATIONS
 * With the extracted ota_fd, the p1 operating point of mismatch sample 18 at ss_cold failed gmin and
 * source stepping within the default 100 iterations and fell back on a transient one; with 1000 it
-* converges by gmin stepping.
-.option itl1=1000
+* converges by gmin stepping. Every ac analysis solves the operating point again, and Newton alone fails
+* it in every configuration, so noopiter goes straight to gmin stepping: the 1000 iterations of a direct
+* attempt before each of the 36 solves took about half of the run's time.
+.option itl1=1000 noopiter
 
 * STARTING GUESS
 * The control nodes start between their replicas at the fast and the slow corner.

@@ -168,4 +168,8 @@ In the first clean-clone run with the extracted ota_fd (commit da20221), sample 
 
 ## Time step stops at iref under looser simulator options
 
-With the counter mended, every filter bench of both products was run under the default chgtol, method=trap, reltol=1e-3 and combinations of them (make options, doc/ci_time.md). echolp ran through under each of them except reltol=1e-3, where its step at tt and one settle mismatch sample stopped. echolp_fd stopped in many runs under every looser set (13 of 40 under method=trap with the default chgtol, among them step, sine, settle, idd, offset and release runs at several corners), each with "timestep too small" at iref, mostly just after a phase edge. A hand run of the stopped offset sample (ss_cold, sample 1, default chgtol, stop at 107.0 us) stopped at the same time with itl4=100 and earlier (76.5 us) with chgtol=1e-15, and ran past that time once the benches' 20 um MIM unit at iref, whose 55 mOhm series resistor puts a node with a time constant of some 30 fs behind iref, was a plain 0.6 pF capacitor. A second pass with the plain capacitor still stopped echolp_fd runs at iref, under the default chgtol (step at ss_cold, sine at ss_hot, an offset and both settle samples at ss_cold) and under method=trap with it (sines and steps at ss_cold and ss_hot, both offset samples), only at other times. The MIM unit therefore stays. echolp, whose 32 study runs all finished under method=trap with the default chgtol, took those options for one clean-clone run (commit da20221), and there its settle sample 24 at ss_cold stopped the same way at 107.0 us, one of the 30 samples that the study did not run. Both products therefore keep gear with chgtol=1e-16, under which every run of the study and of CI finished. The cause at iref is not found.
+With the counter mended, every filter bench of both products was run under the default chgtol, method=trap, reltol=1e-3 and combinations of them (make options, doc/ci_time.md). echolp ran through under each of them except reltol=1e-3, where its step at tt and one settle mismatch sample stopped. echolp_fd stopped in many runs under every looser set (13 of 40 under method=trap with the default chgtol, among them step, sine, settle, idd, offset and release runs at several corners), each with "timestep too small" at iref, mostly just after a phase edge. A hand run of the stopped offset sample (ss_cold, sample 1, default chgtol, stop at 107.0 us) stopped at the same time with itl4=100 and earlier (76.5 us) with chgtol=1e-15, and ran past that time once the benches' 20 um MIM unit at iref, whose 55 mOhm series resistor puts a node with a time constant of some 30 fs behind iref, was a plain 0.6 pF capacitor. A second pass with the plain capacitor still stopped echolp_fd runs at iref, under the default chgtol (step at ss_cold, sine at ss_hot, an offset and both settle samples at ss_cold) and under method=trap with it (sines and steps at ss_cold and ss_hot, both offset samples), only at other times. The MIM unit therefore stays. echolp, whose 32 study runs all finished under method=trap with the default chgtol, took those options for one clean-clone run (commit da20221), and there its settle sample 24 at ss_cold stopped the same way at 107.0 us, one of the 30 samples that the study did not run. Both products therefore keep gear with chgtol=1e-16, under which every run of the study and of CI finished.
+
+What the stop is was found afterwards, on echolp's settle sample 24 at ss_cold rerun by hand under method=trap with the default chgtol (stop at 107.019 us, as in CI) and on echolp_fd's settle sample 15 at ss_cold (stop at 0.952 us, in the supply ramp). With `set ngdebug` ngspice reports the solution of every retry of the failed step as nan at iref. iref is named in every stop only because it is the first node of the matrix that no voltage source holds, and the convergence test reports the first node that fails; a nan solution fails everywhere. In both runs the nodes moving fastest at the stop were clkgen's gap and late delay nodes (guard, delay and busy), in the ramp after a clock edge, reached after the step had grown to 18 ns. In ngspice's public source (its OSDI load, read there and not in the build on this machine) OSDI devices, the kit's PSP transistors among them, are evaluated at the last Newton iterate, where the built-in devices start a new step from the accepted history; once one iterate of a step has gone to nan, every shorter retry then starts from nan as well, which is what the step falling to 1.25e-19 s shows. Under gear with chgtol=1e-16 the steps at those edges stay short, and no run of the study or of CI has stopped.
+
+Remedies tried on echolp_fd's settle at ss_cold with its 30 mismatch samples (build under /tmp, schematic clkgen, extracted ota_fd), where method=trap with the default chgtol stopped 14 of 31 runs: xmu=0.4 stopped 2 of the first 9 runs to end, newtrunc 4 of 9, itl4=40 4 of 9, cshunt=1e-17 4 of 23, and plain 17, 27 and 100 fF capacitors in place of every MIM capacitor of clkgen 10 of 31. None is taken. A stopped run voids its bench in signoff, and rerunning a stopped transient under the tighter options inside the deck would hide the stop from the sign-off, so that is not done either.
