@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""CPU and wall time of every bench run under a signoff output folder, as a markdown table."""
+"""Analysis and wall time of every bench run under a signoff output folder, as a markdown table."""
 
 import re
 import sys
@@ -12,9 +12,9 @@ class TimeError(Exception):
     pass
 
 
-def run_cpu_seconds(log):
+def run_analysis_seconds(log):
     """ngspice's analysis time of one run from the last `rusage time` line of its log, which counts every
-    analysis of the run."""
+    analysis of the run. It is elapsed time, so a run that shares its core reads longer."""
     values = ANALYSIS.findall(Path(log).read_text(errors="replace"))
     if not values:
         return None
@@ -43,37 +43,37 @@ def run_wall_seconds(folder, log):
 
 
 def bench_times(spec_folder):
-    """{bench: [(run, cpu, wall)]} for every run folder spec/BENCH/RUN."""
+    """{bench: [(run, analysis, wall)]} for every run folder spec/BENCH/RUN."""
     spec_folder = Path(spec_folder)
     if not spec_folder.is_dir():
         raise TimeError(f"{spec_folder}: not a folder")
     times = {}
     for run in sorted(path for path in spec_folder.glob("*/*") if path.is_dir()):
         log = run_log(run)
-        times.setdefault(run.parent.name, []).append((run.name, run_cpu_seconds(log), run_wall_seconds(run, log)))
+        times.setdefault(run.parent.name, []).append((run.name, run_analysis_seconds(log), run_wall_seconds(run, log)))
     if not times:
         raise TimeError(f"{spec_folder}: no run folder under BENCH/RUN")
     return times
 
 
 def table(times):
-    """One row a bench, the most CPU first. A bench whose logs carry no analysis time (a command bench
+    """One row a bench, the longest analysis first. A bench whose logs carry no analysis time (a command bench
     that runs several decks of its own) shows its wall time only."""
     def weight(item):
-        return sum(cpu if cpu is not None else wall for _, cpu, wall in item[1])
+        return sum(analysis if analysis is not None else wall for _, analysis, wall in item[1])
 
-    lines = ["| Bench | Runs | CPU, each (s) | CPU, all (min) | Wall, each (s) | Wall, all (min) |",
+    lines = ["| Bench | Runs | Analysis, each (s) | Analysis, all (min) | Wall, each (s) | Wall, all (min) |",
              "|---|---|---|---|---|---|"]
     for bench, runs in sorted(times.items(), key=lambda item: -weight(item)):
-        cpu = [value for _, value, _ in runs if value is not None]
+        analysis = [value for _, value, _ in runs if value is not None]
         wall = [value for _, _, value in runs]
-        if len(cpu) == len(runs):
-            cpu_each, cpu_all = f"{min(cpu):.0f} to {max(cpu):.0f}", f"{sum(cpu) / 60:.1f}"
-        elif not cpu:
-            cpu_each, cpu_all = "not printed", "not printed"
+        if len(analysis) == len(runs):
+            analysis_each, analysis_all = f"{min(analysis):.0f} to {max(analysis):.0f}", f"{sum(analysis) / 60:.1f}"
+        elif not analysis:
+            analysis_each, analysis_all = "not printed", "not printed"
         else:
-            raise TimeError(f"{bench}: {len(runs) - len(cpu)} of {len(runs)} runs printed no analysis time")
-        lines.append(f"| {bench} | {len(runs)} | {cpu_each} | {cpu_all} | {min(wall):.0f} to {max(wall):.0f} "
+            raise TimeError(f"{bench}: {len(runs) - len(analysis)} of {len(runs)} runs printed no analysis time")
+        lines.append(f"| {bench} | {len(runs)} | {analysis_each} | {analysis_all} | {min(wall):.0f} to {max(wall):.0f} "
                      f"| {sum(wall) / 60:.1f} |")
     return "\n".join(lines)
 

@@ -1,12 +1,24 @@
 # CI time
 
-CI runs `make test` on 8 cores, with one ngspice thread a run. It draws both OTA cores, runs the rule script on them and pytest, then runs the four configurations side by side: signoff/ota.toml and signoff/ota_fd.toml on one core each, signoff/echolp_fd.toml on five and signoff/echolp.toml on three. The aim is 30 minutes and the limit 120 minutes.
+CI runs `make test` on 8 cores, with one ngspice thread a run. It draws both OTA cores, runs the rule script on them and pytest, then runs the four configurations side by side: signoff/ota.toml and signoff/ota_fd.toml with one run at a time each, signoff/echolp_fd.toml with six and signoff/echolp.toml with five, thirteen runs on the eight cores while the OTAs' configurations last. The aim is 30 minutes, the bound 40 minutes and the limit 120 minutes.
 
 ## Whole run
 
-The latest run of .ci/run on a clean clone with an empty HOME took 60 minutes (00:33:01 to 01:33:09 on this machine, commit 81f3112, exit status 0), with the drawn ota_fd in every bench of echolp_fd and both products on the configuration's options (the next section). signoff/echolp.toml ended SIGNOFF PASS after 2940 s in its spec check and 609 s in its fault, signoff/echolp_fd.toml SIGNOFF OPEN with only dr and model_f0 open after 2737 s and 323 s, signoff/ota.toml SIGNOFF PASS (DRC 314 s, spec 608 s, faults 590 s) and signoff/ota_fd.toml SIGNOFF PASS (DRC 42 s, spec 130 s, fault 6 s). Layout, rules and pytest took about a minute.
+The latest run of .ci/run on a clean clone with an empty HOME took 51 minutes (03:32:30 to 04:23:16 on this machine, commit 2dd3744, exit status 0). signoff/echolp.toml ended SIGNOFF PASS after 2387 s in its spec check and 388 s in its fault, signoff/echolp_fd.toml SIGNOFF OPEN with only dr and model_f0 open after 2690 s and 296 s, signoff/ota.toml SIGNOFF PASS (DRC 22 s, spec 392 s, faults 275 s) and signoff/ota_fd.toml SIGNOFF PASS (DRC 40 s, spec 84 s, fault 8 s). Layout, rules and pytest took about a minute. Counted from the file times of the run folders, 45 of the 50 minutes from the first bench run to the last had eight or more runs going, and on average 7.6 cores were busy, so the run is bound by its work and not by how the work is spread.
 
-That is within the 120-minute limit but 30 minutes over the aim and 20 over the 40-minute bound, and stands in signoff/pending as ci_time. The run before it, on 012e9c1 with three configurations, took 55 minutes. The filter benches cost about the same as there, and the new costs are the drawn ota_fd's configuration and the ota bench of echolp_fd, whose 34 runs now take 78 to 117 s each against 32 to 48 s, 53 minutes of one core, with the extracted ota_fd and 1000 DC iterations. The looser simulator options that would have cut the filter benches to between a quarter and a half of their time points stop runs at iref.
+The run before it, on 81f3112, took 60 minutes with the same circuits and options. Three changes made the difference:
+
+- The integrator transient of both OTA block benches takes a longest step of 25 ns instead of 5 ns. Its 12,400 forced points on signoff's own extraction of ota took about 300 s a corner, against 52 s, and the settling times that it prints moved by 1.5 ns or less at every corner for both OTAs (runs at tt, ss_cold, ss_hot and ff_hot against the 81f3112 CI). The spec check and the faults of signoff/ota.toml took 392 s and 275 s against 608 s and 590 s.
+- Both ota benches solve the operating point again for each ac analysis, 36 times a run in echolp_fd, and Newton alone failed it every time, with up to 1000 iterations in echolp_fd's bench. With noopiter each solve goes straight to gmin stepping. echolp_fd's 34 ota runs took 40 minutes of run time against 53, under heavier sharing. Every judged figure stayed within 1e-4 dB and 1e-4 deg at the four corners, and the 30 mismatch samples at ss_cold read the same gains to 0.001 dB, all on a DC operating point (ota_op_direct_mc).
+- The configurations run thirteen runs side by side instead of ten, so the cores that the OTAs' configurations free, and those of the filter that ends first, go to the other filter.
+
+The 40-minute bound is not met, and ci_time stays in signoff/pending. Three approaches have been recorded:
+
+1. Looser simulator options (method=trap, the default chgtol, reltol=1e-3), compared on every filter bench (the next section). The best set, trap with the default chgtol, took 0.28 of echolp's time points, and a clean-clone run with it for echolp took 42 minutes (da20221) but stopped a settle sample.
+2. The cause of those stops, found since: a Newton iterate goes to nan in a long step at an edge of clkgen's delay stages, and ngspice's OSDI devices start every retry from that iterate (doc/failures.md). xmu=0.4, newtrunc, itl4=40, cshunt=1e-17 and plain capacitors in clkgen each still stopped some of echolp_fd's settle runs at ss_cold (2 to 10 of the runs that ended), where the set itself stopped 14 of 31. A stop voids a run in signoff, so no set that stops runs can be used.
+3. The cuts above, which keep every row, corner, sample and option: 51 minutes.
+
+With gear and chgtol=1e-16 the benches need about 380 core-minutes (7.6 cores for 50 minutes), and 40 minutes on 8 cores allow 320. The transient benches already stop where their fits allow (Where the time goes), so the bound needs either a looser option set that never stops or fewer runs, and no row, corner or sample is cut.
 
 ## Simulator options
 
@@ -70,7 +82,7 @@ The step of echolp with its input from an E source at fs, 1.08 V, 0 C (benches/o
 
 ### Choice
 
-trap_chgtol was the best set for echolp: it moved no row by more than 0.13 of a tenth of the limit width (the stretch dynamic range, whose reference is 0.08 dB from its bound) and took 0.28 of the reference's time points, and clkgen_block counts right under it at the four corners (rst_periods 4.3012 to 4.3025, and 4.0014 to 4.0027 with pd falling near a clock edge, schematic, build/tolerance/clkgen-trap_chgtol). echolp took it for one clean-clone run (commit da20221, 42 minutes, echolp on two cores and echolp_fd on six), and there settle's mismatch sample 24 at ss_cold, which the study had not run, stopped with "timestep too small" at iref at 107.0 us. That run also found one ota sample of echolp_fd on the transient operating point, since mended (doc/failures.md), and ended with exit status 2. No set is therefore taken, and both products keep the reference options, under which every run of the study and of CI finished. reltol=1e-3 is used nowhere, so the stop of echolp's step at ss_cold under it, which stood in signoff/pending, no longer concerns a configuration. The stops at iref are not understood (doc/failures.md), and the CI time stays over its aim until they are.
+trap_chgtol was the best set for echolp: it moved no row by more than 0.13 of a tenth of the limit width (the stretch dynamic range, whose reference is 0.08 dB from its bound) and took 0.28 of the reference's time points, and clkgen_block counts right under it at the four corners (rst_periods 4.3012 to 4.3025, and 4.0014 to 4.0027 with pd falling near a clock edge, schematic, build/tolerance/clkgen-trap_chgtol). echolp took it for one clean-clone run (commit da20221, 42 minutes, echolp on two cores and echolp_fd on six), and there settle's mismatch sample 24 at ss_cold, which the study had not run, stopped with "timestep too small" at iref at 107.0 us. That run also found one ota sample of echolp_fd on the transient operating point, since mended (doc/failures.md), and ended with exit status 2. No set is therefore taken, and both products keep the reference options, under which every run of the study and of CI finished. reltol=1e-3 is used nowhere, so the stop of echolp's step at ss_cold under it, which stood in signoff/pending, no longer concerns a configuration. The stops were later traced to a nan in a Newton iterate from which ngspice's OSDI devices do not recover (doc/failures.md, and approach 2 above).
 
 ## Where the time goes
 
@@ -85,43 +97,41 @@ The windows were cut, not the options:
 
 ## Benches
 
-Times of single runs in the clean-clone run on commit 81f3112, made by benches/run_times.py from the run folders. CPU is ngspice's own analysis time of the run (`rusage time`), and wall is the time from the run's command file to the last file that it wrote. The model bench and ota_block are commands or decks that print no analysis time, so only their wall time is given. Faults are not in the tables.
+Times of single runs in the clean-clone run on commit 2dd3744, made by benches/run_times.py from the run folders. Analysis is ngspice's own analysis time of the run (`rusage time`), and wall is the time from the run's command file to the last file that it wrote. ngspice's analysis time is elapsed time and not CPU time: two copies of one run on a single core each read 26.7 s of analysis time against 14.0 s of user time. With thirteen runs on eight cores every run reads longer than on a core of its own, so these times are longer than those of the 81f3112 run, whose ten runs shared the cores less. The model bench and ota_block are commands or decks that print no analysis time, so only their wall time is given. Faults are not in the tables.
 
 ### echolp
 
-| Bench | Runs | CPU, each (s) | CPU, all (min) | Wall, each (s) | Wall, all (min) |
+| Bench | Runs | Analysis, each (s) | Analysis, all (min) | Wall, each (s) | Wall, all (min) |
 |---|---|---|---|---|---|
-| settle | 34 | 63 to 93 | 40.3 | 64 to 96 | 41.2 |
-| offset | 10 | 172 to 181 | 29.4 | 173 to 182 | 29.6 |
-| model | 4 | not printed | not printed | 343 to 410 | 25.2 |
-| step | 4 | 296 to 303 | 20.0 | 298 to 304 | 20.1 |
-| sine | 1 | 812 to 812 | 13.5 | 814 to 814 | 13.6 |
-| clkgen_block | 4 | 49 to 59 | 3.6 | 100 to 114 | 7.1 |
-| idd | 1 | 128 to 128 | 2.1 | 129 to 129 | 2.1 |
-| ota | 34 | 2 to 4 | 1.5 | 10 to 18 | 6.7 |
+| settle | 34 | 78 to 108 | 52.1 | 80 to 111 | 53.3 |
+| offset | 10 | 220 to 321 | 43.1 | 222 to 324 | 43.5 |
+| step | 4 | 454 to 492 | 31.7 | 456 to 494 | 31.9 |
+| model | 4 | not printed | not printed | 455 to 474 | 31.1 |
+| sine | 1 | 1091 to 1091 | 18.2 | 1094 to 1094 | 18.2 |
+| clkgen_block | 4 | 54 to 69 | 3.9 | 114 to 135 | 8.5 |
+| idd | 1 | 164 to 164 | 2.7 | 166 to 166 | 2.8 |
+| ota | 34 | 1 to 5 | 1.7 | 8 to 18 | 7.7 |
 
 ### echolp_fd
 
-| Bench | Runs | CPU, each (s) | CPU, all (min) | Wall, each (s) | Wall, all (min) |
+| Bench | Runs | Analysis, each (s) | Analysis, all (min) | Wall, each (s) | Wall, all (min) |
 |---|---|---|---|---|---|
-| settle | 34 | 86 to 125 | 57.2 | 88 to 127 | 58.2 |
-| offset | 10 | 235 to 279 | 41.8 | 236 to 281 | 42.0 |
-| step | 4 | 396 to 419 | 27.3 | 399 to 421 | 27.4 |
-| release | 8 | 135 to 155 | 19.4 | 136 to 156 | 19.6 |
-| sine | 1 | 1126 to 1126 | 18.8 | 1129 to 1129 | 18.8 |
-| ota | 34 | 17 to 28 | 12.8 | 78 to 117 | 52.9 |
-| idd | 1 | 219 to 219 | 3.7 | 220 to 220 | 3.7 |
+| settle | 34 | 111 to 169 | 72.6 | 113 to 172 | 74.1 |
+| offset | 10 | 295 to 384 | 58.3 | 298 to 387 | 58.8 |
+| step | 4 | 599 to 625 | 40.9 | 602 to 628 | 41.1 |
+| sine | 1 | 1426 to 1426 | 23.8 | 1429 to 1429 | 23.8 |
+| release | 8 | 152 to 187 | 22.8 | 154 to 190 | 23.1 |
+| ota | 34 | 9 to 26 | 9.7 | 51 to 116 | 39.7 |
+| idd | 1 | 260 to 260 | 4.3 | 261 to 261 | 4.4 |
 
 ### ota
 
-| Bench | Runs | CPU, each (s) | CPU, all (min) | Wall, each (s) | Wall, all (min) |
+| Bench | Runs | Analysis, each (s) | Analysis, all (min) | Wall, each (s) | Wall, all (min) |
 |---|---|---|---|---|---|
-| ota_block | 4 | not printed | not printed | 146 to 435 | 17.7 |
+| ota_block | 4 | not printed | not printed | 123 to 223 | 11.7 |
 
 ### ota_fd
 
-| Bench | Runs | CPU, each (s) | CPU, all (min) | Wall, each (s) | Wall, all (min) |
+| Bench | Runs | Analysis, each (s) | Analysis, all (min) | Wall, each (s) | Wall, all (min) |
 |---|---|---|---|---|---|
-| ota_block | 4 | not printed | not printed | 35 to 78 | 3.9 |
-
-Together the filter benches cost about 317 CPU minutes of ngspice, with the model bench counted by its wall time, and the faults add about 25.
+| ota_block | 4 | not printed | not printed | 30 to 52 | 2.5 |
