@@ -78,7 +78,24 @@ def name_devices(schematic_text, extracted_text, schematic_path="schematic", ext
             params = swapped(params)
         lines[index] = " ".join([name, *terminals, model, *params])
         named += 1
-    return "\n".join(lines) + "\n", named, len(extracted)
+    return "\n".join(ordered_capacitors(lines)) + "\n", named, len(extracted)
+
+
+def ordered_capacitors(lines):
+    """The wiring capacitors sorted by their nets and renumbered. Magic writes them in an order that changes
+    from run to run, and the simulator's roundoff follows the order, so the filter figures moved in their
+    last digits between two extractions of the same layout."""
+    slots, capacitors = [], []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) == 4 and words[0][:1] in "cC" and not words[0].startswith("*"):
+            first, second = sorted(words[1:3])
+            slots.append(index)
+            capacitors.append((first, second, words[3]))
+    result = list(lines)
+    for number, (index, (first, second, value)) in enumerate(zip(slots, sorted(capacitors))):
+        result[index] = f"C{number} {first} {second} {value}"
+    return result
 
 
 def main():

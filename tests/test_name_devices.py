@@ -61,3 +61,15 @@ def test_a_netlist_without_devices_fails():
         name_devices.name_devices(SCHEMATIC, ".subckt pair a b\n.ends\n")
     with pytest.raises(name_devices.NamingError):
         name_devices.name_devices("* nothing\n", EXTRACTED)
+
+
+def test_wiring_capacitors_come_out_in_one_order():
+    capacitors = ["C0 fold1 fold2 0.1f", "C1 tail inp 0.25f", "C2 vdd out 1.5f"]
+    shuffled = ["C0 vdd out 1.5f", "C1 fold2 fold1 0.1f", "C2 inp tail 0.25f"]
+    first = EXTRACTED.replace("C0 fold1 fold2 0.1f", "\n".join(capacitors))
+    second = EXTRACTED.replace("C0 fold1 fold2 0.1f", "\n".join(shuffled))
+    text_first, _, _ = name_devices.name_devices(SCHEMATIC, first)
+    text_second, _, _ = name_devices.name_devices(SCHEMATIC, second)
+    assert text_first == text_second
+    kept = [line for line in text_first.splitlines() if line.startswith("C")]
+    assert kept == ["C0 fold1 fold2 0.1f", "C1 inp tail 0.25f", "C2 out vdd 1.5f"]
