@@ -9,13 +9,13 @@ from scipy import optimize
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import equations  # noqa: E402
 from model.equations import (  # noqa: E402
-    ADC_LOAD_PF, BLOCK_BIAS_NA, CAP_AREA_FF_UM2, CAP_PERIMETER_FF_UM, CMFB_SENSE_UNITS, FCLK_HZ, KT_C_SOURCES,
-    OTA_BIAS_NA, PASSBAND_HZ, SETTLE_ACCURACY, SETTLE_STEP_V, UNIT_L_UM, UNIT_W_UM, V1_LOAD_PF, Corner,
-    EquationError, capacitances,
+    BLOCK_BIAS_NA, CAP_AREA_FF_UM2, CAP_PERIMETER_FF_UM, CMFB_SENSE_UNITS, FCLK_HZ, KT_C_SOURCES,
+    OTA_BIAS_NA, PASSBAND_HZ, SETTLE_ACCURACY, SETTLE_STEP_V, STEP_FIGURES, UNIT_L_UM, UNIT_W_UM, V1_LOAD_PF,
+    Corner, EquationError, capacitances,
     check_sides, f0_q_finite_gain, f0_q_of_ratios, gain_at, noise_gain, noise_sources, ota_loads, output_swing,
     plate_area_um2, power_gain_sum, predicted_settling, ratios_of, sampled_noise, settled_ratios,
-    settling_residual, settling_time, solve_ratios, thermal_voltage, transfer, unit_area_term, unit_capacitance,
-    unit_perimeter_term, unit_sigma, vin_transfer)
+    settling_residual, settling_time, slower_step, solve_ratios, step_predictions, thermal_voltage, transfer,
+    unit_area_term, unit_capacitance, unit_perimeter_term, unit_sigma, vin_transfer)
 
 # The ring fit's tests and the measurement code take these from the budget.
 from model.equations import BOLTZMANN, closed_form_polynomial  # noqa: E402, F401
@@ -407,31 +407,65 @@ def netlists(run):
     return cells
 
 
-def corner_runs(folder, corner):
-    """Figures of the ota_block and settle runs at one corner, from a signoff sim output folder."""
+def corner_runs(folder, corner, block_bench="ota_block"):
+    """Figures of the block bench and the settle run at one corner, from a signoff sim output folder."""
     spec = Path(folder) / "spec"
-    figures = read_figures(spec / "ota_block" / corner / "run.log", BLOCK_FIGURES)
+    names = BLOCK_FIGURES + tuple(name for name in STEP_FIGURES if name not in BLOCK_FIGURES)
+    figures = read_figures(spec / block_bench / corner / "run.log", names)
     figures.update(read_figures(spec / "settle" / corner / "post.log", SETTLE_FIGURES))
-    sources = {netlists(spec / bench / corner)["ota"] for bench in ("ota_block", "settle")}
+    sources = {netlists(spec / bench / corner)["ota" if block_bench == "ota_block" else "ota_fd"]
+               for bench in (block_bench, "settle")}
     if len(sources) != 1:
-        raise BudgetError(f"ota_block and settle simulated different OTA netlists at {corner}")
+        raise BudgetError(f"{block_bench} and settle simulated different OTA netlists at {corner}")
     figures["ota_netlist"] = sources.pop()
     return figures
 
 
-def settling_section(units, runs, run_name):
-    ratios = ratios_of(units)
-    f0_ideal, q_ideal = f0_q_of_ratios(ratios["k"], ratios["b"], ratios["e"])
+def settling_rows(units, runs, sides):
+    """Per corner and OTA: the step prediction, the former single-pole one and the settle bench."""
     rows = []
-    sources = " and ".join(sorted({runs[corner.name]["ota_netlist"] for corner in CORNERS}))
     for corner in CORNERS:
         figures = runs[corner.name]
-        for index, (name, values) in enumerate(predicted_settling(units, corner, figures).items(), start=1):
-            gm, slew, beta, c_eff, tau, predicted = values
-            measured = figures[f"t_settle_{index}_us"] * 1e-6
-            rows.append([corner.name, name, f"{OTA_BIAS_NA[name]:.0f}", f"{gm * 1e6:.1f}", f"{slew * 1e6:.2f}",
-                         f"{beta:.3f}", f"{c_eff * 1e12:.2f}", f"{tau * 1e6:.2f}", f"{predicted * 1e6:.2f}",
-                         f"{measured * 1e6:.2f}", f"{measured / predicted:.2f}"])
+        steps = step_predictions(units, corner, figures, sides=sides)
+        single = predicted_settling(units, corner, figures, caps=capacitances(units, corner.cap_scale, sides))
+        for index, name in enumerate(steps, start=1):
+            prediction = steps[name]
+            slower = prediction["steps"][slower_step(prediction)]
+            rows.append({"corner": corner.name, "ota": name, "prediction": prediction, "slower": slower,
+                         "single": single[name][5], "measured": figures[f"t_settle_{index}_us"] * 1e-6})
+    return rows
+
+
+def settling_table(rows):
+    lines = []
+    for row in rows:
+        prediction, steps = row["prediction"], row["prediction"]["steps"]
+        lines.append([row["corner"], row["ota"], f"{prediction['gm'] * 1e6:.1f}",
+                      f"{steps['up']['slew_current'] * 1e6:.2f} / {steps['down']['slew_current'] * 1e6:.2f}",
+                      f"{prediction['beta']:.3f}", f"{prediction['c_eff'] * 1e12:.2f}",
+                      f"{abs(steps['up']['error']) * 1e3:.0f} / {abs(steps['down']['error']) * 1e3:.0f}",
+                      f"{-1e6 / prediction['roots'][0].real:.2f} / {-1e6 / prediction['roots'][1].real:.2f}",
+                      f"{steps['up']['time'] * 1e6:.2f} / {steps['down']['time'] * 1e6:.2f}",
+                      f"{row['single'] * 1e6:.2f}", f"{row['measured'] * 1e6:.2f}",
+                      f"{row['slower']['time'] / row['measured']:.2f}"])
+    return table(["corner", "OTA", "gm (uS)", "slew current up / down (uA)", "beta", "C_eff (pF)",
+                  "initial error up / down (mV)", "slowest modes (us)", "predicted up / down (us)",
+                  "slew and single pole (us)", "settle bench (us)", "predicted / bench"], lines)
+
+
+def settling_section(units, runs, run_name, fd_runs=None, fd_run_name=None):
+    ratios = ratios_of(units)
+    f0_ideal, q_ideal = f0_q_of_ratios(ratios["k"], ratios["b"], ratios["e"])
+    rows = settling_rows(units, runs, 1)
+    sources = " and ".join(sorted({runs[corner.name]["ota_netlist"] for corner in CORNERS}))
+    fd_rows = settling_rows(UNITS_FD, fd_runs, SIDES_FD) if fd_runs is not None else []
+    every = rows + fd_rows
+    ratios_seen = [row["slower"]["time"] / row["measured"] for row in every]
+    singles = [row["measured"] / row["single"] for row in rows]
+    kick = {name: [abs(row["prediction"]["steps"]["up"]["error"]) / SETTLE_STEP_V
+                   for row in every if row["ota"] == name] for name in OTA_BIAS_NA}
+    own = [row["prediction"] for row in every if row["ota"] == "OTA1"]
+    coupling = [loop["tau"] * loop["beta"] * loop["gm"] / loop["c_eff"] for loop in own]
 
     limit_tau = SETTLE_LIMIT_US * 1e-6 / math.log(1 / SETTLE_ACCURACY)
     limit_eps = settling_residual(limit_tau, SETTLE_LIMIT_US * 1e-6)
@@ -439,30 +473,52 @@ def settling_section(units, runs, run_name):
     f0, q = f0_q_of_ratios(limit["k"], limit["b"], limit["e"])
     shifts = [[f"both OTAs at the {SETTLE_LIMIT_US:.0f} us settling limit", f"{limit_eps:.1e}", f"{limit_eps:.1e}",
                f"{(f0 / f0_ideal - 1) * 100:+.1e}", f"{(q / q_ideal - 1) * 100:+.1e}", "0"]]
-    return [
+    lines = [
         "## Incomplete settling", "",
-        "Each OTA slews down to its linear range and then settles as a single pole of time constant "
-        "C_eff / (beta gm). The OTA block bench (ota_block) gives gm, the largest output current (the slew "
-        "current) and the crossover of the OTA1 integrator network at each corner, with the cell at "
-        f"{BLOCK_BIAS_NA:.0f} nA. In weak inversion all three scale with the bias, so they are scaled to the "
-        f"{OTA_BIAS_NA['OTA1']:.0f} nA of OTA1 and the {OTA_BIAS_NA['OTA2']:.0f} nA of OTA2. OTA1 takes the "
-        "feedback factor that the bench crossover implies, 2 pi fc C_bench / gm, so the gate capacitance of the "
-        "input pair is counted. OTA2 is loaded by C2 in series with Ccpl and its summing node, plus Cdamp and "
-        f"the {ADC_LOAD_PF:.0f} pF ADC load. The step is {SETTLE_STEP_V * 1000:.0f} mV.", "",
-        f"The last column compares the settle bench (run {run_name}) with the prediction. Both columns come "
-        f"from runs with the {sources} OTA and the other cells as schematics.", "",
-        table(["corner", "OTA", "bias (nA)", "gm (uS)", "slew current (uA)", "beta", "C_eff (pF)", "tau (us)",
-               "predicted (us)", "settle bench (us)", "bench / predicted"], rows), "",
-        "The slew current is the smaller of the currents that the OTA sources and sinks with its pair fully "
-        "steered (islew_up_ua and islew_down_ua of ota_block). At the slow corners the OTA sources well below "
-        "its fold current, because the slew clamp does not supply the whole deficit of the collapsing fold "
-        "node, and a rising v1 slews for the first microseconds of its transfer.", "",
-        "The estimate leaves out the non-dominant poles of the fold and the mirror, the switch resistances and "
-        "the charge step on the summing node at the start of the transfer. How much of the gap each of them "
-        "makes has not been separated.", "",
+        f"Each OTA's step of {SETTLE_STEP_V * 1000:.0f} mV is predicted in three parts:", "",
+        "- The charge that the transfer moves lands on the summing node at once, and the output error is that "
+        "jump over beta. The output therefore starts the wrong way, and the error to settle is the step times "
+        f"1 + beta C_f / C_eff, where C_f is C1 or C2. That is {min(kick['OTA1']):.2f} to "
+        f"{max(kick['OTA1']):.2f} for OTA1 and {min(kick['OTA2']):.2f} to {max(kick['OTA2']):.2f} for OTA2. "
+        "Ccpl's plate, reset to vag in p2, takes v1 part of the way back when v1 returns to vag.",
+        "- The OTA slews at the current it delivers in the direction of the step (islew_up_ua or islew_down_ua "
+        "of the block bench) until the linear current beta gm e takes over.",
+        "- The rest settles with the two slowest modes of both OTA loops on the capacitors of the transfer "
+        "phase, each OTA a gm with its non-dominant pole. The pole follows from the follower's crossover and "
+        "phase margin in the block bench. In p1 Cfb and Cdamp tie x1 to vout, which OTA2 holds through its "
+        f"own loop, so OTA1's slowest mode is {min(coupling):.2f} to {max(coupling):.2f} times its own loop's "
+        "C_eff / (beta gm). OTA2 sees OTA1 only through Cdamp.", "",
+        f"gm, both slew currents and the pole are taken at the block bias of {BLOCK_BIAS_NA:.0f} nA and "
+        f"scaled with the bias to the {OTA_BIAS_NA['OTA1']:.0f} nA of OTA1 and the {OTA_BIAS_NA['OTA2']:.0f} nA "
+        "of OTA2. The bench integrator's crossover gives the capacitance of the input pair on each summing node. "
+        "Each OTA has two steps in the settle bench, up from vag and back, and the slower counts. In echolp_fd "
+        "the block figures are differential, so each side slews at half the differential current, and the "
+        "half circuit has gm and the capacitors of a side with cmfb's sense capacitors on every output.", "",
+        f"The table compares the settle bench (run {run_name}) with the prediction. Both come from runs with the "
+        f"{sources} OTA and the other cells as schematics. The column of the slew and single pole is the "
+        "former estimate, which slews at the smaller current through the step alone and settles with "
+        f"C_eff / (beta gm). In echolp the settle bench took {min(singles):.2f} to {max(singles):.2f} times that.", "",
+        "echolp:", "",
+        settling_table(rows), ""]
+    if fd_runs is not None:
+        fd_sources = " and ".join(sorted({fd_runs[corner.name]["ota_netlist"] for corner in CORNERS}))
+        lines += [f"echolp_fd (run {fd_run_name}, {fd_sources} ota_fd):", "", settling_table(fd_rows), ""]
+    lines += [
+        f"Over {'both products' if fd_runs is not None else 'echolp'} the prediction is {min(ratios_seen):.2f} "
+        f"to {max(ratios_seen):.2f} times the settle bench. It runs shortest for OTA2's falling step in echolp. "
+        "The block bench steps the non-inverting input, but in the filter the step lands on the inverting one, "
+        "so while vout falls x2 sits up to 0.27 V above vag and lifts the pair's tail. The steered input device "
+        "then works in triode and the other keeps part of the tail, which the mirror no longer sinks. In the "
+        "settle deck at tt with OTA2's devices probed (build/settling-probe, extracted OTA), the output sink "
+        "falls from 0.92 to 0.71 uA over the first 2.5 us, against 0.86 uA from islew_down_ua, while the off "
+        "input device carries 0.15 to 0.24 uA. A rising vout pulls x2 below vag instead, the clamp then takes "
+        "the whole deficit of the fold node, and the OTA sources 1.0 to 1.27 uA over the first 1.6 us, against "
+        "0.88 uA from islew_up_ua. "
+        "The estimate also leaves out the switch resistances and the wire loads.", "",
         "To first order a residual error eps scales the effective b by (1 - eps1) and k by (1 - eps2). "
         "Cin and Cfb share the OTA1 transfer, so the DC gain does not move.", "",
         table(["case", "eps1", "eps2", "f0 shift (%)", "Q shift (%)", "DC gain shift (dB)"], shifts), ""]
+    return lines
 
 
 def noise_section(units, noise):
@@ -653,7 +709,7 @@ def fd_section():
                ["limit", f"{IDD_LIMIT_UA:.3f}"]]), ""]
 
 
-def report(runs, run_name):
+def report(runs, run_name, fd_runs=None, fd_run_name=None):
     b, e = solve_ratios(F0_TARGET_HZ, Q_TARGET, K_RATIO)
     units = round_to_units(b, e, K_RATIO)
 
@@ -667,7 +723,7 @@ def report(runs, run_name):
     lines += unit_section()
     lines += mismatch_section(units)
     lines += finite_gain_section(units)
-    lines += settling_section(units, runs, run_name)
+    lines += settling_section(units, runs, run_name, fd_runs, fd_run_name)
     lines += noise_section(units, noise)
     lines += dynamic_range_section(units, noise)
     lines += sizing_section(units, tail, tail_corner, tail_ota)
@@ -676,13 +732,19 @@ def report(runs, run_name):
 
 
 def main(argv):
-    if len(argv) != 3:
-        sys.stderr.write("usage: budget.py REPORT.md RUN_FOLDER\n"
-                         "RUN_FOLDER: a signoff sim output folder with ota_block and settle at every corner\n")
+    if len(argv) not in (3, 4):
+        sys.stderr.write("usage: budget.py REPORT.md RUN_FOLDER [FD_RUN_FOLDER]\n"
+                         "RUN_FOLDER: a signoff sim output folder of signoff/echolp.toml with ota_block and settle "
+                         "at every corner\n"
+                         "FD_RUN_FOLDER: the same of signoff/echolp_fd.toml with ota_fd_block and settle\n")
         return 2
     try:
         runs = {corner.name: corner_runs(argv[2], corner.name) for corner in CORNERS}
-        text = report(runs, f"signoff sim of ota_block and settle in {argv[2]}")
+        fd_runs = fd_run_name = None
+        if len(argv) == 4:
+            fd_runs = {corner.name: corner_runs(argv[3], corner.name, "ota_fd_block") for corner in CORNERS}
+            fd_run_name = f"signoff sim of ota_fd_block and settle in {argv[3]}"
+        text = report(runs, f"signoff sim of ota_block and settle in {argv[2]}", fd_runs, fd_run_name)
     except (BudgetError, EquationError) as error:
         sys.stderr.write(f"budget: {error}\n")
         return 1

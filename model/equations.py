@@ -3,7 +3,7 @@ import numbers
 from dataclasses import dataclass
 
 import numpy as np
-from scipy import signal
+from scipy import optimize, signal
 
 # CLOCK AND LOADS
 
@@ -341,14 +341,23 @@ def ota_loads(caps):
     }
 
 
-def bench_integrator_load(units, scale=1.0):
-    """C_eff of the integrator in the ota_block bench: Ccpl on the output, C1 over Cin, Cfb and Cdamp."""
+def bench_integrator_load(units, scale=1.0, sides=1):
+    """C_eff of the integrator in the ota_block bench: Ccpl on the output, C1 over Cin, Cfb and Cdamp.
+
+    The bench of the fully differential OTA also carries cmfb's sense capacitors on each output.
+    """
     caps = capacitances(units, scale)
     c1, summing = caps["c1"], caps["cin"] + caps["cfb"] + caps["cdamp"]
-    return caps["ccpl"] + c1 * summing / (c1 + summing)
+    sense = CMFB_SENSE_UNITS * unit_capacitance(scale) if check_sides(sides) == 2 else 0.0
+    return caps["ccpl"] + sense + c1 * summing / (c1 + summing)
 
 
 # SETTLING
+
+# Each OTA's two steps in the settle bench: the step at its output and where the output starts, from vag.
+SETTLE_STEPS = {"up": (SETTLE_STEP_V, 0.0), "down": (-SETTLE_STEP_V, SETTLE_STEP_V)}
+STEP_FIGURES = ("gm_us", "islew_up_ua", "islew_down_ua", "fc_integrator_hz", "fc_follower_hz", "pm_follower_deg")
+
 
 def settling_time(gm, c_eff, beta, step, accuracy, slew_current):
     """Slewing down to the linear range, then single-pole settling."""
@@ -360,14 +369,238 @@ def settling_time(gm, c_eff, beta, step, accuracy, slew_current):
     return slew_time + tau * math.log(linear_range / (accuracy * step))
 
 
-def predicted_settling(units, corner, figures, caps=None, bench_beta=True):
+def non_dominant_pole(crossover_hz, margin_deg):
+    """Second pole, in rad/s, of a two-pole loop that crosses unity at crossover_hz with margin_deg."""
+    if not (crossover_hz > 0 and math.isfinite(crossover_hz) and 0 < margin_deg < 90):
+        raise EquationError(f"no two-pole loop crosses at {crossover_hz!r} Hz with {margin_deg!r} deg of margin")
+    return 2 * math.pi * crossover_hz * math.tan(math.radians(margin_deg))
+
+
+def unity_gain_frequency(crossover_hz, pole):
+    """omega of the loop's single-pole asymptote, from the crossover that the second pole pulls down."""
+    omega = 2 * math.pi * crossover_hz
+    return omega * math.sqrt(1 + (omega / pole) ** 2)
+
+
+def summing_parasitic(units, corner, figures, pole, sides=1):
+    """Capacitance on a summing node beside the arrays (input pair, junctions), from the bench crossover."""
+    caps = capacitances(units, corner.cap_scale)
+    c_bench = bench_integrator_load(units, corner.cap_scale, sides)
+    beta = unity_gain_frequency(figures["fc_integrator_hz"], pole) * c_bench / (figures["gm_us"] * 1e-6)
+    parasitic = caps["c1"] / beta - caps["c1"] - caps["cin"] - caps["cfb"] - caps["cdamp"]
+    if parasitic < 0:
+        raise EquationError(f"the bench crossover gives a feedback factor of {beta:.3f}, above that of the arrays")
+    return parasitic
+
+
+# Nodes of the transfer networks: both summing nodes and both outputs.
+X1, V1, VOUT, X2 = range(4)
+OTA_NODES = {"OTA1": (X1, V1), "OTA2": (X2, VOUT)}
+TRANSFER_PHASE = {"OTA1": "p1", "OTA2": "p2"}
+
+
+def transfer_network(caps, phase, parasitic, sense=0.0):
+    """Capacitance matrix of x1, v1, vout and x2 in phase p1 or p2, with each OTA's input at vag.
+
+    In p1 Cin and Cfb hang on x1 and Ccpl on v1, and Cfb's far plate is vout. In p2 Ccpl hangs on x2, and
+    Cin, Cfb and v1's Ccpl are at vag. Cdamp joins x1 and vout in both. sense is cmfb2's sense capacitance
+    on each output of OTA2 in echolp_fd (cmfb1's is in cload1).
+    """
+    if phase not in ("p1", "p2"):
+        raise EquationError(f"no transfer phase {phase!r}")
+    matrix = np.zeros((4, 4))
+
+    def add(first, second, value):
+        matrix[first, first] += value
+        if second is not None:
+            matrix[second, second] += value
+            matrix[first, second] -= value
+            matrix[second, first] -= value
+
+    add(X1, V1, caps["c1"])
+    add(X1, VOUT, caps["cdamp"])
+    add(X1, None, parasitic)
+    add(V1, None, caps["cload1"])
+    add(VOUT, X2, caps["c2"])
+    add(VOUT, None, ADC_LOAD_PF * 1e-12 + sense)
+    add(X2, None, parasitic)
+    if phase == "p1":
+        add(X1, None, caps["cin"])
+        add(X1, VOUT, caps["cfb"])
+        add(V1, None, caps["ccpl"])
+    else:
+        add(X2, None, caps["ccpl"])
+    return matrix
+
+
+def own_loop(matrix, name):
+    """beta and C_eff of one OTA while the other keeps its summing node at vag: x floats, the output takes the
+    charge, and the other OTA's nodes are held (in p1 vout stays put, as x2 sees only C2 and its parasitic)."""
+    summing, output = OTA_NODES[name]
+    beta = -matrix[summing, output] / matrix[summing, summing]
+    c_eff = matrix[output, output] - matrix[output, summing] ** 2 / matrix[summing, summing]
+    return beta, c_eff
+
+
+def transfer_modes(matrix, transconductance, poles):
+    """Closed-loop roots of both OTA loops on the network, the slowest first.
+
+    Each OTA drives its output with gm v(x) / (1 + s / pole) from its summing node. The two floating
+    charges give two roots at zero, which are left out.
+    """
+    drive = np.zeros((4, 2))
+    for column, name in enumerate(OTA_NODES):
+        drive[OTA_NODES[name][1], column] = 1.0
+    system = np.zeros((6, 6))
+    system[:4, 4:] = np.linalg.solve(matrix, drive)
+    for column, name in enumerate(OTA_NODES):
+        summing = OTA_NODES[name][0]
+        system[4 + column, summing] = -poles[name] * transconductance[name]
+        system[4 + column, 4 + column] = -poles[name]
+    roots = sorted((complex(root) for root in np.linalg.eigvals(system)), key=abs)[2:]
+    if any(not root.real < 0 for root in roots):
+        raise EquationError("a mode of the transfer network does not decay")
+    return sorted(roots, key=lambda root: -root.real)
+
+
+def initial_error(step, beta, c_feedback, c_eff, start=0.0, c_reset=0.0):
+    """Output error left to settle once the transfer's charge step has landed.
+
+    The charge that moves the output by step lifts the summing node at once, and the output error is that
+    jump over beta, step (1 + beta C_feedback / C_eff), so it starts the wrong way. A load capacitor that was
+    reset to vag and joins an output at start above vag takes start C_reset / C_eff off it.
+    """
+    return step * (1 + beta * c_feedback / c_eff) + start * c_reset / c_eff
+
+
+def second_order_error(time, roots, start, slope):
+    """Error of the second-order response with roots that leaves start with slope."""
+    slow, fast = (complex(root) for root in roots)
+    time = np.asarray(time, dtype=float)
+    if abs(fast - slow) <= 1e-6 * abs(fast):
+        root = (slow.real + fast.real) / 2
+        return (start + (slope - root * start) * time) * np.exp(root * time)
+    weight_fast = (slope - slow * start) / (fast - slow)
+    weight_slow = start - weight_fast
+    return np.real(weight_fast * np.exp(fast * time) + weight_slow * np.exp(slow * time))
+
+
+def error_bound(time, roots, start, slope):
+    """A bound on the second-order error that falls steadily once the error has turned."""
+    slow, fast = (complex(root) for root in roots)
+    decay = -max(slow.real, fast.real)
+    if abs(fast - slow) <= 1e-6 * abs(fast):
+        return (abs(start) + abs(slope + decay * start) * time) * math.exp(-decay * time)
+    weight_fast = abs(slope - slow * start) / abs(fast - slow)
+    return (abs(start) + 2 * weight_fast) * math.exp(-decay * time)
+
+
+def second_order_settling(roots, start, slope, band):
+    """Time after which the second-order error that leaves start with slope stays within band."""
+    if not (band > 0 and math.isfinite(start) and math.isfinite(slope) and all(root.real < 0 for root in roots)):
+        raise EquationError("second-order settling needs decaying roots and a positive band")
+    decay = -max(root.real for root in roots)
+
+    # The error lies under the bound, so its last exit from the band comes before the bound's. A grid of a
+    # hundred points per time constant finds that exit and brentq refines it.
+    horizon = 1.0 / decay
+    while error_bound(horizon, roots, start, slope) > band:
+        horizon *= 2
+    time = np.linspace(0.0, horizon, int(100 * horizon * decay) + 2)
+    outside = np.nonzero(np.abs(second_order_error(time, roots, start, slope)) > band)[0]
+    if not len(outside):
+        return 0.0
+    last = outside[-1]
+    return optimize.brentq(lambda moment: abs(float(second_order_error(moment, roots, start, slope))) - band,
+                           time[last], time[last + 1], xtol=1e-15)
+
+
+def step_settling(gm, beta, c_eff, roots, slew_current, error, step, accuracy=SETTLE_ACCURACY):
+    """(slew time, settling time) of one step: slew at slew_current while the pair is steered, then linear.
+
+    The linear current beta gm e meets the slew current at the output error I / (beta gm), where the output
+    moves at I / C_eff, and the second-order response of roots takes over from that error and slope.
+    """
+    if not (gm > 0 and beta > 0 and c_eff > 0 and slew_current > 0):
+        raise EquationError("step settling needs positive gm, beta, C_eff and slew current")
+    linear = slew_current / (beta * gm)
+    band = accuracy * abs(step)
+    if abs(error) <= linear:
+        return 0.0, second_order_settling(roots, abs(error), 0.0, band)
+    slew_time = (abs(error) - linear) * c_eff / slew_current
+    return slew_time, slew_time + second_order_settling(roots, linear, -slew_current / c_eff, band)
+
+
+def step_predictions(units, corner, figures, caps=None, sides=1):
+    """Each OTA's two settle-bench steps from the block bench figures, at the bias that the OTA receives.
+
+    gm, the slew current in each direction and the non-dominant pole are taken at the block bias and scaled
+    with the bias current. The pole comes from the follower's crossover and phase margin, and the summing
+    nodes' parasitic from the bench integrator's crossover. Each step slews in its own direction from the
+    error that the charge step leaves, and then settles with the two slowest modes of both OTA loops on the
+    network of the transfer phase. In echolp_fd the figures are differential, so each side slews at half
+    the differential current, and the half circuit keeps gm and the capacitors of a side.
+    """
+    missing = [name for name in STEP_FIGURES if name not in figures]
+    if missing:
+        raise EquationError(f"no {', '.join(missing)} among the block figures")
+    check_sides(sides)
+    gm = figures["gm_us"] * 1e-6
+    slew = {"up": figures["islew_up_ua"] * 1e-6 / sides, "down": figures["islew_down_ua"] * 1e-6 / sides}
+    if not (gm > 0 and min(slew.values()) > 0):
+        raise EquationError("gm and both slew currents must be positive")
+    pole = non_dominant_pole(figures["fc_follower_hz"], figures["pm_follower_deg"])
+    parasitic = summing_parasitic(units, corner, figures, pole, sides)
+    caps = capacitances(units, corner.cap_scale, sides) if caps is None else caps
+    sense = CMFB_SENSE_UNITS * unit_capacitance(corner.cap_scale) if sides == 2 else 0.0
+    shares = {name: OTA_BIAS_NA[name] / BLOCK_BIAS_NA for name in OTA_NODES}
+    transconductance = {name: gm * share for name, share in shares.items()}
+    poles = {name: pole * share for name, share in shares.items()}
+    feedback = {"OTA1": caps["c1"], "OTA2": caps["c2"]}
+    reset = {"OTA1": caps["ccpl"], "OTA2": 0.0}  # Ccpl's plate returns from vag to v1 in every p1
+    result = {}
+    for name in OTA_NODES:
+        matrix = transfer_network(caps, TRANSFER_PHASE[name], parasitic, sense)
+        beta, c_eff = own_loop(matrix, name)
+        roots = transfer_modes(matrix, transconductance, poles)[:2]
+        steps = {}
+        for direction, (step, start) in SETTLE_STEPS.items():
+            current = slew[direction] * shares[name]
+            error = initial_error(step, beta, feedback[name], c_eff, start, reset[name])
+            slew_time, time = step_settling(transconductance[name], beta, c_eff, roots, current, error, step)
+            steps[direction] = {"slew_current": current, "error": error, "slew_time": slew_time, "time": time}
+        result[name] = {"gm": transconductance[name], "beta": beta, "c_eff": c_eff, "pole": poles[name],
+                        "roots": roots, "tau": -1 / roots[0].real, "steps": steps}
+    return result
+
+
+def slower_step(prediction):
+    """Direction of the step that settles last; the first of equal times."""
+    return max(SETTLE_STEPS, key=lambda direction: prediction["steps"][direction]["time"])
+
+
+def predicted_settling(units, corner, figures, caps=None, bench_beta=True, sides=1, steps=False):
     """Per OTA: (gm, slew current, beta, C_eff, tau, 0.1 % settling) at the bias that the OTA receives.
 
     gm, the slew current and the bench crossover are taken at the block bias and scaled with the
     bias current, as weak inversion has them. OTA1's feedback factor is the one that the bench loop
     shows, parasitics of the input pair included; OTA2 has no bench network and keeps its own. Without
     bench_beta both take theirs from the capacitors, for counts that the bench network does not hold.
+
+    Without steps, each OTA slews at the smaller slew current through the 200 mV step and settles as a
+    single pole, on the single-ended figures. With steps, the figures of STEP_FIGURES give each OTA the
+    slower of its two settle-bench steps from step_predictions, for the product of sides. The slew current
+    is then that of the slower step, and tau that of the slowest mode.
     """
+    if steps:
+        if not bench_beta:
+            raise EquationError("the step prediction takes the summing nodes' parasitic from the bench crossover")
+        result = {}
+        for name, prediction in step_predictions(units, corner, figures, caps, sides).items():
+            slower = prediction["steps"][slower_step(prediction)]
+            result[name] = (prediction["gm"], slower["slew_current"], prediction["beta"], prediction["c_eff"],
+                            prediction["tau"], slower["time"])
+        return result
     gm = figures["gm_us"] * 1e-6
     slew = figures["islew_ua"] * 1e-6
     loads = ota_loads(capacitances(units, corner.cap_scale) if caps is None else caps)

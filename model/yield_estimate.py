@@ -49,6 +49,13 @@ def sample_folders(run, bench_name="model_blocks"):
     return folders
 
 
+def sample_settling(folder, corner, counts, caps):
+    """The slower OTA's step prediction in us from the sample's ota_block run (block.log)."""
+    block = budget.read_figures(Path(folder) / "block.log", equations.STEP_FIGURES)
+    settling = equations.predicted_settling(counts, corner, block, caps=caps, steps=True)
+    return max(values[5] for values in settling.values()) * 1e6
+
+
 def sample_figures(folder, rng, draws=DRAWS):
     """Model figures of one OTA mismatch sample under draws of capacitor mismatch.
 
@@ -59,7 +66,7 @@ def sample_figures(folder, rng, draws=DRAWS):
     area, perimeter = model.kit_capacitance(Path(folder) / "header.spice")
     units = model.read_capacitors(bench.TOP, area, perimeter)
     swing = {"low": recorded["swing_model_v"], "corner": recorded["swing_model_corner_v"]}
-    settle_us = max(values[5] for values in params["settling"].values()) * 1e6
+    settle_us = sample_settling(folder, params["corner"], units.counts(), units.totals())
     figures = []
     for _ in range(draws):
         result = bench.evaluate(params, caps=units.drawn(rng).totals(), swing=swing)
@@ -138,9 +145,10 @@ def report(results, samples, run_name, draws=DRAWS):
     lines += ["| " + " | ".join(cells) + " |" for cells in table + [overall]]
     lines += [
         "", "The 1%-THD amplitude in dr is the smaller of the model's and the OTA stage's, as in the model bench.",
-        "", "The settling figure is the model's single-pole-and-slew prediction from the block figures. The "
-        "settle bench has measured 1.3 to 1.9 times longer (see the error budget), so the settling column shows "
-        "the model's margin, not the transistors'.",
+        "", "The settling figure is the step prediction of the error budget (section Incomplete settling) from "
+        "each sample's block figures: the charge step, the slew in the step's direction and the two slowest "
+        "modes of both OTA loops. It runs short of the settle bench by at most the fraction given there, so "
+        "the margin in the settling column is that much too large.",
         "", "Rows that the model does not estimate and that this run did not judge: "
         + ", ".join(skipped) + ". They are held on transistors by the sign-off run.", ""]
     return "\n".join(lines)

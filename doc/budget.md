@@ -73,24 +73,43 @@ With a finite DC gain A each summing node sits at -v/A. The charge equations are
 
 ## Incomplete settling
 
-Each OTA slews down to its linear range and then settles as a single pole of time constant C_eff / (beta gm). The OTA block bench (ota_block) gives gm, the largest output current (the slew current) and the crossover of the OTA1 integrator network at each corner, with the cell at 200 nA. In weak inversion all three scale with the bias, so they are scaled to the 250 nA of OTA1 and the 150 nA of OTA2. OTA1 takes the feedback factor that the bench crossover implies, 2 pi fc C_bench / gm, so the gate capacitance of the input pair is counted. OTA2 is loaded by C2 in series with Ccpl and its summing node, plus Cdamp and the 2 pF ADC load. The step is 200 mV.
+Each OTA's step of 200 mV is predicted in three parts:
 
-The last column compares the settle bench (run signoff sim of ota_block and settle in build/budget) with the prediction. Both columns come from runs with the extracted OTA and the other cells as schematics.
+- The charge that the transfer moves lands on the summing node at once, and the output error is that jump over beta. The output therefore starts the wrong way, and the error to settle is the step times 1 + beta C_f / C_eff, where C_f is C1 or C2. That is 1.32 to 1.37 for OTA1 and 2.10 to 2.26 for OTA2. Ccpl's plate, reset to vag in p2, takes v1 part of the way back when v1 returns to vag.
+- The OTA slews at the current it delivers in the direction of the step (islew_up_ua or islew_down_ua of the block bench) until the linear current beta gm e takes over.
+- The rest settles with the two slowest modes of both OTA loops on the capacitors of the transfer phase, each OTA a gm with its non-dominant pole. The pole follows from the follower's crossover and phase margin in the block bench. In p1 Cfb and Cdamp tie x1 to vout, which OTA2 holds through its own loop, so OTA1's slowest mode is 1.15 to 1.22 times its own loop's C_eff / (beta gm). OTA2 sees OTA1 only through Cdamp.
 
-| corner | OTA | bias (nA) | gm (uS) | slew current (uA) | beta | C_eff (pF) | tau (us) | predicted (us) | settle bench (us) | bench / predicted |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | OTA1 | 250 | 35.4 | 1.43 | 0.439 | 14.04 | 0.90 | 6.61 | 8.83 | 1.34 |
-| tt | OTA2 | 150 | 21.2 | 0.86 | 0.657 | 6.93 | 0.50 | 3.96 | 6.93 | 1.75 |
-| ss_cold | OTA1 | 250 | 37.1 | 1.03 | 0.440 | 15.43 | 0.95 | 7.50 | 10.05 | 1.34 |
-| ss_cold | OTA2 | 150 | 22.2 | 0.62 | 0.658 | 7.40 | 0.51 | 4.59 | 8.53 | 1.86 |
-| ss_hot | OTA1 | 250 | 30.8 | 0.97 | 0.440 | 15.43 | 1.14 | 8.74 | 11.42 | 1.31 |
-| ss_hot | OTA2 | 150 | 18.5 | 0.58 | 0.658 | 7.40 | 0.61 | 5.27 | 8.90 | 1.69 |
-| ff_hot | OTA1 | 250 | 32.5 | 1.40 | 0.437 | 12.64 | 0.89 | 6.43 | 9.31 | 1.45 |
-| ff_hot | OTA2 | 150 | 19.5 | 0.84 | 0.655 | 6.45 | 0.51 | 3.96 | 6.48 | 1.64 |
+gm, both slew currents and the pole are taken at the block bias of 200 nA and scaled with the bias to the 250 nA of OTA1 and the 150 nA of OTA2. The bench integrator's crossover gives the capacitance of the input pair on each summing node. Each OTA has two steps in the settle bench, up from vag and back, and the slower counts. In echolp_fd the block figures are differential, so each side slews at half the differential current, and the half circuit has gm and the capacitors of a side with cmfb's sense capacitors on every output.
 
-The slew current is the smaller of the currents that the OTA sources and sinks with its pair fully steered (islew_up_ua and islew_down_ua of ota_block). At the slow corners the OTA sources well below its fold current, because the slew clamp does not supply the whole deficit of the collapsing fold node, and a rising v1 slews for the first microseconds of its transfer.
+The table compares the settle bench (run signoff sim of ota_block and settle in build/settling-ota) with the prediction. Both come from runs with the extracted OTA and the other cells as schematics. The column of the slew and single pole is the former estimate, which slews at the smaller current through the step alone and settles with C_eff / (beta gm). In echolp the settle bench took 1.31 to 1.86 times that.
 
-The estimate leaves out the non-dominant poles of the fold and the mirror, the switch resistances and the charge step on the summing node at the start of the transfer. How much of the gap each of them makes has not been separated.
+echolp:
+
+| corner | OTA | gm (uS) | slew current up / down (uA) | beta | C_eff (pF) | initial error up / down (mV) | slowest modes (us) | predicted up / down (us) | slew and single pole (us) | settle bench (us) | predicted / bench |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | OTA1 | 35.4 | 1.47 / 1.43 | 0.439 | 14.01 | 265 / 177 | 1.04 / 0.21 | 8.02 / 7.19 | 6.61 | 8.83 | 0.91 |
+| tt | OTA2 | 21.2 | 0.88 / 0.86 | 0.661 | 6.87 | 443 / 443 | 0.44 / 0.06 | 5.50 / 5.57 | 3.96 | 6.93 | 0.80 |
+| ss_cold | OTA1 | 37.1 | 1.03 / 1.45 | 0.440 | 15.41 | 265 / 177 | 1.10 / 0.22 | 9.28 / 7.58 | 7.50 | 10.05 | 0.92 |
+| ss_cold | OTA2 | 22.2 | 0.62 / 0.87 | 0.662 | 7.34 | 450 / 450 | 0.45 / 0.05 | 7.27 / 5.89 | 4.59 | 8.53 | 0.85 |
+| ss_hot | OTA1 | 30.8 | 0.97 / 1.47 | 0.440 | 15.40 | 265 / 177 | 1.32 / 0.25 | 10.76 / 8.96 | 8.74 | 11.42 | 0.94 |
+| ss_hot | OTA2 | 18.5 | 0.58 / 0.88 | 0.663 | 7.33 | 451 / 451 | 0.54 / 0.06 | 8.04 / 6.34 | 5.27 | 8.90 | 0.90 |
+| ff_hot | OTA1 | 32.5 | 1.73 / 1.40 | 0.438 | 12.62 | 265 / 176 | 1.02 / 0.20 | 7.56 / 7.00 | 6.43 | 9.31 | 0.81 |
+| ff_hot | OTA2 | 19.5 | 1.04 / 0.84 | 0.658 | 6.41 | 433 / 433 | 0.44 / 0.07 | 4.80 / 5.33 | 3.96 | 6.48 | 0.82 |
+
+echolp_fd (run signoff sim of ota_fd_block and settle in build/settling-ota-fd, extracted ota_fd):
+
+| corner | OTA | gm (uS) | slew current up / down (uA) | beta | C_eff (pF) | initial error up / down (mV) | slowest modes (us) | predicted up / down (us) | slew and single pole (us) | settle bench (us) | predicted / bench |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | OTA1 | 37.4 | 0.88 / 0.88 | 0.437 | 12.34 | 273 / 173 | 0.92 / 0.23 | 8.15 / 6.75 | 5.51 | 9.13 | 0.89 |
+| tt | OTA2 | 22.5 | 0.53 / 0.53 | 0.657 | 7.22 | 429 / 429 | 0.47 / 0.03 | 7.77 / 7.77 | 3.60 | 8.36 | 0.93 |
+| ss_cold | OTA1 | 39.7 | 0.88 / 0.88 | 0.438 | 13.55 | 274 / 173 | 0.95 / 0.23 | 8.64 / 7.09 | 5.74 | 10.33 | 0.84 |
+| ss_cold | OTA2 | 23.8 | 0.53 / 0.53 | 0.660 | 7.71 | 437 / 437 | 0.47 / 0.03 | 8.32 / 8.32 | 3.68 | 9.43 | 0.88 |
+| ss_hot | OTA1 | 32.4 | 0.88 / 0.88 | 0.438 | 13.55 | 274 / 173 | 1.16 / 0.28 | 9.83 / 8.29 | 6.88 | 11.54 | 0.85 |
+| ss_hot | OTA2 | 19.5 | 0.53 / 0.53 | 0.659 | 7.72 | 437 / 437 | 0.58 / 0.03 | 8.82 / 8.82 | 4.30 | 9.98 | 0.88 |
+| ff_hot | OTA1 | 33.9 | 0.89 / 0.89 | 0.434 | 11.12 | 273 / 173 | 0.92 / 0.24 | 7.85 / 6.60 | 5.45 | 8.72 | 0.90 |
+| ff_hot | OTA2 | 20.3 | 0.53 / 0.53 | 0.652 | 6.75 | 419 / 419 | 0.48 / 0.03 | 7.34 / 7.34 | 3.62 | 7.76 | 0.95 |
+
+Over both products the prediction is 0.80 to 0.95 times the settle bench. It runs shortest for OTA2's falling step in echolp. The block bench steps the non-inverting input, but in the filter the step lands on the inverting one, so while vout falls x2 sits up to 0.27 V above vag and lifts the pair's tail. The steered input device then works in triode and the other keeps part of the tail, which the mirror no longer sinks. In the settle deck at tt with OTA2's devices probed (build/settling-probe, extracted OTA), the output sink falls from 0.92 to 0.71 uA over the first 2.5 us, against 0.86 uA from islew_down_ua, while the off input device carries 0.15 to 0.24 uA. A rising vout pulls x2 below vag instead, the clamp then takes the whole deficit of the fold node, and the OTA sources 1.0 to 1.27 uA over the first 1.6 us, against 0.88 uA from islew_up_ua. The estimate also leaves out the switch resistances and the wire loads.
 
 To first order a residual error eps scales the effective b by (1 - eps1) and k by (1 - eps2). Cin and Cfb share the OTA1 transfer, so the DC gain does not move.
 
