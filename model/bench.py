@@ -37,9 +37,9 @@ class BenchError(Exception):
 
 # SIMULATIONS
 
-def write_deck(name, folder, header, netlist):
+def write_deck(name, folder, header, netlist, decks=DECKS):
     """The deck's title, the corner's header and cells, then its body with project paths made absolute."""
-    lines = (ROOT / DECKS[name]).read_text().splitlines()
+    lines = (ROOT / decks[name]).read_text().splitlines()
     out = [lines[0], f".include {header}", f".include {netlist}"]
     for line in lines[1:]:
         match = INCLUDE.match(line)
@@ -51,8 +51,8 @@ def write_deck(name, folder, header, netlist):
     return path
 
 
-def simulate(name, folder, header, netlist):
-    deck = write_deck(name, folder, header, netlist)
+def simulate(name, folder, header, netlist, decks=DECKS):
+    deck = write_deck(name, folder, header, netlist, decks)
     log = Path(folder) / f"{name}.log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
@@ -104,18 +104,31 @@ def sine_swings(folder):
     return swings
 
 
-def step_f0(folder):
-    """f0 of the ring after the input step, from the samples at the end of each p2."""
-    instants, period, values = ringfit.sample(ringfit.read_table(Path(folder) / "step.dat", ringfit.COLUMNS))
-    jumps = np.abs(np.diff(values["vin"]))
-    if len(jumps) == 0 or np.max(jumps) < ringfit.MIN_STEP_V:
+def step_f0(folder, differential=False):
+    """f0 of the ring after the input step, from the samples at the end of each p2.
+
+    With differential, the record holds both sides of echolp_fd and the ring is that of their difference.
+    """
+    path = Path(folder) / "step.dat"
+    if differential:
+        table = ringfit.differential_view(ringfit.read_table(path, ringfit.DIFFERENTIAL_COLUMNS))
+    else:
+        table = ringfit.read_table(path, ringfit.COLUMNS)
+    instants, period, values = ringfit.sample(table)
+    jumps = np.diff(values["vin"])
+    if len(jumps) == 0 or np.max(np.abs(jumps)) < ringfit.MIN_STEP_V:
         raise BenchError("no input step in step.dat")
-    after = values["vout"][int(np.argmax(jumps)) + 1:]
+    first_after = int(np.argmax(np.abs(jumps))) + 1
+    after = values["vout"][first_after:]
     if len(after) < ringfit.MIN_POST_SAMPLES:
         raise BenchError(f"{len(after)} samples after the step, {ringfit.MIN_POST_SAMPLES} needed")
     start = ringfit.prony_pole(after) or ringfit.pole_of(ringfit.START_F0_HZ, ringfit.START_Q, period)
-    _, r, theta = ringfit.fit_constant_ring(after, start)
+    level, r, theta = ringfit.fit_constant_ring(after, start)
     ringfit.check_pole(r)
+
+    # The filter's DC gain is +1, so an output that settles against the input step has a side swapped.
+    if (level - values["vout"][first_after - 1]) * jumps[first_after - 1] <= 0:
+        raise BenchError("the output step has the opposite sign to the input step")
     f0, q = ringfit.pole_f0_q(r, theta, period)
     return f0, q
 
@@ -158,9 +171,14 @@ def evaluate(params, caps=None, swing=None):
     and the OTA stage's. The static curves hold only the settled error of each phase, and an OTA with a
     starved cascode distorts in the stage well before its settled error shows it. swing holds the model's
     amplitudes at 1.08 V and at the corner's supply when they are known already.
+
+    For echolp_fd (params["sides"] of 2) the curves, amplitudes and noise are differential, and the
+    model's sine levels are doubled.
     """
     caps = params["caps"] if caps is None else caps
     corner, curves = params["corner"], params["curves"]
+    sides = params.get("sides", 1)
+    levels = MODEL_LEVELS_V * equations.check_sides(sides)
     residual1 = equations.settling_residual(params["settling"]["OTA1"][4], params["settling"]["OTA1"][5])
     residual2 = equations.settling_residual(params["settling"]["OTA2"][4], params["settling"]["OTA2"][5])
     ratios = equations.settled_ratios(equations.ratios_of(caps), residual1, residual2)
@@ -170,16 +188,17 @@ def evaluate(params, caps=None, swing=None):
     passband = model.frequency_response(ratios, gain1, gain2, {"vin": 1.0}, equations.PASSBAND_HZ)
 
     freq = model.noise_frequencies()
-    spectra = model.noise_spectrum(caps, corner, ratios, gain1, gain2, params["gamma"], params["flicker"], freq)
+    spectra = model.noise_spectrum(caps, corner, ratios, gain1, gain2, params["gamma"], params["flicker"], freq,
+                                   sides)
     noise = model.output_noise(spectra, freq)
 
     if swing is None:
         swing = {}
         for key, ota1, ota2 in (("low", curves["ota1_low"], curves["ota2_low"]),
                                 ("corner", curves["ota1"], curves["ota2"])):
-            distortions, amplitudes = model.passband_distortion(MODEL_LEVELS_V, ratios, ota1, ota2)
-            level = level_at_distortion(MODEL_LEVELS_V, distortions)
-            swing[key] = float(np.interp(level, MODEL_LEVELS_V, amplitudes))
+            distortions, amplitudes = model.passband_distortion(levels, ratios, ota1, ota2)
+            level = level_at_distortion(levels, distortions)
+            swing[key] = float(np.interp(level, levels, amplitudes))
     stage = params["stage_swing"]
     amplitude = {key: min(swing[key], stage[key]) for key in ("low", "corner")}
     return {
@@ -210,7 +229,7 @@ def recorded(folder):
     params = {"corner": corner, "caps": data["caps"], "curves": curves, "block": data["block"],
               "settling": {name: tuple(values) for name, values in data["settling"].items()},
               "white": data["white"], "flicker": data["flicker"], "gamma": data["gamma"],
-              "stage_swing": data["stage_swing"]}
+              "stage_swing": data["stage_swing"], "sides": data.get("sides", 1)}
     return params, data["figures"]
 
 
@@ -227,6 +246,7 @@ def record(params, figures, folder):
         "flicker": params["flicker"],
         "gamma": params["gamma"],
         "stage_swing": params["stage_swing"],
+        "sides": params.get("sides", 1),
         "settling": {name: list(values) for name, values in params["settling"].items()},
         "curves": {name: {"target": curve.target.tolist(), "output": curve.output.tolist()}
                    for name, curve in curves.items()},
@@ -236,17 +256,63 @@ def record(params, figures, folder):
     (Path(folder) / "model.json").write_text(json.dumps(data, indent=1))
 
 
-def main(argv):
-    parser = argparse.ArgumentParser(description="The filter model at one sign-off corner.")
+def environment_of(name):
+    """The run's signoff variables, or None after a message when one is missing."""
+    try:
+        return {variable: os.environ[variable] for variable in
+                ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP",
+                 "SIGNOFF_VDD")}
+    except KeyError as error:
+        sys.stderr.write(f"{name}: {error.args[0]} is not set; run it as a signoff command bench\n")
+        return None
+
+
+def arguments(argv, description):
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--blocks-only", action="store_true",
                         help="run the OTA blocks and the model, without the filter step")
-    args = parser.parse_args(argv[1:])
-    try:
-        environment = {name: os.environ[name] for name in
-                       ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP",
-                        "SIGNOFF_VDD")}
-    except KeyError as error:
-        sys.stderr.write(f"model: {error.args[0]} is not set; run it as a signoff command bench\n")
+    return parser.parse_args(argv[1:])
+
+
+def add_step(figures, step_f0_hz, step_q):
+    figures.update({"step_f0_hz": step_f0_hz, "step_q": step_q,
+                    "f0_error_pct": (figures["f0_hz"] / step_f0_hz - 1) * 100})
+
+
+def report(params, figures, block_figures=BLOCK_FIGURES):
+    """Every printed figure by name."""
+    printed = {name: value for name, value in figures.items() if name != "noise"}
+    printed["noise_uv"] = figures["noise"]["total"] * 1e6
+    printed["noise_flicker_uv"] = math.hypot(figures["noise"]["OTA1 flicker"], figures["noise"]["OTA2 flicker"]) * 1e6
+    printed["gamma"] = params["gamma"]
+    printed["flicker_v2"] = params["flicker"]
+    printed["white_nv_rthz"] = math.sqrt(params["white"]) * 1e9
+    for name in block_figures:
+        printed[f"block_{name}"] = params["block"][name]
+    for name in model.FILTER_CAPACITORS:
+        printed[f"{name}_pf"] = params["caps"][name] * 1e12
+    return printed
+
+
+def emit(name, printed):
+    """Prints the figures, or nothing and 1 when one of them is not finite."""
+    for figure, value in printed.items():
+        if not math.isfinite(value):
+            sys.stderr.write(f"{name}: {figure} is not finite\n")
+            return 1
+    for figure, value in printed.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
+
+
+FAILURES = (BenchError, MeasureError, model.ModelError, budget.BudgetError, equations.EquationError, ringfit.FitError,
+            OSError)
+
+
+def main(argv):
+    args = arguments(argv, "The filter model at one sign-off corner.")
+    environment = environment_of("model")
+    if environment is None:
         return 2
     folder, header, netlist = environment["SIGNOFF_DIR"], environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
     try:
@@ -257,32 +323,12 @@ def main(argv):
         figures = evaluate(params)
         if not args.blocks_only:
             simulate("step", folder, header, netlist)
-            step_f0_hz, step_q = step_f0(folder)
-            figures.update({"step_f0_hz": step_f0_hz, "step_q": step_q,
-                            "f0_error_pct": (figures["f0_hz"] / step_f0_hz - 1) * 100})
+            add_step(figures, *step_f0(folder))
         record(params, figures, folder)
-    except (BenchError, MeasureError, model.ModelError, budget.BudgetError, equations.EquationError, ringfit.FitError,
-            OSError) as error:
+    except FAILURES as error:
         sys.stderr.write(f"model: {error}\n")
         return 1
-
-    printed = {name: value for name, value in figures.items() if name != "noise"}
-    printed["noise_uv"] = figures["noise"]["total"] * 1e6
-    printed["noise_flicker_uv"] = math.hypot(figures["noise"]["OTA1 flicker"], figures["noise"]["OTA2 flicker"]) * 1e6
-    printed["gamma"] = params["gamma"]
-    printed["flicker_v2"] = params["flicker"]
-    printed["white_nv_rthz"] = math.sqrt(params["white"]) * 1e9
-    for name in BLOCK_FIGURES:
-        printed[f"block_{name}"] = params["block"][name]
-    for name in model.FILTER_CAPACITORS:
-        printed[f"{name}_pf"] = params["caps"][name] * 1e12
-    for name, value in printed.items():
-        if not math.isfinite(value):
-            sys.stderr.write(f"model: {name} is not finite\n")
-            return 1
-    for name, value in printed.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return emit("model", report(params, figures))
 
 
 if __name__ == "__main__":

@@ -15,6 +15,11 @@ CAP_SECTION = re.compile(r"^\.lib\s+(\S*cornerCAP\.lib)\s+(\w+)\s*$", re.IGNOREC
 CAP_AREA = re.compile(r"^\.param\s+cap_carea\s*=\s*([\d.eE+*-]+)\s*$", re.IGNORECASE | re.MULTILINE)
 CAP_MODEL = re.compile(r"^\.model\s+cmim_core\s+C\s*\((.*)\)", re.IGNORECASE | re.MULTILINE)
 FILTER_CAPACITORS = ("cin", "cfb", "ccpl", "c1", "c2", "cdamp", "cload1")
+SIDE_CAPACITOR = re.compile(r"^x(\w+?)([pn])(?:_\d+)?\s+(\S+)\s+(\S+)\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u\s*$",
+                            re.IGNORECASE)
+SIDES = ("p", "n")
+SHARED_NODES = ("vag", "vss", "vdd", "cmc")  # nodes of both sides in echolp_fd and cmfb
+SENSE_CAPACITOR = "cs"  # cmfb's sense units, OTA1's load on each v1 of echolp_fd
 
 PASSBAND_CYCLES = 25  # 25 cycles of 200 Hz are exactly 2048 clock periods
 RECORD_PERIODS = 2048
@@ -46,6 +51,22 @@ class Capacitors:
         area = equations.UNIT_W_UM * equations.UNIT_L_UM if unit_area_um2 is None else unit_area_um2
         return Capacitors({name: values * (1 + sigma_um / math.sqrt(area) * rng.standard_normal(len(values)))
                            for name, values in self.units.items()})
+
+
+@dataclass
+class DifferentialCapacitors:
+    """The capacitors of both sides of echolp_fd. The differential network is that of the mean side."""
+    sides: dict  # "p" and "n": Capacitors
+
+    def totals(self):
+        p, n = self.sides["p"].totals(), self.sides["n"].totals()
+        return {name: (p[name] + n[name]) / 2 for name in p}
+
+    def counts(self):
+        return self.sides["p"].counts()
+
+    def drawn(self, rng, sigma_um=equations.AREA_SIGMA_UM, unit_area_um2=None):
+        return DifferentialCapacitors({side: self.sides[side].drawn(rng, sigma_um, unit_area_um2) for side in SIDES})
 
 
 def kit_capacitance(header, kit_root=None):
@@ -91,6 +112,69 @@ def read_capacitors(netlist, area_f_um2, perimeter_f_um):
     if missing:
         raise ModelError(f"{netlist}: no {', '.join(missing)}")
     return Capacitors({name: np.array(units[name]) for name in FILTER_CAPACITORS})
+
+
+def side_units(lines, source, area_f_um2, perimeter_f_um):
+    """Every cap_cmim of a fully differential netlist by name and side, from instance names that end in p
+    or n (before the unit index), as cells/make_top.py and cmfb name them.
+
+    A unit must reach only nodes of its own side (named with its suffix) or shared ones, and the sides must
+    mirror each other, so a unit drawn on the other side's nodes is caught here.
+    """
+    units = {side: {} for side in SIDES}
+    nodes = {side: {} for side in SIDES}
+    for line in lines:
+        text = line.split(";")[0].strip()
+        if text.startswith("*") or not re.search(r"\scap_cmim\b", text, re.IGNORECASE):
+            continue
+        match = SIDE_CAPACITOR.match(text)
+        if not match:
+            raise ModelError(f"{source}: a cap_cmim line that is not read: {text}")
+        name, side = match.group(1).lower(), match.group(2).lower()
+        plates = tuple(node.lower() for node in match.group(3, 4))
+        for node in plates:
+            if node not in SHARED_NODES and not node.endswith(side):
+                raise ModelError(f"{source}: {text.split()[0]} on side {side} reaches {node} of the other side")
+        width, length = float(match.group(5)), float(match.group(6))
+        units[side].setdefault(name, []).append(area_f_um2 * width * length + perimeter_f_um * 2 * (width + length))
+        nodes[side].setdefault(name, set()).add(tuple(node if node in SHARED_NODES else node[:-1] for node in plates))
+    for name in sorted(set(units["p"]) | set(units["n"])):
+        lone = [side for side in SIDES if name not in units[side]]
+        if lone:
+            raise ModelError(f"{source}: {name} has no units on side {lone[0]}")
+        if nodes["p"][name] != nodes["n"][name]:
+            raise ModelError(f"{source}: the p and n units of {name} do not mirror each other")
+        if len(units["p"][name]) != len(units["n"][name]):
+            raise ModelError(f"{source}: {name} has {len(units['p'][name])} units on side p and "
+                             f"{len(units['n'][name])} on side n")
+    return units
+
+
+def subcircuit(text, name, source):
+    """The body of one .subckt of a netlist."""
+    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise ModelError(f"{source}: no subcircuit {name}")
+    return match.group(0)
+
+
+def read_differential_capacitors(top, cells, area_f_um2, perimeter_f_um):
+    """The unit arrays of each side of echolp_fd from its top netlist, and OTA1's v1 load from the sense
+    units of cmfb in the cells' netlist. The control node is a virtual ground for the differential signal,
+    so each v1 sees its own side's sense units."""
+    arrays = side_units(Path(top).read_text().splitlines(), top, area_f_um2, perimeter_f_um)
+    body = subcircuit(Path(cells).read_text(), "cmfb", cells)
+    sense = side_units(body.splitlines(), cells, area_f_um2, perimeter_f_um)
+    sides = {}
+    for side in SIDES:
+        units = {name: arrays[side][name] for name in equations.UNIT_ARRAYS if name in arrays[side]}
+        if SENSE_CAPACITOR in sense[side]:
+            units["cload1"] = sense[side][SENSE_CAPACITOR]
+        missing = [name for name in FILTER_CAPACITORS if name not in units]
+        if missing:
+            raise ModelError(f"{top} and {cells}: side {side} has no {', '.join(missing)}")
+        sides[side] = Capacitors({name: np.array(units[name]) for name in FILTER_CAPACITORS})
+    return DifferentialCapacitors(sides)
 
 
 # OTA
