@@ -67,6 +67,13 @@ def bench_figures(folder, names):
     return found
 
 
+def read_record(path, differential=False):
+    """A bench's waveforms as vin, vout and vag columns; a fully differential record as its differences."""
+    if differential:
+        return ringfit.differential_view(ringfit.read_table(path, ringfit.DIFFERENTIAL_COLUMNS))
+    return ringfit.read_table(path, ringfit.COLUMNS)
+
+
 def step_run(run, corner):
     """The step record, its fitted f0 and q, and the netlist it ran on.
 
@@ -131,9 +138,9 @@ def ideal_step(drive, start):
     return start + signal.lfilter(np.concatenate([np.zeros(lag), num]), den, drive - drive[0])
 
 
-def step_plot(run, corner):
+def step_plot(run, corner, differential=False):
     path, _, _, source = step_run(run, corner)
-    instants, _, values = ringfit.sample(ringfit.read_table(path, ringfit.COLUMNS))
+    instants, _, values = ringfit.sample(read_record(path, differential))
     drive = values["vin"] - values["vag"]
     output = values["vout"] - values["vag"]
     jumps = np.abs(np.diff(drive))
@@ -148,13 +155,47 @@ def step_plot(run, corner):
     axes.plot(time_ms, ideal * 1e3, color="tab:gray", linewidth=1.2, label="ideal z-domain response")
     axes.plot(time_ms, output * 1e3, "o", color="tab:blue", markersize=3.5, label="transistor samples")
     axes.set_xlabel("Time (ms)")
-    axes.set_ylabel("vout - vag at the end of p2 (mV)")
-    axes.set_title(f"Step of {step_mv:.0f} mV at {corner}, {source}")
+    if differential:
+        axes.set_ylabel("voutp - voutn at the end of p2 (mV)")
+        axes.set_title(f"Differential step of {step_mv:.0f} mV at {corner}, {source}")
+        axes.legend(loc="upper left", frameon=False)
+    else:
+        axes.set_ylabel("vout - vag at the end of p2 (mV)")
+        axes.set_title(f"Step of {step_mv:.0f} mV at {corner}, {source}")
     axes.legend(loc="lower right", frameon=False)
-    return "step.png", figure
+    return ("fd_step.png" if differential else "step.png"), figure
 
 
-def gain_plot(run, corner):
+def release_plot(run, corner):
+    """Output common mode of echolp_fd at the end of each p2 after the power-down release, from both
+    starting charges of the control nodes."""
+    figure, axes = new_axes()
+    sources, sampled = set(), []
+    for start, label, color in ((0, "control nodes started at vss", "tab:blue"),
+                                (1, "control nodes started at vdd", "tab:red")):
+        folder = run_folder(run, "release", f"{corner}_cmstart_{start}")
+        table = read_record(required(folder / "release.dat"), differential=True)
+        instants, _ = ringfit.sample_instants(table["time"], table["v(clk)"])
+        common = np.interp(instants, table["time"], table["v(vcm)"])
+        axes.plot(table["time"] * 1e3, table["v(vcm)"] * 1e3, color=color, linewidth=0.6, alpha=0.6)
+        axes.plot(instants * 1e3, common * 1e3, "o", color=color, markersize=3, label=f"{label}, samples")
+        sampled.extend(common)
+        sources.add(netlist_source(folder))
+    # The supply ramp moves the common mode by some 100 mV in the first microsecond, so the axis is set by
+    # the samples and the continuous traces are clipped to it.
+    low, high = 1e3 * min(sampled), 1e3 * max(sampled)
+    axes.set_ylim(low - 0.5 * (high - low) - 1, high + 0.5 * (high - low) + 1)
+    opening = ringfit.reset_opening(table["time"], table["v(xdut.rst)"])
+    axes.axvline(opening * 1e3, color="0.5", linewidth=0.8, linestyle="--", label="reset opens")
+    axes.set_xlabel("Time (ms)")
+    axes.set_ylabel("(voutp + voutn)/2 - vag at the end of p2 (mV)")
+    axes.set_title(f"Output common mode after the release at {corner}, {' and '.join(sorted(sources))}",
+                   fontsize="medium")
+    axes.legend(loc="best", frameon=False, fontsize="small")
+    return "fd_release.png", figure
+
+
+def gain_plot(run, corner, differential=False):
     params, figures = model_run(run, corner)
     sine = run_folder(run, "sine", corner)
     sine_gain_db = bench_figures(sine, ("gain_db",))["gain_db"]
@@ -174,22 +215,26 @@ def gain_plot(run, corner):
     axes.set_xlim(GAIN_LOW_HZ, GAIN_HIGH_HZ)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Gain (dB)")
+    name = "Differential gain" if differential else "Gain"
     if sine_source == step_source:
-        axes.set_title(f"Gain at {corner}, model and {sine_source}")
+        axes.set_title(f"{name} at {corner}, model and {sine_source}")
     else:
-        axes.set_title(f"Gain at {corner}, model and transistor benches")
+        axes.set_title(f"{name} at {corner}, model and transistor benches")
         sine_point.set_label(f"{sine_point.get_label()} ({sine_source})")
         step_point.set_label(f"{step_point.get_label()} ({step_source})")
     axes.legend(loc="lower left", frameon=False)
-    return "gain.png", figure
+    return ("fd_gain.png" if differential else "gain.png"), figure
 
 
-def noise_plot(run, corner):
+def noise_plot(run, corner, differential=False):
     params, _ = model_run(run, corner)
+    if params["sides"] != (2 if differential else 1):
+        raise PlotError(f"{run_folder(run, 'model', corner) / 'model.json'} is a model of "
+                        f"{params['sides']} sides, not of {'echolp_fd' if differential else 'echolp'}")
     ratios = equations.ratios_of(params["caps"])
     freq = model.noise_frequencies()
     spectra = model.noise_spectrum(params["caps"], params["corner"], ratios, params["gain1"], params["gain2"],
-                                   params["gamma"], params["flicker"], freq)
+                                   params["gamma"], params["flicker"], freq, params["sides"])
     rms = model.output_noise(spectra, freq)
     total = sum(spectra.values())
 
@@ -207,11 +252,11 @@ def noise_plot(run, corner):
         axes.loglog(freq, np.sqrt(spectra[name]) * 1e9, linewidth=0.9, label=f"{name}, {rms[name] * 1e6:.0f} uV rms")
     axes.set_xlim(model.NOISE_LOW_HZ, model.NOISE_HIGH_HZ)
     axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel(r"Output noise density (nV/$\sqrt{\mathrm{Hz}}$)")
+    axes.set_ylabel((r"Differential output" if differential else r"Output") + r" noise density (nV/$\sqrt{\mathrm{Hz}}$)")
     axes.set_title(f"Output noise at {corner}, model estimate from .noise plus kT/C", fontsize="medium")
     axes.legend(loc="lower left", frameon=False, fontsize="small",
                 title=f"rms from {model.NOISE_LOW_HZ:g} Hz to {model.NOISE_HIGH_HZ:g} Hz", title_fontsize="small")
-    return "noise.png", figure
+    return ("fd_noise.png" if differential else "noise.png"), figure
 
 
 PLOTS = (step_plot, gain_plot, noise_plot)
@@ -223,11 +268,16 @@ def main(argv):
     parser.add_argument("run", help="signoff sim output folder, holding spec/BENCH/CORNER")
     parser.add_argument("out", help="folder for the PNG files")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--differential", action="store_true", help="the plots of echolp_fd")
     args = parser.parse_args(argv[1:])
 
     # Every figure is drawn before any is written, so a missing input leaves no partial set behind.
     try:
-        drawn = [plot(args.run, args.corner) for plot in PLOTS]
+        if args.differential:
+            drawn = [step_plot(args.run, args.corner, True), gain_plot(args.run, args.corner, True),
+                     noise_plot(args.run, args.corner, True), release_plot(args.run, args.corner)]
+        else:
+            drawn = [plot(args.run, args.corner) for plot in PLOTS]
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
         for name, figure in drawn:
