@@ -28,7 +28,8 @@ cells/echolp_fd.spice: cells/make_top.py model/budget.py model/equations.py | $(
 # The settling section reads ota_block and settle at every sign-off corner from a run of its own.
 budget: top layout $(PACKAGES)
 	$(SIM) ota_block settle --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/budget -j 4
-	$(PYTHON) model/budget.py doc/budget.md build/budget
+	signoff sim $(FD_CONFIG) ota_fd_block settle --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/budget-fd -j 4
+	$(PYTHON) model/budget.py doc/budget.md build/budget build/budget-fd
 
 step: top layout $(PACKAGES)
 	$(SIM) step --corner $(CORNER) --out build/step -j 1
@@ -187,10 +188,13 @@ yield: top layout $(PACKAGES)
 	$(PYTHON) -m model.yield_estimate build/yield doc/yield.md
 
 # DATASHEET PLOTS
-# Outside CI: the step, sine and model benches at tt drawn into doc/, and the OTA layout from its GDS.
+# Outside CI: the step, sine and model benches of both products at tt, and the release of echolp_fd, drawn into
+# doc/, and the OTA layouts from their GDS.
 plots: top layout $(PACKAGES)
 	$(SIM) step sine model --corner tt --samples 0 --out build/plots -j 3
 	$(PYTHON) -m model.plots build/plots doc
+	signoff sim $(FD_CONFIG) step sine model release --corner tt --samples 0 --out build/plots-fd -j 4
+	$(PYTHON) -m model.plots build/plots-fd doc --differential
 	$(RULES_PYTHON) layout/render.py build/layout/ota.gds doc/ota_layout.png
 	$(RULES_PYTHON) layout/render.py build/layout/ota_fd.gds doc/ota_fd_layout.png --cell ota_fd
 
@@ -229,3 +233,18 @@ RULES_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 rules: layout
 	for cell in $(DRAWN); do $(RULES_PYTHON) layout/rules.py build/layout/$$cell.gds --cell $$cell || exit 1; done
+
+# DATASHEET FIGURES
+# Outside CI: power-down current, wake-up, input sampling and supply step of both products at the four
+# corners, each from one run of three transients, two ngspice processes at a time. The filter benches read
+# the OTAs' extractions, so make layout must have run. The table goes to build/datasheet/figures.md.
+DATASHEET_DIR := build/datasheet
+
+.PHONY: datasheet-runs
+
+datasheet-runs: top $(PACKAGES)
+	signoff sim benches/datasheet/echolp.toml datasheet --corner tt,ss_cold,ss_hot,ff_hot --samples 0 \
+	  --out $(DATASHEET_DIR)/echolp -j 2
+	signoff sim benches/datasheet/echolp_fd.toml datasheet --corner tt,ss_cold,ss_hot,ff_hot --samples 0 \
+	  --out $(DATASHEET_DIR)/echolp_fd -j 2
+	$(PYTHON) benches/datasheet_post.py table $(DATASHEET_DIR) $(DATASHEET_DIR)/figures.md

@@ -144,7 +144,18 @@ Every figure below comes from the clean-clone run of .ci/run on commit 81f3112 (
 | drawn ota_fd gain (ota_block, ota_fd alone) | at least 64 dB | 76.8, 76.0, 74.5, 77.2 dB | all four | extracted layout |
 | drawn ota_fd DRC, LVS | clean, match | no violation, 28 devices and 9 ports match | | extracted layout |
 
-In that run signoff/echolp_fd.toml ended SIGNOFF OPEN with only dr and model_f0 open, which wait for the model of echolp_fd, and signoff/ota_fd.toml ended SIGNOFF PASS. The error budget estimates dr at 66.94, 67.72, 66.50 and 65.92 dB at the four corners from the single-ended model bench (doc/budget.md), an estimate and not a sign-off figure. Each planted fault failed its item in the same run: OTA2's common-mode feedback taken to OTA1's control node failed release_cm, and an input finger of ota_fd drawn on the other input failed LVS. A run of the release bench at tt on a copy with the first fault read 555.5 and -507.8 mV of output common mode from the two starts (`signoff sim` on the patched copy, extracted ota_fd). The datasheet of echolp_fd is not written yet and stands in signoff/pending.
+In that run signoff/echolp_fd.toml ended SIGNOFF OPEN with only dr and model_f0 open, because its model bench did not exist yet, and signoff/ota_fd.toml ended SIGNOFF PASS. Each planted fault failed its item in the same run: OTA2's common-mode feedback taken to OTA1's control node failed release_cm, and an input finger of ota_fd drawn on the other input failed LVS. A run of the release bench at tt on a copy with the first fault read 555.5 and -507.8 mV of output common mode from the two starts (`signoff sim` on the patched copy, extracted ota_fd).
+
+The model bench of echolp_fd (model/bench_fd.py) has since run at the four corners (`signoff sim signoff/echolp_fd.toml model`, commit e91475a, extracted ota_fd). It read:
+
+| Figure | Limit | Value | Corner | From |
+|---|---|---|---|---|
+| dynamic range, differential | at least 56 dB (stretch 62 dB) | 67.10, 67.88, 66.74, 66.10 dB | all four | model |
+| model f0 against the transistors' differential step | -1 to 1 % | 0.004, 0.002, 0.003, 0.016 % | all four | model and extracted OTA |
+| differential 1 %-THD amplitude at 200 Hz, 1.08 V | | 0.925, 0.932, 0.913, 0.917 V | all four | model |
+| differential output noise, 1 Hz to 8192 Hz (estimate from .noise plus kT/C) | | 288.8, 265.9, 297.1, 321.2 uV rms | all four | model |
+
+The error budget had estimated 66.94, 67.72, 66.50 and 65.92 dB from the single-ended model bench. Its planted fault, the unit arrays netlisted at 0.7 x 0.7 um, read dr 49.58, 50.43, 49.28 and 48.51 dB in the model's block runs at the four corners. The datasheet, doc/datasheet.md, covers both products.
 
 The drawn ota_fd takes 13067 um2 and carries 1258 fF of wiring (signoff's extraction). The rule script finds every N+ area within 9.73 um of a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. Its layout is doc/ota_fd_layout.png.
 
@@ -167,7 +178,7 @@ The project needs ngspice, Magic and netgen, the IHP SG13G2 PDK under PDK_ROOT, 
 | `make test` | runs what CI runs: both OTA layouts and the rule script, pytest, the four sign-off configurations, then prints signoff/pending |
 | `make layout` | draws both OTA cores in Magic (build/layout/ota and ota_fd, .mag and .gds) and writes their extractions with merged fingers |
 | `make rules` | measures LU.b and the wide-metal spacing on both drawn OTAs |
-| `make budget` | runs ota_block and settle at every corner and writes the error budget, doc/budget.md |
+| `make budget` | runs the block bench and settle of both products at every corner and writes the error budget, doc/budget.md |
 | `make top` | types out cells/echolp.spice and cells/echolp_fd.spice from the unit counts of the budget |
 | `make blocks` | runs the block benches at the four sign-off corners |
 | `make crossings` | runs the shortest benches of both products at crossings of the specification's ranges and writes doc/crossings.md |
@@ -176,13 +187,14 @@ The project needs ngspice, Magic and netgen, the IHP SG13G2 PDK under PDK_ROOT, 
 | `make counter-mc` | runs clkgen_block in 30 mismatch samples at ss_cold |
 | `make counter-options` | runs clkgen_block at the four corners under each of method=trap, reltol=1e-3, the default chgtol and method=trap with the default chgtol, in copies of the configurations under build/tolerance |
 | `make counter-options-step` | then runs one step of each product at tt and ss_cold under each of those options |
-| `make yield` | runs the model's blocks on 30 mismatch samples a corner and writes the yield estimate, doc/yield.md |
-| `make plots` | runs step, sine and the model at tt and draws the datasheet's plots and both OTA layouts into doc/ |
+| `make yield` | runs the model's blocks of echolp on 30 mismatch samples a corner and writes the yield estimate, doc/yield.md |
+| `make plots` | runs step, sine and the model of both products at tt, and the release of echolp_fd, and draws the datasheet's plots and both OTA layouts into doc/ |
+| `make datasheet-runs` | runs the power-down, wake-up, input-sampling and supply-step transients of both products at the four corners and writes their table to build/datasheet/figures.md |
 | `make options` | runs every filter bench of one product (PRODUCT=echolp or echolp_fd) at the four corners and in two mismatch samples at ss_cold under each simulator option set, in copies of the configuration under build/options |
 | `make options-behavioural` | then runs the step with a behavioural input source at fs, 1.08 V, 0 C under each set |
 | `make input-cm` | runs the differential step of echolp_fd with its input common mode 0.3 V below and above vag, and prints x1's common mode with f0, Q and the gain |
 
-A corner other than tt is chosen with `make step CORNER=ss_cold`. The last twelve targets are outside CI, and their results are recorded in doc/.
+A corner other than tt is chosen with `make step CORNER=ss_cold`. The last thirteen targets are outside CI, and their results are recorded in doc/.
 
 ## Layout of the repository
 

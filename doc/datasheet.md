@@ -1,8 +1,8 @@
-# echolp datasheet
+# echolp and echolp_fd datasheet
 
-echolp is a micropower switched-capacitor second-order low-pass filter for the sensing channel of an implantable pacemaker, on IHP SG13G2. It places a pole pair at 1440 Hz with Q = 19.2 for a 16384 Hz clock and passes DC with a gain of 1. It is the two-integrator loop of Vittoz ("Micropower Switched-Capacitor Circuits", section 6) built from two weak-inversion folded-cascode OTAs, a cascode bias mirror, a non-overlapping clock generator with a counted reset release, complementary switches and 565 cap_cmim units of 7 x 7 um. Every block is transistors. The filter needs no logic beyond the transistor clock generator (cells/clkgen.spice), so there is no RTL, logic bench or digital flow.
+echolp is a micropower switched-capacitor second-order low-pass filter for the sensing channel of an implantable pacemaker, on IHP SG13G2. It places a pole pair at 1440 Hz with Q = 19.2 for a 16384 Hz clock and passes DC with a gain of 1. It is the two-integrator loop of Vittoz ("Micropower Switched-Capacitor Circuits", section 6) built from two weak-inversion folded-cascode OTAs, a cascode bias mirror, a non-overlapping clock generator with a counted reset release, complementary switches and 565 cap_cmim units of 7 x 7 um. echolp_fd is the fully differential version of the same filter: each side carries the same capacitors, both OTAs are fully differential (ota_fd) and each has a switched-capacitor common-mode feedback (cmfb). Every block of both products is transistors, and neither needs logic beyond the transistor clock generator (cells/clkgen.spice).
 
-The output vout is sampled by the ADC at the end of p2, once a clock period. After power-down the integrators are held reset for four counted periods and released just before a p1, so the filter starts from a defined state.
+The outputs are sampled by the ADC at the end of p2, once a clock period. After power-down the integrators are held reset for four counted periods and released just before a p1, so the filter starts from a defined state. echolp_fd ties its outputs to vag and precharges its common-mode control nodes before the reset opens.
 
 ## Operating conditions
 
@@ -12,92 +12,149 @@ The output vout is sampled by the ADC at the end of p2, once a clock period. Aft
 | temperature | 0 to 70 C |
 | clock clk | 16384 Hz, 50 % duty, CMOS levels |
 | reference iref | 100 nA drawn from vdd |
-| analog ground vag | vdd / 2, from a source of about 1 kOhm |
-| output load | 2 pF (the ADC's sampling capacitor) |
+| analog ground vag | vdd / 2, from a source of about 1 kOhm; the common-mode reference of echolp_fd |
+| output load | 2 pF on each output (the ADC's sampling capacitor) |
 | process corners judged | tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 70 C), ff_hot (1.32 V, 70 C); capacitors and resistors at their worst (wcs) at the slow corners and best (bcs) at ff_hot |
 
 ## Ports
 
-| Port | Direction | Function |
-|---|---|---|
-| vdd, vss | supply | 1.08 to 1.32 V |
-| vin | input | signal around vag, from the previous stage |
-| vout | output | to the ADC, sampled at the end of p2 |
-| vag | input | mid-rail analog ground |
-| iref | input | 100 nA bias reference |
-| clk | input | 16384 Hz clock |
-| pd | input | power-down, active high |
+| Port | echolp | echolp_fd | Function |
+|---|---|---|---|
+| vdd, vss | supply | supply | 1.08 to 1.32 V |
+| vin | input | | signal around vag, from the previous stage |
+| vinp, vinn | | input | differential signal around vag |
+| vout | output | | to the ADC, sampled at the end of p2 |
+| voutp, voutn | | output | to a differential ADC, sampled at the end of p2 |
+| vag | input | input | mid-rail analog ground |
+| iref | input | input | 100 nA bias reference |
+| clk | input | input | 16384 Hz clock |
+| pd | input | input | power-down, active high |
 
 ## Figures
 
-Corners are given in the order tt, ss_cold, ss_hot, ff_hot. "Extracted OTA" means the filter with the drawn OTA from its extraction (parallel fingers merged) and the bias, clkgen and tgate cells from their schematics with estimated wire loads; signoff labels such rows "met on the schematic". "CI, commit 8808d0e" is a run of .ci/run (`make test`) on a clean clone with an empty HOME, which ended SIGNOFF PASS for both configurations. With the planted cascode fault the same run read dr 59.14, 62.35, 57.19 and 49.42 dB, so the dr row failed at ff_hot and the fault was caught.
+Corners are given in the order tt, ss_cold, ss_hot, ff_hot. "Extracted OTA" means the filter with its drawn OTAs from their extraction (parallel fingers merged) and the other cells (bias, clkgen, tgate, and cmfb in echolp_fd) from their schematics with estimated wire loads; signoff labels such rows "met on the schematic". Unless a row says otherwise, every figure comes from CI run 2dd3744, a run of .ci/run (`make test`) on a clean clone with an empty HOME, in which signoff/echolp.toml, signoff/ota.toml and signoff/ota_fd.toml ended SIGNOFF PASS and signoff/echolp_fd.toml SIGNOFF OPEN with only its model rows open, before its model bench existed. The model figures of echolp_fd come from `signoff sim signoff/echolp_fd.toml model` at the four corners on commit e91475a (run build/fdmodel-corners). The mismatch rows run 30 samples at ss_cold, the offset 10. The README lists every own row of both configurations.
 
-| Figure | Limit | Value | Corner | Source | Run |
-|---|---|---|---|---|---|
-| f0 from the step response | 1396.8 to 1483.2 Hz | 1440.1, 1440.1, 1440.0, 1439.9 Hz | all four | extracted OTA | CI, commit 8808d0e |
-| Q from the step response | 17.28 to 21.12 | 19.07, 19.06, 19.02, 19.04 | all four | extracted OTA | CI, commit 8808d0e |
-| DC gain from the step response | -0.25 to 0.25 dB | 0.0000, -0.0001, -0.0001, 0.0009 dB | all four | extracted OTA | CI, commit 8808d0e |
-| gain of a 200 Hz sine | -0.33 to 0.67 dB | 0.173 dB | tt | extracted OTA | CI, commit 8808d0e |
-| OTA DC gain, worse OTA | at least 64 dB | 75.2, 74.6, 73.2, 75.4 dB | all four | extracted OTA | CI, commit 8808d0e |
-| OTA phase margin, worst OTA and phase | at least 60 deg | 71.3, 73.3, 72.5, 68.7 deg | all four | extracted OTA | CI, commit 8808d0e |
-| settling of a 200 mV step to 0.1 %, slower OTA | at most 15 us | 8.83, 10.05, 11.42, 9.31 us | all four | extracted OTA | CI, commit 8808d0e |
-| supply current, iref included | at most 8 uA | 6.87 uA | tt | extracted OTA | CI, commit 8808d0e |
-| OTA DC gain, 30 mismatch samples | at least 64 dB in each | 73.36 to 75.10 dB | ss_cold | extracted OTA | CI, commit 8808d0e |
-| settling, 30 mismatch samples | at most 15 us in each | 9.77 to 10.60 us | ss_cold | extracted OTA | CI, commit 8808d0e |
-| ring after the reset opens | at most 10 mV | 2.92, 4.70, 2.56, 0.38 mV | all four | extracted OTA | CI, commit 8808d0e |
-| output offset before trim, stretch | -10 to 10 mV, mean and 3 sigma | -1.80 to 5.98 mV, 10 samples | ss_cold | extracted OTA | CI, commit 8808d0e |
-| dynamic range | at least 56 dB | 62.37, 63.12, 61.92, 61.38 dB | all four | model | CI, commit 8808d0e |
-| dynamic range, stretch | at least 62 dB | met at tt and ss_cold, missed at ss_hot and ff_hot (as above) | all four | model | CI, commit 8808d0e |
-| model f0 against the transistor step | -1 to 1 % | 0.003, 0.002, 0.003, 0.016 % | all four | model and extracted OTA | CI, commit 8808d0e |
-| 1 %-THD amplitude at 200 Hz, 1.08 V (the smaller of model and stage) | | 0.453, 0.457, 0.444, 0.446 V | all four | model | CI, commit 8808d0e |
-| output noise, 1 Hz to 8192 Hz (estimate from .noise plus kT/C) | | 243.6, 225.8, 251.5, 269.2 uV rms | all four | model | CI, commit 8808d0e |
-| OTA excess noise factor gamma | | 3.59, 3.68, 3.63, 3.50 | all four | extracted OTA, .noise | CI, commit 8808d0e |
-| drawn OTA gain, OTA alone | at least 64 dB | 75.65, 74.76, 73.36, 76.14 dB | all four | extracted layout | CI, commit 8808d0e, signoff/ota.toml |
-| drawn OTA DRC and LVS | clean, match | no violation, 21 devices and 6 ports match | | extracted layout | CI, commit 8808d0e, signoff/ota.toml |
-| drawn OTA area and wiring | | 10754 um2, 914 fF | | layout | CI, commit 8808d0e, signoff/ota.toml |
+| Figure | Limit | echolp | echolp_fd | Source |
+|---|---|---|---|---|
+| f0 from the step response | 1396.8 to 1483.2 Hz | 1440.1, 1440.1, 1440.0, 1439.9 Hz | 1440.1, 1440.1, 1440.0, 1439.9 Hz | extracted OTA |
+| Q from the step response | 17.28 to 21.12 | 19.08, 19.05, 19.02, 19.04 | 19.09, 19.08, 19.05, 19.05 | extracted OTA |
+| DC gain from the step response | -0.25 to 0.25 dB | 0.0000, -0.0001, -0.0001, 0.0008 dB | 0.0001, 0.0000, 0.0000, 0.0006 dB | extracted OTA |
+| gain of a 200 Hz sine | -0.33 to 0.67 dB | 0.173 dB at tt | 0.173 dB at tt | extracted OTA |
+| OTA DC gain, worse OTA (differential in echolp_fd) | at least 64 dB | 75.2, 74.6, 73.2, 75.4 dB | 76.6, 75.8, 74.2, 76.6 dB | extracted OTA |
+| OTA phase margin, worst OTA and clock phase | at least 60 deg | 71.3, 73.3, 72.5, 68.7 deg | 73.2, 75.4, 74.7, 71.5 deg | extracted OTA |
+| common-mode phase margin, worst OTA and phase | at least 60 deg | | 83.8, 84.1, 84.3, 83.6 deg | extracted OTA |
+| settling of a 200 mV step on each output to 0.1 %, slower OTA | at most 15 us | 8.83, 10.05, 11.42, 9.31 us | 9.13, 10.33, 11.54, 8.72 us | extracted OTA |
+| supply current, iref included | at most 8 uA | 6.87 uA at tt | 7.29 uA at tt | extracted OTA |
+| OTA DC gain, 30 mismatch samples | at least 64 dB in each | 73.36 to 75.10 dB | 73.36 to 76.30 dB | extracted OTA |
+| settling, 30 mismatch samples | at most 15 us in each | 9.26 to 10.78 us | 9.59 to 10.72 us | extracted OTA |
+| output offset before trim, 10 samples, stretch | -10 to 10 mV, mean and 3 sigma | -0.48 to 5.32 mV | -3.23 to 4.46 mV | extracted OTA |
+| ring after the reset opens (echolp_fd: the worse of the two control-node starts) | at most 10 mV | 2.92, 4.70, 2.56, 0.37 mV | 0.0047, 0.0037, 0.0036, 0.0056 mV | extracted OTA |
+| output common mode when the reset opens | -20 to 20 mV | | 4.56, 3.20, 4.34, 4.64 mV | extracted OTA |
+| dynamic range (1 %-THD 200 Hz amplitude at 1.08 V over the noise from 1 Hz to 8192 Hz) | at least 56 dB | 62.37, 63.12, 61.92, 61.38 dB | 67.10, 67.88, 66.74, 66.10 dB | model |
+| dynamic range, stretch | at least 62 dB | missed at ss_hot and ff_hot | met at every corner | model |
+| model f0 against the transistor step | -1 to 1 % | 0.004, 0.002, 0.003, 0.015 % | 0.004, 0.002, 0.003, 0.016 % | model and extracted OTA |
+| 1 %-THD amplitude at 200 Hz, 1.08 V (differential in echolp_fd) | | 0.452, 0.457, 0.444, 0.446 V | 0.925, 0.932, 0.913, 0.917 V | model |
+| output noise, 1 Hz to 8192 Hz (estimate from .noise plus kT/C) | | 243.6, 225.8, 251.5, 269.2 uV rms | 288.8, 265.9, 297.1, 321.2 uV rms, differential | model |
+| OTA excess noise factor gamma | | 3.59, 3.68, 3.63, 3.50 | 3.69, 3.77, 3.73, 3.61 | extracted OTA, .noise |
+| drawn OTA gain, OTA alone | at least 64 dB | 75.65, 74.76, 73.36, 76.14 dB | 76.85, 76.02, 74.50, 77.23 dB | extracted layout |
+| drawn OTA DRC and LVS | clean, match | no violation, 21 devices and 6 ports | no violation, 28 devices and 9 ports | extracted layout |
+| drawn OTA area and wiring | | 10754 um2, 914 fF | 13067 um2, 1258 fF | layout |
+
+The 1 %-THD amplitude of echolp_fd is differential, twice the swing of each output, so the same capacitors give it about 5 dB more dynamic range than echolp against 1.5 dB more noise.
+
+The planted faults of CI run 2dd3744 were each caught in the same run: the cascode swing fault of echolp failed dr, the two ota faults failed ota_gain and LVS, the ota_fd layout fault failed LVS, and the common-mode control fault of echolp_fd failed release_cm. echolp_fd's model fault (arrays netlisted with 0.7 um units) is newer than that run; in the model's block runs at the four corners it read dr 49.58, 50.43, 49.28 and 48.51 dB (tests/faults/fd_unit_capacitor_small.patch).
+
+## Integration figures
+
+These come from `make datasheet-runs` (benches/datasheet/, build/datasheet), one run of three transients for each product at each corner, on the circuits of commit c24634c with the drawn OTAs extracted. Corners are in the order tt, ss_cold, ss_hot, ff_hot.
+
+| Figure | echolp | echolp_fd |
+|---|---|---|
+| supply current in power-down, iref included | 103.6, 100.4, 103.7, 181.0 nA | 105.7, 100.7, 104.4, 200.9 nA |
+| vdd pin current in power-down, iref excluded | 3.6, 0.4, 3.7, 81.0 nA | 5.7, 0.7, 4.5, 100.9 nA |
+| wake-up to within 0.2 mV, input at vag (fit) | 9.27, 11.23, 8.66, 1.83 ms | 0.30 ms at every corner |
+| wake-up to within 0.2 mV, 100 mV input applied before the release (fit) | 26.67, 26.67, 26.55, 26.55 ms | 26.61, 26.61, 26.55, 26.55 ms |
+| sampled input capacitance (echolp_fd: each side) | 6.27, 6.88, 6.88, 5.68 pF | 6.26, 6.85, 6.86, 5.67 pF |
+| input array in the netlist, with the corner's cap_cmim terms | 6.19, 6.80, 6.80, 5.58 pF | the same on each side |
+| equivalent input resistance at 16384 Hz (echolp_fd: differential) | 9.74, 8.88, 8.88, 10.74 MOhm | 19.52, 17.81, 17.80, 21.53 MOhm |
+| output movement for a 100 mV supply step, peak (echolp_fd: differential) | -0.77, -0.62, -0.64, +1.32 mV | +0.077, +0.069, +0.070, -0.085 mV |
+| the same, 1.14 ms after the step | +0.34, +0.37, +0.36, -0.03 mV | -0.056, -0.050, -0.051, +0.062 mV |
+| common-mode output movement for the supply step, peak and 1.14 ms after | | +0.39, +0.31, +0.41, +0.30 mV |
+
+How they are read:
+
+- The reference current keeps flowing in power-down, through the bias cell's switch to ground, so the supply current in power-down is that of the reference unless it is switched off outside the filter. The pin current is averaged over periods 4 to 12 after pd is asserted, with the clock running. At ff_hot it is leakage of 81 and 101 nA, against under 6 nA at the other corners.
+- The wake-up time runs from pd falling until the ring's envelope stays within 0.2 mV of the settled output. The ring of the pole pair decays with a time constant of 2Q / (2 pi f0), about 4.2 ms, so a 100 mV release ring needs some 26 ms, far longer than a transistor run here. The pole pair is therefore fitted on the 21 samples after the reset opens in a transistor run (1439.9 to 1440.1 Hz and Q of 19.02 to 19.09), and the time is computed from the fit. It can be up to about half a ring cycle (0.35 ms) late. With the input at vag echolp rings by its offset (1.66, 2.66, 1.45 and 0.28 mV), while echolp_fd rings by 2 to 3 uV, so its 0.30 ms is the reset opening plus one sample.
+- The input capacitance is the average input current over 20 whole periods with the input 100 mV above vag, against the input at vag. It lies 0.7 to 1.8 % above the Cin array, which the wire estimate of the input node and the switch junctions account for. The equivalent resistance is 1 / (C fclk); the differential input of echolp_fd sees both sides in series.
+- The supply step moves the vdd pin alone by 100 mV, up at 1.08 and 1.2 V and down at 1.32 V so that the supply stays within its range, 6.5 periods after pd falls, while vag, iref and the clock stay as the bench gives them. The output is compared sample by sample with an identical run without the step, so the release ring cancels. echolp's output still rings at the end of the 1.14 ms window, and echolp_fd's common mode is still moving there (its peak is its end value), so the end values are not settled rejections and the common-mode figure is a lower bound.
+
+## Simulation options
+
+Every bench of both products runs in ngspice 45 with method=gear, reltol=1e-4, chgtol=1e-16 and gmin=1e-15, one thread a run. The tight charge tolerance keeps the time steps short at the clock edges inside clkgen. Under method=trap, the default chgtol or reltol=1e-3 runs of both products stopped with "timestep too small", naming iref only because it is the first free node of the matrix: a Newton iterate of a long step at an edge of clkgen's delay stages went to nan, and the kit's OSDI transistors restart every shorter retry from that iterate (doc/failures.md, "Time step stops at iref under looser simulator options"). The ota benches of both products skip the direct Newton attempt of their operating points (noopiter), and echolp_fd's takes up to 1000 iterations for them. Any stop voids a run in the sign-off, so a stop cannot pass unseen.
 
 ## Model
 
-The model (model/filter.py) is the charge equations of one clock period as a state update, shared with the error budget (model/budget.py, charge_period). Each OTA enters through its static curve, the input error that holds each output voltage, so the same equations give the small-signal poles and the large-signal distortion. Incomplete settling follows the budget's single pole with slewing, and capacitor mismatch is drawn per unit instance.
+The model (model/filter.py) is the charge equations of one clock period as a state update, shared with the error budget (model/budget.py, charge_period) and by both products. Each OTA enters through its static curve, the input error that holds each output voltage, so the same equations give the small-signal poles and the large-signal distortion. Incomplete settling follows the budget's single pole with slewing, and capacitor mismatch is drawn per unit instance. echolp_fd is modelled as its differential half circuit: the curves and amplitudes are differential, and the kT/C noise of the two sides adds.
 
-Its command bench (`model`, model/bench.py) takes every parameter from block runs at the corner that it is judged at, through the corner's models and the drawn OTA's extraction:
+Each product's command bench (`model`, model/bench.py and model/bench_fd.py) takes every parameter from block runs at the corner that it is judged at, through the corner's models and the drawn OTA's extraction:
 
-- the static curves of the OTA at OTA1's 250 nA and OTA2's 150 nA, at 1.08 V and at the corner's supply (DC sweep, benches/model/ota_static.sp)
+- the static curves of the OTA at OTA1's 250 nA and OTA2's 150 nA, at 1.08 V and at the corner's supply, with the output common mode of ota_fd held at vag by a servo on its control input (DC sweep, benches/model/ota_static.sp and ota_fd_static.sp)
 - the OTA's input noise from .noise at 200 nA, fitted as white plus flicker, and the excess factor gamma that the white part implies with the block's gm
-- gm, the slew current and the integrator crossover from the OTA block bench (benches/blocks/ota_block.sp)
-- the 1 %-THD output amplitude of a 200 Hz sine through an OTA stage at 1.08 V and at the corner's supply (benches/model/ota_sine.sp), printed beside the model's own
-- every capacitor of the filter, read from cells/echolp.spice with the corner's cap_cmim area and perimeter terms from the PDK
+- gm, the slew current and the integrator crossover from the OTA block bench (benches/blocks/ota_block.sp and ota_fd_block.sp)
+- the 1 %-THD output amplitude of a 200 Hz sine through an OTA stage at 1.08 V and at the corner's supply (benches/model/ota_sine.sp and ota_fd_sine.sp), printed beside the model's own
+- every capacitor of the filter, read from the top netlist (cells/echolp.spice, cells/echolp_fd.spice) with the corner's cap_cmim area and perimeter terms from the PDK
 
-The transistor f0 that the model is compared with comes from the bench's own 2 ms step of the whole filter at that corner (benches/model/filter_step.sp).
+The transistor f0 that the model is compared with comes from the bench's own step of the whole filter at that corner (benches/model/filter_step.sp, 2 ms, and filter_fd_step.sp, 1.7 ms).
 
-The dynamic range is the 1 %-THD amplitude of a 200 Hz sine at the output over the rms output noise from 1 Hz to 8192 Hz at the corner. The amplitude is taken at 1.08 V and is the smaller of two figures: the model's, with the OTAs' static curves in the charge equations, and the OTA stage's. The static curves hold only the settled error of each phase, so they miss the distortion of an OTA whose cascode is starved, which the stage shows (doc/failures.md). The noise is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. Each switched capacitor adds 2 kT/C a period, each OTA adds its sampled white noise with the measured gamma, and each OTA's flicker noise moves its summing node as a slow offset. Each source reaches vout through its own transfer function.
+The dynamic range is the 1 %-THD amplitude of a 200 Hz sine at the output over the rms output noise from 1 Hz to 8192 Hz at the corner. The amplitude is taken at 1.08 V and is the smaller of two figures: the model's, with the OTAs' static curves in the charge equations, and the OTA stage's. The static curves hold only the settled error of each phase, so they miss the distortion of an OTA whose cascode is starved, which the stage shows (doc/failures.md). The noise is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. Each switched capacitor adds 2 kT/C a period, each OTA adds its sampled white noise with the measured gamma, and each OTA's flicker noise moves its summing node as a slow offset. Each source reaches the output through its own transfer function.
+
+The error budget predicts each OTA's settling from the charge step on its summing node, the slew current in the step's direction and the two slowest modes of both OTA loops. It reads 0.80 to 0.95 of the settle bench at the four corners for both OTAs of both products (doc/budget.md).
 
 ## Curves
 
-All four plots come from model/plots.py and layout/render.py (`make plots`) at tt, with the drawn OTA extracted. The step and sine benches ran on commit b6e4140 and the model bench on the code of commit 8808d0e. The cells and the step and sine decks are the same in both.
+The echolp plots come from model/plots.py (`make plots`) at tt with the drawn OTA extracted: the step and sine benches ran on commit b6e4140 and the model bench on the code of commit 8808d0e, with the same cells and decks. The echolp_fd plots come from the same script with --differential, from the step, sine and release runs at tt of CI run 2dd3744 and the model run at tt of build/fdmodel-corners (commit e91475a), with the drawn ota_fd extracted.
 
 ![Step response](step.png)
 
-The step response of the whole filter to a 100 mV input step, sampled at the end of each p2, against the ideal z-domain response of the designed ratios. From the step bench at tt (`make plots`).
+The step response of echolp to a 100 mV input step, sampled at the end of each p2, against the ideal z-domain response of the designed ratios.
+
+![Differential step response](fd_step.png)
+
+The differential step response of echolp_fd to a 100 mV differential step, against the same ideal response.
 
 ![Gain](gain.png)
 
-The model's gain against frequency at tt, with the transistor points at 200 Hz (sine bench) and at f0 (the gain that the step fit's f0 and Q imply). From the model bench, the sine bench and the step bench at tt (`make plots`).
+The model's gain of echolp against frequency at tt, with the transistor points at 200 Hz (sine bench) and at f0 (the gain that the step fit's f0 and Q imply).
+
+![Differential gain](fd_gain.png)
+
+The same for echolp_fd, differential.
 
 ![Output noise](noise.png)
 
-The model's estimate of the output noise density at tt and its largest sources. From the model bench at tt (`make plots`).
+The model's estimate of the output noise density of echolp at tt and its largest sources.
+
+![Differential output noise](fd_noise.png)
+
+The same for echolp_fd, on the differential output. Each switched capacitor's kT/C appears on both sides, so its share is twice that of echolp in power.
+
+![Common-mode release](fd_release.png)
+
+The output common mode of echolp_fd against vag after the power-down release at tt, with both control nodes started at vss and at vdd. Both starts give the same samples, because the precharge sets the control nodes before the ties and the reset open.
 
 ![OTA layout](ota_layout.png)
 
-The drawn OTA core, 10754 um2, with a common-centroid input pair, dummies and substrate ties. Rendered from build/layout/ota.gds (`make plots`).
+The drawn OTA core of echolp, 10754 um2, with a common-centroid input pair, dummies and substrate ties. Rendered from build/layout/ota.gds (`make plots`).
+
+![ota_fd layout](ota_fd_layout.png)
+
+The drawn ota_fd core of echolp_fd, 13067 um2, with its common-centroid input pair, interleaved sinks and their replica. Rendered from build/layout/ota_fd.gds.
 
 ## Yield
 
-`make yield` runs the model's blocks on 30 fixed-seed MOS mismatch samples at each corner and takes each through the model under ten draws of capacitor mismatch. In the run on commit 5e886a5 (45 minutes on six cores) every binding row that the model estimates held in all 300 cases at every corner, dr at 61.05 dB worst (ff_hot). The stretch dynamic range held in 97.7 % of the cases at tt, all at ss_cold, 22.3 % at ss_hot and none at ff_hot. The table is in doc/yield.md, with the rows that the model does not estimate.
+`make yield` runs the model's blocks of echolp on 30 fixed-seed MOS mismatch samples at each corner and takes each through the model under ten draws of capacitor mismatch. In the run on commit 5e886a5 (45 minutes on six cores) every binding row that the model estimates held in all 300 cases at every corner, dr at 61.05 dB worst (ff_hot). The stretch dynamic range held in 97.7 % of the cases at tt, all at ss_cold, 22.3 % at ss_hot and none at ff_hot. The table is in doc/yield.md. Its settling column came from the single-pole prediction that the budget has since replaced. The yield of echolp_fd has not been estimated yet, and stands in signoff/pending.
 
 ## Not covered
 
-- The fully differential version, echolp_fd, is a product of its own with its own configuration; this datasheet covers echolp alone.
-- idd, ota_pm, release_ring and the offset are judged on transistors only. The model does not estimate them.
-- The settling figure of the model is its single-pole-and-slew prediction, which the settle bench has measured 1.3 to 1.9 times longer (doc/budget.md).
+- idd, the phase margins, the release rows and the offset are judged on transistors only. The model does not estimate them.
+- echolp_fd's crossings of the specification's ranges (doc/crossings.md), its input common-mode runs (doc/input_common_mode.md) and its settling samples at ss_hot ran before ota_fd was drawn, on its schematic.
