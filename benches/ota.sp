@@ -36,11 +36,6 @@ ipr2 0 o2 dc 0 ac 0
 lsv1 v1 x1 1e12
 lsv2 vout x2 1e12
 
-* OPERATING POINT
-* Every ac analysis solves the operating point again, and Newton alone fails it in every configuration,
-* so each solve goes straight to gmin stepping.
-.option noopiter
-
 * FILTER CORE AND ADC SAMPLING CAPACITOR
 xdut vdd 0 vin vout vag iref pd p1 p1b p1d p1db p2 p2b p2d p2db rst rstb o1 v1 v1 x1 o2 x2 echolp_core
 xcadc vout 0 cap_cmim w=36.5u l=36.5u

@@ -9,7 +9,7 @@ The latest run of .ci/run on a clean clone with an empty HOME took 51 minutes (0
 The run before it, on 81f3112, took 60 minutes with the same circuits and options. Three changes made the difference:
 
 - The integrator transient of both OTA block benches takes a longest step of 25 ns instead of 5 ns. Its 12,400 forced points on signoff's own extraction of ota took about 300 s a corner, against 52 s, and the settling times that it prints moved by 1.5 ns or less at every corner for both OTAs (runs at tt, ss_cold, ss_hot and ff_hot against the 81f3112 CI). The spec check and the faults of signoff/ota.toml took 392 s and 275 s against 608 s and 590 s.
-- Both ota benches solve the operating point again for each ac analysis, 36 times a run in echolp_fd, and Newton alone failed it every time, with up to 1000 iterations in echolp_fd's bench. With noopiter each solve goes straight to gmin stepping. echolp_fd's 34 ota runs took 40 minutes of run time against 53, under heavier sharing. Every judged figure stayed within 1e-4 dB and 1e-4 deg at the four corners, and the 30 mismatch samples at ss_cold read the same gains to 0.001 dB, all on a DC operating point (ota_op_direct_mc).
+- echolp_fd's ota bench solves the operating point again for each ac analysis, 36 times a run, and Newton alone failed it every time with up to 1000 iterations. With noopiter each solve goes straight to gmin stepping. Its 34 runs took 40 minutes of run time against 53, under heavier sharing. Every judged figure stayed within 1e-4 dB and 1e-4 deg at the four corners, and the 30 mismatch samples at ss_cold read the same gains to 0.001 dB, all on a DC operating point (ota_op_direct_mc). echolp's ota bench ran with noopiter as well in this run, but once the extracted capacitors were sorted (layout/name_devices.py) its mismatch sample 12 at ss_cold failed gmin stepping, source stepping and the transient operating point with it, and passed without it, so echolp's bench went back to its direct Newton attempt first (doc/failures.md).
 - The configurations run thirteen runs side by side instead of ten, so the cores that the OTAs' configurations free, and those of the filter that ends first, go to the other filter.
 
 The 40-minute bound is not met, and ci_time stays in signoff/pending. Three approaches have been recorded:

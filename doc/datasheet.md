@@ -90,7 +90,7 @@ How they are read:
 
 ## Simulation options
 
-Every bench of both products runs in ngspice 45 with method=gear, reltol=1e-4, chgtol=1e-16 and gmin=1e-15, one thread a run. The tight charge tolerance keeps the time steps short at the clock edges inside clkgen. Under method=trap, the default chgtol or reltol=1e-3 runs of both products stopped with "timestep too small", naming iref only because it is the first free node of the matrix: a Newton iterate of a long step at an edge of clkgen's delay stages went to nan, and the kit's OSDI transistors restart every shorter retry from that iterate (doc/failures.md, "Time step stops at iref under looser simulator options"). The ota benches of both products skip the direct Newton attempt of their operating points (noopiter), and echolp_fd's takes up to 1000 iterations for them. Any stop voids a run in the sign-off, so a stop cannot pass unseen.
+Every bench of both products runs in ngspice 45 with method=gear, reltol=1e-4, chgtol=1e-16 and gmin=1e-15, one thread a run. The tight charge tolerance keeps the time steps short at the clock edges inside clkgen. Under method=trap, the default chgtol or reltol=1e-3 runs of both products stopped with "timestep too small", naming iref only because it is the first free node of the matrix: a Newton iterate of a long step at an edge of clkgen's delay stages went to nan, and the kit's OSDI transistors restart every shorter retry from that iterate (doc/failures.md, "Time step stops at iref under looser simulator options"). echolp_fd's ota bench skips the direct Newton attempt of its operating points (noopiter) and allows 1000 iterations for them; echolp's keeps the direct attempt, without which one mismatch sample failed (doc/failures.md). Any stop voids a run in the sign-off, so a stop cannot pass unseen.
 
 ## Model
 

@@ -173,3 +173,8 @@ With the counter mended, every filter bench of both products was run under the d
 What the stop is was found afterwards, on echolp's settle sample 24 at ss_cold rerun by hand under method=trap with the default chgtol (stop at 107.019 us, as in CI) and on echolp_fd's settle sample 15 at ss_cold (stop at 0.952 us, in the supply ramp). With `set ngdebug` ngspice reports the solution of every retry of the failed step as nan at iref. iref is named in every stop only because it is the first node of the matrix that no voltage source holds, and the convergence test reports the first node that fails; a nan solution fails everywhere. In both runs the nodes moving fastest at the stop were clkgen's gap and late delay nodes (guard, delay and busy), in the ramp after a clock edge, reached after the step had grown to 18 ns. In ngspice's public source (its OSDI load, read there and not in the build on this machine) OSDI devices, the kit's PSP transistors among them, are evaluated at the last Newton iterate, where the built-in devices start a new step from the accepted history; once one iterate of a step has gone to nan, every shorter retry then starts from nan as well, which is what the step falling to 1.25e-19 s shows. Under gear with chgtol=1e-16 the steps at those edges stay short, and no run of the study or of CI has stopped.
 
 Remedies tried on echolp_fd's settle at ss_cold with its 30 mismatch samples (build under /tmp, schematic clkgen, extracted ota_fd), where method=trap with the default chgtol stopped 14 of 31 runs: xmu=0.4 stopped 2 of the first 9 runs to end, newtrunc 4 of 9, itl4=40 4 of 9, cshunt=1e-17 4 of 23, and plain 17, 27 and 100 fF capacitors in place of every MIM capacitor of clkgen 10 of 31. None is taken. A stopped run voids its bench in signoff, and rerunning a stopped transient under the tighter options inside the deck would hide the stop from the sign-off, so that is not done either.
+
+## Operating point of echolp's ota bench without the direct attempt
+
+echolp's ota bench took noopiter for one clean-clone run (commit 2dd3744), which passed, to go straight to gmin stepping as echolp_fd's does. In the next one (739b535), after the extracted wiring capacitors were written in a sorted order, mismatch sample 12 at ss_cold failed dynamic and true gmin stepping, source stepping and the transient operating point in its p2 configuration, with nan on every node, and ota_gain_mc was not measured. The same 30 samples on the same extraction passed with the direct Newton attempt first (signoff sim of the ota bench at ss_cold, 30 samples, build under /tmp), so echolp's bench keeps it. echolp_fd's bench keeps noopiter: its 34 runs passed in both clean-clone runs.
+
