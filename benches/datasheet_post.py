@@ -147,14 +147,20 @@ def ring_with_poles(samples, r, theta):
     return float(linear[0]), float(math.hypot(linear[1], linear[2])), float(np.sqrt(np.mean(residual ** 2)))
 
 
-def wake_pole(view):
-    """Pole pair of the ring after the release with the input offset, where the ring is largest."""
-    release, asserted = power_down_edges(view)
+def released_samples(view):
+    """The samples from the reset opening until pd is asserted again, with their instants and period."""
+    _, asserted = power_down_edges(view)
     if asserted is not None:
         view = truncated(view, asserted)
     instants, period, samples = samples_after_opening(view)
     if len(samples) < ringfit.MIN_POST_SAMPLES:
         raise DatasheetError(f"{len(samples)} samples after the reset opens, {ringfit.MIN_POST_SAMPLES} needed")
+    return instants, period, samples
+
+
+def wake_pole(view):
+    """Pole pair of the ring after the release with the input offset, where the ring is largest."""
+    _, period, samples = released_samples(view)
     start = ringfit.prony_pole(samples) or ringfit.pole_of(ringfit.START_F0_HZ, ringfit.START_Q, period)
     try:
         _, r, theta = ringfit.fit_damped(samples, *start)
@@ -166,12 +172,8 @@ def wake_pole(view):
 
 def wake_figures(view, r, theta, name):
     """Time from the release until the fitted ring's envelope stays inside the band about its level."""
-    release, asserted = power_down_edges(view)
-    if asserted is not None:
-        view = truncated(view, asserted)
-    instants, period, samples = samples_after_opening(view)
-    if len(samples) < ringfit.MIN_POST_SAMPLES:
-        raise DatasheetError(f"{len(samples)} samples after the reset opens, {ringfit.MIN_POST_SAMPLES} needed")
+    release, _ = power_down_edges(view)
+    instants, period, samples = released_samples(view)
     level, amplitude, residual = ring_with_poles(samples, r, theta)
     if residual > max(FIT_RESIDUAL_SHARE * amplitude, FIT_RESIDUAL_FLOOR_V):
         raise DatasheetError(f"{name}: the ring fit leaves {residual * 1e3:.4f} mV rms against a ring of "

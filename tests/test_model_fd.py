@@ -1,5 +1,4 @@
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -11,26 +10,12 @@ sys.path.insert(0, str(ROOT))
 
 from benches import ringfit  # noqa: E402
 from model import bench, bench_fd, budget, equations, measure, filter as model_filter  # noqa: E402
+from test_model import place, write_table  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 PERIOD = 1 / equations.FCLK_HZ
 UNIT_FF = 49 * 1.5 + 28 * 0.040  # 7 um x 7 um at 1.5 fF/um2 and 0.040 fF/um
 AREA, PERIMETER = 1.5e-15, 40e-18
-
-
-# HELPERS
-
-def write_table(path, columns):
-    names = list(columns)
-    lines = [" ".join(names)]
-    lines += [" ".join(f"{value:.10e}" for value in row) for row in np.column_stack([columns[n] for n in names])]
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def place(folder, case, name):
-    shutil.copy(CASES / case, folder / name)
-    return folder
 
 
 def swap_sides(columns):
