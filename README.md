@@ -155,7 +155,7 @@ The model bench of echolp_fd (model/bench_fd.py) has since run at the four corne
 | differential 1 %-THD amplitude at 200 Hz, 1.08 V | | 0.925, 0.932, 0.913, 0.917 V | all four | model |
 | differential output noise, 1 Hz to 8192 Hz (estimate from .noise plus kT/C) | | 288.8, 265.9, 297.1, 321.2 uV rms | all four | model |
 
-The error budget had estimated 66.94, 67.72, 66.50 and 65.92 dB from the single-ended model bench. Its planted fault, the unit arrays netlisted at 0.7 x 0.7 um, read dr 49.58, 50.43, 49.28 and 48.51 dB in the model's block runs at the four corners. The datasheet, doc/datasheet.md, covers both products.
+In the clean-clone run of .ci/run on commit f137411 (60 minutes) all four configurations ended SIGNOFF PASS, echolp_fd's model rows among them, and its three planted faults (common mode, layout, model) were caught. The error budget had estimated 66.94, 67.72, 66.50 and 65.92 dB from the single-ended model bench. Its planted fault, the unit arrays netlisted at 0.7 x 0.7 um, read dr 49.58, 50.43, 49.28 and 48.51 dB in the model's block runs at the four corners. The datasheet, doc/datasheet.md, covers both products.
 
 The drawn ota_fd takes 13067 um2 and carries 1258 fF of wiring (signoff's extraction). The rule script finds every N+ area within 9.73 um of a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. Its layout is doc/ota_fd_layout.png.
 

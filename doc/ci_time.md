@@ -4,9 +4,11 @@ CI runs `make test` on 8 cores, with one ngspice thread a run. It draws both OTA
 
 ## Whole run
 
-The latest run of .ci/run on a clean clone with an empty HOME took 51 minutes (03:32:30 to 04:23:16 on this machine, commit 2dd3744, exit status 0). signoff/echolp.toml ended SIGNOFF PASS after 2387 s in its spec check and 388 s in its fault, signoff/echolp_fd.toml SIGNOFF OPEN with only dr and model_f0 open after 2690 s and 296 s, signoff/ota.toml SIGNOFF PASS (DRC 22 s, spec 392 s, faults 275 s) and signoff/ota_fd.toml SIGNOFF PASS (DRC 40 s, spec 84 s, fault 8 s). Layout, rules and pytest took about a minute. Counted from the file times of the run folders, 45 of the 50 minutes from the first bench run to the last had eight or more runs going, and on average 7.6 cores were busy, so the run is bound by its work and not by how the work is spread.
+The latest run of .ci/run on a clean clone with an empty HOME took 60 minutes (06:22:37 to 07:23:03 on this machine, commit f137411, exit status 0), with the model bench of echolp_fd and its model fault. Every configuration ended SIGNOFF PASS: signoff/echolp.toml after 2372 s in its spec check and 402 s in its fault, signoff/echolp_fd.toml after 2955 s and 600 s, signoff/ota.toml (DRC 26 s, spec 362 s, faults 295 s) and signoff/ota_fd.toml (DRC 36 s, spec 81 s, fault 8 s). echolp_fd is now the longest configuration: its model bench takes about 8 minutes a corner under the machine's load, and its model fault runs the same bench at the four corners again.
 
-The run before it, on 81f3112, took 60 minutes with the same circuits and options. Three changes made the difference:
+The run before it, on 2dd3744, took 51 minutes (03:32:30 to 04:23:16, exit status 0), before echolp_fd had its model bench. signoff/echolp.toml ended SIGNOFF PASS after 2387 s in its spec check and 388 s in its fault, signoff/echolp_fd.toml SIGNOFF OPEN with only dr and model_f0 open after 2690 s and 296 s, signoff/ota.toml SIGNOFF PASS (DRC 22 s, spec 392 s, faults 275 s) and signoff/ota_fd.toml SIGNOFF PASS (DRC 40 s, spec 84 s, fault 8 s). Layout, rules and pytest took about a minute. Counted from the file times of the run folders, 45 of the 50 minutes from the first bench run to the last had eight or more runs going, and on average 7.6 cores were busy, so the run is bound by its work and not by how the work is spread. A run on 739b535 between the two (61 minutes) failed at echolp's ota bench (doc/failures.md), and echolp_fd ended SIGNOFF PASS there as well.
+
+The run on 81f3112 before those took 60 minutes with the same circuits and options. Three changes made the difference:
 
 - The integrator transient of both OTA block benches takes a longest step of 25 ns instead of 5 ns. Its 12,400 forced points on signoff's own extraction of ota took about 300 s a corner, against 52 s, and the settling times that it prints moved by 1.5 ns or less at every corner for both OTAs (runs at tt, ss_cold, ss_hot and ff_hot against the 81f3112 CI). The spec check and the faults of signoff/ota.toml took 392 s and 275 s against 608 s and 590 s.
 - echolp_fd's ota bench solves the operating point again for each ac analysis, 36 times a run, and Newton alone failed it every time with up to 1000 iterations. With noopiter each solve goes straight to gmin stepping. Its 34 runs took 40 minutes of run time against 53, under heavier sharing. Every judged figure stayed within 1e-4 dB and 1e-4 deg at the four corners, and the 30 mismatch samples at ss_cold read the same gains to 0.001 dB, all on a DC operating point (ota_op_direct_mc). echolp's ota bench ran with noopiter as well in this run, but once the extracted capacitors were sorted (layout/name_devices.py) its mismatch sample 12 at ss_cold failed gmin stepping, source stepping and the transient operating point with it, and passed without it, so echolp's bench went back to its direct Newton attempt first (doc/failures.md).
@@ -16,7 +18,7 @@ The 40-minute bound is not met, and ci_time stays in signoff/pending. Three appr
 
 1. Looser simulator options (method=trap, the default chgtol, reltol=1e-3), compared on every filter bench (the next section). The best set, trap with the default chgtol, took 0.28 of echolp's time points, and a clean-clone run with it for echolp took 42 minutes (da20221) but stopped a settle sample.
 2. The cause of those stops, found since: a Newton iterate goes to nan in a long step at an edge of clkgen's delay stages, and ngspice's OSDI devices start every retry from that iterate (doc/failures.md). xmu=0.4, newtrunc, itl4=40, cshunt=1e-17 and plain capacitors in clkgen each still stopped some of echolp_fd's settle runs at ss_cold (2 to 10 of the runs that ended), where the set itself stopped 14 of 31. A stop voids a run in signoff, so no set that stops runs can be used.
-3. The cuts above, which keep every row, corner, sample and option: 51 minutes.
+3. The cuts above, which keep every row, corner, sample and option: 51 minutes, and 60 minutes once echolp_fd had its model bench and model fault.
 
 With gear and chgtol=1e-16 the benches need about 380 core-minutes (7.6 cores for 50 minutes), and 40 minutes on 8 cores allow 320. The transient benches already stop where their fits allow (Where the time goes), so the bound needs either a looser option set that never stops or fewer runs, and no row, corner or sample is cut.
 
@@ -97,41 +99,42 @@ The windows were cut, not the options:
 
 ## Benches
 
-Times of single runs in the clean-clone run on commit 2dd3744, made by benches/run_times.py from the run folders. Analysis is ngspice's own analysis time of the run (`rusage time`), and wall is the time from the run's command file to the last file that it wrote. ngspice's analysis time is elapsed time and not CPU time: two copies of one run on a single core each read 26.7 s of analysis time against 14.0 s of user time. With thirteen runs on eight cores every run reads longer than on a core of its own, so these times are longer than those of the 81f3112 run, whose ten runs shared the cores less. The model bench and ota_block are commands or decks that print no analysis time, so only their wall time is given. Faults are not in the tables.
+Times of single runs in the clean-clone run on commit f137411, made by benches/run_times.py from the run folders. Analysis is ngspice's own analysis time of the run (`rusage time`), and wall is the time from the run's command file to the last file that it wrote. ngspice's analysis time is elapsed time and not CPU time: two copies of one run on a single core each read 26.7 s of analysis time against 14.0 s of user time. With thirteen runs on eight cores every run reads longer than on a core of its own, so these times are longer than those of the 81f3112 run, whose ten runs shared the cores less. The model bench and ota_block are commands or decks that print no analysis time, so only their wall time is given. Faults are not in the tables.
 
 ### echolp
 
 | Bench | Runs | Analysis, each (s) | Analysis, all (min) | Wall, each (s) | Wall, all (min) |
 |---|---|---|---|---|---|
-| settle | 34 | 78 to 108 | 52.1 | 80 to 111 | 53.3 |
-| offset | 10 | 220 to 321 | 43.1 | 222 to 324 | 43.5 |
-| step | 4 | 454 to 492 | 31.7 | 456 to 494 | 31.9 |
-| model | 4 | not printed | not printed | 455 to 474 | 31.1 |
-| sine | 1 | 1091 to 1091 | 18.2 | 1094 to 1094 | 18.2 |
-| clkgen_block | 4 | 54 to 69 | 3.9 | 114 to 135 | 8.5 |
-| idd | 1 | 164 to 164 | 2.7 | 166 to 166 | 2.8 |
-| ota | 34 | 1 to 5 | 1.7 | 8 to 18 | 7.7 |
+| settle | 34 | 76 to 110 | 52.1 | 78 to 112 | 53.5 |
+| offset | 10 | 240 to 270 | 41.7 | 243 to 272 | 42.2 |
+| model | 4 | not printed | not printed | 439 to 510 | 31.2 |
+| step | 4 | 430 to 457 | 29.3 | 433 to 459 | 29.5 |
+| sine | 1 | 1054 to 1054 | 17.6 | 1057 to 1057 | 17.6 |
+| clkgen_block | 4 | 53 to 65 | 3.9 | 112 to 139 | 8.5 |
+| idd | 1 | 162 to 162 | 2.7 | 163 to 163 | 2.7 |
+| ota | 34 | 2 to 6 | 2.0 | 10 to 22 | 9.2 |
 
 ### echolp_fd
 
 | Bench | Runs | Analysis, each (s) | Analysis, all (min) | Wall, each (s) | Wall, all (min) |
 |---|---|---|---|---|---|
-| settle | 34 | 111 to 169 | 72.6 | 113 to 172 | 74.1 |
-| offset | 10 | 295 to 384 | 58.3 | 298 to 387 | 58.8 |
-| step | 4 | 599 to 625 | 40.9 | 602 to 628 | 41.1 |
-| sine | 1 | 1426 to 1426 | 23.8 | 1429 to 1429 | 23.8 |
-| release | 8 | 152 to 187 | 22.8 | 154 to 190 | 23.1 |
-| ota | 34 | 9 to 26 | 9.7 | 51 to 116 | 39.7 |
-| idd | 1 | 260 to 260 | 4.3 | 261 to 261 | 4.4 |
+| settle | 34 | 116 to 179 | 76.9 | 118 to 182 | 78.5 |
+| offset | 10 | 276 to 339 | 51.7 | 278 to 342 | 52.2 |
+| step | 4 | 518 to 611 | 37.8 | 521 to 614 | 38.0 |
+| model | 4 | not printed | not printed | 468 to 495 | 32.2 |
+| sine | 1 | 1411 to 1411 | 23.5 | 1415 to 1415 | 23.6 |
+| release | 8 | 141 to 195 | 21.1 | 143 to 198 | 21.4 |
+| ota | 34 | 11 to 29 | 9.6 | 51 to 123 | 39.5 |
+| idd | 1 | 229 to 229 | 3.8 | 230 to 230 | 3.8 |
 
 ### ota
 
 | Bench | Runs | Analysis, each (s) | Analysis, all (min) | Wall, each (s) | Wall, all (min) |
 |---|---|---|---|---|---|
-| ota_block | 4 | not printed | not printed | 123 to 223 | 11.7 |
+| ota_block | 4 | not printed | not printed | 75 to 249 | 10.2 |
 
 ### ota_fd
 
 | Bench | Runs | Analysis, each (s) | Analysis, all (min) | Wall, each (s) | Wall, all (min) |
 |---|---|---|---|---|---|
-| ota_block | 4 | not printed | not printed | 30 to 52 | 2.5 |
+| ota_block | 4 | not printed | not printed | 18 to 48 | 2.4 |

@@ -62,7 +62,7 @@ Corners are given in the order tt, ss_cold, ss_hot, ff_hot. "Extracted OTA" mean
 
 The 1 %-THD amplitude of echolp_fd is differential, twice the swing of each output, so the same capacitors give it about 5 dB more dynamic range than echolp against 1.5 dB more noise.
 
-The planted faults of CI run 2dd3744 were each caught in the same run: the cascode swing fault of echolp failed dr, the two ota faults failed ota_gain and LVS, the ota_fd layout fault failed LVS, and the common-mode control fault of echolp_fd failed release_cm. echolp_fd's model fault (arrays netlisted with 0.7 um units) is newer than that run; in the model's block runs at the four corners it read dr 49.58, 50.43, 49.28 and 48.51 dB (tests/faults/fd_unit_capacitor_small.patch).
+The planted faults of CI run 2dd3744 were each caught in the same run: the cascode swing fault of echolp failed dr, the two ota faults failed ota_gain and LVS, the ota_fd layout fault failed LVS, and the common-mode control fault of echolp_fd failed release_cm. echolp_fd's model fault (arrays netlisted with 0.7 um units) is newer than that run; in the model's block runs at the four corners it read dr 49.58, 50.43, 49.28 and 48.51 dB (tests/faults/fd_unit_capacitor_small.patch). In the later clean-clone run on commit f137411 (60 minutes) every configuration ended SIGNOFF PASS and all six planted faults, this one among them, were caught.
 
 ## Integration figures
 
