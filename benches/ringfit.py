@@ -334,11 +334,15 @@ def common_mode_figures(table):
 MODES = {"step": step_figures, "offset": offset_figures, "sine": sine_figures, "release": release_figures}
 
 
-def measure(mode, path, differential=False):
+def read_record(path, differential=False):
+    """A bench's waveforms as vin, vout and vag columns; a fully differential record as its differences."""
     if differential:
-        table = differential_view(read_table(path, DIFFERENTIAL_COLUMNS))
-    else:
-        table = read_table(path, COLUMNS)
+        return differential_view(read_table(path, DIFFERENTIAL_COLUMNS))
+    return read_table(path, COLUMNS)
+
+
+def measure(mode, path, differential=False):
+    table = read_record(path, differential)
     figures = MODES[mode](*sample(table))
     if mode == "step":
         figures.update(reset_figures(table["time"], table["v(xdut.rst)"]))

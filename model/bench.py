@@ -109,12 +109,7 @@ def step_f0(folder, differential=False):
 
     With differential, the record holds both sides of echolp_fd and the ring is that of their difference.
     """
-    path = Path(folder) / "step.dat"
-    if differential:
-        table = ringfit.differential_view(ringfit.read_table(path, ringfit.DIFFERENTIAL_COLUMNS))
-    else:
-        table = ringfit.read_table(path, ringfit.COLUMNS)
-    instants, period, values = ringfit.sample(table)
+    instants, period, values = ringfit.sample(ringfit.read_record(Path(folder) / "step.dat", differential))
     jumps = np.diff(values["vin"])
     if len(jumps) == 0 or np.max(np.abs(jumps)) < ringfit.MIN_STEP_V:
         raise BenchError("no input step in step.dat")

@@ -67,13 +67,6 @@ def bench_figures(folder, names):
     return found
 
 
-def read_record(path, differential=False):
-    """A bench's waveforms as vin, vout and vag columns; a fully differential record as its differences."""
-    if differential:
-        return ringfit.differential_view(ringfit.read_table(path, ringfit.DIFFERENTIAL_COLUMNS))
-    return ringfit.read_table(path, ringfit.COLUMNS)
-
-
 def step_run(run, corner):
     """The step record, its fitted f0 and q, and the netlist it ran on.
 
@@ -140,7 +133,7 @@ def ideal_step(drive, start):
 
 def step_plot(run, corner, differential=False):
     path, _, _, source = step_run(run, corner)
-    instants, _, values = ringfit.sample(read_record(path, differential))
+    instants, _, values = ringfit.sample(ringfit.read_record(path, differential))
     drive = values["vin"] - values["vag"]
     output = values["vout"] - values["vag"]
     jumps = np.abs(np.diff(drive))
@@ -174,7 +167,7 @@ def release_plot(run, corner):
     for start, label, color in ((0, "control nodes started at vss", "tab:blue"),
                                 (1, "control nodes started at vdd", "tab:red")):
         folder = run_folder(run, "release", f"{corner}_cmstart_{start}")
-        table = read_record(required(folder / "release.dat"), differential=True)
+        table = ringfit.read_record(required(folder / "release.dat"), differential=True)
         instants, _ = ringfit.sample_instants(table["time"], table["v(clk)"])
         common = np.interp(instants, table["time"], table["v(vcm)"])
         axes.plot(table["time"] * 1e3, table["v(vcm)"] * 1e3, color=color, linewidth=0.6, alpha=0.6)
