@@ -248,3 +248,17 @@ datasheet-runs: top $(PACKAGES)
 	signoff sim benches/datasheet/echolp_fd.toml datasheet --corner tt,ss_cold,ss_hot,ff_hot --samples 0 \
 	  --out $(DATASHEET_DIR)/echolp_fd -j 2
 	$(PYTHON) benches/datasheet_post.py table $(DATASHEET_DIR) $(DATASHEET_DIR)/figures.md
+
+# CLOCK STOP
+# Outside CI: the clock of both products stopped once for 1 ms, high and low, at tt and ff_hot, from the
+# clock_stop benches of the datasheet configurations. The table goes to build/datasheet/clock-stop/figures.md.
+CLOCK_STOP_DIR := $(DATASHEET_DIR)/clock-stop
+
+.PHONY: clock-stop-runs
+
+clock-stop-runs: top layout $(PACKAGES)
+	signoff sim benches/datasheet/echolp.toml clock_stop --corner tt,ff_hot --samples 0 --at stophigh=1,0 \
+	  --out $(CLOCK_STOP_DIR)/echolp -j 2
+	signoff sim benches/datasheet/echolp_fd.toml clock_stop --corner tt,ff_hot --samples 0 --at stophigh=1,0 \
+	  --out $(CLOCK_STOP_DIR)/echolp_fd -j 2
+	$(PYTHON) benches/datasheet_post.py stop-table $(CLOCK_STOP_DIR) $(CLOCK_STOP_DIR)/figures.md

@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -158,33 +159,43 @@ def released_samples(view):
     return instants, period, samples
 
 
-def wake_pole(view):
-    """Pole pair of the ring after the release with the input offset, where the ring is largest."""
-    _, period, samples = released_samples(view)
+def ring_pole(samples, period):
+    """Pole pair of a constant plus one damped cosine, fitted on the samples."""
     start = ringfit.prony_pole(samples) or ringfit.pole_of(ringfit.START_F0_HZ, ringfit.START_Q, period)
     try:
         _, r, theta = ringfit.fit_damped(samples, *start)
         ringfit.check_pole(r)
     except ringfit.FitError as error:
         raise DatasheetError(str(error)) from None
-    return r, theta, period
+    return r, theta
 
 
-def wake_figures(view, r, theta, name):
-    """Time from the release until the fitted ring's envelope stays inside the band about its level."""
-    release, _ = power_down_edges(view)
-    instants, period, samples = released_samples(view)
+def wake_pole(view):
+    """Pole pair of the ring after the release with the input offset, where the ring is largest."""
+    _, period, samples = released_samples(view)
+    return (*ring_pole(samples, period), period)
+
+
+def settled_figures(instants, period, samples, r, theta, origin, name):
+    """Time from origin until the fitted ring's envelope stays inside the band about its level."""
     level, amplitude, residual = ring_with_poles(samples, r, theta)
     if residual > max(FIT_RESIDUAL_SHARE * amplitude, FIT_RESIDUAL_FLOOR_V):
         raise DatasheetError(f"{name}: the ring fit leaves {residual * 1e3:.4f} mV rms against a ring of "
                              f"{amplitude * 1e3:.4f} mV")
     settled = instants[0] + settling_index(amplitude, r) * period
     return {
-        f"{name}_ms": 1e3 * (settled - release),
+        f"{name}_ms": 1e3 * (settled - origin),
         f"{name}_ring_mv": 1e3 * amplitude,
         f"{name}_level_mv": 1e3 * level,
         f"{name}_residual_mv": 1e3 * residual,
     }
+
+
+def wake_figures(view, r, theta, name):
+    """Time from the release until the ring after the reset opens has settled."""
+    release, _ = power_down_edges(view)
+    instants, period, samples = released_samples(view)
+    return settled_figures(instants, period, samples, r, theta, release, name)
 
 
 # INPUT SAMPLING
@@ -282,6 +293,142 @@ def supply_figures(rest, stepped, differential):
         earlier = moved_out[instants < step_time]
         figures[f"{prefix}before_mv"] = 1e3 * float(np.max(np.abs(earlier))) if len(before) else 0.0
     return figures
+
+
+# CLOCK STOP
+# The stop deck feeds the filter from a clock of its own (clkstop), which stays in one level for 1 ms once.
+
+STOP_RECORD = "stop"
+STOP_COLUMNS = ("time", "v(clkstop)", "v(pd)", "v(vin)", "v(vout)", "v(vag)", "v(xdut.rst)", "v(xdut.xclk.o4)")
+STOP_DIFFERENTIAL_COLUMNS = ("time", "v(clkstop)", "v(pd)", "v(vinp)", "v(vinn)", "v(voutp)", "v(voutn)", "v(vag)",
+                             "v(xdut.rst)", "v(xdut.xclk.o4)")
+MIN_CLOCK_EDGES = 3
+
+
+class ClockStop(NamedTuple):
+    stop: float  # when the edge after the held level was due
+    resume: float  # the edge that ends the held level
+    period: float
+    high: bool
+
+
+def read_stop_record(path, differential):
+    try:
+        table = ringfit.read_table(path, STOP_DIFFERENTIAL_COLUMNS if differential else STOP_COLUMNS)
+    except ringfit.FitError as error:
+        raise DatasheetError(str(error)) from None
+    table["v(clk)"] = table.pop("v(clkstop)")
+    view = ringfit.differential_view(table) if differential else dict(table)
+    view["v(pd)"] = table["v(pd)"]
+    view["latch"] = table["v(xdut.xclk.o4)"]
+    return view
+
+
+def clock_stop(view):
+    """The one interval between clock edges that is longer than a period."""
+    time, clock = view["time"], view["v(clk)"]
+    rises = ringfit.crossings(time, clock, rising=True)
+    falls = ringfit.crossings(time, clock, rising=False)
+    if min(len(rises), len(falls)) < MIN_CLOCK_EDGES:
+        raise DatasheetError(f"fewer than {MIN_CLOCK_EDGES} rising and falling clock edges")
+    period = float(np.median(np.diff(rises)))
+    edges = np.sort(np.concatenate([rises, falls]))
+    gaps = np.nonzero(np.diff(edges) > period)[0]
+    if len(gaps) != 1:
+        raise DatasheetError(f"the clock stops {len(gaps)} times, once expected")
+    last, resume = float(edges[gaps[0]]), float(edges[gaps[0] + 1])
+    return ClockStop(last + period / 2, resume, period, bool(np.any(rises == last)))
+
+
+def signed_peak(values):
+    return float(values[np.argmax(np.abs(values))])
+
+
+def stop_reset_figures(view, stopped):
+    """Closings of the reset after its first opening, with its first and last openings."""
+    time, reset = view["time"], view["v(xdut.rst)"]
+    opens = ringfit.crossings(time, reset, rising=False)
+    if len(opens) == 0 or opens[0] > stopped.stop:
+        raise DatasheetError("the reset does not open before the clock stops")
+    closes = ringfit.crossings(time, reset, rising=True)
+    closes = closes[closes > opens[0]]
+    held = (time >= stopped.stop) & (time <= stopped.resume)
+    refreshed = (time >= stopped.stop - stopped.period) & (time < stopped.stop)
+    figures = {
+        "stop_reset_closings": float(len(closes)),
+        "stop_reset_peak_v": float(np.max(reset[time >= stopped.stop])),
+        "stop_latch_start_v": float(np.max(view["latch"][refreshed])),
+        "stop_latch_low_v": float(np.min(view["latch"][held])),
+    }
+    if len(closes):
+        if opens[-1] < closes[-1]:
+            raise DatasheetError(f"the reset closes {1e3 * (closes[-1] - stopped.stop):.3f} ms after the clock "
+                                 "stops and stays closed to the end of the record")
+        figures["stop_reset_close_ms"] = 1e3 * (closes[0] - stopped.stop)
+        figures["stop_reset_reopen_ms"] = 1e3 * (opens[-1] - stopped.resume)
+    return figures, float(opens[0]), float(opens[-1])
+
+
+def stop_movement(view, stopped, instants, column, name, about_held=True):
+    """Largest excursion of a column during the stop and in the samples after it, against the last sample
+    before the stop, or against vag when about_held is false."""
+    time = view["time"]
+    before = instants[instants < stopped.stop]
+    if len(before) == 0:
+        raise DatasheetError("no sample before the clock stops")
+    held = float(np.interp(before[-1], time, column)) if about_held else 0.0
+    during = (time >= stopped.stop) & (time <= stopped.resume)
+    after = instants[instants > stopped.stop]
+    return {
+        f"{name}_before_mv": 1e3 * float(np.interp(before[-1], time, column)),
+        f"{name}_stopped_mv": 1e3 * signed_peak(column[during] - held),
+        f"{name}_after_mv": 1e3 * signed_peak(np.interp(after, time, column) - held),
+        f"{name}_end_mv": 1e3 * float(np.interp(after[-1], time, column) - held),
+    }
+
+
+def stop_figures(view):
+    time = view["time"]
+    release, asserted = power_down_edges(view)
+    stopped = clock_stop(view)
+    if release > stopped.stop or asserted is not None:
+        raise DatasheetError("pd must fall before the clock stops and stay low")
+    figures = {"stop_ms": 1e3 * (stopped.resume - stopped.stop), "stop_high": float(stopped.high),
+               "stop_from_release_ms": 1e3 * (stopped.stop - release)}
+    reset_figures, first_opening, last_opening = stop_reset_figures(view, stopped)
+    figures.update(reset_figures)
+
+    instants, _ = ringfit.sample_instants(time, view["v(clk)"])
+    output = view["v(vout)"] - view["v(vag)"]
+    figures.update(stop_movement(view, stopped, instants, output, "stop_out"))
+    if "v(vcm)" in view:
+        figures.update(stop_movement(view, stopped, instants, view["v(vcm)"], "stop_cm", about_held=False))
+
+    # The pole is fitted only on a ring above the band. Below it the first sample is settled whatever the
+    # pole, and a fit on a ring of microvolts does not hold, so the design pole gives the level.
+    after = instants[instants > max(stopped.stop, last_opening)]
+    before = instants[(instants > first_opening) & (instants < stopped.stop)]
+    for kept, words in ((after, "after the clock resumes"), (before, "before the clock stops")):
+        if len(kept) < ringfit.MIN_POST_SAMPLES:
+            raise DatasheetError(f"{len(kept)} samples {words}, {ringfit.MIN_POST_SAMPLES} needed")
+    samples = np.interp(after, time, output)
+    r, theta = ringfit.pole_of(ringfit.START_F0_HZ, ringfit.START_Q, stopped.period)
+    _, amplitude, _ = ring_with_poles(samples, r, theta)
+    fitted = amplitude > SETTLE_BAND_V
+    if fitted:
+        r, theta = ring_pole(samples, stopped.period)
+    f0, q = ringfit.pole_f0_q(r, theta, stopped.period)
+    figures.update({"stop_pole_fitted": float(fitted), "stop_f0_hz": f0, "stop_q": q})
+    figures.update(settled_figures(after, stopped.period, samples, r, theta, stopped.resume, "stop_back"))
+
+    level, amplitude, _ = ring_with_poles(np.interp(before, time, output), r, theta)
+    figures["stop_prior_ring_mv"] = 1e3 * amplitude * r ** (len(before) - 1)
+    figures["stop_level_shift_mv"] = figures["stop_back_level_mv"] - 1e3 * level
+    return figures
+
+
+def measure_stop(folder, differential):
+    return stop_figures(read_stop_record(Path(folder) / f"{STOP_RECORD}.dat", differential))
 
 
 # RUN
@@ -426,6 +573,88 @@ def figures_table(out, commit):
     return "\n".join(lines)
 
 
+# CLOCK STOP TABLE
+
+STOP_CORNERS = ("tt", "ff_hot")
+STOP_LEVELS = (("high", "1.0"), ("low", "0.0"))  # the deck's stophigh
+UNCLOSED = ("stop_reset_close_ms", "stop_reset_reopen_ms")
+STOP_ROWS = [
+    ("clock stops, after pd falls", "stop_from_release_ms", "{:.2f}", "ms"),
+    ("reset closings after its first opening", "stop_reset_closings", "{:.0f}", ""),
+    ("reset closes, after the clock stops", "stop_reset_close_ms", "{:.3f}", "ms"),
+    ("reset opens again, after the clock resumes", "stop_reset_reopen_ms", "{:.3f}", "ms"),
+    ("highest rst from the stop on", "stop_reset_peak_v", "{:.4f}", "V"),
+    ("output latch o4 at its last refresh", "stop_latch_start_v", "{:.3f}", "V"),
+    ("output latch o4, lowest in the stop", "stop_latch_low_v", "{:.3f}", "V"),
+    ("output about vag, last sample before the stop", "stop_out_before_mv", "{:+.4f}", "mV"),
+    ("output movement during the stop, largest", "stop_out_stopped_mv", "{:+.4f}", "mV"),
+    ("output movement in the samples after the stop, largest", "stop_out_after_mv", "{:+.4f}", "mV"),
+    ("back within 0.2 mV, after the clock resumes (fit)", "stop_back_ms", "{:.2f}", "ms"),
+    ("ring after the stop (fit)", "stop_back_ring_mv", "{:.4f}", "mV"),
+    ("f0 of the ring (design pole where the ring is inside the band)", "stop_f0_hz", "{:.1f}", "Hz"),
+    ("Q of the ring", "stop_q", "{:.2f}", ""),
+    ("settled level after the stop less that before", "stop_level_shift_mv", "{:+.4f}", "mV"),
+    ("release ring left when the clock stops (fit)", "stop_prior_ring_mv", "{:.4f}", "mV"),
+]
+STOP_COMMON_ROWS = [
+    ("output common mode about vag, last sample before the stop", "stop_cm_before_mv", "{:+.3f}", "mV"),
+    ("output common mode about vag during the stop, farthest", "stop_cm_stopped_mv", "{:+.3f}", "mV"),
+    ("output common mode about vag after the stop, farthest sample", "stop_cm_after_mv", "{:+.3f}", "mV"),
+    ("output common mode about vag, last sample of the record", "stop_cm_end_mv", "{:+.3f}", "mV"),
+]
+
+
+def stop_runs(out, product):
+    """{(level, corner): (figures, wall seconds)} of one product's clock-stop runs."""
+    runs = {}
+    for level, value in STOP_LEVELS:
+        for corner in STOP_CORNERS:
+            folder = Path(out) / product / "spec" / "clock_stop" / f"{corner}_stophigh_{value}"
+            figures = run_figures(folder)
+            if figures.get("stop_high") != float(value):
+                raise DatasheetError(f"{folder}: the clock is not stopped {level}")
+            try:
+                wall = run_times.run_wall_seconds(folder, run_times.run_log(folder))
+            except run_times.TimeError as error:
+                raise DatasheetError(str(error)) from None
+            runs[level, corner] = (figures, wall)
+    return runs
+
+
+def stop_cell(figures, name, form):
+    if name in figures:
+        return form.format(figures[name])
+    if name in UNCLOSED and figures.get("stop_reset_closings") == 0:
+        return "stays open"
+    raise DatasheetError(f"a clock-stop run has no figure {name}")
+
+
+def stop_table(out, commit):
+    keys = [(level, corner) for level, _ in STOP_LEVELS for corner in STOP_CORNERS]
+    lines = [
+        "# Clock-stop figures from transistor runs",
+        "",
+        f"Run folder {out}, commit {commit}. Every figure comes from `signoff sim` of the clock_stop bench "
+        "(benches/datasheet) on the filter with the extracted OTA and the other cells from their schematics "
+        "with estimated wire loads. The clock stops once for 1 ms in the level named, with the input at vag. "
+        "Movements are against the last sample before the stop, and the common mode is about vag. The time "
+        "back within 0.2 mV is that of the wake-up figures, from a fit of the samples after the stop (after "
+        "the reset opens again where it closed) and counted from the edge that resumes the clock.",
+        "",
+    ]
+    for product in PRODUCTS:
+        runs = stop_runs(out, product)
+        rows = STOP_ROWS + (STOP_COMMON_ROWS if product == "echolp_fd" else [])
+        header = " | ".join(f"{corner}, {level}" for level, corner in keys)
+        lines += [f"## {product}", "", f"| Figure | {header} | Unit |", "|---" * (len(keys) + 2) + "|"]
+        for words, name, form, unit in rows:
+            cells = " | ".join(stop_cell(runs[key][0], name, form) for key in keys)
+            lines.append(f"| {words} | {cells} | {unit} |")
+        walls = ", ".join(f"{runs[key][1] / 60:.1f}" for key in keys)
+        lines += ["", f"Each run took {walls} minutes (wall), in the order of the columns.", ""]
+    return "\n".join(lines)
+
+
 # COMMAND LINE
 
 def print_figures(figures):
@@ -443,19 +672,29 @@ def main(argv):
     run.add_argument("folder", nargs="?")
     run.add_argument("--differential", action="store_true")
     run.add_argument("--kit", help="folder of cornerCAP.lib and capacitors_mod.lib in place of the run's")
+    stop = commands.add_parser("stop", help="figures of one clock-stop run folder")
+    stop.add_argument("folder", nargs="?")
+    stop.add_argument("--differential", action="store_true")
+    stop_tables = commands.add_parser("stop-table", help="markdown table of the clock-stop runs of both products")
+    stop_tables.add_argument("out", help="folder holding echolp/ and echolp_fd/ from signoff sim")
+    stop_tables.add_argument("markdown")
     table = commands.add_parser("table", help="markdown table of both products at the four corners")
     table.add_argument("out", help="folder holding echolp/ and echolp_fd/ from signoff sim")
     table.add_argument("markdown")
     args = parser.parse_args(argv[1:])
 
     try:
-        if args.command == "run":
+        if args.command in ("run", "stop"):
             folder = args.folder or os.environ.get("SIGNOFF_DIR")
             if not folder:
                 raise DatasheetError("no folder given and SIGNOFF_DIR is not set")
-            print_figures(measure(folder, args.differential, args.kit))
+            if args.command == "run":
+                print_figures(measure(folder, args.differential, args.kit))
+            else:
+                print_figures(measure_stop(folder, args.differential))
         else:
-            text = figures_table(args.out, commit_of(ROOT))
+            tabulate = figures_table if args.command == "table" else stop_table
+            text = tabulate(args.out, commit_of(ROOT))
             Path(args.markdown).parent.mkdir(parents=True, exist_ok=True)
             Path(args.markdown).write_text(text + "\n")
     except (DatasheetError, ringfit.FitError, model_filter.ModelError) as error:

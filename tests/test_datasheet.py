@@ -460,3 +460,313 @@ def test_deck_windows(deck):
         assert np.count_nonzero(instants > opening) >= ringfit.MIN_POST_SAMPLES
         assert np.count_nonzero(instants > STEP_TIME) >= post.MIN_SUPPLY_SAMPLES
         assert math.floor((stop - opening - PERIOD) / PERIOD) >= post.MIN_INPUT_PERIODS
+
+
+# CLOCK STOP
+
+STOP_PULSES = 26
+HOLD = 1e-3
+STOP_AFTER = 1.6e-3
+STOP_LEVEL = 0.5e-3
+LATCH_LOW = 0.8
+SETTLED_CM = 1e-3
+
+
+class StopRun:
+    """A clock-stop record as the stop deck writes it, with the figures it was built to give."""
+
+    def __init__(self, high=True, prior=0.0, amplitude=8e-3, drift=3e-3, closes=None, reopens=True,
+                 differential=False, cm_drift=-4e-3):
+        self.high = high
+        self.resume_due = PERIOD / 4 + (STOP_PULSES + high) * PERIOD + HOLD
+        self.stop = self.resume_due - HOLD - (PERIOD / 2 if high else 0)
+        self.resume = self.stop + HOLD
+        self.end = self.resume_due + STOP_AFTER
+        self.rises, self.falls = self.edges()
+
+        instants = self.rises - ringfit.SAMPLE_LEAD_S
+        self.instants = instants[instants > 0]
+        self.close = None if closes is None else self.stop + closes
+        self.reopen = None if closes is None else self.resume + 4.3 * PERIOD
+        opening = OPENING + EDGE / 2
+        recovery = self.stop if self.reopen is None else self.reopen + EDGE / 2
+        self.before = self.instants[(self.instants > opening) & (self.instants < self.stop)]
+        self.after = self.instants[self.instants > recovery]
+        values = np.zeros(len(self.instants))
+        values[np.isin(self.instants, self.before)] = ring(len(self.before), STOP_LEVEL, prior)
+        values[np.isin(self.instants, self.after)] = ring(len(self.after), STOP_LEVEL, amplitude, phase=0.0)
+        self.held = STOP_LEVEL + prior * R ** (len(self.before) - 1) * math.cos(THETA * (len(self.before) - 1) + 0.4)
+
+        bump = [self.stop + 0.1 * HOLD, self.stop + 0.5 * HOLD, self.stop + 0.9 * HOLD]
+        moves = [fall + EDGE / 2 for fall in self.falls]
+        knots = sorted(set(np.concatenate([self.clock_knots()[0], moves, np.add(moves, SETTLE), self.instants, bump,
+                                           [self.stop, self.resume, self.resume + PERIOD]])))
+        time = np.unique(np.concatenate([np.arange(0, self.end, PERIOD / 32), knots, [RELEASE, RELEASE + EDGE,
+                                                                                       OPENING, OPENING + EDGE]]))
+        time = time[(time >= 0) & (time <= self.end)]
+        if self.close is not None:
+            time = np.unique(np.concatenate([time, [self.close, self.close + EDGE, self.reopen, self.reopen + EDGE]]))
+
+        out = self.output(time, values) + np.interp(time, [0, *bump, self.end], [0, 0, drift, 0, 0])
+        cm = SETTLED_CM + np.interp(time, [0, *bump, self.end], [0, 0, cm_drift, 0, 0])
+        reset_knots = [0, OPENING, OPENING + EDGE]
+        reset_levels = [VDD, VDD, 0]
+        if self.close is not None:
+            reset_knots += [self.close, self.close + EDGE] + ([self.reopen, self.reopen + EDGE] if reopens else [])
+            reset_levels += [0, VDD] + ([VDD, 0] if reopens else [])
+        clock_times, clock_levels = self.clock_knots()
+        columns = {
+            "time": time,
+            "v(clkstop)": np.interp(time, clock_times, clock_levels),
+            "v(pd)": np.interp(time, [0, RELEASE, RELEASE + EDGE, self.end], [VDD, VDD, 0, 0]),
+        }
+        if differential:
+            columns |= {"v(vinp)": np.full_like(time, VAG), "v(vinn)": np.full_like(time, VAG),
+                        "v(voutp)": VAG + cm + out / 2, "v(voutn)": VAG + cm - out / 2}
+        else:
+            columns |= {"v(vin)": np.full_like(time, VAG), "v(vout)": VAG + out}
+        columns |= {
+            "v(vag)": np.full_like(time, VAG),
+            "v(xdut.rst)": np.interp(time, reset_knots + [self.end + 1], reset_levels + [reset_levels[-1]]),
+            "v(xdut.xclk.o4)": np.interp(time, [0, self.stop, self.resume, self.resume + PERIOD, self.end],
+                                         [VDD, VDD, LATCH_LOW, VDD, VDD]),
+        }
+        self.columns = columns
+        self.values = values
+
+    def edges(self):
+        rises = list((np.arange(STOP_PULSES + self.high) + 0.25) * PERIOD)
+        falls = [rise + PERIOD / 2 for rise in rises]
+        if self.high:
+            falls[-1] = self.resume
+        later = self.resume_due + PERIOD * np.arange(0, self.end / PERIOD)
+        later = later[later < self.end]
+        rises += list(later)
+        falls += [rise + PERIOD / 2 for rise in later if rise + PERIOD / 2 < self.end]
+        return np.array(rises), np.array(falls)
+
+    def clock_knots(self):
+        edges = sorted([(rise, VDD) for rise in self.rises] + [(fall, 0.0) for fall in self.falls])
+        times, levels, level = [0.0], [0.0], 0.0
+        for edge, new in edges:
+            times += [edge - EDGE / 2, edge + EDGE / 2]
+            levels += [level, new]
+            level = new
+        return np.array(times + [self.end + 1]), np.array(levels + [level])
+
+    def output(self, time, values):
+        """vout about vag: it moves at each falling clock edge to the value sampled at the next rising one."""
+        knots, levels, previous = [0.0], [0.0], 0.0
+        for instant, value in zip(self.instants, values):
+            fall = self.falls[self.falls < instant].max(initial=-1.0)
+            if fall < 0:
+                continue
+            knots += [fall + EDGE / 2, fall + EDGE / 2 + SETTLE]
+            levels += [previous, value]
+            previous = value
+        return np.interp(time, knots + [self.end + 1], levels + [previous])
+
+    def back_ms(self, amplitude):
+        return 1e3 * (self.after[0] + post.settling_index(amplitude, R) * PERIOD - self.resume)
+
+    def write(self, folder):
+        folder.mkdir(parents=True, exist_ok=True)
+        write_columns(folder / "stop.dat", self.columns)
+        return folder
+
+
+def stop_measure(tmp_path, differential=False, **options):
+    run = StopRun(differential=differential, **options)
+    return run, post.measure_stop(run.write(tmp_path), differential)
+
+
+@pytest.mark.parametrize("high", [True, False])
+def test_stop_held_level_and_length(tmp_path, high):
+    run, figures = stop_measure(tmp_path, high=high)
+    assert figures["stop_high"] == float(high)
+    assert figures["stop_ms"] == pytest.approx(1.0, abs=1e-9)
+    assert figures["stop_from_release_ms"] == pytest.approx(1e3 * (run.stop - RELEASE - EDGE / 2), abs=1e-9)
+    assert figures["stop_reset_closings"] == 0
+    assert "stop_reset_close_ms" not in figures
+    assert figures["stop_reset_peak_v"] == pytest.approx(0.0, abs=1e-12)
+    assert figures["stop_latch_start_v"] == pytest.approx(VDD)
+    assert figures["stop_latch_low_v"] == pytest.approx(LATCH_LOW)
+
+
+@pytest.mark.parametrize("ring_amplitude", [8e-3, 4e-3])
+def test_stop_comes_back(tmp_path, ring_amplitude):
+    run, figures = stop_measure(tmp_path, amplitude=ring_amplitude)
+    assert figures["stop_back_ms"] == pytest.approx(run.back_ms(ring_amplitude), abs=1e-6)
+    assert figures["stop_back_ms"] > 10  # an 8 or 4 mV ring takes over 10 ms to fall to 0.2 mV
+    assert figures["stop_back_ring_mv"] == pytest.approx(1e3 * ring_amplitude, rel=1e-6)
+    assert figures["stop_back_level_mv"] == pytest.approx(1e3 * STOP_LEVEL, abs=1e-6)
+    assert figures["stop_pole_fitted"] == 1
+    assert figures["stop_f0_hz"] == pytest.approx(1440.0, rel=1e-6)
+    assert figures["stop_q"] == pytest.approx(19.2, rel=1e-6)
+    assert figures["stop_level_shift_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_stop_back_times_differ_by_the_ring():
+    run = StopRun()
+    assert run.back_ms(8e-3) - run.back_ms(4e-3) == pytest.approx(1e3 * math.log(2) * 2 * 19.2 / (2 * math.pi * 1440),
+                                                                  abs=1e3 * PERIOD)
+
+
+@pytest.mark.parametrize("high", [True, False])
+def test_stop_movement(tmp_path, high):
+    run, figures = stop_measure(tmp_path, high=high, drift=3e-3, amplitude=8e-3)
+    assert figures["stop_out_before_mv"] == pytest.approx(1e3 * STOP_LEVEL, abs=1e-9)
+    assert figures["stop_out_after_mv"] == pytest.approx(8.0, abs=1e-9)
+    # Stopped low, the output has already taken the first sample after the stop when the clock stops.
+    assert figures["stop_out_stopped_mv"] == pytest.approx(3.0 if high else 11.0, abs=1e-9)
+
+
+def test_stop_low_samples_the_stopped_phase(tmp_path):
+    run, figures = stop_measure(tmp_path, high=False)
+    assert run.after[0] == pytest.approx(run.resume - ringfit.SAMPLE_LEAD_S)
+    assert figures["stop_back_ms"] == pytest.approx(run.back_ms(8e-3), abs=1e-6)
+
+
+def test_stop_with_a_negative_drift(tmp_path):
+    _, figures = stop_measure(tmp_path, drift=-3e-3, amplitude=-2e-3)
+    assert figures["stop_out_stopped_mv"] == pytest.approx(-3.0, abs=1e-9)
+    assert figures["stop_out_after_mv"] == pytest.approx(-2.0, abs=1e-9)
+
+
+def test_stop_prior_ring(tmp_path):
+    run, figures = stop_measure(tmp_path, prior=2e-3)
+    assert figures["stop_prior_ring_mv"] == pytest.approx(2.0 * R ** (len(run.before) - 1), rel=1e-6)
+    assert figures["stop_out_before_mv"] == pytest.approx(1e3 * run.held, abs=1e-9)
+    moved = run.values[np.isin(run.instants, run.after)] - run.held
+    assert figures["stop_out_after_mv"] == pytest.approx(1e3 * moved[np.argmax(np.abs(moved))], abs=1e-9)
+    assert figures["stop_out_after_mv"] < -8  # the ring's first trough, below the held sample
+
+
+def test_stop_ring_inside_the_band(tmp_path):
+    run, figures = stop_measure(tmp_path, amplitude=0.1e-3, drift=0.05e-3)
+    assert figures["stop_pole_fitted"] == 0
+    assert figures["stop_back_ms"] == pytest.approx(1e3 * (run.after[0] - run.resume), abs=1e-6)
+    assert figures["stop_back_ring_mv"] == pytest.approx(0.1, rel=1e-2)
+
+
+def test_stop_reset_closes_and_reopens(tmp_path):
+    run, figures = stop_measure(tmp_path, closes=0.4e-3)
+    assert figures["stop_reset_closings"] == 1
+    assert figures["stop_reset_close_ms"] == pytest.approx(0.4 + 1e3 * EDGE / 2, abs=1e-9)
+    assert figures["stop_reset_reopen_ms"] == pytest.approx(1e3 * (4.3 * PERIOD + EDGE / 2), abs=1e-9)
+    assert figures["stop_reset_peak_v"] == pytest.approx(VDD)
+    assert run.after[0] > run.reopen
+    assert figures["stop_back_ms"] == pytest.approx(run.back_ms(8e-3), abs=1e-6)
+    assert figures["stop_out_after_mv"] == pytest.approx(8.0, abs=1e-9)
+
+
+def test_stop_reset_that_stays_closed(tmp_path):
+    with pytest.raises(post.DatasheetError, match="stays closed"):
+        stop_measure(tmp_path, closes=0.4e-3, reopens=False)
+
+
+def test_stop_differential(tmp_path):
+    run, figures = stop_measure(tmp_path, differential=True, cm_drift=-4e-3)
+    assert figures["stop_out_stopped_mv"] == pytest.approx(3.0, abs=1e-9)
+    assert figures["stop_back_ms"] == pytest.approx(run.back_ms(8e-3), abs=1e-6)
+    assert figures["stop_cm_before_mv"] == pytest.approx(1e3 * SETTLED_CM, abs=1e-9)
+    assert figures["stop_cm_stopped_mv"] == pytest.approx(1e3 * SETTLED_CM - 4.0, abs=1e-9)
+    assert figures["stop_cm_after_mv"] == pytest.approx(1e3 * SETTLED_CM, abs=1e-9)
+    assert figures["stop_cm_end_mv"] == pytest.approx(1e3 * SETTLED_CM, abs=1e-9)
+
+
+def test_stop_clock_that_never_stops(tmp_path):
+    run = StopRun()
+    columns = dict(run.columns)
+    columns["v(clkstop)"] = clock(columns["time"])
+    write_columns(tmp_path / "stop.dat", columns)
+    with pytest.raises(post.DatasheetError, match="stops 0 times"):
+        post.measure_stop(tmp_path, False)
+
+
+def test_stop_record_too_short_after_the_stop(tmp_path):
+    run = StopRun()
+    keep = run.columns["time"] < run.resume + 10 * PERIOD
+    write_columns(tmp_path / "stop.dat", {name: values[keep] for name, values in run.columns.items()})
+    with pytest.raises(post.DatasheetError, match="after the clock resumes"):
+        post.measure_stop(tmp_path, False)
+
+
+def test_stop_script_prints_figures(tmp_path):
+    StopRun(differential=True).write(tmp_path)
+    done = run_script("stop", "--differential", env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    assert done.returncode == 0, done.stderr
+    assert "stop_back_ms = " in done.stdout
+    assert "stop_cm_stopped_mv = " in done.stdout
+
+
+def test_stop_script_fails_on_a_missing_record(tmp_path):
+    done = run_script("stop", tmp_path)
+    assert done.returncode != 0
+    assert "stop.dat" in done.stderr
+
+
+def test_stop_script_fails_on_a_garbled_record(tmp_path):
+    (tmp_path / "stop.dat").write_text((CASES / "datasheet_garbled.dat").read_text())
+    done = run_script("stop", tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+def test_stop_script_fails_on_a_single_ended_record_read_as_differential(tmp_path):
+    StopRun().write(tmp_path)
+    done = run_script("stop", "--differential", tmp_path)
+    assert done.returncode != 0
+    assert "no column" in done.stderr
+
+
+# CLOCK STOP TABLE
+
+def write_stop_outputs(out, closed=(), level_of=None):
+    for product in post.PRODUCTS:
+        rows = post.STOP_ROWS + (post.STOP_COMMON_ROWS if product == "echolp_fd" else [])
+        for index, ((level, value), corner) in enumerate((key, corner) for key in post.STOP_LEVELS
+                                                         for corner in post.STOP_CORNERS):
+            folder = out / product / "spec" / "clock_stop" / f"{corner}_stophigh_{value}"
+            folder.mkdir(parents=True)
+            names = {name for _, name, _, _ in rows} - set(post.UNCLOSED)
+            figures = {name: index + 1.5 for name in names}
+            figures["stop_high"] = float(value) if level_of is None else level_of
+            figures["stop_reset_closings"] = 0.0
+            if (product, level, corner) in closed:
+                figures |= {"stop_reset_closings": 1.0, "stop_reset_close_ms": 0.25, "stop_reset_reopen_ms": 0.5}
+            (folder / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in sorted(figures.items())))
+            (folder / "run.log.cmd").write_text("ngspice\n")
+            (folder / "run.log").write_text("Total analysis time (seconds) = 10\n")
+
+
+def test_stop_table_columns_in_order(tmp_path):
+    write_stop_outputs(tmp_path, closed={("echolp", "high", "ff_hot")})
+    text = post.stop_table(tmp_path, "abc1234")
+    assert "commit abc1234" in text
+    assert "| Figure | tt, high | ff_hot, high | tt, low | ff_hot, low | Unit |" in text
+    assert "| back within 0.2 mV, after the clock resumes (fit) | 1.50 | 2.50 | 3.50 | 4.50 | ms |" in text
+    assert "| reset closes, after the clock stops | stays open | 0.250 | stays open | stays open | ms |" in text
+    assert text.count("output common mode about vag") == 4
+
+
+def test_stop_table_fails_on_a_missing_run(tmp_path):
+    write_stop_outputs(tmp_path)
+    log = tmp_path / "echolp_fd" / "spec" / "clock_stop" / "ff_hot_stophigh_0.0" / "post.log"
+    log.unlink()
+    with pytest.raises(post.DatasheetError, match="post.log"):
+        post.stop_table(tmp_path, "abc1234")
+
+
+def test_stop_table_fails_on_a_missing_figure(tmp_path):
+    write_stop_outputs(tmp_path)
+    log = tmp_path / "echolp" / "spec" / "clock_stop" / "tt_stophigh_1.0" / "post.log"
+    log.write_text(log.read_text().replace("stop_back_ms", "stop_back_xx"))
+    with pytest.raises(post.DatasheetError, match="stop_back_ms"):
+        post.stop_table(tmp_path, "abc1234")
+
+
+def test_stop_table_fails_on_a_run_of_the_other_level(tmp_path):
+    write_stop_outputs(tmp_path, level_of=1.0)
+    with pytest.raises(post.DatasheetError, match="not stopped low"):
+        post.stop_table(tmp_path, "abc1234")

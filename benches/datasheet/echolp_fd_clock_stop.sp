@@ -1,0 +1,44 @@
+echolp_fd datasheet figures: the clock stopped for 1 ms while the filter runs
+.include cells/echolp_fd.spice
+.param tclk = {1/16384}
+.param trel = 20u
+.param nrun = 26
+.param stophigh = 1
+.param thold = 1m
+.param tafter = 1.6m
+.param tresume = {tclk/4 + (nrun + stophigh)*tclk + thold}
+.csparam tend = {tresume + tafter}
+.include benches/frame.sp
+
+* POWER-DOWN RELEASE
+vpd pdsrc 0 pwl(0 {vdd} {trel} {vdd} {trel+20n} 0)
+rpd pdsrc pd 1k
+
+* CLOCK THAT STOPS
+* As in the single-ended deck: the frame's clock on node clk is left unused.
+vrun runsrc 0 pulse(0 {vdd} {tclk/4} 20n 20n {tclk/2-20n} {tclk} {nrun})
+vlong longsrc runsrc pwl(0 0 {tclk/4+nrun*tclk} 0 {tclk/4+nrun*tclk+20n} {stophigh*vdd}
++ {tresume-tclk/2} {stophigh*vdd} {tresume-tclk/2+20n} 0)
+vresume clkstopsrc longsrc pulse(0 {vdd} {tresume} 20n 20n {tclk/2-20n} {tclk})
+rclkstop clkstopsrc clkstop 1k
+
+* FILTER AND ADC SAMPLING CAPACITORS
+xdut vdd 0 vinp vinn voutp voutn vag iref clkstop pd echolp_fd
+xcadcp voutp 0 cap_cmim w=36.5u l=36.5u
+xcadcn voutn 0 cap_cmim w=36.5u l=36.5u
+
+* PREVIOUS STAGE
+vinp insrcp 0 {vdd/2}
+rinp insrcp vinp 10k
+vinn insrcn 0 {vdd/2}
+rinn insrcn vinn 10k
+
+.control
+save v(clkstop) v(pd) v(vinp) v(vinn) v(voutp) v(voutn) v(vag) v(xdut.rst) v(xdut.tie) v(xdut.prech) v(xdut.xclk.o4) v(xdut.xclk.o2) v(xdut.xclk.o1) v(xdut.xclk.s4) v(xdut.xclk.m4) v(xdut.cmc1) v(xdut.cmc2) v(xdut.crep1) v(xdut.crep2)
+set wr_singlescale
+set wr_vecnames
+tran 0.2u $&tend 0 1u uic
+wrdata stop.dat v(clkstop) v(pd) v(vinp) v(vinn) v(voutp) v(voutn) v(vag) v(xdut.rst) v(xdut.tie) v(xdut.prech) v(xdut.xclk.o4) v(xdut.xclk.o2) v(xdut.xclk.o1) v(xdut.xclk.s4) v(xdut.xclk.m4) v(xdut.cmc1) v(xdut.cmc2) v(xdut.crep1) v(xdut.crep2)
+rusage time
+.endc
+.end
