@@ -32,8 +32,9 @@ xearly1_n early1 p1n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps
 xearly1_p early1 p1n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 xp1b_n p1b early1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; edge under 5 ns into 100 fF
 xp1b_p p1b early1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; edge under 5 ns into 100 fF
-xdelay1_p1 delay1_s1 early1 vdd vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; late delay current
-xdelay1_p2 delay1 early1 delay1_s1 vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; late delay current
+xdelay1_sw delay1_s1 early1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; switch at the rail, minimum so its channel charge is negligible
+xdelay1_p1 delay1_s2 vss delay1_s1 vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; late delay current, always on
+xdelay1_p2 delay1 vss delay1_s2 vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; late delay current, always on
 xdelay1_n delay1 early1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; resets fast
 xdelay1_c delay1 vss cap_cmim w=4.2u l=4.2u ; late delay cap, about 27 fF MIM, linear, see the delay notes
 xlate1_n late1 delay1 vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long L restore
@@ -44,8 +45,9 @@ xp1d_n p1d late1b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.2
 xp1d_p p1d late1b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; edge
 xp1db_n p1db late1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; edge
 xp1db_p p1db late1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; edge
-xguard1_p1 guard1_s1 p1d vdd vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; gap delay current
-xguard1_p2 guard1 p1d guard1_s1 vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; gap delay current
+xguard1_sw guard1_s1 p1d vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; switch at the rail, minimum so its channel charge is negligible
+xguard1_p1 guard1_s2 vss guard1_s1 vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; gap delay current, always on
+xguard1_p2 guard1 vss guard1_s2 vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; gap delay current, always on
 xguard1_n guard1 p1d vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; resets fast
 xguard1_c guard1 vss cap_cmim w=3.4u l=3.4u ; gap delay cap, about 17 fF MIM, linear, see the delay notes
 xbusy1_n busy1 guard1 vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long L restore
@@ -64,8 +66,9 @@ xearly2_n early2 p2n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps
 xearly2_p early2 p2n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 xp2b_n p2b early2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; edge under 5 ns into 100 fF
 xp2b_p p2b early2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; edge under 5 ns into 100 fF
-xdelay2_p1 delay2_s1 early2 vdd vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; late delay current
-xdelay2_p2 delay2 early2 delay2_s1 vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; late delay current
+xdelay2_sw delay2_s1 early2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; switch at the rail, minimum so its channel charge is negligible
+xdelay2_p1 delay2_s2 vss delay2_s1 vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; late delay current, always on
+xdelay2_p2 delay2 vss delay2_s2 vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; late delay current, always on
 xdelay2_n delay2 early2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; resets fast
 xdelay2_c delay2 vss cap_cmim w=4.2u l=4.2u ; late delay cap, about 27 fF MIM, linear, see the delay notes
 xlate2_n late2 delay2 vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long L restore
@@ -76,8 +79,9 @@ xp2d_n p2d late2b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.2
 xp2d_p p2d late2b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; edge
 xp2db_n p2db late2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; edge
 xp2db_p p2db late2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; edge
-xguard2_p1 guard2_s1 p2d vdd vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; gap delay current
-xguard2_p2 guard2 p2d guard2_s1 vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; gap delay current
+xguard2_sw guard2_s1 p2d vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; switch at the rail, minimum so its channel charge is negligible
+xguard2_p1 guard2_s2 vss guard2_s1 vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; gap delay current, always on
+xguard2_p2 guard2 vss guard2_s2 vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; gap delay current, always on
 xguard2_n guard2 p2d vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; resets fast
 xguard2_c guard2 vss cap_cmim w=3.4u l=3.4u ; gap delay cap, about 17 fF MIM, linear, see the delay notes
 xbusy2_n busy2 guard2 vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long L restore
@@ -258,10 +262,12 @@ cw_clear2 clear2 vss 1f
 cw_p1n_stack p1n_stack vss 1f
 cw_early1 early1 vss 1f
 cw_delay1_s1 delay1_s1 vss 1f
+cw_delay1_s2 delay1_s2 vss 1f
 cw_delay1 delay1 vss 1f
 cw_late1 late1 vss 1f
 cw_late1b late1b vss 1f
 cw_guard1_s1 guard1_s1 vss 1f
+cw_guard1_s2 guard1_s2 vss 1f
 cw_guard1 guard1 vss 1f
 cw_busy1 busy1 vss 1f
 cw_clear1 clear1 vss 1f
@@ -269,10 +275,12 @@ cw_p2n p2n vss 1f
 cw_p2n_stack p2n_stack vss 1f
 cw_early2 early2 vss 1f
 cw_delay2_s1 delay2_s1 vss 1f
+cw_delay2_s2 delay2_s2 vss 1f
 cw_delay2 delay2 vss 1f
 cw_late2 late2 vss 1f
 cw_late2b late2b vss 1f
 cw_guard2_s1 guard2_s1 vss 1f
+cw_guard2_s2 guard2_s2 vss 1f
 cw_guard2 guard2 vss 1f
 cw_busy2 busy2 vss 1f
 cw_win_stack win_stack vss 1f

@@ -204,6 +204,15 @@ repeat 2
     let hold = (hold + supply - level1 + abs(hold - supply + level1))/2
   end
 
+  * INNER NODES OF THE DELAY PULL-UPS
+  * Largest excursion of an inner node of a delay pull-up above vdd, from half a period on. A node
+  * between two devices that turn off together was once pumped 0.9 V above its well here.
+  let pullup_over = -1e3
+  foreach node delay1_s1 delay1_s2 delay2_s1 delay2_s2 guard1_s1 guard1_s2 guard2_s1 guard2_s2
+    let excursion = vecmax(v(xdut.$node)*powered) - supply
+    let pullup_over = (pullup_over + excursion + abs(pullup_over - excursion))/2
+  end
+
   * POWER-DOWN AGAIN
   * p1 parks low and p2 high.
   let rst_on = 1
@@ -244,7 +253,7 @@ repeat 2
   * FIGURES
   if missing gt 0
     echo "note: $&missing measures$tag found nothing"
-    foreach name gap_ns late_min_ns late_max_ns edge_ns skew_ns dead_max_ns overlap_mv rst_periods rst_edge p2_to_rst_ns rst_to_p1_ns rst_glitch_mv rst_on_ns park_ns parked_mv idd_na idd_pd_na prech_periods tie_periods tie_to_rst_periods hold_mv
+    foreach name gap_ns late_min_ns late_max_ns edge_ns skew_ns dead_max_ns overlap_mv rst_periods rst_edge p2_to_rst_ns rst_to_p1_ns rst_glitch_mv rst_on_ns park_ns parked_mv idd_na idd_pd_na prech_periods tie_periods tie_to_rst_periods hold_mv pullup_over_mv
       echo "$name$tag = failed"
     end
   else
@@ -268,6 +277,7 @@ repeat 2
     let idd_na = -idd_run*1e9
     let idd_pd_na = -idd_off*1e9
     let hold_mv = hold*1e3
+    let pullup_over_mv = pullup_over*1e3
     echo "gap_ns$tag = $&gap_ns"
     echo "late_min_ns$tag = $&late_min_ns"
     echo "late_max_ns$tag = $&late_max_ns"
@@ -289,6 +299,7 @@ repeat 2
     echo "idd_na$tag = $&idd_na"
     echo "idd_pd_na$tag = $&idd_pd_na"
     echo "hold_mv$tag = $&hold_mv"
+    echo "pullup_over_mv$tag = $&pullup_over_mv"
   end
   let pass = pass + 1
 end

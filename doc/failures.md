@@ -174,6 +174,12 @@ What the stop is was found afterwards, on echolp's settle sample 24 at ss_cold r
 
 Remedies tried on echolp_fd's settle at ss_cold with its 30 mismatch samples (build under /tmp, schematic clkgen, extracted ota_fd), where method=trap with the default chgtol stopped 14 of 31 runs: xmu=0.4 stopped 2 of the first 9 runs to end, newtrunc 4 of 9, itl4=40 4 of 9, cshunt=1e-17 4 of 23, and plain 17, 27 and 100 fF capacitors in place of every MIM capacitor of clkgen 10 of 31. None is taken. A stopped run voids its bench in signoff, and rerunning a stopped transient under the tighter options inside the deck would hide the stop from the sign-off, so that is not done either.
 
+## Pumped node in clkgen's delay pull-ups
+
+The late and gap delays of clkgen charged their MIM capacitor through two pMOS of 10 um length in series, both switched by the same gate. When both turned off together, the channel charge of the two long devices went into the node between them, which nothing else held. clkgen_block read that node 0.90 V above vdd at tt and 0.88 V at ss_cold (pullup_over_mv, a figure added to the bench for it, run on a copy of the old clkgen at commit 2aa519c, schematic). On silicon it would forward-bias its junction to the well every period. It did not cause the time-step stops (next section).
+
+Fix: each pull-up is a minimum pMOS switch at vdd followed by the two 10 um pMOS with their gates on vss, always on. The long devices set the current as before, their inner nodes always have a path to the capacitor node, and the switch's channel charge is some 0.5 fC. clkgen_block (`signoff sim signoff/echolp.toml clkgen_block --corner tt,ss_cold,ss_hot,ff_hot --schematic`) now reads the inner nodes at most 76, 55, 60 and 98 mV above vdd at the four corners, a brief kick at the switch edge. The gaps moved from 65.6, 90.2, 110.1 and 56.9 ns to 67.4, 92.9, 113.1 and 57.9 ns and the late delays from 82.4, 116.3, 141.6 and 69.7 ns to 84.2, 119.0, 144.6 and 70.8 ns (3% or less). The count is unchanged (rst_periods 4.3012 to 4.3025, rst_periods_near 4.0015 to 4.0028, prech and tie periods as before), hold_mv is 3.2, 0.7, 1.2 and 115.5 mV, and clkgen's running current 33.6, 26.9, 28.9 and 111.0 nA against 34.3, 27.5, 29.5 and 110.3 nA.
+
 ## Operating point of echolp's ota bench without the direct attempt
 
 echolp's ota bench took noopiter for one clean-clone run (commit 2dd3744), which passed, to go straight to gmin stepping as echolp_fd's does. In the next one (739b535), after the extracted wiring capacitors were written in a sorted order, mismatch sample 12 at ss_cold failed dynamic and true gmin stepping, source stepping and the transient operating point in its p2 configuration, with nan on every node, and ota_gain_mc was not measured. The same 30 samples on the same extraction passed with the direct Newton attempt first (signoff sim of the ota bench at ss_cold, 30 samples, build under /tmp), so echolp's bench keeps it. echolp_fd's bench keeps noopiter: its 34 runs passed in both clean-clone runs.
