@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 
-.PHONY: options options-behavioural all top budget step step-fd test pytest signoff pending blocks crossings settle-mc-hot release-mc-fd counter-options counter-options-step counter-mc yield plots input-cm clean
+.PHONY: options options-behavioural all top budget step step-fd test pytest signoff pending blocks crossings release-mc-fd counter-options counter-options-step counter-mc yield plots input-cm clean
 
 all: top
 
@@ -34,7 +34,7 @@ budget: top layout $(PACKAGES)
 step: top layout $(PACKAGES)
 	$(SIM) step --corner $(CORNER) --out build/step -j 1
 
-step-fd: top $(PACKAGES)
+step-fd: top layout $(PACKAGES)
 	signoff sim $(FD_CONFIG) step --corner $(CORNER) --samples 0 --out build/step-fd -j 1
 
 pytest: $(PACKAGES)
@@ -91,16 +91,21 @@ crossings: top layout $(PACKAGES)
 	cat build/crossings.log build/crossings-fd.log
 	$(PYTHON) crossings/record.py build/crossings build/crossings-fd doc/crossings.md
 
-# SETTLING MISMATCH AT SS_HOT
-# Outside CI: settle_mc is judged at ss_cold, and this run repeats its 30 samples where the OTAs are slowest.
-settle-mc-hot: top layout $(PACKAGES)
-	$(SIM) settle --corner ss_hot --samples 30 --out build/settle-mc-hot -j 4
-	signoff sim $(FD_CONFIG) settle --corner ss_hot --samples 30 --out build/settle-mc-hot-fd -j 4
+# SETTLING MISMATCH AT SS_HOT AND TT
+# Outside CI: settle_mc is judged at ss_cold, and these runs repeat its 30 samples of both products where the
+# OTAs are slowest (make settle-mc-hot) and at tt (make settle-mc-tt).
+SETTLE_MC_hot := ss_hot
+SETTLE_MC_tt := tt
+
+settle-mc-%: top layout $(PACKAGES)
+	test -n "$(SETTLE_MC_$*)"
+	$(SIM) settle --corner $(SETTLE_MC_$*) --samples 30 --out build/settle-mc-$* -j 4
+	signoff sim $(FD_CONFIG) settle --corner $(SETTLE_MC_$*) --samples 30 --out build/settle-mc-$*-fd -j 4
 
 # RELEASE OF ECHOLP_FD IN MISMATCH FROM VDD
 # Outside CI: the release bench in ten mismatch samples at ss_cold with both control nodes started at vdd;
 # the offset bench gives the same samples from vss in CI.
-release-mc-fd: top $(PACKAGES)
+release-mc-fd: top layout $(PACKAGES)
 	signoff sim $(FD_CONFIG) release --corner ss_cold --samples 10 --at cmstart=1 --out build/release-mc-fd -j 4
 
 # RESET COUNTER UNDER OTHER SIMULATOR OPTIONS
@@ -200,7 +205,7 @@ plots: top layout $(PACKAGES)
 
 # INPUT COMMON MODE OF ECHOLP_FD
 # Outside CI: the differential step with the input common mode 0.3 V below and above vag, with x1's common mode.
-input-cm: top $(PACKAGES)
+input-cm: top layout $(PACKAGES)
 	signoff sim $(FD_CONFIG) input_cm --corner $(CORNER) --samples 0 --at vicm=-0.3,0.3 --out build/input-cm-$(CORNER) -j 2
 
 clean:
@@ -242,7 +247,7 @@ DATASHEET_DIR := build/datasheet
 
 .PHONY: datasheet-runs
 
-datasheet-runs: top $(PACKAGES)
+datasheet-runs: top layout $(PACKAGES)
 	signoff sim benches/datasheet/echolp.toml datasheet --corner tt,ss_cold,ss_hot,ff_hot --samples 0 \
 	  --out $(DATASHEET_DIR)/echolp -j 2
 	signoff sim benches/datasheet/echolp_fd.toml datasheet --corner tt,ss_cold,ss_hot,ff_hot --samples 0 \

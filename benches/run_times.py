@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 ANALYSIS = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*(\S+)\s*$", re.MULTILINE)
+STOP = re.compile(r"timestep too small", re.IGNORECASE)
 
 
 class TimeError(Exception):
@@ -22,6 +23,12 @@ def run_analysis_seconds(log):
         return float(values[-1])
     except ValueError:
         raise TimeError(f"{log}: analysis time {values[-1]!r} does not parse") from None
+
+
+def run_stopped(folder):
+    """True where ngspice gave up a transient with a time step too small in any log of the run folder, which
+    holds the logs of the decks that a command bench runs as well."""
+    return any(STOP.search(log.read_text(errors="replace")) for log in Path(folder).glob("*.log"))
 
 
 def run_log(folder):
@@ -42,18 +49,36 @@ def run_wall_seconds(folder, log):
     return newest - start.stat().st_mtime
 
 
-def bench_times(spec_folder):
-    """{bench: [(run, analysis, wall)]} for every run folder spec/BENCH/RUN."""
+def run_folders(spec_folder):
     spec_folder = Path(spec_folder)
     if not spec_folder.is_dir():
         raise TimeError(f"{spec_folder}: not a folder")
+    runs = sorted(path for path in spec_folder.glob("*/*") if path.is_dir())
+    if not runs:
+        raise TimeError(f"{spec_folder}: no run folder under BENCH/RUN")
+    return runs
+
+
+def bench_times(spec_folder):
+    """{bench: [(run, analysis, wall)]} for every run folder spec/BENCH/RUN."""
     times = {}
-    for run in sorted(path for path in spec_folder.glob("*/*") if path.is_dir()):
+    for run in run_folders(spec_folder):
         log = run_log(run)
         times.setdefault(run.parent.name, []).append((run.name, run_analysis_seconds(log), run_wall_seconds(run, log)))
-    if not times:
-        raise TimeError(f"{spec_folder}: no run folder under BENCH/RUN")
     return times
+
+
+def stops(spec_folders):
+    """One row a folder with its runs and the runs that stopped, and a total."""
+    lines = ["| Runs under | Runs | Stopped | Stopped runs |", "|---|---|---|---|"]
+    total, stopped_total = 0, 0
+    for spec_folder in spec_folders:
+        runs = run_folders(spec_folder)
+        stopped = [f"{run.parent.name}/{run.name}" for run in runs if run_log(run) and run_stopped(run)]
+        total, stopped_total = total + len(runs), stopped_total + len(stopped)
+        lines.append(f"| {spec_folder} | {len(runs)} | {len(stopped)} | {', '.join(stopped)} |")
+    lines.append(f"| all | {total} | {stopped_total} | |")
+    return "\n".join(lines)
 
 
 def table(times):
@@ -79,11 +104,15 @@ def table(times):
 
 
 def main(argv):
-    if len(argv) != 2:
-        sys.stderr.write("usage: run_times.py SIGNOFF_OUT/spec\n")
+    if len(argv) >= 3 and argv[1] == "--stops":
+        action = lambda: stops(argv[2:])  # noqa: E731
+    elif len(argv) == 2 and not argv[1].startswith("--"):
+        action = lambda: table(bench_times(argv[1]))  # noqa: E731
+    else:
+        sys.stderr.write("usage: run_times.py SIGNOFF_OUT/spec | run_times.py --stops SIGNOFF_OUT/spec ...\n")
         return 2
     try:
-        print(table(bench_times(argv[1])))
+        print(action())
     except TimeError as error:
         sys.stderr.write(f"run_times: {error}\n")
         return 1

@@ -76,3 +76,27 @@ def test_run_folder_without_a_log_fails(tmp_path):
     make_run(tmp_path, "step", "tt", [5.0], 0, 10)
     Path(tmp_path, "step", "ff_hot").mkdir()
     assert run_times.main(["run_times", str(tmp_path)]) != 0
+
+
+def test_stops_counted_in_each_folder(tmp_path):
+    first, second = tmp_path / "a", tmp_path / "b"
+    make_run(first, "settle", "ss_cold_sample_1", [5.0], 0, 10)
+    make_run(first, "settle", "ss_cold_sample_2", [5.0], 0, 10, "doAnalyses: TRAN:  Timestep too small; time = 3.5e-07\n")
+    make_run(second, "step", "tt", [5.0], 0, 10)
+    rows = run_times.stops([first, second]).splitlines()
+    assert rows[2] == f"| {first} | 2 | 1 | settle/ss_cold_sample_2 |"
+    assert rows[3] == f"| {second} | 1 | 0 |  |"
+    assert rows[4] == "| all | 3 | 1 | |"
+
+
+def test_stop_in_a_command_bench_deck_is_counted(tmp_path):
+    folder = Path(tmp_path, "model", "tt")
+    folder.mkdir(parents=True)
+    Path(folder, "command.log").write_text("python3 -m model.bench\n")
+    Path(folder, "filter_step.log").write_text("Error: timestep too small at time 1e-6\n")
+    assert run_times.stops([tmp_path]).splitlines()[2].endswith("| 1 | 1 | model/tt |")
+
+
+def test_stops_of_a_missing_folder_fail(tmp_path):
+    assert run_times.main(["run_times", "--stops", str(tmp_path / "nothing")]) != 0
+    assert run_times.main(["run_times", "--stops"]) != 0

@@ -178,7 +178,7 @@ Remedies tried on echolp_fd's settle at ss_cold with its 30 mismatch samples (bu
 
 The late and gap delays of clkgen charged their MIM capacitor through two pMOS of 10 um length in series, both switched by the same gate. When both turned off together, the channel charge of the two long devices went into the node between them, which nothing else held. clkgen_block read that node 0.90 V above vdd at tt and 0.88 V at ss_cold (pullup_over_mv, a figure added to the bench for it, run on a copy of the old clkgen at commit 2aa519c, schematic). On silicon it would forward-bias its junction to the well every period. It did not cause the time-step stops (next section).
 
-Fix: each pull-up is a minimum pMOS switch at vdd followed by the two 10 um pMOS with their gates on vss, always on. The long devices set the current as before, their inner nodes always have a path to the capacitor node, and the switch's channel charge is some 0.5 fC. clkgen_block (`signoff sim signoff/echolp.toml clkgen_block --corner tt,ss_cold,ss_hot,ff_hot --schematic`) now reads the inner nodes at most 76, 55, 60 and 98 mV above vdd at the four corners, a brief kick at the switch edge. The gaps moved from 65.6, 90.2, 110.1 and 56.9 ns to 67.4, 92.9, 113.1 and 57.9 ns and the late delays from 82.4, 116.3, 141.6 and 69.7 ns to 84.2, 119.0, 144.6 and 70.8 ns (3% or less). The count is unchanged (rst_periods 4.3012 to 4.3025, rst_periods_near 4.0015 to 4.0028, prech and tie periods as before), hold_mv is 3.2, 0.7, 1.2 and 115.5 mV, and clkgen's running current 33.6, 26.9, 28.9 and 111.0 nA against 34.3, 27.5, 29.5 and 110.3 nA.
+Fix: each pull-up is a minimum pMOS switch at vdd followed by the two 10 um pMOS with their gates on vss, always on. The long devices set the current as before, their inner nodes always have a path to the capacitor node, and the switch's channel charge is some 0.5 fC. clkgen_block (`signoff sim signoff/echolp.toml clkgen_block --corner tt,ss_cold,ss_hot,ff_hot --schematic`) now reads the inner nodes at most 76, 55, 60 and 98 mV above vdd at the four corners. The gaps moved from 65.6, 90.2, 110.1 and 56.9 ns to 67.4, 92.9, 113.1 and 57.9 ns and the late delays from 82.4, 116.3, 141.6 and 69.7 ns to 84.2, 119.0, 144.6 and 70.8 ns (3% or less). The count is unchanged (rst_periods 4.3012 to 4.3025, rst_periods_near 4.0015 to 4.0028, prech and tie periods as before), hold_mv is 3.2, 0.7, 1.2 and 115.5 mV, and clkgen's running current 33.6, 26.9, 28.9 and 111.0 nA against 34.3, 27.5, 29.5 and 110.3 nA.
 
 ## Operating point of echolp's ota bench without the direct attempt
 
