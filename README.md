@@ -183,6 +183,7 @@ The project needs ngspice, Magic and netgen, the IHP SG13G2 PDK under PDK_ROOT, 
 | `make blocks` | runs the block benches at the four sign-off corners |
 | `make crossings` | runs the shortest benches of both products at crossings of the specification's ranges and writes doc/crossings.md |
 | `make settle-mc-hot` | runs the 30 settling mismatch samples of both products at ss_hot |
+| `make settle-mc-tt` | the same at tt |
 | `make release-mc-fd` | runs the release bench of echolp_fd in ten mismatch samples at ss_cold with both control nodes started at vdd |
 | `make counter-mc` | runs clkgen_block in 30 mismatch samples at ss_cold |
 | `make counter-options` | runs clkgen_block at the four corners under each of method=trap, reltol=1e-3, the default chgtol and method=trap with the default chgtol, in copies of the configurations under build/tolerance |
@@ -194,7 +195,7 @@ The project needs ngspice, Magic and netgen, the IHP SG13G2 PDK under PDK_ROOT, 
 | `make options-behavioural` | then runs the step with a behavioural input source at fs, 1.08 V, 0 C under each set |
 | `make input-cm` | runs the differential step of echolp_fd with its input common mode 0.3 V below and above vag, and prints x1's common mode with f0, Q and the gain |
 
-A corner other than tt is chosen with `make step CORNER=ss_cold`. The last thirteen targets are outside CI, and their results are recorded in doc/.
+A corner other than tt is chosen with `make step CORNER=ss_cold`. The last fourteen targets are outside CI, and their results are recorded in doc/.
 
 ## Layout of the repository
 
