@@ -2,7 +2,7 @@ echolp datasheet figures: the clock stopped for 1 ms while the filter runs
 .include cells/echolp.spice
 .param tclk = {1/16384}
 .param trel = 20u
-.param nrun = 196
+.param nrun = 138
 .param stophigh = 1
 .param thold = 1m
 .param tafter = 1.6m

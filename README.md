@@ -191,11 +191,12 @@ The project needs ngspice, Magic and netgen, the IHP SG13G2 PDK under PDK_ROOT, 
 | `make yield` | runs the model's blocks of echolp on 30 mismatch samples a corner and writes the yield estimate, doc/yield.md |
 | `make plots` | runs step, sine and the model of both products at tt, and the release of echolp_fd, and draws the datasheet's plots and both OTA layouts into doc/ |
 | `make datasheet-runs` | runs the power-down, wake-up, input-sampling and supply-step transients of both products at the four corners and writes their table to build/datasheet/figures.md |
+| `make clock-stop-runs` | runs the clock-stop transients of both products, the clock held high and held low for 1 ms, at tt and ff_hot and writes their table to build/datasheet/clock-stop/figures.md |
 | `make options` | runs every filter bench of one product (PRODUCT=echolp or echolp_fd) at the four corners and in two mismatch samples at ss_cold under each simulator option set, in copies of the configuration under build/options |
 | `make options-behavioural` | then runs the step with a behavioural input source at fs, 1.08 V, 0 C under each set |
 | `make input-cm` | runs the differential step of echolp_fd with its input common mode 0.3 V below and above vag, and prints x1's common mode with f0, Q and the gain |
 
-A corner other than tt is chosen with `make step CORNER=ss_cold`. The last fourteen targets are outside CI, and their results are recorded in doc/.
+A corner other than tt is chosen with `make step CORNER=ss_cold`. The last fifteen targets are outside CI, and their results are recorded in doc/.
 
 ## Layout of the repository
 
