@@ -166,6 +166,11 @@ A repeat on the counter of clkgen that ships (`signoff sim signoff/echolp_fd.tom
 
 In the first clean-clone run with the extracted ota_fd (commit da20221), sample 18 at ss_cold fell back on the transient operating point in the p1 configuration, and ota_op_direct_mc failed with 5 analyses so measured (output common mode -45 mV, a sink at 1525 nA). The extracted netlist draws the mismatch in another order than the schematic, so its samples are others. A hand run of that configuration converged by dynamic gmin stepping with itl1=1000 in place of the default 100 DC iterations (output common mode 2.6 mV), and failed as before with more gmin and source steps alone. The ota bench of echolp_fd now sets itl1=1000.
 
+
+The other order, with the long devices at vdd and the switch beside the capacitor, keeps the inner nodes at vdd while the switch is off, but their charge then pours into the capacitor when it closes. clkgen_block read the gaps 20.3, 41.3, 46.1 and 13.4 ns at the four corners (build/clkgen-b, schematic), a third of the design value, so the switch sits at the rail.
+
+Under `make counter-options` the mended clkgen_block counts right at the four corners under method=trap, under reltol=1e-3 and under method=trap with the default chgtol, the set that both configurations now take. Under gear with the default chgtol, which no configuration takes, its run at ss_cold stopped with a time step too small at node clk at 152.811 us, 0.22 us after a clk edge (build/tolerance/clkgen-chgtol). The same run folder with the clkgen of 2aa519c ran to its end.
+
 ## Time step stops at iref under looser simulator options
 
 With the counter mended, every filter bench of both products was run under the default chgtol, method=trap, reltol=1e-3 and combinations of them (make options, doc/ci_time.md). echolp ran through under each of them except reltol=1e-3, where its step at tt and one settle mismatch sample stopped. echolp_fd stopped in many runs under every looser set (13 of 40 under method=trap with the default chgtol, among them step, sine, settle, idd, offset and release runs at several corners), each with "timestep too small" at iref, mostly just after a phase edge. A hand run of the stopped offset sample (ss_cold, sample 1, default chgtol, stop at 107.0 us) stopped at the same time with itl4=100 and earlier (76.5 us) with chgtol=1e-15, and ran past that time once the benches' 20 um MIM unit at iref, whose 55 mOhm series resistor puts a node with a time constant of some 30 fs behind iref, was a plain 0.6 pF capacitor. A second pass with the plain capacitor still stopped echolp_fd runs at iref, under the default chgtol (step at ss_cold, sine at ss_hot, an offset and both settle samples at ss_cold) and under method=trap with it (sines and steps at ss_cold and ss_hot, both offset samples), only at other times. The MIM unit therefore stays. echolp, whose 32 study runs all finished under method=trap with the default chgtol, took those options for one clean-clone run (commit da20221), and there its settle sample 24 at ss_cold stopped the same way at 107.0 us, one of the 30 samples that the study did not run. Both products therefore keep gear with chgtol=1e-16, under which every run of the study and of CI finished.
@@ -179,6 +184,14 @@ Remedies tried on echolp_fd's settle at ss_cold with its 30 mismatch samples (bu
 The late and gap delays of clkgen charged their MIM capacitor through two pMOS of 10 um length in series, both switched by the same gate. When both turned off together, the channel charge of the two long devices went into the node between them, which nothing else held. clkgen_block read that node 0.90 V above vdd at tt and 0.88 V at ss_cold (pullup_over_mv, a figure added to the bench for it, run on a copy of the old clkgen at commit 2aa519c, schematic). On silicon it would forward-bias its junction to the well every period. It did not cause the time-step stops (next section).
 
 Fix: each pull-up is a minimum pMOS switch at vdd followed by the two 10 um pMOS with their gates on vss, always on. The long devices set the current as before, their inner nodes always have a path to the capacitor node, and the switch's channel charge is some 0.5 fC. clkgen_block (`signoff sim signoff/echolp.toml clkgen_block --corner tt,ss_cold,ss_hot,ff_hot --schematic`) now reads the inner nodes at most 76, 55, 60 and 98 mV above vdd at the four corners. The gaps moved from 65.6, 90.2, 110.1 and 56.9 ns to 67.4, 92.9, 113.1 and 57.9 ns and the late delays from 82.4, 116.3, 141.6 and 69.7 ns to 84.2, 119.0, 144.6 and 70.8 ns (3% or less). The count is unchanged (rst_periods 4.3012 to 4.3025, rst_periods_near 4.0015 to 4.0028, prech and tie periods as before), hold_mv is 3.2, 0.7, 1.2 and 115.5 mV, and clkgen's running current 33.6, 26.9, 28.9 and 111.0 nA against 34.3, 27.5, 29.5 and 110.3 nA.
+
+### Breakpoints at clkgen's edges
+
+The stops fall about 0.2 us after a clk edge, about 0.2 us after the pd release and in the supply ramp, which is where clkgen's late delays end and the other phase rises. ngspice's step control judges charge against chgtol, 10 fC by default, and clkgen's inner nodes (a few fF each) switch far below it, so under the default the step grows to 18 to 70 ns across those edges, and Newton fails in the long step that takes a whole edge. Hand runs of the run folder of echolp_fd's settle sample 19 at ss_cold (trap, default chgtol, extracted ota_fd) show it. With the clkgen of commit 2aa519c and the bench frame of that commit the run stops at 0.356 us, in the supply ramp, after 34 accepted points and 4.3 s of analysis. With breakpoint sources added to the frame it runs to its end with 6880 accepted points, against 12,687 for the reference options.
+
+The breakpoints are the corners of three PWL sources in benches/frame.sp, each on a node of its own with 1 Mohm to ground and connected to nothing else: every 10 ns through the supply ramp, and every 25 ns from 40 to 340 ns after the pd release and after each clk edge (a PWL repeated every half clock period). They keep the steps at those edges to 25 ns or less and restart each at a tenth of the corner spacing. The windows hold clkgen's latest rising phase at every sign-off corner (212 ns after the falling one at ss_cold, 258 ns at ss_hot, clkgen_block, schematic). Every bench that simulates clkgen reads the frame except clkgen_block, whose own deck runs with a longest step of 100 ns and counted right under every option set but one (below).
+
+The breakpoints make the stops rare, not impossible, because the stop depends on the exact sequence of steps. With corners every 20 ns through the supply ramp, the first remedy tried, echolp_fd's settle at ss_cold (`signoff sim` of the settle bench with 30 samples under method=trap and the default chgtol, build/val on commit 372ad3d, mended clkgen) stopped 1 of 31 runs: sample 21, at 0.968 us with vdd at 1.045 V, after accepted steps of 1.1, 2.2 and 4.5 ns and a failed one of about 9 ns, every retry's solution nan at iref (`set ngdebug`). The same folder ran to its end with corners every 10 ns in the ramp, and to 3 us (the length checked) with the clkgen of 2aa519c and 20 ns corners, and with no breakpoints at all. The ramp's corners are therefore 10 ns apart. Whether an option set is taken rests on the runs of the validation set in doc/ci_time.md, in which no run may stop.
 
 ## Operating point of echolp's ota bench without the direct attempt
 
