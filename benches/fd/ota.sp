@@ -3,6 +3,16 @@ echolp_fd OTA gain and differential and common-mode loop margins in each held co
 .param hp1 = 1
 .param hp2 = 0
 .param hrst = 0
+.param kept = 0
+.param k_iref=0 k_vag=0 k_vinp=0 k_vinn=0 k_v1p=0 k_v1n=0 k_voutp=0 k_voutn=0 k_x1p=0 k_x1n=0 k_x2p=0
++ k_x2n=0 k_crep1=0 k_cmc1=0 k_crep2=0 k_cmc2=0 k_ib1=0 k_ib2=0 k_cinbp=0 k_cinbn=0 k_cintp=0 k_cintn=0
++ k_cfbbp=0 k_cfbbn=0 k_cfbtp=0 k_cfbtn=0 k_ccbp=0 k_ccbn=0 k_cctp=0 k_cctn=0 k_bias_ng=0 k_bias_s1=0
++ k_bias_s2=0 k_bias_pdb=0 k_ota1_fold1=0 k_ota1_fold2=0 k_ota1_rtail=0 k_ota1_vbn=0 k_ota1_vcp=0
++ k_ota1_tail=0 k_ota1_tailsrc=0 k_ota1_clamp=0 k_ota1_rfold=0 k_ota1_vcn=0 k_ota1_rsrc=0 k_ota1_nsrc1=0
++ k_ota1_nsrc2=0 k_ota2_fold1=0 k_ota2_fold2=0 k_ota2_rtail=0 k_ota2_vbn=0 k_ota2_vcp=0 k_ota2_tail=0
++ k_ota2_tailsrc=0 k_ota2_clamp=0 k_ota2_rfold=0 k_ota2_vcn=0 k_ota2_rsrc=0 k_ota2_nsrc1=0
++ k_ota2_nsrc2=0 k_cmfb1_rtp=0 k_cmfb1_rbp=0 k_cmfb1_rtn=0 k_cmfb1_rbn=0 k_cmfb2_rtp=0 k_cmfb2_rbp=0
++ k_cmfb2_rtn=0 k_cmfb2_rbn=0
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -70,16 +80,49 @@ lcm2 cmr2 cmc2 1e12
 * OPERATING POINT ITERATIONS
 * With the extracted ota_fd, the p1 operating point of mismatch sample 18 at ss_cold failed gmin and
 * source stepping within the default 100 iterations and fell back on a transient one; with 1000 it
-* converges by gmin stepping. Every ac analysis solves the operating point again, and Newton alone fails
-* it in every configuration, so noopiter goes straight to gmin stepping: the 1000 iterations of a direct
-* attempt before each of the 36 solves took about half of the run's time.
+* converges by gmin stepping. Newton alone fails it from the starting guess in every configuration, so
+* the op goes straight to gmin stepping.
 .option itl1=1000 noopiter
 
-* STARTING GUESS
-* The control nodes start between their replicas at the fast and the slow corner.
+* STARTING GUESS AND KEPT OPERATING POINT
+* The op starts the control nodes between their replicas at the fast and the slow corner. ngspice sets
+* the circuit up again for every ac analysis and would solve its operating point from scratch, by the
+* op's gmin stepping, so the ac analyses start from the op of their configuration, kept as nodesets on
+* every node that no source holds, and Newton converges from there in five iterations.
+.if (kept == 0)
 .nodeset v(cmc1)=0.3 v(cmc2)=0.3
 .nodeset v(v1p)={vdd/2} v(v1n)={vdd/2} v(voutp)={vdd/2} v(voutn)={vdd/2}
 + v(x1p)={vdd/2} v(x1n)={vdd/2} v(x2p)={vdd/2} v(x2n)={vdd/2}
+.else
+.nodeset v(iref)={k_iref*1e-5} v(vag)={k_vag*1e-5} v(vinp)={k_vinp*1e-5} v(vinn)={k_vinn*1e-5}
++ v(v1p)={k_v1p*1e-5} v(v1n)={k_v1n*1e-5} v(voutp)={k_voutp*1e-5} v(voutn)={k_voutn*1e-5}
++ v(x1p)={k_x1p*1e-5} v(x1n)={k_x1n*1e-5} v(x2p)={k_x2p*1e-5} v(x2n)={k_x2n*1e-5}
++ v(crep1)={k_crep1*1e-5} v(cmc1)={k_cmc1*1e-5} v(crep2)={k_crep2*1e-5} v(cmc2)={k_cmc2*1e-5}
+.nodeset v(xdut.ib1)={k_ib1*1e-5} v(xdut.ib2)={k_ib2*1e-5} v(xdut.cinbp)={k_cinbp*1e-5}
++ v(xdut.cinbn)={k_cinbn*1e-5} v(xdut.cintp)={k_cintp*1e-5} v(xdut.cintn)={k_cintn*1e-5}
++ v(xdut.cfbbp)={k_cfbbp*1e-5} v(xdut.cfbbn)={k_cfbbn*1e-5} v(xdut.cfbtp)={k_cfbtp*1e-5}
++ v(xdut.cfbtn)={k_cfbtn*1e-5} v(xdut.ccbp)={k_ccbp*1e-5} v(xdut.ccbn)={k_ccbn*1e-5}
++ v(xdut.cctp)={k_cctp*1e-5} v(xdut.cctn)={k_cctn*1e-5}
+.nodeset v(xdut.xbias.ng)={k_bias_ng*1e-5} v(xdut.xbias.s1)={k_bias_s1*1e-5}
++ v(xdut.xbias.s2)={k_bias_s2*1e-5} v(xdut.xbias.pdb)={k_bias_pdb*1e-5}
+.nodeset v(xdut.xota1.fold1)={k_ota1_fold1*1e-5} v(xdut.xota1.fold2)={k_ota1_fold2*1e-5}
++ v(xdut.xota1.rtail)={k_ota1_rtail*1e-5} v(xdut.xota1.vbn)={k_ota1_vbn*1e-5}
++ v(xdut.xota1.vcp)={k_ota1_vcp*1e-5} v(xdut.xota1.tail)={k_ota1_tail*1e-5}
++ v(xdut.xota1.tailsrc)={k_ota1_tailsrc*1e-5} v(xdut.xota1.clamp)={k_ota1_clamp*1e-5}
++ v(xdut.xota1.rfold)={k_ota1_rfold*1e-5} v(xdut.xota1.vcn)={k_ota1_vcn*1e-5}
++ v(xdut.xota1.rsrc)={k_ota1_rsrc*1e-5} v(xdut.xota1.nsrc1)={k_ota1_nsrc1*1e-5}
++ v(xdut.xota1.nsrc2)={k_ota1_nsrc2*1e-5} v(xdut.xota2.fold1)={k_ota2_fold1*1e-5}
++ v(xdut.xota2.fold2)={k_ota2_fold2*1e-5} v(xdut.xota2.rtail)={k_ota2_rtail*1e-5}
++ v(xdut.xota2.vbn)={k_ota2_vbn*1e-5} v(xdut.xota2.vcp)={k_ota2_vcp*1e-5}
++ v(xdut.xota2.tail)={k_ota2_tail*1e-5} v(xdut.xota2.tailsrc)={k_ota2_tailsrc*1e-5}
++ v(xdut.xota2.clamp)={k_ota2_clamp*1e-5} v(xdut.xota2.rfold)={k_ota2_rfold*1e-5}
++ v(xdut.xota2.vcn)={k_ota2_vcn*1e-5} v(xdut.xota2.rsrc)={k_ota2_rsrc*1e-5}
++ v(xdut.xota2.nsrc1)={k_ota2_nsrc1*1e-5} v(xdut.xota2.nsrc2)={k_ota2_nsrc2*1e-5}
+.nodeset v(xdut.xcmfb1.rtp)={k_cmfb1_rtp*1e-5} v(xdut.xcmfb1.rbp)={k_cmfb1_rbp*1e-5}
++ v(xdut.xcmfb1.rtn)={k_cmfb1_rtn*1e-5} v(xdut.xcmfb1.rbn)={k_cmfb1_rbn*1e-5}
++ v(xdut.xcmfb2.rtp)={k_cmfb2_rtp*1e-5} v(xdut.xcmfb2.rbp)={k_cmfb2_rbp*1e-5}
++ v(xdut.xcmfb2.rtn)={k_cmfb2_rtn*1e-5} v(xdut.xcmfb2.rbn)={k_cmfb2_rbn*1e-5}
+.endif
 
 * FILTER CORE AND ADC SAMPLING CAPACITORS
 xdut vdd 0 vinp vinn voutp voutn vag iref pd p1 p1b p1d p1db p2 p2b p2d p2db rst rstb prech tie tieb
@@ -91,6 +134,7 @@ xcadcn voutn 0 cap_cmim w=36.5u l=36.5u
 set wr_vecnames
 set wr_singlescale
 foreach config p1 p2 rstp1 rstp2
+  alterparam kept = 0
   strcmp differs "$config" "p1"
   if $differs = 0
     alterparam hp1 = 1
@@ -122,6 +166,48 @@ foreach config p1 p2 rstp1 rstp2
   let sink1_na = @n.xdut.xota1.xmns1.nsg13_lv_nmos[ids]*1e9
   let sink2_na = @n.xdut.xota2.xmns1.nsg13_lv_nmos[ids]*1e9
   wrdata ota_{$config}_op.dat v(v1p) v(v1n) v(voutp) v(voutn) v(vag) sink1_na sink2_na v(cmc1) v(crep1) v(cmc2) v(crep2)
+
+  * KEEP THE OPERATING POINT
+  * $& gives 6 digits, and nodesets to 6 digits moved a phase margin by 2e-3 deg, so each node goes as
+  * whole 10 uV steps plus a fraction, to 1e-11 V.
+  foreach node iref vag vinp vinn v1p v1n voutp voutn x1p x1n x2p x2n crep1 cmc1 crep2 cmc2
+    let held = v($node)*1e5
+    let whole = floor(held)
+    let fraction = held - whole
+    alterparam k_$node = $&whole+$&fraction
+  end
+  foreach node ib1 ib2 cinbp cinbn cintp cintn cfbbp cfbbn cfbtp cfbtn ccbp ccbn cctp cctn
+    let held = v(xdut.$node)*1e5
+    let whole = floor(held)
+    let fraction = held - whole
+    alterparam k_$node = $&whole+$&fraction
+  end
+  foreach node ng s1 s2 pdb
+    let held = v(xdut.xbias.$node)*1e5
+    let whole = floor(held)
+    let fraction = held - whole
+    alterparam k_bias_$node = $&whole+$&fraction
+  end
+  foreach stage 1 2
+    foreach node fold1 fold2 rtail vbn vcp tail tailsrc clamp rfold vcn rsrc nsrc1 nsrc2
+      let held = v(xdut.xota{$stage}.$node)*1e5
+      let whole = floor(held)
+      let fraction = held - whole
+      alterparam k_ota{$stage}_$node = $&whole+$&fraction
+    end
+    foreach node rtp rbp rtn rbn
+      let held = v(xdut.xcmfb{$stage}.$node)*1e5
+      let whole = floor(held)
+      let fraction = held - whole
+      alterparam k_cmfb{$stage}_$node = $&whole+$&fraction
+    end
+  end
+  alterparam kept = 1
+  reset
+
+  * The 1 Gohm servos leave OTA1's differential output ill-conditioned, and with reltol=1e-4 Newton
+  * walked each output 0.5 mV away from the kept point and moved a phase margin by 2e-3 deg.
+  option noopiter=0 reltol=1e-3
 
   foreach stage 1 2
     foreach mode dm cm
