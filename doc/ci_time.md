@@ -138,3 +138,34 @@ Times of single runs in the clean-clone run on commit f137411, made by benches/r
 | Bench | Runs | Analysis, each (s) | Analysis, all (min) | Wall, each (s) | Wall, all (min) |
 |---|---|---|---|---|---|
 | ota_block | 4 | not printed | not printed | 18 to 48 | 2.4 |
+
+## Operating point of the ota benches
+
+ngspice sets the circuit up again for every analysis, so each ac analysis of an ota bench solved its held configuration's operating point from scratch. echolp's bench (benches/ota.sp) now solves it once a configuration with op, by the same Newton attempt and gmin stepping as before, and hands it to the configuration's four ac analyses as nodesets on every node that no source holds. Each ac analysis then converges by Newton in five iterations. The values go through alterparam, whose `$&` substitution prints 6 digits, as whole 10 uV steps plus a fraction, to 1e-11 V.
+
+We ran echolp's ota bench before the change (commit 2aa519c) and after it (commit 6d1645d) with the extracted OTA and bias and tgate from their schematics:
+
+- `signoff sim signoff/echolp.toml ota --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 1` (output build/ref-se before, build/new-se after)
+- `signoff sim signoff/echolp.toml ota --corner ss_cold --samples 30`, with -j 1 before and -j 2 after (build/ref-se-mc, build/new-se-mc)
+
+Every figure that loop_post.py prints stayed within 1e-5 dB and 4e-6 deg in all 35 runs, the four corners, the nominal ss_cold run and the 30 samples. Mismatch sample 12 at ss_cold converged.
+
+The analysis time that the deck prints covers only the last configuration, because `reset` starts a new circuit with its own counters, so the ota rows of the tables above understate it. The counts below cover all four configurations. They come from `ngspice -b` on the run decks of the corner runs with `rusage all` added before every `reset` and at the end, one run at a time while other runs shared the machine.
+
+| Corner | Iterations, before | Iterations, after | Analysis (s), before | Analysis (s), after | Elapsed (s), before | Elapsed (s), after |
+|---|---|---|---|---|---|---|
+| tt | 15,840 | 4,040 | 9.1 | 2.9 | 10.7 | 5.4 |
+| ss_cold | 21,316 | 5,409 | 12.1 | 4.0 | 13.5 | 6.7 |
+| ss_hot | 16,520 | 4,210 | 9.6 | 3.0 | 11.0 | 5.4 |
+| ff_hot | 15,212 | 3,883 | 10.7 | 3.0 | 12.3 | 5.5 |
+
+Each configuration's op takes 1,218 to 1,446 iterations at ss_cold, and its four ac analyses 20 together. The wall times of the signoff runs, from benches/run_times.py:
+
+| Runs | Wall each (s), before | Wall each (s), after | Wall all (min), before | Wall all (min), after |
+|---|---|---|---|---|
+| four corners | 10 to 26 | 5 to 15 | 1.4 | 0.6 |
+| ss_cold, nominal and 30 samples | 10 to 40 | 5 to 8 | 11.6 | 3.0 |
+
+We made the same change in echolp_fd's bench in commit 6d1645d, where the ac analyses also took reltol=1e-3 and Newton first for their operating point, and ran the same signoff commands on signoff/echolp_fd.toml. A corner run took 5,052 to 8,816 iterations instead of 44,028 to 77,904, and the 31 runs at ss_cold 7.0 minutes of wall time instead of 54.0. The op figures did not change, and op_transient stayed 0 in every run. Phase margins moved by up to 2.06e-3 deg, however (pm_p1_2 in sample 9, and 1.41e-3 deg in sample 11), and gains by 4e-4 dB. We take a change that only saves time when it leaves every figure within 1e-3 dB and 1e-3 deg, so echolp_fd's bench solves every operating point again (commit aa4d98b).
+
+Its 1 Gohm servos leave OTA1's differential output ill-conditioned, and the Newton iterations after the nodesets are released move it. At reltol=1e-4, from nodesets to 17 digits, each output of OTA1 moved by 0.5 mV in the p1 configuration at ss_cold. The reference figures carry noise of that size. Rerun by `ngspice -b` on its run deck with only the gmin stepping factor changed from 10 to 10.5 (`.option gminfactor=10.5`), sample 9 of the reference read a phase margin 3.3e-3 deg, a gain 3.8e-4 dB and an output common mode 2.1e-3 mV away, and the nominal ss_cold run a phase margin 2.2e-3 deg away.
