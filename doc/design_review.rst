@@ -162,3 +162,13 @@ The fully differential version was reviewed against the specification before its
      - medium
      - In the transfer phase the input plates of Cinp and Cinn are joined to each other instead of to vag, so each side transfers half the differential input and x1 stays at vag.
      - ``make input-cm``, vag - 0.3 V and vag + 0.3 V at tt, ss_cold and ff_hot, recorded in doc/input_common_mode.md (x1's common mode within 1.3 mV of vag, f0, Q and the gain unmoved).
+   * - F5
+     - clkgen's delay pull-ups. Each late and gap delay charged its capacitor through two 10 um pMOS in series with one gate, and when both turned off the node between them took their channel charge with no path out: 0.90 V above vdd at tt, which on silicon forward-biases its junction to the well every period.
+     - medium
+     - A minimum pMOS switch at vdd followed by the two long pMOS with their gates on vss, always on. The gaps and late delays moved by 3% or less at the four corners and the count is unchanged (doc/failures.md, "Pumped node in clkgen's delay pull-ups").
+     - clkgen_block prints pullup_over_mv, the largest excursion of an inner pull-up node above vdd (76, 55, 60 and 98 mV at the four corners), beside the gaps, late delays, count and current.
+   * - F6
+     - Simulator time steps at clkgen's edges. Under ngspice's default chgtol the step control does not see clkgen's small delay nodes switch, one long step takes a whole edge, and Newton fails in it with a nan that the kit's OSDI devices do not recover from ("timestep too small" at iref). Under gear with chgtol=1e-16 no run stopped, but CI took 60 minutes against its 30-minute aim.
+     - medium
+     - The bench frame holds the step short where clkgen's edges fall with breakpoint sources on nodes of their own, and both configurations take method=trap with the default chgtol (doc/failures.md, "Time step stops at iref under looser simulator options").
+     - The validation set of doc/ci_time.md (every bench of both configurations as CI runs them, the settle samples at ss_hot and tt, the crossings and make counter-options), with the runs and stops counted by benches/run_times.py --stops.

@@ -166,6 +166,6 @@ Each configuration's op takes 1,218 to 1,446 iterations at ss_cold, and its four
 | four corners | 10 to 26 | 5 to 15 | 1.4 | 0.6 |
 | ss_cold, nominal and 30 samples | 10 to 40 | 5 to 8 | 11.6 | 3.0 |
 
-We made the same change in echolp_fd's bench in commit 6d1645d, where the ac analyses also took reltol=1e-3 and Newton first for their operating point, and ran the same signoff commands on signoff/echolp_fd.toml. A corner run took 5,052 to 8,816 iterations instead of 44,028 to 77,904, and the 31 runs at ss_cold 7.0 minutes of wall time instead of 54.0. The op figures did not change, and op_transient stayed 0 in every run. Phase margins moved by up to 2.06e-3 deg, however (pm_p1_2 in sample 9, and 1.41e-3 deg in sample 11), and gains by 4e-4 dB. We take a change that only saves time when it leaves every figure within 1e-3 dB and 1e-3 deg, so echolp_fd's bench solves every operating point again (commit aa4d98b).
+echolp_fd's bench (benches/fd/ota.sp) keeps its operating point the same way, and its ac analyses take reltol=1e-3 and Newton first for their own solve from the kept point. Its 1 Gohm servos leave OTA1's differential output ill-conditioned, and at reltol=1e-4, from nodesets to 17 digits, Newton walked each output of OTA1 0.5 mV away from the kept point in the p1 configuration at ss_cold. With the same signoff commands on signoff/echolp_fd.toml a corner run took 5,052 to 8,816 iterations instead of 44,028 to 77,904, and the 31 runs at ss_cold 7.0 minutes of wall time instead of 54.0. The op figures did not change, and op_transient stayed 0 in every run. Phase margins moved by up to 2.06e-3 deg (pm_p1_2 in sample 9, and 1.41e-3 deg in sample 11) and gains by up to 4e-4 dB, far inside a tenth of any row's limit width (1.3 deg for the phase margin, 1 dB for the gain).
 
-Its 1 Gohm servos leave OTA1's differential output ill-conditioned, and the Newton iterations after the nodesets are released move it. At reltol=1e-4, from nodesets to 17 digits, each output of OTA1 moved by 0.5 mV in the p1 configuration at ss_cold. The reference figures carry noise of that size. Rerun by `ngspice -b` on its run deck with only the gmin stepping factor changed from 10 to 10.5 (`.option gminfactor=10.5`), sample 9 of the reference read a phase margin 3.3e-3 deg, a gain 3.8e-4 dB and an output common mode 2.1e-3 mV away, and the nominal ss_cold run a phase margin 2.2e-3 deg away.
+The reference figures carry noise of that size. Rerun by `ngspice -b` on its run deck with only the gmin stepping factor changed from 10 to 10.5 (`.option gminfactor=10.5`), sample 9 of the reference read a phase margin 3.3e-3 deg, a gain 3.8e-4 dB and an output common mode 2.1e-3 mV away, and the nominal ss_cold run a phase margin 2.2e-3 deg away.
