@@ -140,11 +140,16 @@ def settling_index(amplitude, r, band=SETTLE_BAND_V):
     return math.ceil(math.log(band / amplitude) / math.log(r))
 
 
-def ring_with_poles(samples, r, theta):
-    """Level, ring amplitude at the first sample and rms residual for a constant and a ring of known poles."""
+def ring_coefficients(samples, r, theta):
+    """Level and the two ring coefficients of a constant and a ring of known poles, with the residual."""
     design = np.column_stack([np.ones(len(samples)), ringfit.damped_columns(len(samples), r, theta)])
     linear, *_ = np.linalg.lstsq(design, samples, rcond=None)
-    residual = samples - design @ linear
+    return linear, samples - design @ linear
+
+
+def ring_with_poles(samples, r, theta):
+    """Level, ring amplitude at the first sample and rms residual for a constant and a ring of known poles."""
+    linear, residual = ring_coefficients(samples, r, theta)
     return float(linear[0]), float(math.hypot(linear[1], linear[2])), float(np.sqrt(np.mean(residual ** 2)))
 
 
@@ -404,27 +409,40 @@ def stop_figures(view):
     if "v(vcm)" in view:
         figures.update(stop_movement(view, stopped, instants, view["v(vcm)"], "stop_cm", about_held=False))
 
-    # The pole is fitted only on a ring above the band. Below it the first sample is settled whatever the
-    # pole, and a fit on a ring of microvolts does not hold, so the design pole gives the level.
     after = instants[instants > max(stopped.stop, last_opening)]
     before = instants[(instants > first_opening) & (instants < stopped.stop)]
     for kept, words in ((after, "after the clock resumes"), (before, "before the clock stops")):
         if len(kept) < ringfit.MIN_POST_SAMPLES:
             raise DatasheetError(f"{len(kept)} samples {words}, {ringfit.MIN_POST_SAMPLES} needed")
-    samples = np.interp(after, time, output)
-    r, theta = ringfit.pole_of(ringfit.START_F0_HZ, ringfit.START_Q, stopped.period)
-    _, amplitude, _ = ring_with_poles(samples, r, theta)
-    fitted = amplitude > SETTLE_BAND_V
-    if fitted:
-        r, theta = ring_pole(samples, stopped.period)
+    before_samples, after_samples = np.interp(before, time, output), np.interp(after, time, output)
+    r, theta, fitted = stop_pole(before_samples, after_samples, stopped.period)
     f0, q = ringfit.pole_f0_q(r, theta, stopped.period)
     figures.update({"stop_pole_fitted": float(fitted), "stop_f0_hz": f0, "stop_q": q})
-    figures.update(settled_figures(after, stopped.period, samples, r, theta, stopped.resume, "stop_back"))
+    figures.update(settled_figures(after, stopped.period, after_samples, r, theta, stopped.resume, "stop_back"))
 
-    level, amplitude, _ = ring_with_poles(np.interp(before, time, output), r, theta)
-    figures["stop_prior_ring_mv"] = 1e3 * amplitude * r ** (len(before) - 1)
-    figures["stop_level_shift_mv"] = figures["stop_back_level_mv"] - 1e3 * level
+    linear, _ = ring_coefficients(before_samples, r, theta)
+    figures["stop_prior_ring_mv"] = 1e3 * math.hypot(linear[1], linear[2]) * r ** (len(before) - 1)
+    figures["stop_level_shift_mv"] = figures["stop_back_level_mv"] - 1e3 * linear[0]
+
+    # With the reset open throughout, the samples after the stop follow those before it one for one, so the
+    # release ring carried on from before the stop is taken out, and what is left is the stop's own ring.
+    if not figures["stop_reset_closings"]:
+        carried = ringfit.damped_columns(len(before) + len(after), r, theta)[len(before):] @ linear[1:]
+        figures.update(settled_figures(after, stopped.period, after_samples - carried, r, theta, stopped.resume,
+                                       "stop_own"))
     return figures
+
+
+def stop_pole(before, after, period):
+    """The pole pair fitted on the larger ring, before or after the stop, and whether it was fitted.
+
+    Where neither ring rises above the band the design pole is taken, because the first sample is then
+    settled whatever the pole, and a fit on a ring of microvolts does not hold."""
+    design = ringfit.pole_of(ringfit.START_F0_HZ, ringfit.START_Q, period)
+    rings = [ring_with_poles(samples, *design)[1] for samples in (before, after)]
+    if max(rings) <= SETTLE_BAND_V:
+        return (*design, False)
+    return (*ring_pole(before if rings[0] > rings[1] else after, period), True)
 
 
 def measure_stop(folder, differential):
@@ -577,7 +595,8 @@ def figures_table(out, commit):
 
 STOP_CORNERS = ("tt", "ff_hot")
 STOP_LEVELS = (("high", "1.0"), ("low", "0.0"))  # the deck's stophigh
-UNCLOSED = ("stop_reset_close_ms", "stop_reset_reopen_ms")
+UNCLOSED = ("stop_reset_close_ms", "stop_reset_reopen_ms")  # printed only when the reset closes
+OPEN_ONLY = ("stop_own_ms", "stop_own_ring_mv")  # printed only when it stays open
 STOP_ROWS = [
     ("clock stops, after pd falls", "stop_from_release_ms", "{:.2f}", "ms"),
     ("reset closings after its first opening", "stop_reset_closings", "{:.0f}", ""),
@@ -591,6 +610,8 @@ STOP_ROWS = [
     ("output movement in the samples after the stop, largest", "stop_out_after_mv", "{:+.4f}", "mV"),
     ("back within 0.2 mV, after the clock resumes (fit)", "stop_back_ms", "{:.2f}", "ms"),
     ("ring after the stop (fit)", "stop_back_ring_mv", "{:.4f}", "mV"),
+    ("the stop's own ring, with the release ring carried on taken out (fit)", "stop_own_ring_mv", "{:.4f}", "mV"),
+    ("the stop's own ring within 0.2 mV, after the clock resumes (fit)", "stop_own_ms", "{:.2f}", "ms"),
     ("f0 of the ring (design pole where the ring is inside the band)", "stop_f0_hz", "{:.1f}", "Hz"),
     ("Q of the ring", "stop_q", "{:.2f}", ""),
     ("settled level after the stop less that before", "stop_level_shift_mv", "{:+.4f}", "mV"),
@@ -626,6 +647,8 @@ def stop_cell(figures, name, form):
         return form.format(figures[name])
     if name in UNCLOSED and figures.get("stop_reset_closings") == 0:
         return "stays open"
+    if name in OPEN_ONLY and figures.get("stop_reset_closings", 0) > 0:
+        return "reset closed"
     raise DatasheetError(f"a clock-stop run has no figure {name}")
 
 

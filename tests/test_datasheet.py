@@ -495,6 +495,11 @@ class StopRun:
         values = np.zeros(len(self.instants))
         values[np.isin(self.instants, self.before)] = ring(len(self.before), STOP_LEVEL, prior)
         values[np.isin(self.instants, self.after)] = ring(len(self.after), STOP_LEVEL, amplitude, phase=0.0)
+        if closes is None:
+            carried = np.arange(len(self.before), len(self.before) + len(self.after))
+            values[np.isin(self.instants, self.after)] += prior * R ** carried * np.cos(THETA * carried + 0.4)
+        self.carried = prior * R ** len(self.before) * complex(math.cos(THETA * len(self.before) + 0.4),
+                                                               math.sin(THETA * len(self.before) + 0.4))
         self.held = STOP_LEVEL + prior * R ** (len(self.before) - 1) * math.cos(THETA * (len(self.before) - 1) + 0.4)
 
         bump = [self.stop + 0.1 * HOLD, self.stop + 0.5 * HOLD, self.stop + 0.9 * HOLD]
@@ -642,6 +647,47 @@ def test_stop_prior_ring(tmp_path):
     assert figures["stop_out_after_mv"] < -8  # the ring's first trough, below the held sample
 
 
+def test_stop_own_ring_under_a_larger_release_ring(tmp_path):
+    run, figures = stop_measure(tmp_path, prior=2e-3, amplitude=0.5e-3)
+    total = abs(0.5e-3 + run.carried)
+    assert total > 2 * 0.5e-3  # the release ring carried over is the larger part
+    assert figures["stop_pole_fitted"] == 1
+    assert figures["stop_f0_hz"] == pytest.approx(1440.0, rel=1e-6)
+    assert figures["stop_q"] == pytest.approx(19.2, rel=1e-6)
+    assert figures["stop_back_ring_mv"] == pytest.approx(1e3 * total, rel=1e-6)
+    assert figures["stop_back_ms"] == pytest.approx(run.back_ms(total), abs=1e-6)
+    assert figures["stop_own_ring_mv"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["stop_own_ms"] == pytest.approx(run.back_ms(0.5e-3), abs=1e-6)
+    assert figures["stop_own_level_mv"] == pytest.approx(1e3 * STOP_LEVEL, abs=1e-6)
+    assert figures["stop_back_ms"] > figures["stop_own_ms"]
+
+
+def test_stop_own_ring_without_a_release_ring(tmp_path):
+    run, figures = stop_measure(tmp_path, prior=0.0, amplitude=8e-3)
+    assert figures["stop_own_ring_mv"] == pytest.approx(8.0, rel=1e-6)
+    assert figures["stop_own_ms"] == pytest.approx(figures["stop_back_ms"], abs=1e-9)
+
+
+@pytest.mark.parametrize("larger", ["before", "after"])
+def test_stop_pole_from_the_larger_ring(larger):
+    other = ringfit.pole_of(1300.0, 12.0, PERIOD)
+    n = np.arange(40)
+    before = 0.1e-3 + (3e-3 if larger == "before" else 1e-3) * R ** n * np.cos(THETA * n + 0.4)
+    after = 0.1e-3 + (3e-3 if larger == "after" else 1e-3) * other[0] ** n * np.cos(other[1] * n + 1.1)
+    r, theta, fitted = post.stop_pole(before, after, PERIOD)
+    assert fitted
+    f0, q = ringfit.pole_f0_q(r, theta, PERIOD)
+    assert (f0, q) == (pytest.approx(1440.0, rel=1e-6), pytest.approx(19.2, rel=1e-6)) if larger == "before" else \
+        (pytest.approx(1300.0, rel=1e-6), pytest.approx(12.0, rel=1e-6))
+
+
+def test_stop_pole_of_the_design_inside_the_band():
+    n = np.arange(40)
+    r, theta, fitted = post.stop_pole(0.1e-3 * R ** n * np.cos(n), 0.05e-3 * R ** n * np.cos(n), PERIOD)
+    assert not fitted
+    assert (r, theta) == ringfit.pole_of(ringfit.START_F0_HZ, ringfit.START_Q, PERIOD)
+
+
 def test_stop_ring_inside_the_band(tmp_path):
     run, figures = stop_measure(tmp_path, amplitude=0.1e-3, drift=0.05e-3)
     assert figures["stop_pole_fitted"] == 0
@@ -658,6 +704,7 @@ def test_stop_reset_closes_and_reopens(tmp_path):
     assert run.after[0] > run.reopen
     assert figures["stop_back_ms"] == pytest.approx(run.back_ms(8e-3), abs=1e-6)
     assert figures["stop_out_after_mv"] == pytest.approx(8.0, abs=1e-9)
+    assert "stop_own_ms" not in figures
 
 
 def test_stop_reset_that_stays_closed(tmp_path):
@@ -735,6 +782,8 @@ def write_stop_outputs(out, closed=(), level_of=None):
             figures["stop_reset_closings"] = 0.0
             if (product, level, corner) in closed:
                 figures |= {"stop_reset_closings": 1.0, "stop_reset_close_ms": 0.25, "stop_reset_reopen_ms": 0.5}
+                for name in post.OPEN_ONLY:
+                    figures.pop(name)
             (folder / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in sorted(figures.items())))
             (folder / "run.log.cmd").write_text("ngspice\n")
             (folder / "run.log").write_text("Total analysis time (seconds) = 10\n")
@@ -747,6 +796,8 @@ def test_stop_table_columns_in_order(tmp_path):
     assert "| Figure | tt, high | ff_hot, high | tt, low | ff_hot, low | Unit |" in text
     assert "| back within 0.2 mV, after the clock resumes (fit) | 1.50 | 2.50 | 3.50 | 4.50 | ms |" in text
     assert "| reset closes, after the clock stops | stays open | 0.250 | stays open | stays open | ms |" in text
+    assert "| the stop's own ring within 0.2 mV, after the clock resumes (fit) | 1.50 | reset closed | 3.50 | 4.50 | ms |" \
+        in text
     assert text.count("output common mode about vag") == 4
 
 
