@@ -197,3 +197,9 @@ The breakpoints make the stops rare, not impossible, because the stop depends on
 
 echolp's ota bench took noopiter for one clean-clone run (commit 2dd3744), which passed, to go straight to gmin stepping as echolp_fd's does. In the next one (739b535), after the extracted wiring capacitors were written in a sorted order, mismatch sample 12 at ss_cold failed dynamic and true gmin stepping, source stepping and the transient operating point in its p2 configuration, with nan on every node, and ota_gain_mc was not measured. The same 30 samples on the same extraction passed with the direct Newton attempt first (signoff sim of the ota bench at ss_cold, 30 samples, build under /tmp), so echolp's bench keeps it. echolp_fd's bench keeps noopiter: its 34 runs passed in both clean-clone runs.
 
+
+## Time-step stop in a long run at tt before the first breakpoint
+
+The clock-stop bench of echolp first held its clock from 12 ms after the release (commit 5aaaa01, method=trap with the default chgtol and the breakpoints of benches/frame.sp, extracted OTA). Both runs at tt, the clock to be held high and held low, stopped with a time step too small at iref at 8.713 ms. Up to the stop the two runs are the same circuit and sources, so they stopped at the same point. It lies 39.8 ns after the start of a falling clk edge, 20 ns after the edge has ended and just before the frame's first breakpoint at 40 ns, so the first 20 ns after each edge are left to the step control. The same runs at ff_hot went to their end (14.6 ms). The longest filter run of CI, the sine, lasts 6 ms.
+
+The bench now stops its clock 8.4 ms after the release, before that point, and benches/frame.sp is unchanged. At tt the release ring has not quite settled there (doc/datasheet.md, "Stopped clock").
