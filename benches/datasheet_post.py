@@ -374,18 +374,18 @@ def stop_reset_figures(view, stopped):
     return figures, float(opens[0]), float(opens[-1])
 
 
-def stop_movement(view, stopped, instants, column, name, about_held=True):
-    """Largest excursion of a column during the stop and in the samples after it, against the last sample
-    before the stop, or against vag when about_held is false."""
+def stop_movement(view, stopped, instants, column, name):
+    """The last sample before the stop, and the largest excursion from it during the stop and in the
+    samples after it."""
     time = view["time"]
     before = instants[instants < stopped.stop]
     if len(before) == 0:
         raise DatasheetError("no sample before the clock stops")
-    held = float(np.interp(before[-1], time, column)) if about_held else 0.0
+    held = float(np.interp(before[-1], time, column))
     during = (time >= stopped.stop) & (time <= stopped.resume)
     after = instants[instants > stopped.stop]
     return {
-        f"{name}_before_mv": 1e3 * float(np.interp(before[-1], time, column)),
+        f"{name}_before_mv": 1e3 * held,
         f"{name}_stopped_mv": 1e3 * signed_peak(column[during] - held),
         f"{name}_after_mv": 1e3 * signed_peak(np.interp(after, time, column) - held),
         f"{name}_end_mv": 1e3 * float(np.interp(after[-1], time, column) - held),
@@ -407,7 +407,7 @@ def stop_figures(view):
     output = view["v(vout)"] - view["v(vag)"]
     figures.update(stop_movement(view, stopped, instants, output, "stop_out"))
     if "v(vcm)" in view:
-        figures.update(stop_movement(view, stopped, instants, view["v(vcm)"], "stop_cm", about_held=False))
+        figures.update(stop_movement(view, stopped, instants, view["v(vcm)"], "stop_cm"))
 
     after = instants[instants > max(stopped.stop, last_opening)]
     before = instants[(instants > first_opening) & (instants < stopped.stop)]
@@ -619,9 +619,9 @@ STOP_ROWS = [
 ]
 STOP_COMMON_ROWS = [
     ("output common mode about vag, last sample before the stop", "stop_cm_before_mv", "{:+.3f}", "mV"),
-    ("output common mode about vag during the stop, farthest", "stop_cm_stopped_mv", "{:+.3f}", "mV"),
-    ("output common mode about vag after the stop, farthest sample", "stop_cm_after_mv", "{:+.3f}", "mV"),
-    ("output common mode about vag, last sample of the record", "stop_cm_end_mv", "{:+.3f}", "mV"),
+    ("common-mode movement during the stop, largest", "stop_cm_stopped_mv", "{:+.3f}", "mV"),
+    ("common-mode movement in the samples after the stop, largest", "stop_cm_after_mv", "{:+.3f}", "mV"),
+    ("common-mode movement at the last sample of the record", "stop_cm_end_mv", "{:+.3f}", "mV"),
 ]
 
 
@@ -644,7 +644,8 @@ def stop_runs(out, product):
 
 def stop_cell(figures, name, form):
     if name in figures:
-        return form.format(figures[name])
+        text = form.format(figures[name])
+        return text.lstrip("-") if float(text) == 0 else text
     if name in UNCLOSED and figures.get("stop_reset_closings") == 0:
         return "stays open"
     if name in OPEN_ONLY and figures.get("stop_reset_closings", 0) > 0:
@@ -660,7 +661,7 @@ def stop_table(out, commit):
         f"Run folder {out}, commit {commit}. Every figure comes from `signoff sim` of the clock_stop bench "
         "(benches/datasheet) on the filter with the extracted OTA and the other cells from their schematics "
         "with estimated wire loads. The clock stops once for 1 ms in the level named, with the input at vag. "
-        "Movements are against the last sample before the stop, and the common mode is about vag. The time "
+        "Movements are against the last sample before the stop. The time "
         "back within 0.2 mV is that of the wake-up figures, from a fit of the samples after the stop (after "
         "the reset opens again where it closed) and counted from the edge that resumes the clock.",
         "",

@@ -712,14 +712,15 @@ def test_stop_reset_that_stays_closed(tmp_path):
         stop_measure(tmp_path, closes=0.4e-3, reopens=False)
 
 
-def test_stop_differential(tmp_path):
-    run, figures = stop_measure(tmp_path, differential=True, cm_drift=-4e-3)
+@pytest.mark.parametrize("cm_drift", [-4e-3, 6e-3])
+def test_stop_differential(tmp_path, cm_drift):
+    run, figures = stop_measure(tmp_path, differential=True, cm_drift=cm_drift)
     assert figures["stop_out_stopped_mv"] == pytest.approx(3.0, abs=1e-9)
     assert figures["stop_back_ms"] == pytest.approx(run.back_ms(8e-3), abs=1e-6)
     assert figures["stop_cm_before_mv"] == pytest.approx(1e3 * SETTLED_CM, abs=1e-9)
-    assert figures["stop_cm_stopped_mv"] == pytest.approx(1e3 * SETTLED_CM - 4.0, abs=1e-9)
-    assert figures["stop_cm_after_mv"] == pytest.approx(1e3 * SETTLED_CM, abs=1e-9)
-    assert figures["stop_cm_end_mv"] == pytest.approx(1e3 * SETTLED_CM, abs=1e-9)
+    assert figures["stop_cm_stopped_mv"] == pytest.approx(1e3 * cm_drift, abs=1e-9)
+    assert figures["stop_cm_after_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["stop_cm_end_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_stop_clock_that_never_stops(tmp_path):
@@ -798,7 +799,7 @@ def test_stop_table_columns_in_order(tmp_path):
     assert "| reset closes, after the clock stops | stays open | 0.250 | stays open | stays open | ms |" in text
     assert "| the stop's own ring within 0.2 mV, after the clock resumes (fit) | 1.50 | reset closed | 3.50 | 4.50 | ms |" \
         in text
-    assert text.count("output common mode about vag") == 4
+    assert text.count("common-mode movement") == 3
 
 
 def test_stop_table_fails_on_a_missing_run(tmp_path):
@@ -821,3 +822,10 @@ def test_stop_table_fails_on_a_run_of_the_other_level(tmp_path):
     write_stop_outputs(tmp_path, level_of=1.0)
     with pytest.raises(post.DatasheetError, match="not stopped low"):
         post.stop_table(tmp_path, "abc1234")
+
+
+def test_stop_cell_rounds_to_an_unsigned_zero():
+    # Stopped low, the first sample after the stop comes 0.2 us before the edge that resumes the clock.
+    assert post.stop_cell({"stop_back_ms": -0.0002}, "stop_back_ms", "{:.2f}") == "0.00"
+    assert post.stop_cell({"stop_back_ms": -0.5}, "stop_back_ms", "{:.2f}") == "-0.50"
+    assert post.stop_cell({"stop_out_after_mv": 0.25}, "stop_out_after_mv", "{:+.4f}") == "+0.2500"
