@@ -31,10 +31,10 @@ The rows of the sign-off configuration that these benches print, judged at the c
 |---|---|---|---|---|---|---|---|
 | OTA DC gain at the bias point, worse of the two OTAs | at least 64 | 73.25 | dB | ff_1v08_hot | 73.25 | 76.573 | met on the schematic |
 | OTA loop phase margin into the filter load, worst OTA and clock phase | at least 60 | 68.801 | deg | ff_1v08_hot | 68.801 | 73.231 | met on the schematic |
-| Settling of a 200 mV step to 0.1%, slower of the two OTAs | at least 0, at most 15 | 10.768 | us | ff_wcs_hot | 7.1833 | 10.768 | met on the schematic |
-| Integrator reset opening after pd falls mid-period: the parked p2 and four counted periods, in the gap before a p1 | at least 4.2, at most 4.4 | 4.3018 | periods | ss_bcs_cold | 4.301 | 4.3018 | met on the schematic |
+| Settling of a 200 mV step to 0.1%, slower of the two OTAs | at least 0, at most 15 | 10.693 | us | ff_wcs_hot | 7.2322 | 10.693 | met on the schematic |
+| Integrator reset opening after pd falls mid-period: the parked p2 and four counted periods, in the gap before a p1 | at least 4.2, at most 4.4 | 4.3019 | periods | ss_bcs_cold | 4.301 | 4.3019 | met on the schematic |
 | Integrator reset opening after pd falls 15 ns before a rising clk edge | at least 3.9, at most 4.1 | 4.0021 | periods | ss_bcs_cold | 4.0012 | 4.0021 | met on the schematic |
-| Largest drift of a counter output latch from the rail it holds between refreshes, its state kept as charge on 100 fF; the reading inverter switches near vdd/2 | at least 0, at most 300 | 0.852 | mV | ss_1v32_cold | 0.852 | 100.11 | met on the schematic |
+| Largest drift of a counter output latch from the rail it holds between refreshes, its state kept as charge on 100 fF; the reading inverter switches near vdd/2 | at least 0, at most 300 | 0.58 | mV | ss_1v32_cold | 0.58 | 100.06 | met on the schematic |
 
 ## echolp: ota_block
 
@@ -42,7 +42,7 @@ Netlists: ota extracted.
 
 | figure | ff_1v08_hot | ff_1v32_cold | ss_1v32_cold | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|
-| idd_off_na | 5.843 | 1.2199 | 0.088057 | 0.052007 | 9.1348 |
+| idd_off_na | 5.8429 | 1.2199 | 0.088105 | 0.052006 | 9.1348 |
 | idd_ua | 3.1802 | 3.1628 | 3.1493 | 3.1388 | 3.1881 |
 | islew_ua | 1.107 | 1.0952 | 1.1332 | 0.82606 | 1.1218 |
 | islew_up_ua | 1.2226 | 1.3798 | 1.1332 | 0.82606 | 1.3836 |
@@ -53,7 +53,7 @@ Netlists: ota extracted.
 | cap_check | 1.0709e-11 | 1.0707e-11 | 1.3083e-11 | 1.0707e-11 | 1.3086e-11 |
 | a0_db | 74.006 | 76.998 | 76.744 | 74.757 | 76.117 |
 | gain_db | 74.006 | 76.998 | 76.744 | 74.757 | 76.117 |
-| gbw_hz | 3.7436e+05 | 4.6056e+05 | 3.6508e+05 | 4.3608e+05 | 3.1345e+05 |
+| gbw_hz | 3.7436e+05 | 4.6056e+05 | 3.6508e+05 | 4.3608e+05 | 3.1346e+05 |
 | gm_us | 25.436 | 31.324 | 30.252 | 29.649 | 25.987 |
 | cload_pf | 10.709 | 10.707 | 13.083 | 10.707 | 13.086 |
 | follower_cross | 2.0079e+06 | 2.5208e+06 | 2.1638e+06 | 2.4187e+06 | 1.8086e+06 |
@@ -70,12 +70,12 @@ Netlists: ota extracted.
 | a0_hi_db | 56.162 | 76.246 | 75.717 | 68.2 | 74.329 |
 | rest_level | 0.54092 | 0.65754 | 0.6614 | 0.54166 | 0.65379 |
 | high_level | 0.74072 | 0.85738 | 0.86124 | 0.74148 | 0.85362 |
-| low_level | 0.54092 | 0.65754 | 0.66139 | 0.54165 | 0.65379 |
-| rise_exit | 8.786e-06 | 7.5294e-06 | 9.3109e-06 | 8.2253e-06 | 1.0355e-05 |
-| fall_exit | 4.0382e-05 | 3.9164e-05 | 4.1107e-05 | 3.9879e-05 | 4.1911e-05 |
-| t_settle_us | 8.3825 | 7.1642 | 9.1068 | 7.879 | 9.9115 |
-| t_settle_up_us | 7.786 | 6.5294 | 8.3109 | 7.2253 | 9.3554 |
-| t_settle_down_us | 8.3825 | 7.1642 | 9.1068 | 7.879 | 9.9115 |
+| low_level | 0.54092 | 0.65754 | 0.66138 | 0.54166 | 0.65379 |
+| rise_exit | 8.7857e-06 | 7.5291e-06 | 9.3104e-06 | 8.2252e-06 | 1.0355e-05 |
+| fall_exit | 4.0382e-05 | 3.9163e-05 | 4.1106e-05 | 3.9878e-05 | 4.1911e-05 |
+| t_settle_us | 8.382 | 7.1634 | 9.1064 | 7.8784 | 9.911 |
+| t_settle_up_us | 7.7857 | 6.5291 | 8.3103 | 7.2252 | 9.3547 |
+| t_settle_down_us | 8.382 | 7.1634 | 9.1064 | 7.8784 | 9.911 |
 | step_mv | 199.8 | 199.84 | 199.84 | 199.81 | 199.83 |
 
 ## echolp: clkgen_block
@@ -84,48 +84,50 @@ Netlists: clkgen schematic.
 
 | figure | ff_1v08_hot | ff_1v32_cold | ss_1v32_cold | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|
-| gap_ns | 70.692 | 45.815 | 62.96 | 80.841 | 62.292 |
-| late_min_ns | 86.865 | 56.112 | 80.295 | 102.35 | 77.709 |
-| late_max_ns | 86.909 | 56.158 | 80.369 | 102.47 | 77.749 |
-| edge_ns | 2.9345 | 1.8845 | 2.428 | 2.9162 | 2.7281 |
-| skew_ns | 0.59859 | 0.3424 | 0.80065 | 0.94151 | 0.35197 |
-| dead_max_ns | 157.65 | 102.06 | 143.48 | 183.59 | 140.06 |
-| overlap_mv | 0.75062 | 0.94243 | 0.70423 | 0.64957 | 0.81404 |
-| rst_periods | 4.3015 | 4.301 | 4.3014 | 4.3018 | 4.3013 |
-| prech_periods | 1.3015 | 1.301 | 1.3014 | 1.3018 | 1.3013 |
-| tie_periods | 2.3015 | 2.301 | 2.3014 | 2.3018 | 2.3013 |
+| gap_ns | 71.032 | 46.416 | 64.008 | 81.725 | 61.94 |
+| late_min_ns | 87.828 | 57.331 | 79.749 | 102.25 | 78.736 |
+| late_max_ns | 88.17 | 57.443 | 82.275 | 105.06 | 78.74 |
+| edge_ns | 4.2545 | 2.6914 | 5.3176 | 6.968 | 2.8731 |
+| skew_ns | 0.83358 | 0.37425 | 2.9825 | 3.4348 | 0.39469 |
+| dead_max_ns | 160.19 | 104.41 | 147 | 188.74 | 142.03 |
+| overlap_mv | 0.68916 | 0.81626 | 0.61831 | 0.54748 | 0.71128 |
+| rst_periods | 4.3015 | 4.301 | 4.3014 | 4.3019 | 4.3013 |
+| prech_periods | 1.3015 | 1.301 | 1.3014 | 1.3019 | 1.3013 |
+| tie_periods | 2.3015 | 2.301 | 2.3014 | 2.3019 | 2.3013 |
 | tie_to_rst_periods | 2 | 2 | 2 | 2 | 2 |
 | rst_edge | 5 | 5 | 5 | 5 | 5 |
-| p2_to_rst_ns | 2.3759 | 1.6529 | 3.5287 | 5.6441 | 1.9347 |
-| rst_to_p1_ns | 68.388 | 44.206 | 59.508 | 75.326 | 60.406 |
-| rst_glitch_mv | 0.0041903 | 0.00025779 | 5.948e-06 | 4.569e-06 | 0.0039855 |
-| rst_on_ns | 11.409 | 10.039 | 13.641 | 16.093 | 10.116 |
-| park_ns | 95.659 | 64.366 | 89.798 | 113.48 | 86.036 |
-| parked_mv | 0.0051849 | 0.0012973 | 0.00022132 | 0.00015057 | 0.0058028 |
-| idd_na | 84.034 | 45.5 | 36.348 | 23.319 | 114.55 |
-| idd_pd_na | 40.458 | 5.2924 | 0.35396 | 0.14764 | 48.766 |
-| hold_mv | 96.112 | 14.992 | 0.852 | 0.903 | 100.11 |
-| gap_ns_near | 70.692 | 45.815 | 62.96 | 80.84 | 62.291 |
-| late_min_ns_near | 86.865 | 56.112 | 80.295 | 102.35 | 77.71 |
-| late_max_ns_near | 86.911 | 56.146 | 80.322 | 102.37 | 77.749 |
-| edge_ns_near | 2.9346 | 1.8845 | 2.4276 | 2.9163 | 2.7281 |
-| skew_ns_near | 0.59848 | 0.3424 | 0.80061 | 0.94167 | 0.35189 |
-| dead_max_ns_near | 157.63 | 101.97 | 143.34 | 183.32 | 140.05 |
-| overlap_mv_near | 0.75279 | 0.94419 | 0.70426 | 0.64958 | 0.81498 |
-| rst_periods_near | 4.0017 | 4.0012 | 4.0016 | 4.0021 | 4.0016 |
+| p2_to_rst_ns | 2.3565 | 1.6078 | 3.531 | 5.5598 | 1.9225 |
+| rst_to_p1_ns | 69.787 | 44.843 | 60.642 | 78.118 | 60.044 |
+| rst_glitch_mv | 0.0041947 | 0.00031594 | 0.004 | 0.0001366 | 0.0040843 |
+| rst_on_ns | 11.377 | 10.003 | 13.601 | 16.078 | 10.059 |
+| park_ns | 96.839 | 65.619 | 91.604 | 116.09 | 87.077 |
+| parked_mv | 0.0049787 | 0.0010889 | 0.001 | 0.00099414 | 0.004179 |
+| idd_na | 85.608 | 45.923 | 35.966 | 22.806 | 116.38 |
+| idd_pd_na | 41.775 | 5.4219 | 0.35691 | 0.14952 | 50.308 |
+| hold_mv | 97.592 | 15.723 | 0.58 | 0.758 | 100.06 |
+| pullup_over_mv | 76.437 | 95.136 | 76.467 | 56.943 | 96.734 |
+| gap_ns_near | 71.276 | 46.416 | 63.351 | 80.09 | 61.94 |
+| late_min_ns_near | 88.011 | 57.332 | 79.747 | 102.15 | 78.736 |
+| late_max_ns_near | 88.078 | 57.441 | 82.276 | 105.06 | 78.74 |
+| edge_ns_near | 3.8679 | 2.6914 | 5.2908 | 6.9896 | 2.8731 |
+| skew_ns_near | 0.64493 | 0.37912 | 2.986 | 3.533 | 0.39469 |
+| dead_max_ns_near | 160.18 | 104.35 | 147 | 188.73 | 142.04 |
+| overlap_mv_near | 0.70291 | 0.83015 | 0.62073 | 0.56544 | 0.69781 |
+| rst_periods_near | 4.0018 | 4.0012 | 4.0016 | 4.0021 | 4.0016 |
 | prech_periods_near | 1.0017 | 1.0012 | 1.0016 | 1.0021 | 1.0016 |
-| tie_periods_near | 2.0017 | 2.0012 | 2.0017 | 2.0021 | 2.0016 |
+| tie_periods_near | 2.0018 | 2.0012 | 2.0017 | 2.0021 | 2.0016 |
 | tie_to_rst_periods_near | 2 | 2 | 2 | 2 | 2 |
 | rst_edge_near | 5 | 5 | 5 | 5 | 5 |
-| p2_to_rst_ns_near | 2.3759 | 1.6529 | 3.5286 | 5.6439 | 1.9347 |
-| rst_to_p1_ns_near | 68.388 | 44.206 | 59.508 | 75.326 | 60.407 |
-| rst_glitch_mv_near | 0.0041903 | 0.00025779 | 5.9484e-06 | 4.5705e-06 | 0.0039855 |
-| rst_on_ns_near | 11.409 | 10.041 | 13.636 | 16.094 | 10.116 |
-| park_ns_near | 95.66 | 64.365 | 89.799 | 113.48 | 86.036 |
-| parked_mv_near | 0.0051848 | 0.0012973 | 0.00022132 | 0.00014994 | 0.0058028 |
-| idd_na_near | 84.048 | 45.502 | 36.348 | 23.32 | 114.56 |
-| idd_pd_na_near | 40.458 | 5.2924 | 0.35396 | 0.14764 | 48.766 |
-| hold_mv_near | 96.082 | 14.97 | 0.852 | 0.903 | 100.11 |
+| p2_to_rst_ns_near | 2.3565 | 1.6082 | 3.5403 | 5.5645 | 1.9186 |
+| rst_to_p1_ns_near | 69.787 | 44.842 | 60.785 | 78.006 | 61.132 |
+| rst_glitch_mv_near | 0.0041947 | 0.00031482 | 0.004 | 0.00014013 | 0.0040778 |
+| rst_on_ns_near | 11.377 | 10.003 | 13.639 | 16.078 | 10.059 |
+| park_ns_near | 96.77 | 65.618 | 91.708 | 116.09 | 87.077 |
+| parked_mv_near | 0.0050513 | 0.00068558 | 0.00028416 | 0.0014736 | 0.004179 |
+| idd_na_near | 85.618 | 45.786 | 35.939 | 22.825 | 116.44 |
+| idd_pd_na_near | 41.775 | 5.4219 | 0.35691 | 0.14952 | 50.308 |
+| hold_mv_near | 98.057 | 15.17 | 0.719 | 0.599 | 101.69 |
+| pullup_over_mv_near | 76.35 | 95.279 | 76.529 | 57.017 | 96.642 |
 
 ## echolp: tgate_block
 
@@ -195,9 +197,9 @@ Netlists: bias schematic, clkgen schematic, ota extracted, tgate schematic.
 
 | figure | ff_1v08_hot | ff_1v32_cold | ss_1v32_cold | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|
-| t_settle_us | 8.6524 | 7.1833 | 9.1805 | 8.2958 | 10.768 |
-| t_settle_1_us | 8.6524 | 7.1833 | 9.1805 | 8.2958 | 10.768 |
-| t_settle_2_us | 6.4294 | 6.1027 | 7.3777 | 7.1737 | 7.6999 |
+| t_settle_us | 8.6639 | 7.2322 | 9.3059 | 8.2859 | 10.693 |
+| t_settle_1_us | 8.6639 | 7.2322 | 9.3059 | 8.2859 | 10.693 |
+| t_settle_2_us | 6.5112 | 6.0543 | 7.3628 | 7.1675 | 7.7373 |
 
 # echolp_fd
 
@@ -209,164 +211,164 @@ The rows of the sign-off configuration that these benches print, judged at the c
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential OTA DC gain at the bias point, worse of the two OTAs | at least 64 | 76.385 | dB | ff_1v08_hot | 76.385 | 80.029 | met on the schematic |
-| Differential loop phase margin into the filter load, worst OTA and clock phase | at least 60 | 78.52 | deg | ff_1v32_cold | 78.52 | 80.317 | met on the schematic |
-| Common-mode loop phase margin into the filter load, worst OTA and clock phase | at least 60 | 82.555 | deg | ff_1v32_cold | 82.555 | 83.289 | met on the schematic |
-| Settling of a 200 mV step on each output (400 mV differential) to 0.1% of the differential step, slower of the two OTAs | at least 0, at most 15 | 10.427 | us | ff_wcs_hot | 7.4973 | 10.427 | met on the schematic |
-| Output common mode against vag when the integrator reset opens, control nodes started at vss and at vdd | at least -20, at most 20 | 2.6415 | mV | ff_1v32_cold cmstart=1 | 0.15231 | 2.6415 | met on the schematic |
-| Largest differential output excursion after the integrator reset opens, control nodes started at vss and at vdd | at least 0, at most 10 | 0.00016472 | mV | ff_1v32_cold cmstart=1 | 0.00016472 | 0.00077417 | met on the schematic |
-| Output common mode against vag at the operating point of the held ota bench, worst OTA and phase | at least -5, at most 5 | 1.7729 | mV | ff_1v32_cold | 0.51765 | 1.7729 | met on the schematic |
+| Differential OTA DC gain at the bias point, worse of the two OTAs | at least 64 | 74.381 | dB | ff_1v08_hot | 74.381 | 77.874 | met on the schematic |
+| Differential loop phase margin into the filter load, worst OTA and clock phase | at least 60 | 71.81 | deg | ff_1v32_cold | 71.81 | 74.454 | met on the schematic |
+| Common-mode loop phase margin into the filter load, worst OTA and clock phase | at least 60 | 83.557 | deg | ff_1v32_cold | 83.557 | 83.983 | met on the schematic |
+| Settling of a 200 mV step on each output (400 mV differential) to 0.1% of the differential step, slower of the two OTAs | at least 0, at most 15 | 10.577 | us | ff_wcs_hot | 7.6246 | 10.577 | met on the schematic |
+| Output common mode against vag when the integrator reset opens, control nodes started at vss and at vdd | at least -20, at most 20 | 4.843 | mV | ff_1v08_hot cmstart=0 | 3.2552 | 4.843 | met on the schematic |
+| Largest differential output excursion after the integrator reset opens, control nodes started at vss and at vdd | at least 0, at most 10 | 0.00048827 | mV | ss_bcs_cold cmstart=1 | 0.00048827 | 0.0014387 | met on the schematic |
+| Output common mode against vag at the operating point of the held ota bench, worst OTA and phase | at least -5, at most 5 | 2.591 | mV | ff_1v08_hot | 1.0495 | 2.591 | met on the schematic |
 | Analyses of the held ota bench whose operating point came from the transient fallback | at least 0, at most 0 | 0 |  | ff_1v08_hot | 0 | 0 | met on the schematic |
-| Smallest output sink current at the operating point of the held ota bench, half the design value of OTA2 | at least 130 | 217.53 | nA | ff_wcs_hot | 217.53 | 272.84 | met on the schematic |
-| Largest output sink current at the operating point of the held ota bench, 1.5 times the design value of OTA1 | at least 0, at most 660 | 447.44 | nA | ss_bcs_cold | 368.72 | 447.44 | met on the schematic |
+| Smallest output sink current at the operating point of the held ota bench, half the design value of OTA2 | at least 130 | 239.51 | nA | ff_wcs_hot | 239.51 | 296.34 | met on the schematic |
+| Largest output sink current at the operating point of the held ota bench, 1.5 times the design value of OTA1 | at least 0, at most 660 | 483.49 | nA | ss_bcs_cold | 400.16 | 483.49 | met on the schematic |
 
 ## echolp_fd: ota_fd_block
 
-Netlists: ota_fd schematic.
+Netlists: ota_fd extracted.
 
 | figure | ff_1v08_hot | ff_1v32_cold | ss_1v32_cold | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|
-| cm_out_mv | 0.74111 | 0.74689 | 0.22389 | 0.227 | 0.73018 |
-| sink_na | 295.22 | 326.15 | 355.25 | 360 | 291.41 |
-| crep_v | 0.14818 | 0.20279 | 0.31974 | 0.32038 | 0.14743 |
-| cmc_v | 0.14705 | 0.20249 | 0.31961 | 0.32029 | 0.14629 |
-| cmc_crep_mv | -1.1288 | -0.29959 | -0.13135 | -0.085417 | -1.1412 |
-| cmc_leak_pa | 7.5239 | 7.4989 | 2.252 | 2.2785 | 7.416 |
-| idd_ua | 3.3891 | 3.3724 | 3.3576 | 3.3481 | 3.3962 |
-| idd_off_na | 9.8454 | 2.5433 | 0.20028 | 0.12709 | 19.03 |
-| islew_ua | 1.4167 | 1.4105 | 1.4098 | 1.3961 | 1.4215 |
-| islew_up_ua | 1.4167 | 1.4105 | 1.4098 | 1.3961 | 1.4215 |
-| islew_down_ua | 1.4167 | 1.4105 | 1.4098 | 1.3961 | 1.4215 |
-| gain_dc | 76.847 | 80.328 | 79.202 | 77.182 | 79.02 |
-| unity_cross | 3.9567e+05 | 4.9633e+05 | 3.9544e+05 | 4.7557e+05 | 3.3013e+05 |
-| gm_dc | 2.7342e-05 | 3.4279e-05 | 3.3364e-05 | 3.2814e-05 | 2.7827e-05 |
-| gain_db | 76.847 | 80.328 | 79.202 | 77.182 | 79.02 |
-| gbw_hz | 3.9567e+05 | 4.9633e+05 | 3.9544e+05 | 4.7557e+05 | 3.3013e+05 |
-| gm_us | 27.342 | 34.279 | 33.364 | 32.814 | 27.827 |
-| follower_cross | 2.0366e+06 | 2.5961e+06 | 2.181e+06 | 2.4924e+06 | 1.7873e+06 |
-| integrator_cross | 1.7253e+05 | 2.1681e+05 | 1.7389e+05 | 2.077e+05 | 1.4462e+05 |
-| follower_phase | -98.141 | -98.184 | -96.666 | -97.708 | -97.091 |
-| integrator_phase | -90.693 | -90.691 | -90.529 | -90.642 | -90.574 |
-| pm_follower_deg | 81.859 | 81.816 | 83.334 | 82.292 | 82.909 |
-| pm_integrator_deg | 89.307 | 89.309 | 89.471 | 89.358 | 89.426 |
-| fc_follower_hz | 2.0366e+06 | 2.5961e+06 | 2.181e+06 | 2.4924e+06 | 1.7873e+06 |
-| fc_integrator_hz | 1.7252e+05 | 2.1681e+05 | 1.7389e+05 | 2.077e+05 | 1.4462e+05 |
-| cm_follower_cross | 4.3533e+05 | 5.7347e+05 | 5.2402e+05 | 6.0308e+05 | 3.7827e+05 |
-| cm_integrator_cross | 68694 | 90262 | 79811 | 95421 | 57443 |
-| cm_follower_phase | -94.42 | -94.555 | -94.148 | -94.616 | -93.926 |
-| cm_integrator_phase | -91.436 | -91.497 | -91.369 | -91.621 | -91.214 |
-| cm_loop_mid | 36.77 | 39.141 | 38.081 | 39.631 | 35.212 |
-| cm_pm_follower_deg | 85.58 | 85.445 | 85.852 | 85.384 | 86.074 |
-| cm_pm_integrator_deg | 88.564 | 88.503 | 88.631 | 88.379 | 88.786 |
-| cm_pm_deg | 85.58 | 85.445 | 85.852 | 85.384 | 86.074 |
-| fc_cm_follower_hz | 4.3533e+05 | 5.7347e+05 | 5.2402e+05 | 6.0308e+05 | 3.7827e+05 |
-| fc_cm_integrator_hz | 68694 | 90262 | 79811 | 95420 | 57443 |
-| cm_loop_1k_db | 36.77 | 39.141 | 38.081 | 39.631 | 35.212 |
-| sat_margin_mv | 28.444 | 23.05 | 49.255 | 45.859 | 31.989 |
-| gain_low | 72.647 | 79.531 | 78.467 | 75.736 | 78.041 |
-| a0_lo_db | 72.647 | 79.531 | 78.467 | 75.736 | 78.041 |
-| gain_high | 72.648 | 79.531 | 78.467 | 75.737 | 78.041 |
-| a0_hi_db | 72.648 | 79.531 | 78.467 | 75.737 | 78.041 |
-| rest_level | -8.8789e-07 | -1.7759e-06 | -3.3881e-12 | -8.8801e-07 | 7.0304e-11 |
-| high_level | 0.39964 | 0.3997 | 0.39972 | 0.39968 | 0.39969 |
-| low_level | -1.2676e-06 | -1.9752e-06 | -7.1987e-08 | -8.424e-07 | -2.4924e-07 |
-| cm_step_mv | 51.136 | 41.918 | 35.916 | 28.833 | 51.085 |
-| rise_exit | 1.0267e-05 | 9.0999e-06 | 1.1044e-05 | 9.8874e-06 | 1.2149e-05 |
-| fall_exit | 4.1221e-05 | 4.0082e-05 | 4.2031e-05 | 4.0873e-05 | 4.3121e-05 |
-| step_mv | 399.64 | 399.7 | 399.72 | 399.68 | 399.69 |
-| t_settle_us | 9.2675 | 8.0999 | 10.043 | 8.8874 | 11.149 |
-| t_settle_up_us | 9.2675 | 8.0999 | 10.043 | 8.8874 | 11.149 |
-| t_settle_down_us | 9.221 | 8.0821 | 10.031 | 8.8726 | 11.121 |
+| cm_out_mv | 0.85353 | 0.84038 | 0.26467 | 0.26785 | 0.8404 |
+| sink_na | 322.26 | 354.16 | 385.12 | 389.95 | 318.07 |
+| crep_v | 0.14989 | 0.20428 | 0.32155 | 0.32217 | 0.14915 |
+| cmc_v | 0.15223 | 0.20661 | 0.32382 | 0.32447 | 0.15143 |
+| cmc_crep_mv | 2.3437 | 2.3348 | 2.2626 | 2.3071 | 2.2838 |
+| cmc_leak_pa | 8.3009 | 8.1703 | 2.4205 | 2.4478 | 8.1756 |
+| idd_ua | 3.3893 | 3.3728 | 3.3575 | 3.348 | 3.3964 |
+| idd_off_na | 9.7794 | 2.3213 | 0.18796 | 0.11749 | 17.926 |
+| islew_ua | 1.4197 | 1.413 | 1.4111 | 1.4034 | 1.4237 |
+| islew_up_ua | 1.4197 | 1.413 | 1.4111 | 1.4034 | 1.4237 |
+| islew_down_ua | 1.4197 | 1.413 | 1.4111 | 1.4034 | 1.4237 |
+| gain_dc | 74.974 | 77.961 | 78.04 | 76.021 | 77.224 |
+| unity_cross | 3.8446e+05 | 4.8044e+05 | 3.8184e+05 | 4.5789e+05 | 3.205e+05 |
+| gm_dc | 2.6647e-05 | 3.3278e-05 | 3.2275e-05 | 3.173e-05 | 2.7127e-05 |
+| gain_db | 74.974 | 77.961 | 78.04 | 76.021 | 77.224 |
+| gbw_hz | 3.8446e+05 | 4.8044e+05 | 3.8184e+05 | 4.5789e+05 | 3.205e+05 |
+| gm_us | 26.647 | 33.278 | 32.276 | 31.73 | 27.127 |
+| follower_cross | 1.847e+06 | 2.3442e+06 | 1.9879e+06 | 2.2485e+06 | 1.6399e+06 |
+| integrator_cross | 1.6674e+05 | 2.087e+05 | 1.6712e+05 | 1.9883e+05 | 1.3992e+05 |
+| follower_phase | -103.88 | -103.78 | -101.19 | -102.62 | -102.43 |
+| integrator_phase | -91.287 | -91.261 | -90.952 | -91.134 | -91.084 |
+| pm_follower_deg | 76.123 | 76.219 | 78.811 | 77.378 | 77.573 |
+| pm_integrator_deg | 88.713 | 88.74 | 89.048 | 88.866 | 88.916 |
+| fc_follower_hz | 1.847e+06 | 2.3442e+06 | 1.9879e+06 | 2.2485e+06 | 1.6399e+06 |
+| fc_integrator_hz | 1.6674e+05 | 2.087e+05 | 1.6712e+05 | 1.9883e+05 | 1.3992e+05 |
+| cm_follower_cross | 4.1222e+05 | 5.3913e+05 | 5.044e+05 | 5.703e+05 | 3.6496e+05 |
+| cm_integrator_cross | 68856 | 89823 | 80666 | 95501 | 58202 |
+| cm_follower_phase | -93.862 | -94.019 | -93.826 | -94.128 | -93.543 |
+| cm_integrator_phase | -91.514 | -91.583 | -91.35 | -91.608 | -91.264 |
+| cm_loop_mid | 36.784 | 39.094 | 38.155 | 39.616 | 35.317 |
+| cm_pm_follower_deg | 86.138 | 85.981 | 86.174 | 85.872 | 86.457 |
+| cm_pm_integrator_deg | 88.486 | 88.417 | 88.65 | 88.392 | 88.736 |
+| cm_pm_deg | 86.138 | 85.981 | 86.174 | 85.872 | 86.457 |
+| fc_cm_follower_hz | 4.1222e+05 | 5.3913e+05 | 5.044e+05 | 5.703e+05 | 3.6496e+05 |
+| fc_cm_integrator_hz | 68856 | 89823 | 80666 | 95501 | 58202 |
+| cm_loop_1k_db | 36.784 | 39.094 | 38.155 | 39.617 | 35.318 |
+| sat_margin_mv | 9.6202 | 5.501 | 29.589 | 26.186 | 13.226 |
+| gain_low | 71.1 | 77.138 | 77.317 | 74.613 | 76.26 |
+| a0_lo_db | 71.1 | 77.138 | 77.317 | 74.613 | 76.26 |
+| gain_high | 71.101 | 77.138 | 77.317 | 74.613 | 76.26 |
+| a0_hi_db | 71.101 | 77.138 | 77.317 | 74.613 | 76.26 |
+| rest_level | 2.2161e-09 | -3.732e-11 | -3.7867e-11 | -4.0986e-11 | 2.7707e-09 |
+| high_level | 0.39961 | 0.39967 | 0.3997 | 0.39965 | 0.39966 |
+| low_level | 2.3349e-07 | 4.924e-07 | -9.9795e-07 | -1.6491e-06 | 1.7436e-06 |
+| cm_step_mv | 49.641 | 41.17 | 34.244 | 31.259 | 49 |
+| rise_exit | 1.037e-05 | 9.1922e-06 | 1.1191e-05 | 9.7186e-06 | 1.2266e-05 |
+| fall_exit | 4.1293e-05 | 4.0152e-05 | 4.215e-05 | 4.0667e-05 | 4.321e-05 |
+| step_mv | 399.61 | 399.67 | 399.7 | 399.65 | 399.67 |
+| t_settle_us | 9.3696 | 8.1922 | 10.191 | 8.7186 | 11.266 |
+| t_settle_up_us | 9.3696 | 8.1922 | 10.191 | 8.7186 | 11.266 |
+| t_settle_down_us | 9.2935 | 8.1525 | 10.15 | 8.6669 | 11.21 |
 
 ## echolp_fd: ota
 
-Netlists: bias schematic, cmfb schematic, ota_fd schematic, tgate schematic.
+Netlists: bias schematic, cmfb schematic, ota_fd extracted, tgate schematic.
 
 | figure | ff_1v08_hot | ff_1v32_cold | ss_1v32_cold | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|
-| cm_out_1_p1_mv | 1.6595 | 1.7682 | 0.51765 | 0.53284 | 1.6267 |
-| sink_1_p1_na | 372.38 | 408.24 | 442.25 | 447.44 | 368.35 |
-| cm_out_2_p1_mv | 0.33666 | 0.44238 | 0.29274 | 0.33009 | -1.0168 |
-| sink_2_p1_na | 219.66 | 246.88 | 270.1 | 272.84 | 217.61 |
-| cm_out_1_p2_mv | 1.2936 | 1.1845 | 0.49283 | 0.53019 | 0.10911 |
-| sink_1_p2_na | 372.4 | 408.3 | 442.24 | 447.44 | 368.43 |
-| cm_out_2_p2_mv | 0.77058 | 1.1028 | 0.3228 | 0.33444 | 0.75011 |
-| sink_2_p2_na | 219.64 | 246.84 | 270.1 | 272.84 | 217.53 |
-| cm_out_1_rstp1_mv | 1.6662 | 1.7729 | 0.51741 | 0.5326 | 1.6419 |
-| sink_1_rstp1_na | 372.57 | 408.41 | 442.24 | 447.43 | 368.72 |
-| cm_out_2_rstp1_mv | 0.34307 | 0.4453 | 0.29246 | 0.33035 | -1.0067 |
-| sink_2_rstp1_na | 219.75 | 246.95 | 270.1 | 272.84 | 217.78 |
-| cm_out_1_rstp2_mv | 1.2992 | 1.1866 | 0.49168 | 0.52897 | 0.11904 |
-| sink_1_rstp2_na | 372.56 | 408.39 | 442.25 | 447.43 | 368.69 |
-| cm_out_2_rstp2_mv | 0.77782 | 1.1066 | 0.32274 | 0.33433 | 0.76394 |
-| sink_2_rstp2_na | 219.75 | 246.94 | 270.1 | 272.84 | 217.75 |
-| cm_out_mv | 1.6662 | 1.7729 | 0.51765 | 0.53284 | 1.6419 |
-| sink_min_na | 219.64 | 246.84 | 270.1 | 272.84 | 217.53 |
-| sink_max_na | 372.57 | 408.41 | 442.25 | 447.44 | 368.72 |
-| pm_p1_1_deg | 99.016 | 98.265 | 99.85 | 103.91 | 98.398 |
-| ugf_p1_1_khz | 214.27 | 269.9 | 219.33 | 263.62 | 181.11 |
-| gain_p1_1_db | 76.385 | 80.029 | 78.899 | 76.806 | 78.62 |
-| cm_pm_p1_1_deg | 96.224 | 95.947 | 96.975 | 97.987 | 96.492 |
-| cm_ugf_p1_1_khz | 97.99 | 127.27 | 113.47 | 133.49 | 83.49 |
-| pm_p1_2_deg | 97.07 | 96.535 | 98.22 | 101.11 | 96.861 |
-| ugf_p1_2_khz | 447.14 | 563.52 | 466.76 | 550.21 | 386.88 |
-| gain_p1_2_db | 77.069 | 80.365 | 79.488 | 77.542 | 79.147 |
-| cm_pm_p1_2_deg | 95.584 | 95.34 | 95.998 | 96.143 | 95.99 |
-| cm_ugf_p1_2_khz | 110.18 | 148.36 | 135.61 | 157.97 | 94.659 |
-| pm_p2_1_deg | 79.638 | 79.257 | 81.122 | 80.631 | 80.461 |
-| ugf_p2_1_khz | 3208.9 | 4133.6 | 3670.8 | 3986.2 | 2979.3 |
-| gain_p2_1_db | 76.393 | 80.048 | 78.897 | 76.805 | 78.649 |
-| cm_pm_p2_1_deg | 82.577 | 82.555 | 83.289 | 82.881 | 83.158 |
-| cm_ugf_p2_1_khz | 897.42 | 1178.8 | 1132.9 | 1225.5 | 831.71 |
-| pm_p2_2_deg | 91.197 | 90.475 | 92.116 | 95.93 | 90.644 |
-| ugf_p2_2_khz | 319.58 | 401.47 | 327.32 | 389.77 | 272.23 |
-| gain_p2_2_db | 77.064 | 80.359 | 79.489 | 77.543 | 79.134 |
-| cm_pm_p2_2_deg | 89.183 | 88.983 | 89.422 | 89.939 | 89.276 |
-| cm_ugf_p2_2_khz | 91.279 | 122.11 | 110.06 | 129.81 | 77.366 |
-| pm_rstp1_1_deg | 97.486 | 97.075 | 98.254 | 100.54 | 97.355 |
-| ugf_rstp1_1_khz | 315.64 | 398.2 | 321.91 | 380.02 | 267.34 |
-| gain_rstp1_1_db | 76.442 | 80.067 | 78.898 | 76.803 | 78.713 |
-| cm_pm_rstp1_1_deg | 101.86 | 101.62 | 102.69 | 103.64 | 102.19 |
-| cm_ugf_rstp1_1_khz | 85.399 | 110.38 | 99.173 | 117.04 | 73.132 |
-| pm_rstp1_2_deg | 97.496 | 96.865 | 98.879 | 102.22 | 97.25 |
-| ugf_rstp1_2_khz | 433.47 | 543.34 | 446.82 | 538.54 | 370.96 |
-| gain_rstp1_2_db | 77.108 | 80.382 | 79.489 | 77.542 | 79.199 |
-| cm_pm_rstp1_2_deg | 101.63 | 101.34 | 102.28 | 102.92 | 101.99 |
-| cm_ugf_rstp1_2_khz | 87.813 | 118.44 | 108.06 | 128.27 | 74.707 |
-| pm_rstp2_1_deg | 78.747 | 78.52 | 80.317 | 79.783 | 79.811 |
-| ugf_rstp2_1_khz | 3253.5 | 4190.5 | 3702 | 3990.1 | 3022.3 |
-| gain_rstp2_1_db | 76.445 | 80.068 | 78.898 | 76.803 | 78.719 |
-| cm_pm_rstp2_1_deg | 83.822 | 83.621 | 84.708 | 85.037 | 84.179 |
-| cm_ugf_rstp2_1_khz | 823.53 | 1079.5 | 1046.8 | 1147.8 | 764 |
-| pm_rstp2_2_deg | 90.325 | 89.782 | 91.254 | 94.204 | 90.006 |
-| ugf_rstp2_2_khz | 373.23 | 468.58 | 381.01 | 452.18 | 317.75 |
-| gain_rstp2_2_db | 77.106 | 80.383 | 79.489 | 77.542 | 79.199 |
-| cm_pm_rstp2_2_deg | 89.989 | 89.711 | 90.413 | 91.808 | 89.911 |
-| cm_ugf_rstp2_2_khz | 69.465 | 92.919 | 83.934 | 99.168 | 58.964 |
-| gain_db | 76.385 | 80.029 | 78.897 | 76.803 | 78.62 |
-| pm_deg | 78.747 | 78.52 | 80.317 | 79.783 | 79.811 |
-| cm_pm_deg | 82.577 | 82.555 | 83.289 | 82.881 | 83.158 |
+| cm_out_1_p1_mv | 2.585 | 2.4461 | 1.0495 | 1.0636 | 2.5446 |
+| sink_1_p1_na | 404.06 | 441.67 | 478.29 | 483.49 | 399.76 |
+| cm_out_2_p1_mv | 1.3917 | 1.1189 | 0.78344 | 0.81915 | 0.048741 |
+| sink_2_p1_na | 242.16 | 269.69 | 293.56 | 296.34 | 239.62 |
+| cm_out_1_p2_mv | 2.2309 | 1.8797 | 1.0273 | 1.0621 | 1.0699 |
+| sink_1_p2_na | 404.1 | 441.76 | 478.28 | 483.49 | 399.87 |
+| cm_out_2_p2_mv | 1.8098 | 1.762 | 0.81081 | 0.82361 | 1.7597 |
+| sink_2_p2_na | 242.13 | 269.64 | 293.56 | 296.35 | 239.51 |
+| cm_out_1_rstp1_mv | 2.591 | 2.4509 | 1.0492 | 1.0633 | 2.5596 |
+| sink_1_rstp1_na | 404.26 | 441.85 | 478.28 | 483.48 | 400.16 |
+| cm_out_2_rstp1_mv | 1.3992 | 1.1219 | 0.78216 | 0.82015 | 0.060915 |
+| sink_2_rstp1_na | 242.29 | 269.78 | 293.56 | 296.34 | 239.83 |
+| cm_out_1_rstp2_mv | 2.2362 | 1.8809 | 1.0263 | 1.0579 | 1.0806 |
+| sink_1_rstp2_na | 404.25 | 441.83 | 478.28 | 483.48 | 400.13 |
+| cm_out_2_rstp2_mv | 1.8176 | 1.7669 | 0.81067 | 0.82341 | 1.7773 |
+| sink_2_rstp2_na | 242.28 | 269.77 | 293.56 | 296.34 | 239.8 |
+| cm_out_mv | 2.591 | 2.4509 | 1.0495 | 1.0636 | 2.5596 |
+| sink_min_na | 242.13 | 269.64 | 293.56 | 296.34 | 239.51 |
+| sink_max_na | 404.26 | 441.85 | 478.29 | 483.49 | 400.16 |
+| pm_p1_1_deg | 98.317 | 97.605 | 99.271 | 103.04 | 97.825 |
+| ugf_p1_1_khz | 207.03 | 259.78 | 210.72 | 252.44 | 175.34 |
+| gain_p1_1_db | 75.001 | 78.32 | 77.876 | 75.802 | 77.272 |
+| cm_pm_p1_1_deg | 96.024 | 95.753 | 96.841 | 97.791 | 96.337 |
+| cm_ugf_p1_1_khz | 97.476 | 126.21 | 113.92 | 132.78 | 83.878 |
+| pm_p1_2_deg | 95.052 | 94.645 | 96.665 | 99.089 | 95.108 |
+| ugf_p1_2_khz | 423.69 | 531.91 | 441.11 | 516.45 | 368.47 |
+| gain_p1_2_db | 74.383 | 76.916 | 78.092 | 76.104 | 76.622 |
+| cm_pm_p1_2_deg | 95.418 | 95.129 | 95.92 | 96.004 | 95.873 |
+| cm_ugf_p1_2_khz | 110 | 146.12 | 136.56 | 157.29 | 95.701 |
+| pm_p2_1_deg | 72.97 | 72.705 | 75.386 | 74.686 | 73.934 |
+| ugf_p2_1_khz | 2830.7 | 3624.6 | 3253.5 | 3492.4 | 2654.2 |
+| gain_p2_1_db | 75.01 | 78.336 | 77.874 | 75.801 | 77.297 |
+| cm_pm_p2_1_deg | 83.591 | 83.557 | 83.953 | 83.685 | 83.983 |
+| cm_ugf_p2_1_khz | 826.88 | 1081.2 | 1059.8 | 1129.3 | 778.17 |
+| pm_p2_2_deg | 89.652 | 89.04 | 90.933 | 94.323 | 89.327 |
+| ugf_p2_2_khz | 305.99 | 382.94 | 312.02 | 369.83 | 261.56 |
+| gain_p2_2_db | 74.381 | 76.916 | 78.093 | 76.104 | 76.62 |
+| cm_pm_p2_2_deg | 89.1 | 88.859 | 89.467 | 89.937 | 89.236 |
+| cm_ugf_p2_2_khz | 91.412 | 120.8 | 111.14 | 129.71 | 78.4 |
+| pm_rstp1_1_deg | 96.541 | 96.167 | 97.516 | 99.532 | 96.571 |
+| ugf_rstp1_1_khz | 305.28 | 383.68 | 309.62 | 364.9 | 258.96 |
+| gain_rstp1_1_db | 75.042 | 78.347 | 77.875 | 75.799 | 77.345 |
+| cm_pm_rstp1_1_deg | 101.73 | 101.49 | 102.6 | 103.51 | 102.09 |
+| cm_ugf_rstp1_1_khz | 84.531 | 109.04 | 99.138 | 115.88 | 73.129 |
+| pm_rstp1_2_deg | 95.429 | 94.943 | 97.277 | 100.08 | 95.496 |
+| ugf_rstp1_2_khz | 413.65 | 516.72 | 424.77 | 508.52 | 355.41 |
+| gain_rstp1_2_db | 74.404 | 76.923 | 78.092 | 76.103 | 76.652 |
+| cm_pm_rstp1_2_deg | 101.39 | 101.06 | 102.17 | 102.71 | 101.82 |
+| cm_ugf_rstp1_2_khz | 88.514 | 117.64 | 109.64 | 128.79 | 76.178 |
+| pm_rstp2_1_deg | 71.908 | 71.81 | 74.454 | 73.685 | 73.138 |
+| ugf_rstp2_1_khz | 2877.3 | 3685 | 3290.4 | 3505.6 | 2697.5 |
+| gain_rstp2_1_db | 75.044 | 78.347 | 77.875 | 75.799 | 77.348 |
+| cm_pm_rstp2_1_deg | 84.764 | 84.552 | 85.31 | 85.769 | 84.947 |
+| cm_ugf_rstp2_1_khz | 758.27 | 989.42 | 978.33 | 1054.4 | 714.88 |
+| pm_rstp2_2_deg | 88.552 | 88.13 | 89.922 | 92.443 | 88.488 |
+| ugf_rstp2_2_khz | 357.82 | 447.63 | 363.74 | 429.98 | 305.58 |
+| gain_rstp2_2_db | 74.404 | 76.927 | 78.092 | 76.103 | 76.659 |
+| cm_pm_rstp2_2_deg | 90.159 | 89.841 | 90.667 | 92.06 | 90.08 |
+| cm_ugf_rstp2_2_khz | 69.542 | 91.891 | 84.619 | 98.956 | 59.712 |
+| gain_db | 74.381 | 76.916 | 77.874 | 75.799 | 76.62 |
+| pm_deg | 71.908 | 71.81 | 74.454 | 73.685 | 73.138 |
+| cm_pm_deg | 83.591 | 83.557 | 83.953 | 83.685 | 83.983 |
 | op_transient | 0 | 0 | 0 | 0 | 0 |
 
 ## echolp_fd: settle
 
-Netlists: bias schematic, clkgen schematic, cmfb schematic, ota_fd schematic, tgate schematic.
+Netlists: bias schematic, clkgen schematic, cmfb schematic, ota_fd extracted, tgate schematic.
 
 | figure | ff_1v08_hot | ff_1v32_cold | ss_1v32_cold | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|
-| t_settle_us | 8.8094 | 7.4973 | 9.3854 | 8.6721 | 10.427 |
-| t_settle_1_us | 8.8094 | 7.4973 | 9.3854 | 8.6721 | 10.427 |
-| t_settle_2_us | 7.9216 | 7.2728 | 8.9712 | 7.9523 | 9.4345 |
+| t_settle_us | 8.9376 | 7.6246 | 9.5528 | 8.5489 | 10.577 |
+| t_settle_1_us | 8.9376 | 7.6246 | 9.5528 | 8.5489 | 10.577 |
+| t_settle_2_us | 7.9294 | 7.2284 | 8.9819 | 7.7643 | 9.4555 |
 
 ## echolp_fd: release
 
-Netlists: bias schematic, clkgen schematic, cmfb schematic, ota_fd schematic, tgate schematic.
+Netlists: bias schematic, clkgen schematic, cmfb schematic, ota_fd extracted, tgate schematic.
 
 | figure | ff_1v08_hot | ff_1v32_cold | ss_1v32_cold | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|
-| release_mv (cmstart=0) | 0.00065993 | 0.000598 | 0.00039955 | 0.00029791 | 0.00070958 |
-| cm_open_mv (cmstart=0) | 0.76496 | 2.6413 | 1.0255 | 0.65697 | 0.15259 |
-| cm_max_mv (cmstart=0) | 2.4235 | 4.9593 | 1.8413 | 1.2993 | 1.2426 |
-| release_mv (cmstart=1) | 0.00046009 | 0.00016472 | 0.00024213 | 0.00077417 | 0.00069046 |
-| cm_open_mv (cmstart=1) | 0.76518 | 2.6415 | 1.0253 | 0.65673 | 0.15231 |
-| cm_max_mv (cmstart=1) | 2.4241 | 4.9595 | 1.8416 | 1.2994 | 1.2432 |
+| release_mv (cmstart=0) | 0.0011053 | 0.0010964 | 0.00078023 | 0.00072626 | 0.00073471 |
+| cm_open_mv (cmstart=0) | 4.843 | 4.5849 | 3.3588 | 3.2552 | 3.701 |
+| cm_max_mv (cmstart=0) | 6.3068 | 5.6545 | 3.6608 | 3.4991 | 4.3467 |
+| release_mv (cmstart=1) | 0.0012884 | 0.0014387 | 0.0011029 | 0.00048827 | 0.00066727 |
+| cm_open_mv (cmstart=1) | 4.8428 | 4.585 | 3.3573 | 3.2552 | 3.7011 |
+| cm_max_mv (cmstart=1) | 6.3069 | 5.6545 | 3.6607 | 3.4992 | 4.3467 |
