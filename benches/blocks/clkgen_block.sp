@@ -10,6 +10,13 @@ vclk clk_source 0 PULSE(0 {vdd} 0 20n 20n {period/2-20n} {period})
 rclk clk_source clk 1k
 vpd pd 0 PWL(0 {vdd} {release} {vdd} {release+20n} 0 {reassert} 0 {reassert+20n} {vdd})
 
+* TIME STEP BREAKPOINTS
+* The filter benches' breakpoints at every clk edge and after the pd release, which follows the second pass.
+.param tclk = {period}
+.param trel = {release}
+.param tclkdelay = 0
+.include benches/breakpoints.sp
+
 xdut clk pd p1 p1b p1d p1db p2 p2b p2d p2db rst rstb prech tie tieb vdd 0 clkgen
 
 * LOADS
