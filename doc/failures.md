@@ -189,7 +189,7 @@ Fix: each pull-up is a minimum pMOS switch at vdd followed by the two 10 um pMOS
 
 The stops fall about 0.2 us after a clk edge, about 0.2 us after the pd release and in the supply ramp, which is where clkgen's late delays end and the other phase rises. ngspice's step control judges charge against chgtol, 10 fC by default, and clkgen's inner nodes (a few fF each) switch far below it, so under the default the step grows to 18 to 70 ns across those edges, and Newton fails in the long step that takes a whole edge. Hand runs of the run folder of echolp_fd's settle sample 19 at ss_cold (trap, default chgtol, extracted ota_fd) show it. With the clkgen of commit 2aa519c and the bench frame of that commit the run stops at 0.356 us, in the supply ramp, after 34 accepted points and 4.3 s of analysis. With breakpoint sources added to the frame it runs to its end with 6880 accepted points, against 12,687 for the reference options.
 
-The breakpoints are the corners of three PWL sources in benches/frame.sp, each on a node of its own with 1 Mohm to ground and connected to nothing else: every 10 ns through the supply ramp, and every 25 ns from 40 to 340 ns after the pd release and after each clk edge (a PWL repeated every half clock period). They keep the steps at those edges to 25 ns or less and restart each at a tenth of the corner spacing. The windows hold clkgen's latest rising phase at every sign-off corner (212 ns after the falling one at ss_cold, 258 ns at ss_hot, clkgen_block, schematic). Every bench that simulates clkgen reads the frame except clkgen_block, whose own deck runs with a longest step of 100 ns and counted right under every option set but one (below).
+The breakpoints are the corners of three PWL sources in benches/breakpoints.sp, which the bench frame includes, each on a node of its own with 1 Mohm to ground and connected to nothing else: every 10 ns through the supply ramp, and every 25 ns from 40 to 340 ns after the pd release and after each clk edge (a PWL repeated every half clock period). They keep the steps at those edges to 25 ns or less and restart each at a tenth of the corner spacing. The windows hold clkgen's latest rising phase at every sign-off corner (212 ns after the falling one at ss_cold, 258 ns at ss_hot, clkgen_block, schematic). Every bench that simulates clkgen reads them, clkgen_block since it stopped once under gear with the default chgtol without them (above).
 
 The breakpoints make the stops rare, not impossible, because the stop depends on the exact sequence of steps. With corners every 20 ns through the supply ramp, the first remedy tried, echolp_fd's settle at ss_cold (`signoff sim` of the settle bench with 30 samples under method=trap and the default chgtol, build/val on commit 372ad3d, mended clkgen) stopped 1 of 31 runs: sample 21, at 0.968 us with vdd at 1.045 V, after accepted steps of 1.1, 2.2 and 4.5 ns and a failed one of about 9 ns, every retry's solution nan at iref (`set ngdebug`). The same folder ran to its end with corners every 10 ns in the ramp, and to 3 us (the length checked) with the clkgen of 2aa519c and 20 ns corners, and with no breakpoints at all. The ramp's corners are therefore 10 ns apart. Whether an option set is taken rests on the runs of the validation set in doc/ci_time.md, in which no run may stop.
 
