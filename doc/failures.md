@@ -169,7 +169,7 @@ In the first clean-clone run with the extracted ota_fd (commit da20221), sample 
 
 The other order, with the long devices at vdd and the switch beside the capacitor, keeps the inner nodes at vdd while the switch is off, but their charge then pours into the capacitor when it closes. clkgen_block read the gaps 20.3, 41.3, 46.1 and 13.4 ns at the four corners (build/clkgen-b, schematic), a third of the design value, so the switch sits at the rail.
 
-Under `make counter-options` the mended clkgen_block counts right at the four corners under method=trap, under reltol=1e-3 and under method=trap with the default chgtol, the set that both configurations now take. Under gear with the default chgtol, which no configuration takes, its run at ss_cold stopped with a time step too small at node clk at 152.811 us, 0.22 us after a clk edge (build/tolerance/clkgen-chgtol). The same run folder with the clkgen of 2aa519c ran to its end.
+Under `make counter-options` (commit 9083f41) the mended clkgen_block counted right at the four corners under method=trap, under reltol=1e-3 and under method=trap with the default chgtol. Under gear with the default chgtol its run at ss_cold stopped with a time step too small at node clk at 152.811 us, 0.22 us after a clk edge, and the same run folder with the clkgen of 2aa519c ran to its end. clkgen_block then took the filter benches' breakpoints (next section), and under gear with the default chgtol it counts right at the four corners (`signoff sim signoff/echolp.toml clkgen_block --corner tt,ss_cold,ss_hot,ff_hot --schematic`, commit e950841).
 
 ## Time step stops at iref under looser simulator options
 
