@@ -22,7 +22,19 @@ The 40-minute bound is not met, and ci_time stays in signoff/pending. Three appr
 
 With gear and chgtol=1e-16 the benches need about 380 core-minutes (7.6 cores for 50 minutes), and 40 minutes on 8 cores allow 320. The transient benches already stop where their fits allow (Where the time goes), so the bound needs either a looser option set that never stops or fewer runs, and no row, corner or sample is cut.
 
-## Simulator options
+## Looser options with breakpoints
+
+The earlier comparison (next section) found that every looser set stopped runs at iref, and the stops were traced to long steps across the edges of clkgen's small delay nodes (doc/failures.md, "Time step stops at iref under looser simulator options"). Breakpoint sources in the bench frame (benches/breakpoints.sp) now hold the step at 25 ns or less from 40 to 340 ns after every clk edge and after the pd release, and at 10 ns through the supply ramp. With them, three looser sets were run on the mended clkgen and the extracted OTAs, each against the validation set (every bench of both configurations as CI runs them, the 30 settle samples of both products at ss_hot and at tt, `make crossings` and `make counter-options`), in which no run may stop. Each was given up at its first stop:
+
+| Attempt | Options (each with reltol=1e-4, gmin=1e-15) | Runs | Stopped |
+|---|---|---|---|
+| 1 | trap, default chgtol, ramp breakpoints 20 ns apart (commit 372ad3d) | echolp_fd settle at ss_cold, 30 samples and the nominal run: 31 | 1: sample 21 at 0.968 us, in the supply ramp |
+| 2 | trap, default chgtol (commit 9083f41) | clean-clone .ci/run, ended at the stop: 83 of echolp's and 55 of echolp_fd's runs finished; `make crossings`: 55; echolp's settle at ss_hot: 28 of 31 finished | 1: echolp's offset sample 3 at ss_cold, at 412.2 us, 0.2 us after a clk edge |
+| 3 | gear, default chgtol (commit e950841) | clean-clone .ci/run, ended at the stop: 13 filter runs finished; clkgen_block at the four corners: 4 | 1: echolp_fd's step at tt, at 1083.5 us, 0.14 us after a clk edge |
+
+Attempts 2 and 3 stopped inside a breakpoint window, where the step was already 25 ns or less. The stop comes from the exact sequence of steps, so a set that finishes a sample of runs is no proof that it finishes the rest. Hand reruns of the stopped deck of attempt 2 ran through under gear with the default chgtol, under trap with chgtol=1e-15 or trtol=1, and with corners every 10 ns in the windows, and attempt 3 then stopped elsewhere. No looser set is taken, both products keep gear with chgtol=1e-16, under which no run of any sign-off run has stopped, and the breakpoints stay in the frame. The time points of the stopped sets, where their runs finished, were about half of the reference's for settle and a third for the step (the reruns above and the step and settle runs quoted in doc/failures.md).
+
+## Earlier option study
 
 Before this comparison every configuration used method=gear, reltol=1e-4, chgtol=1e-16 and gmin=1e-15. chgtol=1e-16 was set for the reset counter, whose latches are now rewritten every period and count right under the looser options (doc/failures.md). We ran every filter bench of each product at the four corners, and the benches with mismatch rows (offset, ota, settle) in two samples at ss_cold, under each option set in place of the configuration's (`make options`, copies of the configurations under build/options, on commit 6b2eade with the drawn ota_fd in echolp_fd). The reference is the same runs under the configuration's options. The sets were:
 
