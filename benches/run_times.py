@@ -14,8 +14,10 @@ class TimeError(Exception):
 
 
 def run_analysis_seconds(log):
-    """ngspice's analysis time of one run from the last `rusage time` line of its log, which counts every
-    analysis of the run. It is elapsed time, so a run that shares its core reads longer."""
+    """ngspice's analysis time of one run from the last `rusage time` line of its log. It counts the analyses
+    since the circuit was last set up, so a deck that resets between analyses (the ota benches) shows only
+    its last part, and its wall time is the measure. It is elapsed time, so a run that shares its core reads
+    longer."""
     values = ANALYSIS.findall(Path(log).read_text(errors="replace"))
     if not values:
         return None
