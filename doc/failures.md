@@ -169,7 +169,7 @@ In the first clean-clone run with the extracted ota_fd (commit da20221), sample 
 
 The other order, with the long devices at vdd and the switch beside the capacitor, keeps the inner nodes at vdd while the switch is off, but their charge then pours into the capacitor when it closes. clkgen_block read the gaps 20.3, 41.3, 46.1 and 13.4 ns at the four corners (build/clkgen-b, schematic), a third of the design value, so the switch sits at the rail.
 
-Under `make counter-options` the mended clkgen_block counts right at the four corners under method=trap, under reltol=1e-3 and under method=trap with the default chgtol, the set that both configurations now take. Under gear with the default chgtol, which no configuration takes, its run at ss_cold stopped with a time step too small at node clk at 152.811 us, 0.22 us after a clk edge (build/tolerance/clkgen-chgtol). The same run folder with the clkgen of 2aa519c ran to its end.
+Under `make counter-options` (commit 9083f41) the mended clkgen_block counted right at the four corners under method=trap, under reltol=1e-3 and under method=trap with the default chgtol. Under gear with the default chgtol its run at ss_cold stopped with a time step too small at node clk at 152.811 us, 0.22 us after a clk edge, and the same run folder with the clkgen of 2aa519c ran to its end. clkgen_block then took the filter benches' breakpoints (next section), and under gear with the default chgtol it counts right at the four corners (`signoff sim signoff/echolp.toml clkgen_block --corner tt,ss_cold,ss_hot,ff_hot --schematic`, commit e950841).
 
 ## Time step stops at iref under looser simulator options
 
@@ -189,9 +189,11 @@ Fix: each pull-up is a minimum pMOS switch at vdd followed by the two 10 um pMOS
 
 The stops fall about 0.2 us after a clk edge, about 0.2 us after the pd release and in the supply ramp, which is where clkgen's late delays end and the other phase rises. ngspice's step control judges charge against chgtol, 10 fC by default, and clkgen's inner nodes (a few fF each) switch far below it, so under the default the step grows to 18 to 70 ns across those edges, and Newton fails in the long step that takes a whole edge. Hand runs of the run folder of echolp_fd's settle sample 19 at ss_cold (trap, default chgtol, extracted ota_fd) show it. With the clkgen of commit 2aa519c and the bench frame of that commit the run stops at 0.356 us, in the supply ramp, after 34 accepted points and 4.3 s of analysis. With breakpoint sources added to the frame it runs to its end with 6880 accepted points, against 12,687 for the reference options.
 
-The breakpoints are the corners of three PWL sources in benches/frame.sp, each on a node of its own with 1 Mohm to ground and connected to nothing else: every 10 ns through the supply ramp, and every 25 ns from 40 to 340 ns after the pd release and after each clk edge (a PWL repeated every half clock period). They keep the steps at those edges to 25 ns or less and restart each at a tenth of the corner spacing. The windows hold clkgen's latest rising phase at every sign-off corner (212 ns after the falling one at ss_cold, 258 ns at ss_hot, clkgen_block, schematic). Every bench that simulates clkgen reads the frame except clkgen_block, whose own deck runs with a longest step of 100 ns and counted right under every option set but one (below).
+The breakpoints are the corners of three PWL sources in benches/breakpoints.sp, which the bench frame includes, each on a node of its own with 1 Mohm to ground and connected to nothing else: every 10 ns through the supply ramp, and every 25 ns from 40 to 340 ns after the pd release and after each clk edge (a PWL repeated every half clock period). They keep the steps at those edges to 25 ns or less and restart each at a tenth of the corner spacing. The windows hold clkgen's latest rising phase at every sign-off corner (212 ns after the falling one at ss_cold, 258 ns at ss_hot, clkgen_block, schematic). Every bench that simulates clkgen reads them, clkgen_block since it stopped once under gear with the default chgtol without them (above).
 
 The breakpoints make the stops rare, not impossible, because the stop depends on the exact sequence of steps. With corners every 20 ns through the supply ramp, the first remedy tried, echolp_fd's settle at ss_cold (`signoff sim` of the settle bench with 30 samples under method=trap and the default chgtol, build/val on commit 372ad3d, mended clkgen) stopped 1 of 31 runs: sample 21, at 0.968 us with vdd at 1.045 V, after accepted steps of 1.1, 2.2 and 4.5 ns and a failed one of about 9 ns, every retry's solution nan at iref (`set ngdebug`). The same folder ran to its end with corners every 10 ns in the ramp, and to 3 us (the length checked) with the clkgen of 2aa519c and 20 ns corners, and with no breakpoints at all. The ramp's corners are therefore 10 ns apart. Whether an option set is taken rests on the runs of the validation set in doc/ci_time.md, in which no run may stop.
+
+Under method=trap with the default chgtol and these breakpoints, a clean-clone run of .ci/run on commit 9083f41 (empty HOME, ended early once a stop was seen) had finished 83 of echolp's 88 started runs and 55 of echolp_fd's 62 when one stopped: echolp's offset sample 3 at ss_cold, at 412.2 us, 0.2 us after a clk edge and inside a breakpoint window, where the step was already held at 25 ns or less. Rerun by hand from its run folder to 0.45 ms, the same deck ran through with corners every 10 ns in the windows (4797 accepted points), under gear with the default chgtol (4673), under trap with chgtol=1e-15 (5734), under trap with trtol=1 (5973) and under gear with chgtol=1e-15 (7313). The trapezoidal rule leaves the stiffest modes of the circuit undamped, the node behind the 55 mOhm series resistor of each of the filter's cap_cmim units among them, and gear damps them, which is a likely reason why trap stopped more runs than gear in every comparison so far. Both products therefore take gear with the default chgtol and the breakpoints. Under trap, `make crossings` on 9083f41 (55 runs) and echolp's settle samples at ss_hot (28 of 31 ended when that run was ended) did not stop.
 
 ## Operating point of echolp's ota bench without the direct attempt
 
