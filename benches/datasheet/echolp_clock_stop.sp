@@ -2,7 +2,7 @@ echolp datasheet figures: the clock stopped for 1 ms while the filter runs
 .include cells/echolp.spice
 .param tclk = {1/16384}
 .param trel = 20u
-.param nrun = 138
+.param nrun = 196
 .param stophigh = 1
 .param thold = 1m
 .param tafter = 1.6m
@@ -25,8 +25,9 @@ vresume clkstopsrc longsrc pulse(0 {vdd} {tresume} 20n 20n {tclk/2-20n} {tclk})
 rclkstop clkstopsrc clkstop 1k
 
 * TIME STEP BREAKPOINTS AFTER THE STOP
-* The frame's breakpoints follow its own clock, which the resumed clock no longer matches, so this source
-* repeats them from the edge that resumes the clock on (every 25 ns from 40 to 340 ns after each edge).
+* The breakpoints of benches/breakpoints.sp follow the frame's clock, which the resumed clock no longer
+* matches, so this source repeats their clock windows from the edge that resumes it on (every 25 ns from 40
+* to 340 ns after each edge).
 vbpstop bpstop 0 pwl(0 0 40n 0 65n 1m 90n 0 115n 1m 140n 0 165n 1m 190n 0 215n 1m 240n 0 265n 1m 290n 0
 + 315n 1m 340n 0 {tclk/2} 0 r=0 td={tresume-stophigh*tclk/2})
 rbpstop bpstop 0 1meg
