@@ -182,10 +182,16 @@ counter-mc: top $(PACKAGES)
 	$(SIM) clkgen_block --corner ss_cold --schematic --samples 30 --out build/counter-mc -j 3
 
 # YIELD
-# Outside CI: the model's blocks at 30 MOS mismatch samples a corner, each then under capacitor draws in the model.
+# Outside CI: the model's blocks of both products at 30 MOS mismatch samples a corner, each then under capacitor
+# draws in the model. The generator is given the sample count, so a run that left a sample out fails there.
+YIELD_SAMPLES := 30
+YIELD_JOBS := 3
+
 yield: top layout $(PACKAGES)
-	$(SIM) model_blocks --corner tt,ss_cold,ss_hot,ff_hot --samples 30 --out build/yield -j 6
-	$(PYTHON) -m model.yield_estimate build/yield doc/yield.md
+	$(SIM) model_blocks --corner tt,ss_cold,ss_hot,ff_hot --samples $(YIELD_SAMPLES) --out build/yield -j $(YIELD_JOBS)
+	signoff sim $(FD_CONFIG) model_blocks --corner tt,ss_cold,ss_hot,ff_hot --samples $(YIELD_SAMPLES) \
+	  --out build/yield-fd -j $(YIELD_JOBS)
+	$(PYTHON) -m model.yield_estimate --samples $(YIELD_SAMPLES) build/yield build/yield-fd doc/yield.md
 
 # DATASHEET PLOTS
 # Outside CI: the step, sine and model benches of both products at tt, and the release of echolp_fd, drawn into

@@ -1,19 +1,46 @@
+import argparse
+import math
 import re
 import subprocess
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from model import bench, budget, equations
+from model import bench, bench_fd, budget, equations
 from model import filter as model
 
-LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "echolp.limits.toml"
+BENCH = "model_blocks"
 DRAWS = 10  # capacitor draws for each OTA sample
 SAMPLE_FOLDER = re.compile(r"^(\w+?)_sample_(\d+)$")
+RECORD_TOLERANCE = 1e-9  # relative, between the netlist's capacitors and those the run recorded
 
-# Figures of the transistor benches that the model estimates, by the model's own name.
+
+@dataclass(frozen=True)
+class Product:
+    name: str
+    top: Path  # top netlist with the unit arrays
+    ota: str  # cell whose netlist the samples simulated
+    sides: int
+
+    @property
+    def config(self):
+        return f"signoff/{self.name}.toml"
+
+    @property
+    def limits(self):
+        return bench.ROOT / "signoff" / f"{self.name}.limits.toml"
+
+
+PRODUCTS = (
+    Product("echolp", bench.TOP, "ota", 1),
+    Product("echolp_fd", bench_fd.TOP, "ota_fd", bench_fd.SIDES),
+)
+
+# Figures of the transistor benches that the model estimates, by the model's own name. The rows of
+# echolp_fd name the same figures, which its model gives differential.
 MODEL_FIGURES = {
     "step.f0_hz": "f0_hz",
     "step.q": "q",
@@ -29,44 +56,92 @@ class YieldError(Exception):
     pass
 
 
-def rows(path=LIMITS):
+FAILURES = (YieldError, bench.BenchError, model.ModelError, budget.BudgetError, equations.EquationError, OSError,
+            KeyError, ValueError)
+
+
+# RUN FOLDERS
+
+def rows(path):
     with open(path, "rb") as handle:
         return tomllib.load(handle)["spec"]
 
 
-def sample_folders(run, bench_name="model_blocks"):
-    """{corner: [folders of its mismatch samples]} from a signoff sim output folder."""
-    root = Path(run) / "spec" / bench_name
+def sample_folders(run, samples):
+    """{corner: folders of samples 1 to samples} of a signoff sim output folder, for every sign-off corner.
+
+    A sample folder that is missing, doubled or out of range fails, as does anything else in the bench's
+    folder, so that a stopped or mixed run is never estimated on what it left behind.
+    """
+    root = Path(run) / "spec" / BENCH
     if not root.is_dir():
         raise YieldError(f"{root} is missing")
-    folders = {}
-    for folder in sorted(root.iterdir()):
+    corners = {corner.name for corner in budget.CORNERS}
+    found = {}
+    for folder in root.iterdir():
         match = SAMPLE_FOLDER.match(folder.name)
-        if match:
-            folders.setdefault(match.group(1), []).append(folder)
-    if not folders:
-        raise YieldError(f"{root} holds no mismatch sample")
+        if not (match and match.group(1) in corners and folder.is_dir()):
+            raise YieldError(f"{folder} is not a mismatch sample at a sign-off corner")
+        found.setdefault(match.group(1), {})[int(match.group(2))] = folder
+    folders = {}
+    for corner in budget.CORNERS:
+        numbers = found.get(corner.name, {})
+        expected = set(range(1, samples + 1))
+        if set(numbers) != expected:
+            missing = sorted(expected - set(numbers))
+            extra = sorted(set(numbers) - expected)
+            raise YieldError(f"{root}: {corner.name} lacks samples {missing} or holds others {extra}")
+        folders[corner.name] = [numbers[number] for number in sorted(numbers)]
     return folders
 
 
-def sample_settling(folder, corner, counts, caps):
-    """The slower OTA's step prediction in us from the sample's ota_block run (block.log)."""
+def ota_netlist(product, folders):
+    """The netlist of the product's OTA that every sample simulated, in words."""
+    sources = {budget.netlists(folder).get(product.ota) for corner in folders.values() for folder in corner}
+    if len(sources) != 1 or None in sources:
+        raise YieldError(f"the samples of {product.name} did not all simulate one netlist of {product.ota}")
+    return f"the extracted {product.ota}" if sources.pop() == "extracted" else f"the schematic of {product.ota}"
+
+
+# ONE SAMPLE
+
+def sample_capacitors(product, folder, recorded_caps):
+    """Every unit of the product's arrays at the sample's corner, read from its netlists (echolp_fd's v1
+    load from cmfb in the run's cells), and checked against the totals that the run recorded."""
+    area, perimeter = model.kit_capacitance(Path(folder) / "header.spice")
+    if product.sides == 2:
+        units = model.read_differential_capacitors(product.top, Path(folder) / "cells.spice", area, perimeter)
+    else:
+        units = model.read_capacitors(product.top, area, perimeter)
+    totals = units.totals()
+    for name, value in totals.items():
+        if not math.isclose(value, recorded_caps[name], rel_tol=RECORD_TOLERANCE, abs_tol=0):
+            raise YieldError(f"{name} of {product.top.name} is {value:.6g} F, the run recorded "
+                             f"{recorded_caps[name]:.6g} F")
+    return units
+
+
+def sample_settling(folder, corner, counts, caps, sides=1):
+    """The slower OTA's step prediction in us from the sample's ota_block or ota_fd_block run (block.log)."""
     block = budget.read_figures(Path(folder) / "block.log", equations.STEP_FIGURES)
-    settling = equations.predicted_settling(counts, corner, block, caps=caps, steps=True)
+    settling = equations.predicted_settling(counts, corner, block, caps=caps, sides=sides, steps=True)
     return max(values[5] for values in settling.values()) * 1e6
 
 
-def sample_figures(folder, rng, draws=DRAWS):
+def sample_figures(product, folder, corner, rng, draws=DRAWS):
     """Model figures of one OTA mismatch sample under draws of capacitor mismatch.
 
     The model's 1%-THD amplitudes come from the run itself, with nominal capacitors, because a unit's
     0.14 % of mismatch moves the loop ratios far less than the OTA's static curve moves the swing.
     """
     params, recorded = bench.recorded(folder)
-    area, perimeter = model.kit_capacitance(Path(folder) / "header.spice")
-    units = model.read_capacitors(bench.TOP, area, perimeter)
+    if params["sides"] != product.sides:
+        raise YieldError(f"a run with sides = {params['sides']}, and {product.name} has {product.sides}")
+    if params["corner"].name != corner:
+        raise YieldError(f"a run at {params['corner'].name}, not at {corner}")
+    units = sample_capacitors(product, folder, params["caps"])
     swing = {"low": recorded["swing_model_v"], "corner": recorded["swing_model_corner_v"]}
-    settle_us = sample_settling(folder, params["corner"], units.counts(), units.totals())
+    settle_us = sample_settling(folder, params["corner"], units.counts(), units.totals(), product.sides)
     figures = []
     for _ in range(draws):
         result = bench.evaluate(params, caps=units.drawn(rng).totals(), swing=swing)
@@ -76,6 +151,25 @@ def sample_figures(folder, rng, draws=DRAWS):
     return figures
 
 
+def estimate(product, run, samples, draws=DRAWS):
+    """{corner: figures of every case} in the order of the sign-off corners, and the OTA's netlist."""
+    folders = sample_folders(run, samples)
+    results = {}
+    for index, corner in enumerate(budget.CORNERS):
+        rng = np.random.default_rng(budget.SEED + index)
+        results[corner.name] = []
+        for folder in folders[corner.name]:
+            try:
+                results[corner.name] += sample_figures(product, folder, corner.name, rng, draws)
+            except KeyError as error:
+                raise YieldError(f"{folder}: no {error.args[0]} in the run's record") from error
+            except FAILURES as error:
+                raise YieldError(f"{folder}: {error}") from error
+    return results, ota_netlist(product, folders)
+
+
+# JUDGEMENT
+
 def judge(row, value):
     return row.get("min", -np.inf) <= value <= row.get("max", np.inf)
 
@@ -83,6 +177,7 @@ def judge(row, value):
 def worst(row, values):
     """The value nearest to failing: the least for a lower limit, the greatest for an upper one, and the
     farthest from the middle, in shares of the half range, for both."""
+    values = np.asarray(values, dtype=float)
     if "min" in row and "max" in row:
         middle, half = (row["min"] + row["max"]) / 2, (row["max"] - row["min"]) / 2
         return values[np.argmax(np.abs(values - middle) / half)]
@@ -95,78 +190,108 @@ def limit_text(row):
     return f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
 
 
-def estimate(run, draws=DRAWS):
-    folders = sample_folders(run)
-    corners = [corner.name for corner in budget.CORNERS if corner.name in folders]
-    missing = [corner.name for corner in budget.CORNERS if corner.name not in folders]
-    if missing:
-        raise YieldError(f"no mismatch samples at {', '.join(missing)}")
-    results = {}
-    for index, corner in enumerate(corners):
-        rng = np.random.default_rng(budget.SEED + index)
-        results[corner] = [figure for folder in folders[corner] for figure in sample_figures(folder, rng, draws)]
-    return results, {corner: len(folders[corner]) for corner in corners}
-
-
-def report(results, samples, run_name, draws=DRAWS):
+def table(limit_rows, results):
+    """Table lines of the rows that the model estimates, each cell the share met and the worst value, and
+    the names of the rows it does not estimate."""
     corners = list(results)
-    table, skipped = [], []
+    lines, skipped = [], []
     passing = {corner: np.ones(len(results[corner]), dtype=bool) for corner in corners}
-    for row in rows():
+    for row in limit_rows:
         key = MODEL_FIGURES.get(row["figure"])
         if key is None:
             skipped.append(row["name"])
             continue
-        where = row.get("corners", corners)
         cells = []
         for corner in corners:
-            if corner not in where:
+            if corner not in row.get("corners", corners):
                 cells.append("")
                 continue
-            values = np.array([figure[key] for figure in results[corner]])
+            values = np.array([figure[key] for figure in results[corner]], dtype=float)
+            if not np.all(np.isfinite(values)):
+                raise YieldError(f"{row['name']} is not finite in every case at {corner}")
             met = np.array([judge(row, value) for value in values])
             if not row.get("stretch"):
                 passing[corner] &= met
             cells.append(f"{np.mean(met) * 100:.1f} % (worst {worst(row, values):.4g})")
-        table.append([row["name"] + (" (stretch)" if row.get("stretch") else ""), limit_text(row)] + cells)
-    overall = ["every binding row above", ""] + [f"{np.mean(passing[corner]) * 100:.1f} %" for corner in corners]
+        lines.append([row["name"] + (" (stretch)" if row.get("stretch") else ""), limit_text(row)] + cells)
+    lines.append(["every binding row above", ""] + [f"{np.mean(passing[corner]) * 100:.1f} %" for corner in corners])
+    header = ["| row | limit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    return header + ["| " + " | ".join(cells) + " |" for cells in lines], skipped
+
+
+# REPORT
+
+def section(product, results, samples, run_name, netlist, draws=DRAWS):
+    lines, skipped = table(rows(product.limits), results)
+    cases = samples * draws
+    return [
+        f"## {product.name}", "",
+        f"The model bench of {product.name} ran without its filter step ({run_name}) on {samples} fixed-seed "
+        f"MOS mismatch samples at each corner, with {netlist}, {cases} cases a corner. Every row "
+        f"is judged against the locked limits of {product.name}.", "",
+    ] + lines + [
+        "", f"Rows of {product.name} that the model does not estimate and that this run did not judge: "
+        + ", ".join(skipped) + ". They are held on transistors by the sign-off run.", ""]
+
+
+def report(sections, draws=DRAWS):
+    """The whole document from the lines of each product's section."""
     lines = [
         "Generated by model/yield_estimate.py (`make yield`). Do not edit by hand.", "",
-        "# echolp yield estimate through the model", "",
-        f"The model bench ran without its filter step ({run_name}) on {samples[corners[0]]} fixed-seed MOS "
-        "mismatch samples at each corner, with the drawn OTA extracted. Each sample's static curves, noise and "
-        f"block figures then went through the model under {draws} draws of capacitor mismatch, "
-        f"{samples[corners[0]] * draws} cases a corner (numpy seed "
-        f"{budget.SEED} plus the corner's index), every unit drawn on its own with sigma 1 % / sqrt(area in um2). "
-        "Every figure here is a model estimate.", "",
-        "| row | limit | " + " | ".join(corners) + " |",
-        "|---|---|" + "---|" * len(corners),
+        "# Yield estimate through the model", "",
+        "Each product's model bench ran its OTA blocks (static curves, noise, block figures and the 200 Hz "
+        "stage sine) on fixed-seed MOS mismatch samples at each sign-off corner. Each sample's figures then "
+        f"went through the model under {draws} draws of capacitor mismatch (numpy seed {budget.SEED} plus the "
+        "corner's index), every unit of every array drawn on its own with sigma 1 % / sqrt(area in um2). In "
+        "echolp_fd the units of both sides are drawn, the model takes the mean side, and every figure is "
+        "differential. Every figure here is a model estimate.", "",
+        "A cell gives the share of cases that meet the row and the worst value among them: the least for a "
+        "lower limit, the greatest for an upper one, and for a range the value farthest from its middle "
+        "relative to its half width.", "",
+        "The 1%-THD amplitude in dr is the smaller of the model's and the OTA stage's, as in the model bench.", "",
+        "The settling column is the per-step prediction from each sample's block figures: the charge step, the "
+        "slew in the step's direction and the two slowest modes of both OTA loops. The error budget (section "
+        "Incomplete settling) found that prediction at 0.80 to 0.95 of the settle bench at every corner for "
+        "both products, so the settle bench would read 1.05 to 1.25 times the values shown.", "",
     ]
-    lines += ["| " + " | ".join(cells) + " |" for cells in table + [overall]]
-    lines += [
-        "", "The 1%-THD amplitude in dr is the smaller of the model's and the OTA stage's, as in the model bench.",
-        "", "The settling figure is the step prediction of the error budget (section Incomplete settling) from "
-        "each sample's block figures: the charge step, the slew in the step's direction and the two slowest "
-        "modes of both OTA loops. It runs short of the settle bench by at most the fraction given there, so "
-        "the margin in the settling column is that much too large.",
-        "", "Rows that the model does not estimate and that this run did not judge: "
-        + ", ".join(skipped) + ". They are held on transistors by the sign-off run.", ""]
+    for section_lines in sections:
+        lines += section_lines
     return "\n".join(lines)
 
 
+def commit_name():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                            cwd=bench.ROOT).stdout.strip()
+    return f" on commit {commit}" if commit else ""
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(description="Yield estimate of echolp and echolp_fd through the model.")
+    parser.add_argument("--samples", type=int, required=True, help="mismatch samples a corner in each run")
+    parser.add_argument("--draws", type=int, default=DRAWS, help="capacitor draws for each sample")
+    for product in PRODUCTS:
+        parser.add_argument(product.name, help=f"signoff sim output folder of {product.config} {BENCH}")
+    parser.add_argument("report", help="document to write")
+    args = parser.parse_args(argv[1:])
+    if args.samples < 1 or args.draws < 1:
+        parser.error("--samples and --draws must be 1 or more")
+    return args
+
+
 def main(argv):
-    if len(argv) != 3:
-        sys.stderr.write("usage: python3 -m model.yield_estimate RUN_FOLDER REPORT.md\n")
-        return 2
+    args = arguments(argv)
+    commit = commit_name()
+    sections = []
     try:
-        results, samples = estimate(argv[1])
-    except (YieldError, bench.BenchError, model.ModelError, budget.BudgetError, equations.EquationError, OSError,
-            KeyError) as error:
+        for product in PRODUCTS:
+            run = getattr(args, product.name)
+            results, netlist = estimate(product, run, args.samples, args.draws)
+            run_name = f"`signoff sim {product.config} {BENCH}` in {run}{commit}"
+            sections.append(section(product, results, args.samples, run_name, netlist, args.draws))
+    except FAILURES as error:
         sys.stderr.write(f"yield: {error}\n")
         return 1
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    run_name = f"signoff sim model_blocks in {argv[1]}" + (f" on commit {commit}" if commit else "")
-    Path(argv[2]).write_text(report(results, samples, run_name))
+    Path(args.report).write_text(report(sections, args.draws))
     return 0
 
 
