@@ -184,14 +184,21 @@ counter-mc: top $(PACKAGES)
 # YIELD
 # Outside CI: the model's blocks of both products at 30 MOS mismatch samples a corner, each then under capacitor
 # draws in the model. The generator is given the sample count, so a run that left a sample out fails there.
+# signoff sim empties its output folder and makes no nominal run beside the samples, so the nominal runs, which
+# give the summing nodes' parasitic of each corner, have folders of their own.
 YIELD_SAMPLES := 30
 YIELD_JOBS := 3
+YIELD_CORNERS := tt,ss_cold,ss_hot,ff_hot
 
 yield: top layout $(PACKAGES)
-	$(SIM) model_blocks --corner tt,ss_cold,ss_hot,ff_hot --samples $(YIELD_SAMPLES) --out build/yield -j $(YIELD_JOBS)
-	signoff sim $(FD_CONFIG) model_blocks --corner tt,ss_cold,ss_hot,ff_hot --samples $(YIELD_SAMPLES) \
+	$(SIM) model_blocks --corner $(YIELD_CORNERS) --samples 0 --out build/yield-nominal -j $(YIELD_JOBS)
+	$(SIM) model_blocks --corner $(YIELD_CORNERS) --samples $(YIELD_SAMPLES) --out build/yield -j $(YIELD_JOBS)
+	signoff sim $(FD_CONFIG) model_blocks --corner $(YIELD_CORNERS) --samples 0 --out build/yield-fd-nominal \
+	  -j $(YIELD_JOBS)
+	signoff sim $(FD_CONFIG) model_blocks --corner $(YIELD_CORNERS) --samples $(YIELD_SAMPLES) \
 	  --out build/yield-fd -j $(YIELD_JOBS)
-	$(PYTHON) -m model.yield_estimate --samples $(YIELD_SAMPLES) build/yield build/yield-fd doc/yield.md
+	$(PYTHON) -m model.yield_estimate --samples $(YIELD_SAMPLES) build/yield build/yield-nominal build/yield-fd \
+	  build/yield-fd-nominal doc/yield.md
 
 # DATASHEET PLOTS
 # Outside CI: the step, sine and model benches of both products at tt, and the release of echolp_fd, drawn into

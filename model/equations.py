@@ -393,6 +393,12 @@ def summing_parasitic(units, corner, figures, pole, sides=1):
     return parasitic
 
 
+def block_parasitic(units, corner, figures, sides=1):
+    """summing_parasitic of one block run, with the pole from its follower's crossover and margin."""
+    pole = non_dominant_pole(figures["fc_follower_hz"], figures["pm_follower_deg"])
+    return summing_parasitic(units, corner, figures, pole, sides)
+
+
 # Nodes of the transfer networks: both summing nodes and both outputs.
 X1, V1, VOUT, X2 = range(4)
 OTA_NODES = {"OTA1": (X1, V1), "OTA2": (X2, VOUT)}
@@ -531,12 +537,12 @@ def step_settling(gm, beta, c_eff, roots, slew_current, error, step, accuracy=SE
     return slew_time, slew_time + second_order_settling(roots, linear, -slew_current / c_eff, band)
 
 
-def step_predictions(units, corner, figures, caps=None, sides=1):
+def step_predictions(units, corner, figures, caps=None, sides=1, parasitic=None):
     """Each OTA's two settle-bench steps from the block bench figures, at the bias that the OTA receives.
 
     gm, the slew current in each direction and the non-dominant pole are taken at the block bias and scaled
     with the bias current. The pole comes from the follower's crossover and phase margin, and the summing
-    nodes' parasitic from the bench integrator's crossover. Each step slews in its own direction from the
+    nodes' parasitic (F) from the bench integrator's crossover unless it is given. Each step slews in its own direction from the
     error that the charge step leaves, and then settles with the two slowest modes of both OTA loops on the
     network of the transfer phase. In echolp_fd the figures are differential, so each side slews at half
     the differential current, and the half circuit keeps gm and the capacitors of a side.
@@ -550,7 +556,10 @@ def step_predictions(units, corner, figures, caps=None, sides=1):
     if not (gm > 0 and min(slew.values()) > 0):
         raise EquationError("gm and both slew currents must be positive")
     pole = non_dominant_pole(figures["fc_follower_hz"], figures["pm_follower_deg"])
-    parasitic = summing_parasitic(units, corner, figures, pole, sides)
+    if parasitic is None:
+        parasitic = summing_parasitic(units, corner, figures, pole, sides)
+    elif not (0 <= parasitic < math.inf):
+        raise EquationError(f"a summing-node parasitic of {parasitic!r} F")
     caps = capacitances(units, corner.cap_scale, sides) if caps is None else caps
     sense = CMFB_SENSE_UNITS * unit_capacitance(corner.cap_scale) if sides == 2 else 0.0
     shares = {name: OTA_BIAS_NA[name] / BLOCK_BIAS_NA for name in OTA_NODES}
@@ -579,7 +588,7 @@ def slower_step(prediction):
     return max(SETTLE_STEPS, key=lambda direction: prediction["steps"][direction]["time"])
 
 
-def predicted_settling(units, corner, figures, caps=None, bench_beta=True, sides=1, steps=False):
+def predicted_settling(units, corner, figures, caps=None, bench_beta=True, sides=1, steps=False, parasitic=None):
     """Per OTA: (gm, slew current, beta, C_eff, tau, 0.1 % settling) at the bias that the OTA receives.
 
     gm, the slew current and the bench crossover are taken at the block bias and scaled with the
@@ -590,17 +599,20 @@ def predicted_settling(units, corner, figures, caps=None, bench_beta=True, sides
     Without steps, each OTA slews at the smaller slew current through the 200 mV step and settles as a
     single pole, on the single-ended figures. With steps, the figures of STEP_FIGURES give each OTA the
     slower of its two settle-bench steps from step_predictions, for the product of sides. The slew current
-    is then that of the slower step, and tau that of the slowest mode.
+    is then that of the slower step, and tau that of the slowest mode. A given parasitic (F) replaces the
+    one of the bench crossover there.
     """
     if steps:
         if not bench_beta:
             raise EquationError("the step prediction takes the summing nodes' parasitic from the bench crossover")
         result = {}
-        for name, prediction in step_predictions(units, corner, figures, caps, sides).items():
+        for name, prediction in step_predictions(units, corner, figures, caps, sides, parasitic).items():
             slower = prediction["steps"][slower_step(prediction)]
             result[name] = (prediction["gm"], slower["slew_current"], prediction["beta"], prediction["c_eff"],
                             prediction["tau"], slower["time"])
         return result
+    if parasitic is not None:
+        raise EquationError("only the step prediction takes a summing-node parasitic")
     gm = figures["gm_us"] * 1e-6
     slew = figures["islew_ua"] * 1e-6
     loads = ota_loads(capacitances(units, corner.cap_scale) if caps is None else caps)

@@ -95,11 +95,26 @@ def sample_folders(run, samples):
     return folders
 
 
+def nominal_folders(run):
+    """{corner: folder} of a signoff sim output folder without mismatch, for every sign-off corner."""
+    root = Path(run) / "spec" / BENCH
+    if not root.is_dir():
+        raise YieldError(f"{root} is missing")
+    corners = [corner.name for corner in budget.CORNERS]
+    for folder in root.iterdir():
+        if folder.name not in corners or not folder.is_dir():
+            raise YieldError(f"{folder} is not the nominal run of a sign-off corner")
+    missing = [corner for corner in corners if not (root / corner).is_dir()]
+    if missing:
+        raise YieldError(f"{root}: no nominal run at {', '.join(missing)}")
+    return {corner: root / corner for corner in corners}
+
+
 def ota_netlist(product, folders):
-    """The netlist of the product's OTA that every sample simulated, in words."""
+    """The netlist of the product's OTA that every run simulated, in words."""
     sources = {budget.netlists(folder).get(product.ota) for corner in folders.values() for folder in corner}
     if len(sources) != 1 or None in sources:
-        raise YieldError(f"the samples of {product.name} did not all simulate one netlist of {product.ota}")
+        raise YieldError(f"the runs of {product.name} did not all simulate one netlist of {product.ota}")
     return f"the extracted {product.ota}" if sources.pop() == "extracted" else f"the schematic of {product.ota}"
 
 
@@ -121,27 +136,41 @@ def sample_capacitors(product, folder, recorded_caps):
     return units
 
 
-def sample_settling(folder, corner, counts, caps, sides=1):
-    """The slower OTA's step prediction in us from the sample's ota_block or ota_fd_block run (block.log)."""
-    block = budget.read_figures(Path(folder) / "block.log", equations.STEP_FIGURES)
-    settling = equations.predicted_settling(counts, corner, block, caps=caps, sides=sides, steps=True)
-    return max(values[5] for values in settling.values()) * 1e6
-
-
-def sample_figures(product, folder, corner, rng, draws=DRAWS):
-    """Model figures of one OTA mismatch sample under draws of capacitor mismatch.
-
-    The model's 1%-THD amplitudes come from the run itself, with nominal capacitors, because a unit's
-    0.14 % of mismatch moves the loop ratios far less than the OTA's static curve moves the swing.
-    """
+def run_record(product, folder, corner):
+    """The parameters and figures that a run of the product at corner recorded, and its units."""
     params, recorded = bench.recorded(folder)
     if params["sides"] != product.sides:
         raise YieldError(f"a run with sides = {params['sides']}, and {product.name} has {product.sides}")
     if params["corner"].name != corner:
         raise YieldError(f"a run at {params['corner'].name}, not at {corner}")
-    units = sample_capacitors(product, folder, params["caps"])
+    return params, recorded, sample_capacitors(product, folder, params["caps"])
+
+
+def corner_parasitic(product, folder, corner):
+    """The summing nodes' parasitic in F from the block figures of a corner's nominal run (block.log)."""
+    params, _, units = run_record(product, folder, corner)
+    block = budget.read_figures(Path(folder) / "block.log", equations.STEP_FIGURES)
+    return equations.block_parasitic(units.counts(), params["corner"], block, product.sides)
+
+
+def sample_settling(folder, corner, counts, caps, parasitic, sides=1):
+    """The slower OTA's step prediction in us from the sample's ota_block or ota_fd_block run (block.log),
+    with the summing nodes' parasitic of the corner's nominal run."""
+    block = budget.read_figures(Path(folder) / "block.log", equations.STEP_FIGURES)
+    settling = equations.predicted_settling(counts, corner, block, caps=caps, sides=sides, steps=True,
+                                            parasitic=parasitic)
+    return max(values[5] for values in settling.values()) * 1e6
+
+
+def sample_figures(product, folder, corner, parasitic, rng, draws=DRAWS):
+    """Model figures of one OTA mismatch sample under draws of capacitor mismatch.
+
+    The model's 1%-THD amplitudes come from the run itself, with nominal capacitors, because a unit's
+    0.14 % of mismatch moves the loop ratios far less than the OTA's static curve moves the swing.
+    """
+    params, recorded, units = run_record(product, folder, corner)
     swing = {"low": recorded["swing_model_v"], "corner": recorded["swing_model_corner_v"]}
-    settle_us = sample_settling(folder, params["corner"], units.counts(), units.totals(), product.sides)
+    settle_us = sample_settling(folder, params["corner"], units.counts(), units.totals(), parasitic, product.sides)
     figures = []
     for _ in range(draws):
         result = bench.evaluate(params, caps=units.drawn(rng).totals(), swing=swing)
@@ -151,21 +180,31 @@ def sample_figures(product, folder, corner, rng, draws=DRAWS):
     return figures
 
 
-def estimate(product, run, samples, draws=DRAWS):
-    """{corner: figures of every case} in the order of the sign-off corners, and the OTA's netlist."""
+def in_folder(folder, action, *args):
+    try:
+        return action(*args)
+    except KeyError as error:
+        raise YieldError(f"{folder}: no {error.args[0]} in the run's record") from error
+    except FAILURES as error:
+        raise YieldError(f"{folder}: {error}") from error
+
+
+def estimate(product, run, nominal, samples, draws=DRAWS):
+    """{corner: figures of every case} in the order of the sign-off corners, {corner: summing nodes'
+    parasitic in F} and the OTA's netlist."""
     folders = sample_folders(run, samples)
-    results = {}
+    nominals = nominal_folders(nominal)
+    results, parasitics = {}, {}
     for index, corner in enumerate(budget.CORNERS):
         rng = np.random.default_rng(budget.SEED + index)
+        folder = nominals[corner.name]
+        parasitics[corner.name] = in_folder(folder, corner_parasitic, product, folder, corner.name)
         results[corner.name] = []
         for folder in folders[corner.name]:
-            try:
-                results[corner.name] += sample_figures(product, folder, corner.name, rng, draws)
-            except KeyError as error:
-                raise YieldError(f"{folder}: no {error.args[0]} in the run's record") from error
-            except FAILURES as error:
-                raise YieldError(f"{folder}: {error}") from error
-    return results, ota_netlist(product, folders)
+            results[corner.name] += in_folder(folder, sample_figures, product, folder, corner.name,
+                                              parasitics[corner.name], rng, draws)
+    every = {corner: folders[corner] + [nominals[corner]] for corner in folders}
+    return results, parasitics, ota_netlist(product, every)
 
 
 # JUDGEMENT
@@ -221,14 +260,16 @@ def table(limit_rows, results):
 
 # REPORT
 
-def section(product, results, samples, run_name, netlist, draws=DRAWS):
+def section(product, results, parasitics, samples, run_names, netlist, draws=DRAWS):
     lines, skipped = table(rows(product.limits), results)
     cases = samples * draws
+    parasitic_text = ", ".join(f"{value * 1e12:.3f} pF at {corner}" for corner, value in parasitics.items())
     return [
         f"## {product.name}", "",
-        f"The model bench of {product.name} ran without its filter step ({run_name}) on {samples} fixed-seed "
-        f"MOS mismatch samples at each corner, with {netlist}, {cases} cases a corner. Every row "
-        f"is judged against the locked limits of {product.name}.", "",
+        f"The model bench of {product.name} ran without its filter step ({run_names[0]}) on {samples} fixed-seed "
+        f"MOS mismatch samples at each corner, with {netlist}, {cases} cases a corner. Its run without mismatch "
+        f"({run_names[1]}) gave the summing nodes' parasitic: {parasitic_text}. Every row is judged against "
+        f"the locked limits of {product.name}.", "",
     ] + lines + [
         "", f"Rows of {product.name} that the model does not estimate and that this run did not judge: "
         + ", ".join(skipped) + ". They are held on transistors by the sign-off run.", ""]
@@ -250,7 +291,10 @@ def report(sections, draws=DRAWS):
         "relative to its half width.", "",
         "The 1%-THD amplitude in dr is the smaller of the model's and the OTA stage's, as in the model bench.", "",
         "The settling column is the per-step prediction from each sample's block figures: the charge step, the "
-        "slew in the step's direction and the two slowest modes of both OTA loops. The error budget (section "
+        "slew in the step's direction and the two slowest modes of both OTA loops. The summing nodes' parasitic "
+        "is taken from each corner's nominal run, because it belongs to the netlist and layout at that corner, "
+        "and a mismatch sample's gm at 1 Hz does not follow its transconductance at the bench crossover, which "
+        "would be read as capacitance. The error budget (section "
         "Incomplete settling) found that prediction at 0.80 to 0.95 of the settle bench at every corner for "
         "both products, so the settle bench would read 1.05 to 1.25 times the values shown.", "",
     ]
@@ -271,6 +315,7 @@ def arguments(argv):
     parser.add_argument("--draws", type=int, default=DRAWS, help="capacitor draws for each sample")
     for product in PRODUCTS:
         parser.add_argument(product.name, help=f"signoff sim output folder of {product.config} {BENCH}")
+        parser.add_argument(f"{product.name}_nominal", help="the same with --samples 0")
     parser.add_argument("report", help="document to write")
     args = parser.parse_args(argv[1:])
     if args.samples < 1 or args.draws < 1:
@@ -284,10 +329,10 @@ def main(argv):
     sections = []
     try:
         for product in PRODUCTS:
-            run = getattr(args, product.name)
-            results, netlist = estimate(product, run, args.samples, args.draws)
-            run_name = f"`signoff sim {product.config} {BENCH}` in {run}{commit}"
-            sections.append(section(product, results, args.samples, run_name, netlist, args.draws))
+            run, nominal = getattr(args, product.name), getattr(args, f"{product.name}_nominal")
+            results, parasitics, netlist = estimate(product, run, nominal, args.samples, args.draws)
+            run_names = [f"`signoff sim {product.config} {BENCH}` in {folder}{commit}" for folder in (run, nominal)]
+            sections.append(section(product, results, parasitics, args.samples, run_names, netlist, args.draws))
     except FAILURES as error:
         sys.stderr.write(f"yield: {error}\n")
         return 1

@@ -251,7 +251,8 @@ def test_yield_sample_takes_the_slower_ota(tmp_path):
     from model import yield_estimate
     (tmp_path / "block.log").write_text(block_log(BLOCK_TT))
     caps = equations.capacitances(budget.UNITS, TT.cap_scale)
-    settle = yield_estimate.sample_settling(tmp_path, TT, budget.UNITS, caps)
+    parasitic = equations.block_parasitic(budget.UNITS, TT, BLOCK_TT)
+    settle = yield_estimate.sample_settling(tmp_path, TT, budget.UNITS, caps, parasitic)
     assert settle == pytest.approx(8.02, abs=0.05)
 
 
@@ -260,4 +261,51 @@ def test_yield_sample_without_a_block_figure_fails(tmp_path, text):
     from model import yield_estimate
     (tmp_path / "block.log").write_text(text)
     with pytest.raises(budget.BudgetError):
-        yield_estimate.sample_settling(tmp_path, TT, budget.UNITS, equations.capacitances(budget.UNITS))
+        yield_estimate.sample_settling(tmp_path, TT, budget.UNITS, equations.capacitances(budget.UNITS), 0.3e-12)
+
+
+# PARASITIC OF THE NOMINAL RUN
+
+# A mismatch sample of BLOCK_TT whose bench crossover alone would give the summing nodes a negative parasitic
+CROSSOVER_HIGH = dict(BLOCK_TT, fc_integrator_hz=BLOCK_TT["fc_integrator_hz"] * 1.05)
+
+
+def test_given_parasitic_sets_both_feedback_factors():
+    caps = equations.capacitances(budget.UNITS, TT.cap_scale)
+    for parasitic in (0.1e-12, 0.6e-12):
+        prediction = equations.step_predictions(budget.UNITS, TT, CROSSOVER_HIGH, parasitic=parasitic)
+        summing = caps["cin"] + caps["cfb"] + caps["cdamp"] + parasitic
+        assert prediction["OTA1"]["beta"] == pytest.approx(caps["c1"] / (caps["c1"] + summing), rel=1e-12)
+        assert prediction["OTA2"]["beta"] == pytest.approx(caps["c2"] / (caps["c2"] + caps["ccpl"] + parasitic),
+                                                           rel=1e-12)
+
+
+def test_sample_with_a_high_crossover_takes_the_nominal_parasitic():
+    with pytest.raises(equations.EquationError, match="feedback factor"):
+        equations.step_predictions(budget.UNITS, TT, CROSSOVER_HIGH)
+    parasitic = equations.block_parasitic(budget.UNITS, TT, BLOCK_TT)
+    sample = equations.predicted_settling(budget.UNITS, TT, CROSSOVER_HIGH, steps=True, parasitic=parasitic)
+    assert sample["OTA1"][5] * 1e6 == pytest.approx(8.02, abs=0.05)
+    assert sample == equations.predicted_settling(budget.UNITS, TT, BLOCK_TT, steps=True)
+
+
+def test_nominal_parasitic_of_a_known_crossover():
+    # The bench crossover that a parasitic of 0.4 pF gives, from the two-pole loop of the follower's pole.
+    caps = equations.capacitances(budget.UNITS, TT.cap_scale)
+    beta = caps["c1"] / (caps["c1"] + caps["cin"] + caps["cfb"] + caps["cdamp"] + 0.4e-12)
+    unity = beta * BLOCK_TT["gm_us"] * 1e-6 / equations.bench_integrator_load(budget.UNITS, TT.cap_scale)
+    pole = equations.non_dominant_pole(BLOCK_TT["fc_follower_hz"], BLOCK_TT["pm_follower_deg"])
+    crossover = math.sqrt((math.sqrt(1 + 4 * unity ** 2 / pole ** 2) - 1) * pole ** 2 / 2) / (2 * math.pi)
+    figures = dict(BLOCK_TT, fc_integrator_hz=crossover)
+    assert equations.block_parasitic(budget.UNITS, TT, figures) == pytest.approx(0.4e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("parasitic", [-0.1e-12, math.nan, math.inf])
+def test_an_impossible_parasitic_fails(parasitic):
+    with pytest.raises(equations.EquationError, match="parasitic"):
+        equations.step_predictions(budget.UNITS, TT, BLOCK_TT, parasitic=parasitic)
+
+
+def test_single_pole_prediction_takes_no_parasitic():
+    with pytest.raises(equations.EquationError, match="parasitic"):
+        equations.predicted_settling(budget.UNITS, TT, BLOCK_TT, parasitic=0.3e-12)

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from model import budget, equations, yield_estimate  # noqa: E402
 from model import filter as model_filter  # noqa: E402
 from test_model import linear_ota  # noqa: E402
-from test_settling_steps import BLOCK_TT, block_log  # noqa: E402
+from test_settling_steps import BLOCK_TT, CROSSOVER_HIGH, block_log  # noqa: E402
 
 KIT = ROOT / "tests" / "cases" / "model_kit"
 SECTIONS = {"tt": "cap_typ", "ss_cold": "cap_wcs", "ss_hot": "cap_wcs", "ff_hot": "cap_bcs"}
@@ -33,7 +33,8 @@ def cells_text(product):
 def write_sample(folder, product, corner, gains):
     """One sample folder as the model bench leaves it: header, cells, block.log and model.json. The block
     figures are those of tt, with the integrator's crossover moved by the load of the product's bench at
-    the corner, so that the summing nodes keep the parasitic of tt."""
+    the corner, so that the bench keeps the feedback factor of tt and the summing nodes' parasitic follows
+    the corner's capacitance."""
     loads = [equations.bench_integrator_load(budget.UNITS, scale, sides)
              for scale, sides in ((1.0, 1), (corner.cap_scale, product.sides))]
     block = dict(BLOCK_TT, fc_integrator_hz=BLOCK_TT["fc_integrator_hz"] * loads[0] / loads[1])
@@ -62,11 +63,16 @@ def write_sample(folder, product, corner, gains):
     (folder / "model.json").write_text(json.dumps(record))
 
 
+def nominal_of(run):
+    return run.parent / f"{run.name}-nominal"
+
+
 def write_run(root, product, gains=(GOOD, POOR)):
-    """A run with one sample for each entry of gains at every sign-off corner."""
+    """A run with one sample for each entry of gains at every sign-off corner, and its nominal run beside it."""
     for corner in budget.CORNERS:
         for number, pair in enumerate(gains, start=1):
             write_sample(root / "spec" / "model_blocks" / f"{corner.name}_sample_{number}", product, corner, pair)
+        write_sample(nominal_of(root) / "spec" / "model_blocks" / corner.name, product, corner, GOOD)
     return root
 
 
@@ -77,12 +83,15 @@ def runs(tmp_path_factory):
 
 
 def copy_runs(runs, tmp_path):
+    for run in runs:
+        shutil.copytree(nominal_of(run), nominal_of(tmp_path / run.name))
     return tuple(shutil.copytree(run, tmp_path / run.name) for run in runs)
 
 
 def generate(runs, report, samples=2):
-    return yield_estimate.main(["yield_estimate", "--samples", str(samples), "--draws", str(DRAWS),
-                                str(runs[0]), str(runs[1]), str(report)])
+    folders = [str(folder) for run in runs for folder in (run, nominal_of(run))]
+    return yield_estimate.main(["yield_estimate", "--samples", str(samples), "--draws", str(DRAWS)] + folders
+                               + [str(report)])
 
 
 def table_rows(text, product):
@@ -280,8 +289,6 @@ def test_fd_cells_without_cmfb_fail(runs, tmp_path, capsys):
 @pytest.mark.parametrize("block, message", [
     (block_log({name: value for name, value in BLOCK_TT.items() if name != "pm_follower_deg"}), "pm_follower_deg"),
     (block_log(dict(BLOCK_TT, islew_up_ua="failed")), "islew_up_ua"),
-    # A crossover this high leaves the summing nodes a negative parasitic, so no step can be predicted.
-    (block_log(dict(BLOCK_TT, fc_integrator_hz=BLOCK_TT["fc_integrator_hz"] * 1.05)), "feedback factor"),
 ])
 def test_a_sample_without_a_settling_prediction_fails(runs, tmp_path, capsys, block, message):
     copied = copy_runs(runs, tmp_path)
@@ -294,6 +301,95 @@ def test_a_sample_without_a_settling_prediction_fails(runs, tmp_path, capsys, bl
 def test_samples_of_two_ota_netlists_fail(runs, tmp_path, capsys):
     copied = copy_runs(runs, tmp_path)
     cells = copied[0] / "spec" / "model_blocks" / "tt_sample_1" / "cells.spice"
+    cells.write_text(cells.read_text().replace("* ota, extracted by the project\n", ""))
+    fails(copied, tmp_path)
+    assert "one netlist of ota" in capsys.readouterr().err
+
+
+# NOMINAL RUNS
+
+@pytest.mark.parametrize("product", ["echolp", "echolp_fd"])
+def test_parasitic_of_each_nominal_run_is_reported(report, product):
+    section = report.split(f"## {product}\n")[1].split("\n## ")[0]
+    text = section.split("gave the summing nodes' parasitic: ")[1].split(". ")[0]
+    values = {}
+    for part in text.split(", "):
+        value, corner = part.split(" pF at ")
+        values[corner] = float(value)
+    assert list(values) == [corner.name for corner in budget.CORNERS]
+    tt = equations.block_parasitic(budget.UNITS, budget.CORNERS[0], BLOCK_TT) * 1e12
+    assert values["tt"] == pytest.approx(tt, abs=0.002)
+    assert values["ss_cold"] == values["ss_hot"] > values["tt"] > values["ff_hot"]
+    assert f"{product}-nominal on commit" in section or f"{product}-nominal)" in section
+
+
+def test_sample_with_a_high_crossover_is_predicted_with_the_nominal_parasitic(runs, tmp_path, report):
+    copied = copy_runs(runs, tmp_path)
+    (copied[0] / "spec" / "model_blocks" / "tt_sample_2" / "block.log").write_text(block_log(CROSSOVER_HIGH))
+    assert generate(copied, tmp_path / "yield.md") == 0
+    settle = table_rows((tmp_path / "yield.md").read_text(), "echolp")["settle"]
+    assert settle == table_rows(report, "echolp")["settle"]
+    assert float(settle[1].split("worst ")[1].rstrip(")")) == pytest.approx(8.02, abs=0.05)
+
+
+def test_parasitic_of_the_nominal_run_moves_every_sample(runs, tmp_path, report):
+    copied = copy_runs(runs, tmp_path)
+    nominal = nominal_of(copied[0]) / "spec" / "model_blocks" / "tt"
+    lower = dict(BLOCK_TT, fc_integrator_hz=BLOCK_TT["fc_integrator_hz"] * 0.9)
+    (nominal / "block.log").write_text(block_log(lower))
+    assert generate(copied, tmp_path / "yield.md") == 0
+    slower = table_rows((tmp_path / "yield.md").read_text(), "echolp")["settle"][1]
+    before = table_rows(report, "echolp")["settle"][1]
+    assert float(slower.split("worst ")[1].rstrip(")")) > float(before.split("worst ")[1].rstrip(")")) + 0.1
+
+
+def test_a_missing_nominal_run_fails(runs, tmp_path, capsys):
+    copied = copy_runs(runs, tmp_path)
+    shutil.rmtree(nominal_of(copied[1]))
+    fails(copied, tmp_path)
+    assert "echolp_fd-nominal/spec/model_blocks is missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff_hot"])
+def test_a_missing_nominal_folder_fails(runs, tmp_path, capsys, corner):
+    copied = copy_runs(runs, tmp_path)
+    shutil.rmtree(nominal_of(copied[0]) / "spec" / "model_blocks" / corner)
+    fails(copied, tmp_path)
+    assert f"no nominal run at {corner}" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name", ["tt_sample_1", "fs_cold"])
+def test_another_folder_in_the_nominal_run_fails(runs, tmp_path, capsys, name):
+    copied = copy_runs(runs, tmp_path)
+    (nominal_of(copied[1]) / "spec" / "model_blocks" / name).mkdir()
+    fails(copied, tmp_path)
+    assert "is not the nominal run of a sign-off corner" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("block, message", [
+    (block_log(CROSSOVER_HIGH), "feedback factor"),
+    (block_log(dict(BLOCK_TT, fc_follower_hz="failed")), "fc_follower_hz"),
+    ("", "gm_us"),
+])
+def test_a_nominal_run_without_a_parasitic_fails(runs, tmp_path, capsys, block, message):
+    copied = copy_runs(runs, tmp_path)
+    (nominal_of(copied[0]) / "spec" / "model_blocks" / "ss_hot" / "block.log").write_text(block)
+    fails(copied, tmp_path)
+    error = capsys.readouterr().err
+    assert "echolp-nominal/spec/model_blocks/ss_hot" in error and message in error
+
+
+def test_a_nominal_run_at_another_corner_fails(runs, tmp_path, capsys):
+    copied = copy_runs(runs, tmp_path)
+    record = nominal_of(copied[1]) / "spec" / "model_blocks" / "ss_cold" / "model.json"
+    record.write_text(record.read_text().replace('"corner": "ss_cold"', '"corner": "tt"'))
+    fails(copied, tmp_path)
+    assert "a run at tt, not at ss_cold" in capsys.readouterr().err
+
+
+def test_a_nominal_run_of_another_ota_netlist_fails(runs, tmp_path, capsys):
+    copied = copy_runs(runs, tmp_path)
+    cells = nominal_of(copied[0]) / "spec" / "model_blocks" / "tt" / "cells.spice"
     cells.write_text(cells.read_text().replace("* ota, extracted by the project\n", ""))
     fails(copied, tmp_path)
     assert "one netlist of ota" in capsys.readouterr().err

@@ -187,7 +187,7 @@ The project needs ngspice, Magic and netgen, the IHP SG13G2 PDK under PDK_ROOT, 
 | `make counter-mc` | runs clkgen_block in 30 mismatch samples at ss_cold |
 | `make counter-options` | runs clkgen_block at the four corners under each of method=trap, reltol=1e-3, the default chgtol and method=trap with the default chgtol, in copies of the configurations under build/tolerance |
 | `make counter-options-step` | then runs one step of each product at tt and ss_cold under each of those options |
-| `make yield` | runs the model's blocks of both products on 30 mismatch samples a corner and writes the yield estimate of each, doc/yield.md |
+| `make yield` | runs the model's blocks of both products on 30 mismatch samples a corner and once without mismatch, and writes the yield estimate of each, doc/yield.md |
 | `make plots` | runs step, sine and the model of both products at tt, and the release of echolp_fd, and draws the datasheet's plots and both OTA layouts into doc/ |
 | `make datasheet-runs` | runs the power-down, wake-up, input-sampling and supply-step transients of both products at the four corners and writes their table to build/datasheet/figures.md |
 | `make options` | runs every filter bench of one product (PRODUCT=echolp or echolp_fd) at the four corners and in two mismatch samples at ss_cold under each simulator option set, in copies of the configuration under build/options |
