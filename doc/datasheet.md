@@ -152,7 +152,7 @@ The drawn ota_fd core of echolp_fd, 13067 um2, with its common-centroid input pa
 
 ## Yield
 
-`make yield` runs the model's blocks of echolp on 30 fixed-seed MOS mismatch samples at each corner and takes each through the model under ten draws of capacitor mismatch. In the run on commit 5e886a5 (45 minutes on six cores) every binding row that the model estimates held in all 300 cases at every corner, dr at 61.05 dB worst (ff_hot). The stretch dynamic range held in 97.7 % of the cases at tt, all at ss_cold, 22.3 % at ss_hot and none at ff_hot. The table is in doc/yield.md. Its settling column came from the single-pole prediction that the budget has since replaced. The yield of echolp_fd has not been estimated yet, and stands in signoff/pending.
+`make yield` runs the model's blocks of both products on 30 fixed-seed MOS mismatch samples at each corner and once without mismatch, and takes each sample through the model under ten draws of capacitor mismatch. In the run on commit 4be4c2a (127 minutes on three cores, extracted OTAs) every binding row that the model estimates held in all 300 cases at every corner for both products. The worst dr was 61.05 dB in echolp (ff_hot) and 65.17 dB in echolp_fd (ss_cold). The worst predicted settling was 11.05 us in echolp and 10.16 us in echolp_fd (ss_hot), and in the error budget the settle bench read up to 1.25 times the prediction. echolp's stretch dynamic range held in 98.0 % of the cases at tt, all at ss_cold, 22.0 % at ss_hot and none at ff_hot, and echolp_fd's in every case. These are model estimates, and the tables are in the yield estimate (Yield estimate through the model).
 
 ## Not covered
 

@@ -178,3 +178,6 @@ Remedies tried on echolp_fd's settle at ss_cold with its 30 mismatch samples (bu
 
 echolp's ota bench took noopiter for one clean-clone run (commit 2dd3744), which passed, to go straight to gmin stepping as echolp_fd's does. In the next one (739b535), after the extracted wiring capacitors were written in a sorted order, mismatch sample 12 at ss_cold failed dynamic and true gmin stepping, source stepping and the transient operating point in its p2 configuration, with nan on every node, and ota_gain_mc was not measured. The same 30 samples on the same extraction passed with the direct Newton attempt first (signoff sim of the ota bench at ss_cold, 30 samples, build under /tmp), so echolp's bench keeps it. echolp_fd's bench keeps noopiter: its 34 runs passed in both clean-clone runs.
 
+## Model: summing-node parasitic from a mismatch sample
+
+The yield estimate first inferred the summing nodes' parasitic from each mismatch sample's own block figures, as the error budget does from a run without mismatch. A sample's gm at 1 Hz does not follow its transconductance at the bench crossover, so the inferred capacitance took up the sample's mismatch, and where it came out below zero no step could be predicted and the estimate stopped. Applied to the samples of `make yield` on commit 4be4c2a (summing_parasitic on each sample's block figures, model, extracted OTAs) it ranges from -1.82 to 2.21 pF over echolp's 120 samples and from -0.82 to 1.93 pF over echolp_fd's, with 49 and 24 samples below zero. Fix: the parasitic of each corner comes from the product's run without mismatch at that corner (0.23 to 0.31 pF in echolp and 0.34 to 0.48 pF in echolp_fd in the same run), and each sample keeps its own gm, slew currents and poles.
