@@ -67,7 +67,7 @@ Every figure below comes from a clean-clone run of .ci/run (`make test` with an 
 
 Each planted fault failed its row in the same run: the cascode swing fault read dr 49.42 dB at ff_hot (model), the cascode bias diode fault and the missing tap via failed ota_gain and LVS in the OTA's configuration. The noise in dr is an estimate from .noise plus kT/C. The yield estimate through the model is in doc/yield.md.
 
-The drawn OTA takes 10754 um2 and carries 914 fF of wiring. The project's rule script finds every N+ area within 8.03 um of a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. On small test layouts the kit's KLayout deck gave no marker for a 0.2 um gap between two 0.4 um Metal1 lines, only beside a narrow one, and it runs TM2.bR only among the recommended rules. The rule script therefore measures the space between two wide lines as well, and TM2.bR always. Settling holds the 13.5 us aim everywhere it was run, the 30 mismatch samples at ss_hot included (doc/failures.md). The crossings of the specification's ranges are recorded in doc/crossings.md. Every binding row of echolp is met, so signoff/pending holds no row of echolp, and the stretch dynamic range, which gates nothing, is missed at ss_hot and ff_hot.
+The drawn OTA takes 10754 um2 and carries 914 fF of wiring. The project's rule script finds every N+ area within 8.03 um of a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. On small test layouts the kit's KLayout deck gave no marker for a 0.2 um gap between two 0.4 um Metal1 lines, only beside a narrow one, and it runs TM2.bR only among the recommended rules. The rule script therefore measures the space between two wide lines as well, and TM2.bR always. Settling holds the 13.5 us aim everywhere it was run, the 30 mismatch samples at ss_hot included (doc/failures.md). The crossings of the specification's ranges are recorded in doc/crossings.md (commit 9083f41, under method=trap with the default chgtol). Every binding row of echolp is met, so signoff/pending holds no row of echolp, and the stretch dynamic range, which gates nothing, is missed at ss_hot and ff_hot.
 
 # echolp_fd, fully differential
 
@@ -159,7 +159,7 @@ In the clean-clone run of .ci/run on commit f137411 (60 minutes) all four config
 
 The drawn ota_fd takes 13067 um2 and carries 1258 fF of wiring (signoff's extraction). The rule script finds every N+ area within 9.73 um of a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. Its layout is doc/ota_fd_layout.png.
 
-Outside CI, on the circuits before ota_fd was drawn (schematic ota_fd, other mismatch samples): the release bench from control nodes started at vdd in the ten mismatch samples of the offset bench at ss_cold (`make release-mc-fd`) read the output common mode -8.50 to 12.39 mV when the reset opens and a differential excursion of 1.17 to 4.85 mV, the figures of the start from vss, since the precharge sets both control nodes before the reset opens. The settle bench in 30 mismatch samples at ss_hot (the second line of `make settle-mc-hot`) read 11.11 to 11.97 us, under the 13.5 us aim, once the fixed v1 load that echolp_fd had taken over from echolp was taken out (doc/failures.md). The input common-mode runs at tt, ss_cold and ff_hot are in doc/input_common_mode.md, and the crossings of both products in doc/crossings.md, where every row of both configurations that their benches print is met. These runs are not repeated on the extracted ota_fd yet.
+Outside CI, `make crossings` ran both products on commit 9083f41, with the extracted OTAs and the mended clkgen but under method=trap with the default chgtol and the breakpoints, an option set that was later given up (doc/ci_time.md). Every row of both configurations that their benches print is met there, and none of its 55 runs stopped (doc/crossings.md). The input common-mode runs are in doc/input_common_mode.md. The release bench from control nodes started at vdd in the ten mismatch samples at ss_cold (`make release-mc-fd`) and the settle bench in 30 mismatch samples at ss_hot (`make settle-mc-hot`) ran before ota_fd was drawn, on its schematic: the output common mode read -8.50 to 12.39 mV when the reset opens, and settling 11.11 to 11.97 us, under the 13.5 us aim (doc/failures.md). These two are not repeated on the extracted ota_fd yet.
 
 # Working with the repository
 
