@@ -157,4 +157,4 @@ The drawn ota_fd core of echolp_fd, 13067 um2, with its common-centroid input pa
 ## Not covered
 
 - idd, the phase margins, the release rows and the offset are judged on transistors only. The model does not estimate them.
-- echolp_fd's crossings of the specification's ranges (doc/crossings.md), its input common-mode runs (doc/input_common_mode.md) and its settling samples at ss_hot ran before ota_fd was drawn, on its schematic.
+- The crossings of the specification's ranges (doc/crossings.md) ran on the extracted OTAs and the mended clkgen, but under method=trap with the default chgtol, not the options of the sign-off. echolp_fd's settling samples at ss_hot and its release samples from vdd ran before ota_fd was drawn, on its schematic.
