@@ -6,11 +6,11 @@ In the transfer phase the input plates of Cinp and Cinn are joined to each other
 
 | corner | vicm (V) | x1 common mode (mV) | f0 (Hz) | Q | DC gain (dB) |
 |---|---|---|---|---|---|
-| tt | -0.3 | 1.30 | 1440.2 | 19.119 | 0.0001 |
-| tt | +0.3 | 1.26 | 1440.2 | 19.119 | 0.0001 |
-| ss_cold | -0.3 | 0.22 | 1440.2 | 19.116 | -0.0000 |
-| ss_cold | +0.3 | 0.29 | 1440.2 | 19.118 | -0.0000 |
-| ff_hot | -0.3 | 0.70 | 1440.0 | 19.076 | 0.0006 |
-| ff_hot | +0.3 | -0.57 | 1440.0 | 19.077 | 0.0005 |
+| tt | -0.3 | 3.77 | 1440.1 | 19.091 | 0.0001 |
+| tt | +0.3 | 3.73 | 1440.1 | 19.093 | 0.0001 |
+| ss_cold | -0.3 | 2.44 | 1440.1 | 19.083 | 0.0000 |
+| ss_cold | +0.3 | 2.50 | 1440.1 | 19.085 | 0.0000 |
+| ff_hot | -0.3 | 4.88 | 1440.0 | 19.048 | 0.0005 |
+| ff_hot | +0.3 | 3.62 | 1440.0 | 19.048 | 0.0005 |
 
-The tt figures are from one run of `make input-cm CORNER=tt` on the schematic (every cell of echolp_fd is schematic), commit dd2160a. At vicm = 0 the step bench reads f0 1440.2 Hz, Q 19.118 and a DC gain of 0.0001 dB at tt, so the input common mode moves none of them. The ss_cold and ff_hot figures, where the headroom of OTA1's tail is least and most, are from one run each of `make input-cm CORNER=ss_cold` and `make input-cm CORNER=ff_hot` on the schematic, on the reset counter of commit bb88919; the same runs read the output common mode 0.56 mV from vag when the reset opens at ss_cold and 0.42 to 0.46 mV at ff_hot, and the reset opening once. At both corners and both ends x1's common mode stays within 0.7 mV of vag and f0, Q and the gain stay where the step bench puts them at vicm = 0 (1440.2 Hz, 19.12 and 0.0000 dB at ss_cold, 1440.0 Hz, 19.08 and 0.0005 dB at ff_hot in the clean-clone run on commit f6ea592).
+Every figure is from one run, `signoff sim signoff/echolp_fd.toml input_cm --corner tt,ss_cold,ff_hot --samples 0 --at vicm=-0.3,0.3` (the command of `make input-cm` for the three corners at once) on the circuits of commit db1c636: the drawn ota_fd from its extraction, the mended clkgen, and gear with chgtol=1e-16. ss_cold and ff_hot are where the headroom of OTA1's tail is least and most. The reset opened once in every run, and the output common mode read 4.43 and 4.45 mV from vag when the reset opens at tt, 3.20 and 3.21 mV at ss_cold and 4.22 and 4.27 mV at ff_hot. x1's common mode sits 2.4 to 4.9 mV from vag with the extracted ota_fd, against 0.2 to 1.3 mV on its schematic in an earlier run (commit dd2160a and the reset counter of commit bb88919), and moving the input common mode across 0.6 V moves it by at most 1.3 mV (ff_hot). f0, Q and the gain stay where the step bench of the clean-clone run on commit db1c636 puts them at vicm = 0 (README).
