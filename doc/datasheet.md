@@ -90,40 +90,41 @@ How they are read:
 
 ## Stopped clock
 
-While the clock is stopped nothing in the filter is refreshed. The switched capacitors stay in the phase that the clock left them in, the integrators hold their charge, and the latches of clkgen's reset counter keep their state as charge on 100 fF that no edge rewrites. Leakage moves all of them. We stopped the clock of each product once for 1 ms with the input at vag, after the filter had run from its power-down release, held high (in p1, half a period after a sample) in one run and held low (in p2, whose sample is taken only as the clock resumes) in another.
+While the clock is stopped nothing in the filter is refreshed. The switched capacitors stay in the phase that the clock left them in, the integrators hold their charge, and the latches of clkgen's reset counter keep their state as charge on 100 fF that no edge rewrites. Leakage moves all of them. We stopped the clock of each product once for 1 ms with the input at vag, after the filter had settled from its power-down release, held high (in p1, half a period after a sample) in one run and held low (in p2, whose sample is taken only as the clock resumes) in another.
 
-The clock_stop bench (benches/datasheet/echolp_clock_stop.sp and echolp_fd_clock_stop.sp) starts as the other datasheet runs do and feeds the clk pin from a clock of its own, through 1 kOhm with 20 ns edges. It is the frame's clock up to the stop, and then one level lasts 1 ms longer than its half period. The clock stops 8.4 ms after pd falls in echolp and 1.6 ms after in echolp_fd. The figures come from `make clock-stop-runs` on commit a7d9b74 (28 minutes), which ran
+The clock_stop bench (benches/datasheet/echolp_clock_stop.sp and echolp_fd_clock_stop.sp) starts as the other datasheet runs do and feeds the clk pin from a clock of its own, through 1 kOhm with 20 ns edges. It is the frame's clock up to the stop, and then one level lasts 1 ms longer than its half period. The clock stops 12.0 ms after pd falls in echolp and 1.6 ms after in echolp_fd. The figures come from `make clock-stop-runs` on commit b8c078b (78 minutes), whose circuits, benches and simulator options are those of main at 313d04c. It ran
 
 - `signoff sim benches/datasheet/echolp.toml clock_stop --corner tt,ff_hot --samples 0 --at stophigh=1,0 --out build/datasheet/clock-stop/echolp -j 2`
 - `signoff sim benches/datasheet/echolp_fd.toml clock_stop --corner tt,ff_hot --samples 0 --at stophigh=1,0 --out build/datasheet/clock-stop/echolp_fd -j 2`
 
-They are transistor runs with the drawn OTAs from their extractions and clkgen, bias, tgate and cmfb from their schematics with estimated wire loads, under the configurations' options (method=trap, reltol=1e-4, gmin=1e-15). Each cell gives the clock held high / held low. Movements are against the last sample before the stop.
+These are transistor runs with the drawn OTAs from their extractions and clkgen, bias, tgate and cmfb from their schematics with estimated wire loads, under the configurations' options (method=gear, reltol=1e-4, chgtol=1e-16, gmin=1e-15, with the breakpoints of benches/breakpoints.sp). Each cell gives the clock held high / held low. Movements are against the last sample before the stop.
 
 | Figure | echolp, tt | echolp, ff_hot | echolp_fd, tt | echolp_fd, ff_hot | From |
 |---|---|---|---|---|---|
 | integrator reset (xdut.rst) | stays open / stays open | stays open / stays open | stays open / stays open | stays open / stays open | extracted OTA |
-| highest rst from the stop on | 0.025 / 0.025 mV | 0.036 / 0.036 mV | 0.061 / 0.061 mV | 0.095 / 0.089 mV | extracted OTA |
+| highest rst from the stop on | 0.026 / 0.026 mV | 0.051 / 0.051 mV | 0.068 / 0.068 mV | 0.115 / 0.109 mV | extracted OTA |
 | counter output latch o4, refreshed and lowest in the stop | 1.200 to 1.157 / 1.200 to 1.156 V | 1.320 to 0.785 / 1.320 to 0.783 V | 1.200 to 1.157 / 1.200 to 1.156 V | 1.320 to 0.785 / 1.320 to 0.783 V | extracted OTA |
-| output movement during the stop, largest (echolp_fd: differential) | -0.25 / -0.22 mV | -2.97 / -4.90 mV | +0.002 / +0.002 mV | +0.002 / +0.002 mV | extracted OTA |
-| movement of the samples after the stop, largest | +0.62 / +0.54 mV | -7.23 / -4.90 mV | +0.002 / +0.004 mV | +0.004 / +0.003 mV | extracted OTA |
-| output back within 0.2 mV of its settled value, after the clock resumes | 3.20 / 2.93 ms | 15.23 / 13.67 ms | 0.03 / 0.00 ms | 0.03 / 0.00 ms | fit of a transistor run, extracted OTA |
-| ring after the stop | 0.42 / 0.40 mV | 7.37 / 5.10 mV | 0.003 / 0.003 mV | 0.003 / 0.002 mV | fit of a transistor run, extracted OTA |
-| release ring left when the clock stops | 0.250 / 0.254 mV | 0.039 / 0.040 mV | 0.001 / 0.001 mV | 0.001 / 0.001 mV | fit of a transistor run, extracted OTA |
-| the stop's own ring, with the release ring carried on taken out | 0.199 / 0.161 mV | 7.40 / 5.11 mV | 0.003 / 0.003 mV | 0.003 / 0.002 mV | fit of a transistor run, extracted OTA |
-| the stop's own ring within 0.2 mV, after the clock resumes | 0.03 / 0.00 ms | 15.29 / 13.67 ms | 0.03 / 0.00 ms | 0.03 / 0.00 ms | fit of a transistor run, extracted OTA |
-| output common mode about vag, last sample before the stop | | | +5.13 / +5.13 mV | +4.90 / +4.90 mV | extracted OTA |
-| common-mode movement during the stop, largest | | | +3.13 / +5.72 mV | -3.82 / +12.47 mV | extracted OTA |
-| common-mode movement of the samples after the stop, largest | | | +3.94 / +5.72 mV | -2.70 / +12.46 mV | extracted OTA |
-| common-mode movement at the last sample, 1.6 ms after the resume | | | +0.016 / +0.022 mV | -0.002 / +0.045 mV | extracted OTA |
-| wall time of the run | 8.0 / 7.9 min | 10.0 / 10.0 min | 4.2 / 4.3 min | 5.3 / 5.4 min | |
+| output movement during the stop, largest (echolp_fd: differential) | -0.74 / -0.60 mV | -3.19 / -5.13 mV | -0.004 / -0.004 mV | -0.005 / -0.003 mV | extracted OTA |
+| movement of the samples after the stop, largest | +0.76 / +0.75 mV | -7.47 / -5.13 mV | +0.018 / +0.018 mV | +0.023 / +0.021 mV | extracted OTA |
+| output back within 0.2 mV of its settled value, after the clock resumes | 5.58 / 5.37 ms | 15.41 / 13.79 ms | 0.03 / 0.00 ms | 0.03 / 0.00 ms | fit of a transistor run, extracted OTA |
+| ring after the stop | 0.74 / 0.71 mV | 7.59 / 5.35 mV | 0.018 / 0.019 mV | 0.022 / 0.022 mV | fit of a transistor run, extracted OTA |
+| release ring left when the clock stops | 0.105 / 0.107 mV | 0.017 / 0.017 mV | 0.003 / 0.003 mV | 0.002 / 0.002 mV | fit of a transistor run, extracted OTA |
+| the stop's own ring, with the release ring carried on taken out | 0.64 / 0.62 mV | 7.61 / 5.36 mV | 0.018 / 0.019 mV | 0.023 / 0.023 mV | fit of a transistor run, extracted OTA |
+| the stop's own ring within 0.2 mV, after the clock resumes | 4.97 / 4.76 ms | 15.41 / 13.79 ms | 0.03 / 0.00 ms | 0.03 / 0.00 ms | fit of a transistor run, extracted OTA |
+| output common mode about vag, last sample before the stop | | | +5.20 / +5.20 mV | +5.47 / +5.47 mV | extracted OTA |
+| common-mode movement during the stop, largest | | | +3.09 / +5.74 mV | -3.97 / +12.46 mV | extracted OTA |
+| common-mode movement of the samples after the stop, largest | | | +3.95 / +5.74 mV | -2.71 / +12.46 mV | extracted OTA |
+| common-mode movement at the last sample, 1.6 ms after the resume | | | +0.016 / +0.023 mV | +0.001 / +0.050 mV | extracted OTA |
+| wall time of the run | 29.4 / 28.9 min | 29.0 / 29.2 min | 9.5 / 9.1 min | 9.9 / 10.0 min | |
 
 How they are read:
 
-- Held high, the counter's masters are open and its slaves and output latches hold. Held low, the slaves are open and the masters and output latches hold. The output latch o4, whose inverters drive rst, holds a 1 once the count is full and leaks towards vss, by 43 mV in the millisecond at tt and from 1.32 to 0.78 V at ff_hot, where it still fell by about 80 mV/ms at the end of the stop (read from the same records). Its reading inverter switches near vdd/2 (0.66 V at ff_hot), so the reset stayed open in every run, with some 0.12 V to spare at ff_hot. Stops longer than 1 ms were not run.
-- Leakage into the summing nodes moves the charge that the integrators hold. echolp's output drifts by 3.0 mV at ff_hot over a stop in p1, and by 0.25 mV at tt. Held low, the output has already moved to its next sample at the start of the stopped p2 and drifts from there. After the resume the disturbed state rings with the pole pair, 7.4 and 5.1 mV at ff_hot.
-- The back time runs from the edge that resumes the clock until the fitted ring's envelope stays within 0.2 mV of the settled output, as for the wake-up time, and can be up to half a ring cycle late. The pole is fitted on the larger ring, before or after the stop, and where neither exceeds 0.2 mV (echolp_fd) the design pole gives the level and the first sample counts. Held high, the first sample after the stop comes half a period after the resuming edge (0.03 ms). Held low, it ends the stopped p2, 0.2 us before the resuming edge, hence 0.00 ms. At ff_hot echolp needs 13.7 to 15.2 ms, because its ring decays with a time constant of about 4.2 ms. The settled output after the stop lies within 3.1 uV of that before it in every run.
-- At tt, echolp's clock stops while 0.25 mV of its release ring is left, because a longer run at tt stopped in the simulator (doc/failures.md, "Time-step stop in a long run at tt before the first breakpoint"). Its ring after the stop holds that remainder together with the stop's own ring, so the 3.2 and 2.9 ms are mostly the release. With the release ring carried on (fitted on the samples before the stop) taken out, the stop's own ring is 0.20 and 0.16 mV, inside the band from the first sample.
-- The two sides of echolp_fd leak alike, so its differential output moves by a few uV. These runs have no mismatch, so unequal leakage of the two sides is not covered. Its output common mode moves by up to 12.5 mV (ff_hot, held low), and at the last sample it is within 0.05 mV of its value before the stop.
+- Held high, the counter's masters are open and its slaves and output latches hold. Held low, the slaves are open and the masters and output latches hold. The output latch o4, whose inverters drive rst, holds a 1 once the count is full and leaks towards vss, by 43 mV in the millisecond at tt and from 1.32 to 0.78 V at ff_hot, where it still fell by 70 to 80 mV/ms at the end of the stop (read from the records of the same runs). Its reading inverter switches near vdd/2 (0.66 V at ff_hot), so the reset stayed open in every run, with some 0.12 V to spare at ff_hot. Stops longer than 1 ms were not run.
+- Leakage into the summing nodes moves the charge that the integrators hold. echolp's output drifts by 3.2 mV at ff_hot over a stop in p1, and by 0.74 mV at tt. Held low, the output has already moved to its next sample at the start of the stopped p2 and drifts from there. After the resume the disturbed state rings with the pole pair, by 7.6 and 5.4 mV at ff_hot.
+- The back time runs from the edge that resumes the clock until the fitted ring's envelope stays within 0.2 mV of the settled output, as for the wake-up time, and can be up to half a ring cycle late. The pole is fitted on the larger ring, before or after the stop, and where neither exceeds 0.2 mV (echolp_fd) the design pole gives the level and the first sample counts. Held high, the first sample after the stop comes half a period after the resuming edge (0.03 ms). Held low, it ends the stopped p2, 0.2 us before the resuming edge, hence 0.00 ms. At ff_hot echolp needs 13.8 to 15.4 ms, because its ring decays with a time constant of about 4.2 ms. The settled output after the stop lies within 10 uV of that before it in every run.
+- At tt 0.1 mV of echolp's release ring is left when the clock stops, and it adds to the ring after the stop. With the release ring carried on (fitted on the samples before the stop) taken out, the stop's own ring is 0.64 and 0.62 mV and is back within 0.2 mV 5.0 and 4.8 ms after the resume.
+- The two sides of echolp_fd leak alike, so its differential output moves by some 20 uV. These runs have no mismatch, so unequal leakage of the two sides is not covered. Its output common mode moves by up to 12.5 mV (ff_hot, held low), and at the last sample it is within 0.05 mV of its value before the stop.
+- The drift of echolp at tt depends on the integration method. An earlier run of the same benches with the clock stopped 8.4 ms after the release, under method=trap with the default chgtol (`make clock-stop-runs` on commit a7d9b74), read -0.25 and -0.22 mV of drift in the stop at tt, a third of the figures above, and -2.97 and -4.90 mV at ff_hot. Its latch figures were the same and its common-mode movements within 4 % of these.
 
 ## Simulation options
 
