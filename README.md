@@ -39,33 +39,33 @@ The non-inverting inputs of both OTAs sit at vag, and the plates of each switche
 
 ## Results
 
-Every figure below comes from a clean-clone run of .ci/run (`make test` with an empty HOME, commit 81f3112, 60 minutes), in which signoff/echolp.toml and signoff/ota.toml ended SIGNOFF PASS. The filter's benches simulate the drawn OTA from its extraction, with parallel fingers merged (layout/extract.tcl) and the devices named as in the schematic (layout/name_devices.py), and the bias, clkgen and tgate cells from their schematics with estimated wire loads. signoff labels such rows "met on the schematic", because some cells are still schematic. The OTA's own configuration judges the extraction of the drawn cell alone. dr and model_f0 come from the model bench, whose parameters are block runs at the same corner on the same netlists. Corners are given in the order tt, ss_cold, ss_hot, ff_hot. doc/datasheet.md holds the full table and the plots.
+Every figure below comes from the clean-clone run of .ci/run (`make test` with an empty HOME) on commit db1c636, in which signoff/echolp.toml and signoff/ota.toml ended SIGNOFF PASS (doc/ci_time.md gives its time and the one item of echolp_fd that it missed). The filter's benches simulate the drawn OTA from its extraction, with parallel fingers merged (layout/extract.tcl) and the devices named as in the schematic (layout/name_devices.py), and the bias, clkgen and tgate cells from their schematics with estimated wire loads. signoff labels such rows "met on the schematic", because some cells are still schematic. The OTA's own configuration judges the extraction of the drawn cell alone. dr and model_f0 come from the model bench, whose parameters are block runs at the same corner on the same netlists. Corners are given in the order tt, ss_cold, ss_hot, ff_hot. doc/datasheet.md holds the full table and the plots.
 
 | Figure | Limit | Value | Corner | From |
 |---|---|---|---|---|
 | f0 from the step response | 1396.8 to 1483.2 Hz | 1440.1, 1440.1, 1440.0, 1439.9 Hz | all four | extracted OTA |
-| Q from the step response | 17.28 to 21.12 | 19.07, 19.06, 19.02, 19.04 | all four | extracted OTA |
-| DC gain from the step response | -0.25 to 0.25 dB | 0.0000, 0.0000, -0.0001, 0.0010 dB | all four | extracted OTA |
+| Q from the step response | 17.28 to 21.12 | 19.08, 19.05, 19.02, 19.04 | all four | extracted OTA |
+| DC gain from the step response | -0.25 to 0.25 dB | 0.0000, 0.0000, -0.0001, 0.0006 dB | all four | extracted OTA |
 | gain of a 200 Hz sine | -0.33 to 0.67 dB | 0.173 dB | tt | extracted OTA |
 | OTA DC gain, worse OTA | at least 64 dB | 75.2, 74.6, 73.2, 75.4 dB | all four | extracted OTA |
 | OTA phase margin, worst OTA and phase | at least 60 deg | 71.3, 73.3, 72.5, 68.7 deg | all four | extracted OTA |
 | settling of a 200 mV step to 0.1%, slower OTA | at most 15 us | 8.83, 10.05, 11.42, 9.31 us | all four | extracted OTA |
 | supply current, iref included | at most 8 uA | 6.87 uA | tt | extracted OTA |
 | OTA DC gain, 30 mismatch samples | at least 64 dB in each | 73.36 to 75.10 dB | ss_cold | extracted OTA |
-| settling, 30 mismatch samples | at most 15 us in each | 9.26 to 10.78 us | ss_cold | extracted OTA |
+| settling, 30 mismatch samples | at most 15 us in each | 9.78 to 10.49 us | ss_cold | extracted OTA |
 | dynamic range | at least 56 dB | 62.37, 63.12, 61.92, 61.38 dB | all four | model |
-| model f0 against the transistor step | -1 to 1 % | 0.003, 0.002, 0.002, 0.016 % | all four | model and extracted OTA |
-| ring after the reset opens (own row) | at most 10 mV | 2.92, 4.70, 2.56, 0.37 mV | all four | extracted OTA |
+| model f0 against the transistor step | -1 to 1 % | 0.003, 0.002, 0.003, 0.015 % | all four | model and extracted OTA |
+| ring after the reset opens (own row) | at most 10 mV | 2.95, 4.70, 2.57, 0.33 mV | all four | extracted OTA |
 | reset opening after pd falls mid-period (own row) | 4.2 to 4.4 periods | 4.3014, 4.3021, 4.3025, 4.3012 | all four | schematic (clkgen_block) |
-| reset opening after pd falls 15 ns before a rising clk edge (own row) | 3.9 to 4.1 periods | 4.0017, 4.0023, 4.0027, 4.0014 | all four | schematic (clkgen_block) |
+| reset opening after pd falls 15 ns before a rising clk edge (own row) | 3.9 to 4.1 periods | 4.0017, 4.0024, 4.0028, 4.0015 | all four | schematic (clkgen_block) |
 | drift of a counter latch between refreshes (own row) | at most 300 mV | 3.2, 0.7, 1.2, 115.4 mV | all four | schematic (clkgen_block) |
 | reset crossings in the step run, from its first fall (own row) | exactly 1 | 1, 1, 1, 1 | all four | extracted OTA |
 | dynamic range, stretch | at least 62 dB | missed at ss_hot and ff_hot (as above) | all four | model |
-| output offset, stretch | -10 to 10 mV, mean and 3 sigma | -0.48 to 5.32 mV, 10 samples | ss_cold | extracted OTA |
+| output offset, stretch | -10 to 10 mV, mean and 3 sigma | -4.47 to 7.53 mV, 10 samples | ss_cold | extracted OTA |
 | drawn OTA gain (ota_block, OTA alone) | at least 64 dB | 73.36 dB worst | ss_hot | extracted layout |
 | drawn OTA DRC, LVS | clean, match | no violation, 21 devices and 6 ports match | | extracted layout |
 
-Each planted fault failed its row in the same run: the cascode swing fault read dr 49.42 dB at ff_hot (model), the cascode bias diode fault and the missing tap via failed ota_gain and LVS in the OTA's configuration. The noise in dr is an estimate from .noise plus kT/C. The yield estimate through the model is in doc/yield.md.
+Each planted fault failed its row in the same run: the cascode swing fault read dr 49.42 dB at ff_hot (model), and the cascode bias diode fault and the missing tap via failed ota_gain (41.52 dB at ff_hot) and LVS in the OTA's configuration. The noise in dr is an estimate from .noise plus kT/C. The yield estimate through the model is in doc/yield.md.
 
 The drawn OTA takes 10754 um2 and carries 914 fF of wiring. The project's rule script finds every N+ area within 8.03 um of a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. On small test layouts the kit's KLayout deck gave no marker for a 0.2 um gap between two 0.4 um Metal1 lines, only beside a narrow one, and it runs TM2.bR only among the recommended rules. The rule script therefore measures the space between two wide lines as well, and TM2.bR always. Settling holds the 13.5 us aim everywhere it was run, the 30 mismatch samples at ss_hot included (doc/failures.md). The crossings of the specification's ranges are recorded in doc/crossings.md (commit 9083f41, under method=trap with the default chgtol). Every binding row of echolp is met, so signoff/pending holds no row of echolp, and the stretch dynamic range, which gates nothing, is missed at ss_hot and ff_hot.
 
@@ -115,13 +115,13 @@ In power-down the OTAs and their replicas are off, the ties hold all four output
 
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run on commit 81f3112 (60 minutes). Both OTAs are simulated from their extractions with parallel fingers merged, and cmfb, bias, clkgen and tgate from their schematics with estimated wire loads; signoff labels such rows "met on the schematic". Corners are given in the order tt, ss_cold, ss_hot, ff_hot, and the mismatch rows run 30 samples at ss_cold (10 for the offset and the release in mismatch, which are the offset bench's samples).
+Every figure below comes from the same clean-clone run of .ci/run on commit db1c636. Both OTAs are simulated from their extractions with parallel fingers merged, and cmfb, bias, clkgen and tgate from their schematics with estimated wire loads; signoff labels such rows "met on the schematic". Corners are given in the order tt, ss_cold, ss_hot, ff_hot, and the mismatch rows run 30 samples at ss_cold (10 for the offset and the release in mismatch, which are the offset bench's samples).
 
 | Figure | Limit | Value | Corner | From |
 |---|---|---|---|---|
 | f0 from the differential step | 1396.8 to 1483.2 Hz | 1440.1, 1440.1, 1440.0, 1439.9 Hz | all four | extracted OTA |
 | Q from the differential step | 17.28 to 21.12 | 19.09, 19.08, 19.05, 19.05 | all four | extracted OTA |
-| differential DC gain from the step | -0.25 to 0.25 dB | 0.0001, 0.0000, 0.0000, 0.0006 dB | all four | extracted OTA |
+| differential DC gain from the step | -0.25 to 0.25 dB | 0.0001, -0.0000, 0.0000, 0.0005 dB | all four | extracted OTA |
 | gain of a 200 Hz sine | -0.33 to 0.67 dB | 0.173 dB | tt | extracted OTA |
 | differential OTA DC gain, worse OTA | at least 64 dB | 76.6, 75.8, 74.2, 76.6 dB | all four | extracted OTA |
 | differential phase margin, worst OTA and phase | at least 60 deg | 73.2, 75.4, 74.7, 71.5 deg | all four | extracted OTA |
@@ -129,33 +129,35 @@ Every figure below comes from the clean-clone run of .ci/run on commit 81f3112 (
 | settling of a 400 mV differential step to 0.1%, slower OTA | at most 15 us | 9.13, 10.33, 11.54, 8.72 us | all four | extracted OTA |
 | supply current, iref included | at most 8 uA | 7.29 uA | tt | extracted OTA |
 | differential OTA DC gain, 30 mismatch samples | at least 64 dB in each | 73.36 to 76.30 dB | ss_cold | extracted OTA |
-| settling, 30 mismatch samples | at most 15 us in each | 9.59 to 10.72 us | ss_cold | extracted OTA |
-| output common mode when the reset opens, control nodes from vss / vdd (own row) | -20 to 20 mV | 4.56 / 4.56, 3.20 / 3.20, 4.34 / 4.34, 4.64 / 4.64 mV | all four | extracted OTA |
-| differential ring after the reset opens, control nodes from vss / vdd (own row) | at most 10 mV | 0.0047 / 0.0051, 0.0034 / 0.0034, 0.0034 / 0.0032, 0.0050 / 0.0047 mV | all four | extracted OTA |
-| output common mode when the reset opens, 10 mismatch samples (own row) | -20 to 20 mV in each | -5.20 to 6.71 mV | ss_cold | extracted OTA |
-| differential excursion from vag after the reset opens, 10 mismatch samples (own row) | at most 10 mV in each | 0.61 to 5.94 mV | ss_cold | extracted OTA |
-| the same excursion about each sample's settled output (printed, no row) | | 0.47 to 3.56 mV | ss_cold | extracted OTA |
+| settling, 30 mismatch samples | at most 15 us in each | 9.85 to 10.70 us | ss_cold | extracted OTA |
+| output common mode when the reset opens, control nodes from vss / vdd (own row) | -20 to 20 mV | 4.44 / 4.44, 3.21 / 3.21, 4.32 / 4.32, 4.26 / 4.26 mV | all four | extracted OTA |
+| differential ring after the reset opens, control nodes from vss / vdd (own row) | at most 10 mV | 0.0048 / 0.0046, 0.0036 / 0.0037, 0.0034 / 0.0030, 0.0053 / 0.0048 mV | all four | extracted OTA |
+| output common mode when the reset opens, 10 mismatch samples (own row) | -20 to 20 mV in each | -7.15 to 9.18 mV | ss_cold | extracted OTA |
+| differential excursion from vag after the reset opens, 10 mismatch samples (own row) | at most 10 mV in each | 0.32 to 5.66 mV | ss_cold | extracted OTA |
+| the same excursion about each sample's settled output (printed, no row) | | 0.17 to 2.98 mV | ss_cold | extracted OTA |
 | reset crossings in the step run, from its first fall (own row) | exactly 1 | 1, 1, 1, 1 | all four | extracted OTA |
 | output common mode at the ota bench's operating point (own row) | -5 to 5 mV | 1.60, 1.06, 1.16, 2.56 mV | all four | extracted OTA |
 | analyses of the ota bench on the transient operating point (own rows) | 0 | 0, 0, 0, 0; 0 in each of 30 samples at ss_cold | all four | extracted OTA |
 | smallest sink current there (own row) | at least 130 nA | 272, 296, 267, 240 nA | all four | extracted OTA |
-| largest sink current there (own row) | at most 660 nA | 446, 484, 440, 400 nA | all four | extracted OTA |
-| output offset, stretch | -10 to 10 mV, mean and 3 sigma | -3.23 to 4.46 mV | ss_cold | extracted OTA |
+| largest sink current there (own row) | at most 660 nA | 446, 483, 440, 400 nA | all four | extracted OTA |
+| output offset, stretch | -10 to 10 mV, mean and 3 sigma | -4.46 to 3.93 mV | ss_cold | extracted OTA |
 | drawn ota_fd gain (ota_block, ota_fd alone) | at least 64 dB | 76.8, 76.0, 74.5, 77.2 dB | all four | extracted layout |
 | drawn ota_fd DRC, LVS | clean, match | no violation, 28 devices and 9 ports match | | extracted layout |
 
-In that run signoff/echolp_fd.toml ended SIGNOFF OPEN with only dr and model_f0 open, because its model bench did not exist yet, and signoff/ota_fd.toml ended SIGNOFF PASS. Each planted fault failed its item in the same run: OTA2's common-mode feedback taken to OTA1's control node failed release_cm, and an input finger of ota_fd drawn on the other input failed LVS. A run of the release bench at tt on a copy with the first fault read 555.5 and -507.8 mV of output common mode from the two starts (`signoff sim` on the patched copy, extracted ota_fd).
+In that run signoff/ota_fd.toml ended SIGNOFF PASS, and every item of signoff/echolp_fd.toml passed but one: its 6 ms sine at tt passed its 45-minute time-out while other simulation jobs shared the machine, so passband_tt was not measured there. The same sine, rerun alone on the same commit (`signoff sim signoff/echolp_fd.toml sine --corner tt`), gives the figure in the table. The time-out of both sines is now 90 minutes.
 
-The model bench of echolp_fd (model/bench_fd.py) has since run at the four corners (`signoff sim signoff/echolp_fd.toml model`, commit e91475a, extracted ota_fd). It read:
+Each planted fault of echolp_fd failed its item in the same run: OTA2's common-mode feedback taken to OTA1's control node failed release_cm (-586.8 to 603.4 mV of output common mode), the unit arrays netlisted at 0.7 x 0.7 um failed dr (48.51 to 50.43 dB, model), and an input finger of ota_fd drawn on the other input failed LVS.
+
+The model rows of echolp_fd come from its model bench (model/bench_fd.py) in the same run:
 
 | Figure | Limit | Value | Corner | From |
 |---|---|---|---|---|
 | dynamic range, differential | at least 56 dB (stretch 62 dB) | 67.10, 67.88, 66.74, 66.10 dB | all four | model |
-| model f0 against the transistors' differential step | -1 to 1 % | 0.004, 0.002, 0.003, 0.016 % | all four | model and extracted OTA |
+| model f0 against the transistors' differential step | -1 to 1 % | 0.004, 0.002, 0.002, 0.016 % | all four | model and extracted OTA |
 | differential 1 %-THD amplitude at 200 Hz, 1.08 V | | 0.925, 0.932, 0.913, 0.917 V | all four | model |
 | differential output noise, 1 Hz to 8192 Hz (estimate from .noise plus kT/C) | | 288.8, 265.9, 297.1, 321.2 uV rms | all four | model |
 
-In the clean-clone run of .ci/run on commit f137411 (60 minutes) all four configurations ended SIGNOFF PASS, echolp_fd's model rows among them, and its three planted faults (common mode, layout, model) were caught. The error budget had estimated 66.94, 67.72, 66.50 and 65.92 dB from the single-ended model bench. Its planted fault, the unit arrays netlisted at 0.7 x 0.7 um, read dr 49.58, 50.43, 49.28 and 48.51 dB in the model's block runs at the four corners. The datasheet, doc/datasheet.md, covers both products.
+The error budget had estimated 66.94, 67.72, 66.50 and 65.92 dB from the single-ended model bench. The datasheet, doc/datasheet.md, covers both products.
 
 The drawn ota_fd takes 13067 um2 and carries 1258 fF of wiring (signoff's extraction). The rule script finds every N+ area within 9.73 um of a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. Its layout is doc/ota_fd_layout.png.
 

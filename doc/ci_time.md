@@ -4,23 +4,18 @@ CI runs `make test` on 8 cores, with one ngspice thread a run. It draws both OTA
 
 ## Whole run
 
-The latest run of .ci/run on a clean clone with an empty HOME took 60 minutes (06:22:37 to 07:23:03 on this machine, commit f137411, exit status 0), with the model bench of echolp_fd and its model fault. Every configuration ended SIGNOFF PASS: signoff/echolp.toml after 2372 s in its spec check and 402 s in its fault, signoff/echolp_fd.toml after 2955 s and 600 s, signoff/ota.toml (DRC 26 s, spec 362 s, faults 295 s) and signoff/ota_fd.toml (DRC 36 s, spec 81 s, fault 8 s). echolp_fd is now the longest configuration: its model bench takes about 8 minutes a corner under the machine's load, and its model fault runs the same bench at the four corners again.
+The latest run of .ci/run on a clean clone with an empty HOME was on commit db1c636 (gear with chgtol=1e-16, the breakpoints, the mended clkgen and both kept ota operating points). It took 115 minutes (1:54:55 by /usr/bin/time) and exited with status 2. signoff/echolp.toml, signoff/ota.toml and signoff/ota_fd.toml ended SIGNOFF PASS with every planted fault caught, and signoff/echolp_fd.toml ended SIGNOFF FAIL on one item: its 6 ms sine at tt had not finished after its 45-minute time-out, so passband_tt gave no value. Every other item of echolp_fd passed, its two faults among them. Other simulation jobs of the project (a yield run, a datasheet run and input common-mode runs, three to eight ngspice processes) shared the eight cores for most of that run, and every run in it read two to three times its usual time; in the run on f137411 the same sine took 24 minutes. The sines' time-out is now 90 minutes, and no bench or option changed after that run.
 
-The run before it, on 2dd3744, took 51 minutes (03:32:30 to 04:23:16, exit status 0), before echolp_fd had its model bench. signoff/echolp.toml ended SIGNOFF PASS after 2387 s in its spec check and 388 s in its fault, signoff/echolp_fd.toml SIGNOFF OPEN with only dr and model_f0 open after 2690 s and 296 s, signoff/ota.toml SIGNOFF PASS (DRC 22 s, spec 392 s, faults 275 s) and signoff/ota_fd.toml SIGNOFF PASS (DRC 40 s, spec 84 s, fault 8 s). Layout, rules and pytest took about a minute. Counted from the file times of the run folders, 45 of the 50 minutes from the first bench run to the last had eight or more runs going, and on average 7.6 cores were busy, so the run is bound by its work and not by how the work is spread. A run on 739b535 between the two (61 minutes) failed at echolp's ota bench (doc/failures.md), and echolp_fd ended SIGNOFF PASS there as well.
+The run's work is what bounds it. /usr/bin/time counted 29,555 s of user and 145 s of system time over the whole of .ci/run, 495 core-minutes. On eight idle cores that is at least 62 minutes, and on two cores at least 248 minutes, twice CI's limit of 120 minutes. The earlier clean-clone runs took 60 minutes (f137411, exit status 0, every configuration SIGNOFF PASS), 61 minutes (739b535) and 51 minutes (2dd3744, before echolp_fd's model bench). Against those runs the kept ota operating points save about 45 core-minutes (section Operating point of the ota benches) and the breakpoints add time points to the clocked runs under gear with chgtol=1e-16 as well (echolp_fd's settle at ss_cold read 13,462 accepted points, where the median of its 31 runs at ss_cold without them was 12,687).
 
-The run on 81f3112 before those took 60 minutes with the same circuits and options. Three changes made the difference:
+The 40-minute bound is not met, and ci_time stays in signoff/pending. Four approaches have been recorded:
 
-- The integrator transient of both OTA block benches takes a longest step of 25 ns instead of 5 ns. Its 12,400 forced points on signoff's own extraction of ota took about 300 s a corner, against 52 s, and the settling times that it prints moved by 1.5 ns or less at every corner for both OTAs (runs at tt, ss_cold, ss_hot and ff_hot against the 81f3112 CI). The spec check and the faults of signoff/ota.toml took 392 s and 275 s against 608 s and 590 s.
-- echolp_fd's ota bench solves the operating point again for each ac analysis, 36 times a run, and Newton alone failed it every time with up to 1000 iterations. With noopiter each solve goes straight to gmin stepping. Its 34 runs took 40 minutes of run time against 53, under heavier sharing. Every judged figure stayed within 1e-4 dB and 1e-4 deg at the four corners, and the 30 mismatch samples at ss_cold read the same gains to 0.001 dB, all on a DC operating point (ota_op_direct_mc). echolp's ota bench ran with noopiter as well in this run, but once the extracted capacitors were sorted (layout/name_devices.py) its mismatch sample 12 at ss_cold failed gmin stepping, source stepping and the transient operating point with it, and passed without it, so echolp's bench went back to its direct Newton attempt first (doc/failures.md).
-- The configurations run thirteen runs side by side instead of ten, so the cores that the OTAs' configurations free, and those of the filter that ends first, go to the other filter.
+1. Looser simulator options without remedy (method=trap, the default chgtol, reltol=1e-3), compared on every filter bench (section Earlier option study). The best set, trap with the default chgtol, took 0.28 of echolp's time points, and a clean-clone run with it for echolp took 42 minutes (da20221) but stopped a settle sample.
+2. The cause of those stops: a Newton iterate goes to nan in a long step at an edge of clkgen's delay stages, and ngspice's OSDI devices start every retry from that iterate (doc/failures.md). xmu=0.4, newtrunc, itl4=40, cshunt=1e-17 and plain capacitors in clkgen each still stopped some of echolp_fd's settle runs at ss_cold.
+3. Breakpoints at clkgen's edges with three looser sets (section Looser options with breakpoints): each stopped a run.
+4. Cuts that keep every row, corner, sample and option: the OTA block benches' longest step, the kept ota operating points, thirteen runs side by side.
 
-The 40-minute bound is not met, and ci_time stays in signoff/pending. Three approaches have been recorded:
-
-1. Looser simulator options (method=trap, the default chgtol, reltol=1e-3), compared on every filter bench (the next section). The best set, trap with the default chgtol, took 0.28 of echolp's time points, and a clean-clone run with it for echolp took 42 minutes (da20221) but stopped a settle sample.
-2. The cause of those stops, found since: a Newton iterate goes to nan in a long step at an edge of clkgen's delay stages, and ngspice's OSDI devices start every retry from that iterate (doc/failures.md). xmu=0.4, newtrunc, itl4=40, cshunt=1e-17 and plain capacitors in clkgen each still stopped some of echolp_fd's settle runs at ss_cold (2 to 10 of the runs that ended), where the set itself stopped 14 of 31. A stop voids a run in signoff, so no set that stops runs can be used.
-3. The cuts above, which keep every row, corner, sample and option: 51 minutes, and 60 minutes once echolp_fd had its model bench and model fault.
-
-With gear and chgtol=1e-16 the benches need about 380 core-minutes (7.6 cores for 50 minutes), and 40 minutes on 8 cores allow 320. The transient benches already stop where their fits allow (Where the time goes), so the bound needs either a looser option set that never stops or fewer runs, and no row, corner or sample is cut.
+The transient benches already stop where their fits allow (Where the time goes), so the bound needs either a looser option set that never stops or less work a run, and no row, corner or sample is cut.
 
 ## Looser options with breakpoints
 
@@ -111,45 +106,45 @@ The windows were cut, not the options:
 
 ## Benches
 
-Times of single runs in the clean-clone run on commit f137411, made by benches/run_times.py from the run folders. Analysis is ngspice's own analysis time of the run (`rusage time`), and wall is the time from the run's command file to the last file that it wrote. ngspice's analysis time is elapsed time and not CPU time: two copies of one run on a single core each read 26.7 s of analysis time against 14.0 s of user time. With thirteen runs on eight cores every run reads longer than on a core of its own, so these times are longer than those of the 81f3112 run, whose ten runs shared the cores less. The model bench and ota_block are commands or decks that print no analysis time, so only their wall time is given. Faults are not in the tables.
+Times of single runs in the clean-clone run on commit db1c636, made by benches/run_times.py from the run folders. Analysis is ngspice's own analysis time of the run (`rusage time`), and wall is the time from the run's command file to the last file that it wrote. Both are elapsed times, so with other jobs on the machine every run here reads two to three times longer than on a core of its own: the sum of the wall column over the four configurations is 1041 core-minutes against the 495 core-minutes of CPU time that the whole run used. The model bench and ota_block are commands or decks that print no analysis time, and the ota benches reset their circuit between analyses, so their analysis time covers only the last part. Faults (20 runs, 114 core-minutes of wall time) are not in the tables. echolp_fd's sine row is the run that the time-out ended.
 
 ### echolp
 
 | Bench | Runs | Analysis, each (s) | Analysis, all (min) | Wall, each (s) | Wall, all (min) |
 |---|---|---|---|---|---|
-| settle | 34 | 76 to 110 | 52.1 | 78 to 112 | 53.5 |
-| offset | 10 | 240 to 270 | 41.7 | 243 to 272 | 42.2 |
-| model | 4 | not printed | not printed | 439 to 510 | 31.2 |
-| step | 4 | 430 to 457 | 29.3 | 433 to 459 | 29.5 |
-| sine | 1 | 1054 to 1054 | 17.6 | 1057 to 1057 | 17.6 |
-| clkgen_block | 4 | 53 to 65 | 3.9 | 112 to 139 | 8.5 |
-| idd | 1 | 162 to 162 | 2.7 | 163 to 163 | 2.7 |
-| ota | 34 | 2 to 6 | 2.0 | 10 to 22 | 9.2 |
+| settle | 34 | 186 to 266 | 121.7 | 190 to 272 | 123.9 |
+| offset | 10 | 520 to 604 | 93.3 | 524 to 607 | 93.9 |
+| step | 4 | 1294 to 1376 | 89.1 | 1301 to 1380 | 89.5 |
+| model | 4 | not printed | not printed | 837 to 918 | 58.3 |
+| sine | 1 | 2588 to 2588 | 43.1 | 2594 to 2594 | 43.2 |
+| clkgen_block | 4 | 107 to 125 | 7.6 | 245 to 267 | 16.9 |
+| idd | 1 | 402 to 402 | 6.7 | 405 to 405 | 6.7 |
+| ota | 34 | 0 to 1 | 0.3 | 12 to 28 | 9.1 |
 
 ### echolp_fd
 
 | Bench | Runs | Analysis, each (s) | Analysis, all (min) | Wall, each (s) | Wall, all (min) |
 |---|---|---|---|---|---|
-| settle | 34 | 116 to 179 | 76.9 | 118 to 182 | 78.5 |
-| offset | 10 | 276 to 339 | 51.7 | 278 to 342 | 52.2 |
-| step | 4 | 518 to 611 | 37.8 | 521 to 614 | 38.0 |
-| model | 4 | not printed | not printed | 468 to 495 | 32.2 |
-| sine | 1 | 1411 to 1411 | 23.5 | 1415 to 1415 | 23.6 |
-| release | 8 | 141 to 195 | 21.1 | 143 to 198 | 21.4 |
-| ota | 34 | 11 to 29 | 9.6 | 51 to 123 | 39.5 |
-| idd | 1 | 229 to 229 | 3.8 | 230 to 230 | 3.8 |
+| settle | 34 | 187 to 523 | 177.3 | 190 to 529 | 179.9 |
+| offset | 10 | 592 to 832 | 123.4 | 596 to 836 | 124.1 |
+| step | 4 | 1711 to 1747 | 115.1 | 1715 to 1753 | 115.5 |
+| model | 4 | not printed | not printed | 1010 to 1109 | 69.9 |
+| release | 8 | 213 to 361 | 38.8 | 216 to 364 | 39.3 |
+| idd | 1 | 553 to 553 | 9.2 | 555 to 555 | 9.2 |
+| ota | 34 | 1 to 4 | 1.2 | 31 to 68 | 22.4 |
+| sine | 1 | stopped by the time-out | | 2700 | 45.0 |
 
 ### ota
 
 | Bench | Runs | Analysis, each (s) | Analysis, all (min) | Wall, each (s) | Wall, all (min) |
 |---|---|---|---|---|---|
-| ota_block | 4 | not printed | not printed | 75 to 249 | 10.2 |
+| ota_block | 4 | not printed | not printed | 253 to 760 | 32.0 |
 
 ### ota_fd
 
 | Bench | Runs | Analysis, each (s) | Analysis, all (min) | Wall, each (s) | Wall, all (min) |
 |---|---|---|---|---|---|
-| ota_block | 4 | not printed | not printed | 18 to 48 | 2.4 |
+| ota_block | 4 | not printed | not printed | 68 to 132 | 7.2 |
 
 ## Operating point of the ota benches
 

@@ -32,13 +32,13 @@ The outputs are sampled by the ADC at the end of p2, once a clock period. After 
 
 ## Figures
 
-Corners are given in the order tt, ss_cold, ss_hot, ff_hot. "Extracted OTA" means the filter with its drawn OTAs from their extraction (parallel fingers merged) and the other cells (bias, clkgen, tgate, and cmfb in echolp_fd) from their schematics with estimated wire loads; signoff labels such rows "met on the schematic". Unless a row says otherwise, every figure comes from CI run 2dd3744, a run of .ci/run (`make test`) on a clean clone with an empty HOME, in which signoff/echolp.toml, signoff/ota.toml and signoff/ota_fd.toml ended SIGNOFF PASS and signoff/echolp_fd.toml SIGNOFF OPEN with only its model rows open, before its model bench existed. The model figures of echolp_fd come from `signoff sim signoff/echolp_fd.toml model` at the four corners on commit e91475a (run build/fdmodel-corners). The mismatch rows run 30 samples at ss_cold, the offset 10. The README lists every own row of both configurations.
+Corners are given in the order tt, ss_cold, ss_hot, ff_hot. "Extracted OTA" means the filter with its drawn OTAs from their extraction (parallel fingers merged) and the other cells (bias, clkgen, tgate, and cmfb in echolp_fd) from their schematics with estimated wire loads; signoff labels such rows "met on the schematic". Unless a row says otherwise, every figure comes from the clean-clone run of .ci/run (`make test` with an empty HOME) on commit db1c636, in which signoff/echolp.toml, signoff/ota.toml and signoff/ota_fd.toml ended SIGNOFF PASS and every item of signoff/echolp_fd.toml passed but passband_tt, whose 6 ms sine passed its 45-minute time-out while other simulation jobs shared the machine. echolp_fd's sine gain comes from the same sine rerun alone on the same commit (`signoff sim signoff/echolp_fd.toml sine --corner tt`). The mismatch rows run 30 samples at ss_cold, the offset 10. The README lists every own row of both configurations.
 
 | Figure | Limit | echolp | echolp_fd | Source |
 |---|---|---|---|---|
 | f0 from the step response | 1396.8 to 1483.2 Hz | 1440.1, 1440.1, 1440.0, 1439.9 Hz | 1440.1, 1440.1, 1440.0, 1439.9 Hz | extracted OTA |
 | Q from the step response | 17.28 to 21.12 | 19.08, 19.05, 19.02, 19.04 | 19.09, 19.08, 19.05, 19.05 | extracted OTA |
-| DC gain from the step response | -0.25 to 0.25 dB | 0.0000, -0.0001, -0.0001, 0.0008 dB | 0.0001, 0.0000, 0.0000, 0.0006 dB | extracted OTA |
+| DC gain from the step response | -0.25 to 0.25 dB | 0.0000, 0.0000, -0.0001, 0.0006 dB | 0.0001, 0.0000, 0.0000, 0.0005 dB | extracted OTA |
 | gain of a 200 Hz sine | -0.33 to 0.67 dB | 0.173 dB at tt | 0.173 dB at tt | extracted OTA |
 | OTA DC gain, worse OTA (differential in echolp_fd) | at least 64 dB | 75.2, 74.6, 73.2, 75.4 dB | 76.6, 75.8, 74.2, 76.6 dB | extracted OTA |
 | OTA phase margin, worst OTA and clock phase | at least 60 deg | 71.3, 73.3, 72.5, 68.7 deg | 73.2, 75.4, 74.7, 71.5 deg | extracted OTA |
@@ -46,23 +46,23 @@ Corners are given in the order tt, ss_cold, ss_hot, ff_hot. "Extracted OTA" mean
 | settling of a 200 mV step on each output to 0.1 %, slower OTA | at most 15 us | 8.83, 10.05, 11.42, 9.31 us | 9.13, 10.33, 11.54, 8.72 us | extracted OTA |
 | supply current, iref included | at most 8 uA | 6.87 uA at tt | 7.29 uA at tt | extracted OTA |
 | OTA DC gain, 30 mismatch samples | at least 64 dB in each | 73.36 to 75.10 dB | 73.36 to 76.30 dB | extracted OTA |
-| settling, 30 mismatch samples | at most 15 us in each | 9.26 to 10.78 us | 9.59 to 10.72 us | extracted OTA |
-| output offset before trim, 10 samples, stretch | -10 to 10 mV, mean and 3 sigma | -0.48 to 5.32 mV | -3.23 to 4.46 mV | extracted OTA |
-| ring after the reset opens (echolp_fd: the worse of the two control-node starts) | at most 10 mV | 2.92, 4.70, 2.56, 0.37 mV | 0.0047, 0.0037, 0.0036, 0.0056 mV | extracted OTA |
-| output common mode when the reset opens | -20 to 20 mV | | 4.56, 3.20, 4.34, 4.64 mV | extracted OTA |
+| settling, 30 mismatch samples | at most 15 us in each | 9.78 to 10.49 us | 9.85 to 10.70 us | extracted OTA |
+| output offset before trim, 10 samples, stretch | -10 to 10 mV, mean and 3 sigma | -4.47 to 7.53 mV | -4.46 to 3.93 mV | extracted OTA |
+| ring after the reset opens (echolp_fd: the worse of the two control-node starts) | at most 10 mV | 2.95, 4.70, 2.57, 0.33 mV | 0.0048, 0.0037, 0.0034, 0.0053 mV | extracted OTA |
+| output common mode when the reset opens | -20 to 20 mV | | 4.44, 3.21, 4.32, 4.26 mV | extracted OTA |
 | dynamic range (1 %-THD 200 Hz amplitude at 1.08 V over the noise from 1 Hz to 8192 Hz) | at least 56 dB | 62.37, 63.12, 61.92, 61.38 dB | 67.10, 67.88, 66.74, 66.10 dB | model |
 | dynamic range, stretch | at least 62 dB | missed at ss_hot and ff_hot | met at every corner | model |
-| model f0 against the transistor step | -1 to 1 % | 0.004, 0.002, 0.003, 0.015 % | 0.004, 0.002, 0.003, 0.016 % | model and extracted OTA |
-| 1 %-THD amplitude at 200 Hz, 1.08 V (differential in echolp_fd) | | 0.452, 0.457, 0.444, 0.446 V | 0.925, 0.932, 0.913, 0.917 V | model |
+| model f0 against the transistor step | -1 to 1 % | 0.003, 0.002, 0.003, 0.015 % | 0.004, 0.002, 0.002, 0.016 % | model and extracted OTA |
+| 1 %-THD amplitude at 200 Hz, 1.08 V (differential in echolp_fd) | | 0.453, 0.457, 0.444, 0.446 V | 0.925, 0.932, 0.913, 0.917 V | model |
 | output noise, 1 Hz to 8192 Hz (estimate from .noise plus kT/C) | | 243.6, 225.8, 251.5, 269.2 uV rms | 288.8, 265.9, 297.1, 321.2 uV rms, differential | model |
 | OTA excess noise factor gamma | | 3.59, 3.68, 3.63, 3.50 | 3.69, 3.77, 3.73, 3.61 | extracted OTA, .noise |
-| drawn OTA gain, OTA alone | at least 64 dB | 75.65, 74.76, 73.36, 76.14 dB | 76.85, 76.02, 74.50, 77.23 dB | extracted layout |
+| drawn OTA gain, OTA alone | at least 64 dB | 75.65, 74.76, 73.36, 76.14 dB | 76.85, 76.02, 74.50, 77.22 dB | extracted layout |
 | drawn OTA DRC and LVS | clean, match | no violation, 21 devices and 6 ports | no violation, 28 devices and 9 ports | extracted layout |
 | drawn OTA area and wiring | | 10754 um2, 914 fF | 13067 um2, 1258 fF | layout |
 
 The 1 %-THD amplitude of echolp_fd is differential, twice the swing of each output, so the same capacitors give it about 5 dB more dynamic range than echolp against 1.5 dB more noise.
 
-The planted faults of CI run 2dd3744 were each caught in the same run: the cascode swing fault of echolp failed dr, the two ota faults failed ota_gain and LVS, the ota_fd layout fault failed LVS, and the common-mode control fault of echolp_fd failed release_cm. echolp_fd's model fault (arrays netlisted with 0.7 um units) is newer than that run; in the model's block runs at the four corners it read dr 49.58, 50.43, 49.28 and 48.51 dB (tests/faults/fd_unit_capacitor_small.patch). In the later clean-clone run on commit f137411 (60 minutes) every configuration ended SIGNOFF PASS and all six planted faults, this one among them, were caught.
+The planted faults were each caught in the run on db1c636: the cascode swing fault of echolp failed dr (49.42 dB at ff_hot), the two ota faults failed ota_gain and LVS, the ota_fd layout fault failed LVS, the common-mode control fault of echolp_fd failed release_cm and its model fault (arrays netlisted with 0.7 um units) failed dr (48.51 to 50.43 dB).
 
 ## Integration figures
 
