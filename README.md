@@ -121,7 +121,7 @@ Every figure below comes from the same clean-clone run of .ci/run on commit db1c
 |---|---|---|---|---|
 | f0 from the differential step | 1396.8 to 1483.2 Hz | 1440.1, 1440.1, 1440.0, 1439.9 Hz | all four | extracted OTA |
 | Q from the differential step | 17.28 to 21.12 | 19.09, 19.08, 19.05, 19.05 | all four | extracted OTA |
-| differential DC gain from the step | -0.25 to 0.25 dB | 0.0001, -0.0000, 0.0000, 0.0005 dB | all four | extracted OTA |
+| differential DC gain from the step | -0.25 to 0.25 dB | 0.0001, 0.0000, 0.0000, 0.0005 dB | all four | extracted OTA |
 | gain of a 200 Hz sine | -0.33 to 0.67 dB | 0.173 dB | tt | extracted OTA |
 | differential OTA DC gain, worse OTA | at least 64 dB | 76.6, 75.8, 74.2, 76.6 dB | all four | extracted OTA |
 | differential phase margin, worst OTA and phase | at least 60 deg | 73.2, 75.4, 74.7, 71.5 deg | all four | extracted OTA |
