@@ -90,7 +90,7 @@ How they are read:
 
 ## Simulation options
 
-Every bench of both products runs in ngspice 45 with method=gear, reltol=1e-4, ngspice's default chgtol (1e-14 C) and gmin=1e-15, one thread a run. Breakpoint sources on nodes of their own (benches/breakpoints.sp) hold the time step at 25 ns or less from 40 to 340 ns after every clock edge and after the pd release, and at 10 ns through the supply ramp, where clkgen's small delay nodes switch. Without them, and under method=trap even with them, runs of both products stopped with "timestep too small", naming iref only because it is the first free node of the matrix: a Newton iterate of a long step at an edge of clkgen's delay stages went to nan, and the kit's OSDI transistors restart every shorter retry from that iterate (doc/failures.md, "Time step stops at iref under looser simulator options"). A system deck that simulates the filter should keep the same breakpoints or take chgtol=1e-16, under which no run of the earlier sign-off runs stopped. Both ota benches solve each held configuration's operating point once and start its ac analyses from it. echolp_fd's skips the direct Newton attempt of that operating point (noopiter) and allows 1000 iterations for it, and echolp's keeps the direct attempt, without which one mismatch sample failed (doc/failures.md). Any stop voids a run in the sign-off, so a stop cannot pass unseen.
+Every bench of both products runs in ngspice 45 with method=gear, reltol=1e-4, chgtol=1e-16 and gmin=1e-15, one thread a run. Breakpoint sources on nodes of their own (benches/breakpoints.sp) also hold the time step at 25 ns or less from 40 to 340 ns after every clock edge and after the pd release, and at 10 ns through the supply ramp, where clkgen's small delay nodes switch. Under ngspice's default chgtol, with or without the breakpoints and under method=trap as well as gear, runs of both products stopped with "timestep too small", naming iref only because it is the first free node of the matrix: a Newton iterate of a step at an edge of clkgen's delay stages went to nan, and the kit's OSDI transistors restart every shorter retry from that iterate (doc/failures.md, "Time step stops at iref under looser simulator options"). No run has stopped under the options above, and a system deck that simulates the filter should take them. Both ota benches solve each held configuration's operating point once and start its ac analyses from it. echolp_fd's skips the direct Newton attempt of that operating point (noopiter) and allows 1000 iterations for it, and echolp's keeps the direct attempt, without which one mismatch sample failed (doc/failures.md). Any stop voids a run in the sign-off, so a stop cannot pass unseen.
 
 ## Model
 
