@@ -193,7 +193,7 @@ The breakpoints are the corners of three PWL sources in benches/breakpoints.sp, 
 
 The breakpoints make the stops rare, not impossible, because the stop depends on the exact sequence of steps. With corners every 20 ns through the supply ramp, the first remedy tried, echolp_fd's settle at ss_cold (`signoff sim` of the settle bench with 30 samples under method=trap and the default chgtol, build/val on commit 372ad3d, mended clkgen) stopped 1 of 31 runs: sample 21, at 0.968 us with vdd at 1.045 V, after accepted steps of 1.1, 2.2 and 4.5 ns and a failed one of about 9 ns, every retry's solution nan at iref (`set ngdebug`). The same folder ran to its end with corners every 10 ns in the ramp, and to 3 us (the length checked) with the clkgen of 2aa519c and 20 ns corners, and with no breakpoints at all. The ramp's corners are therefore 10 ns apart. Whether an option set is taken rests on the runs of the validation set in doc/ci_time.md, in which no run may stop.
 
-Under method=trap with the default chgtol and these breakpoints, a clean-clone run of .ci/run on commit 9083f41 (empty HOME, ended early once a stop was seen) had finished 83 of echolp's 88 started runs and 55 of echolp_fd's 62 when one stopped: echolp's offset sample 3 at ss_cold, at 412.2 us, 0.2 us after a clk edge and inside a breakpoint window, where the step was already held at 25 ns or less. Rerun by hand from its run folder to 0.45 ms, the same deck ran through with corners every 10 ns in the windows (4797 accepted points), under gear with the default chgtol (4673), under trap with chgtol=1e-15 (5734), under trap with trtol=1 (5973) and under gear with chgtol=1e-15 (7313). The trapezoidal rule leaves the stiffest modes of the circuit undamped, the node behind the 55 mOhm series resistor of each of the filter's cap_cmim units among them, and gear damps them, which is a likely reason why trap stopped more runs than gear in every comparison so far. Both products therefore take gear with the default chgtol and the breakpoints. Under trap, `make crossings` on 9083f41 (55 runs) and echolp's settle samples at ss_hot (28 of 31 ended when that run was ended) did not stop.
+Under method=trap with the default chgtol and these breakpoints, a clean-clone run of .ci/run on commit 9083f41 (empty HOME, ended early once a stop was seen) had finished 83 of echolp's 88 started runs and 55 of echolp_fd's 62 when one stopped: echolp's offset sample 3 at ss_cold, at 412.2 us, 0.2 us after a clk edge and inside a breakpoint window, where the step was already held at 25 ns or less. Rerun by hand from its run folder to 0.45 ms, the same deck ran through with corners every 10 ns in the windows (4797 accepted points), under gear with the default chgtol (4673), under trap with chgtol=1e-15 (5734), under trap with trtol=1 (5973) and under gear with chgtol=1e-15 (7313). The trapezoidal rule leaves the stiffest modes of the circuit undamped, the node behind the 55 mOhm series resistor of each of the filter's cap_cmim units among them, and gear damps them, which is a likely reason why trap stopped more runs than gear in every comparison so far. Both products therefore took gear with the default chgtol and the breakpoints, and under it a clean-clone run on commit e950841 stopped echolp_fd's step at tt at 1083.5 us, 0.14 us after a clk edge and inside a breakpoint window. Both products keep gear with chgtol=1e-16, under which no run has stopped, and the breakpoints (doc/ci_time.md, section Looser options with breakpoints). Under trap, `make crossings` on 9083f41 (55 runs) and echolp's settle samples at ss_hot (28 of 31 ended when that run was ended) did not stop.
 
 ## Operating point of echolp's ota bench without the direct attempt
 
