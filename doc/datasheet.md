@@ -92,7 +92,7 @@ How they are read:
 
 While the clock is stopped nothing in the filter is refreshed. The switched capacitors stay in the phase that the clock left them in, the integrators hold their charge, and the latches of clkgen's reset counter keep their state as charge on 100 fF that no edge rewrites. Leakage moves all of them. We stopped the clock of each product once for 1 ms with the input at vag, after the filter had settled from its power-down release, held high (in p1, half a period after a sample) in one run and held low (in p2, whose sample is taken only as the clock resumes) in another.
 
-The clock_stop bench (benches/datasheet/echolp_clock_stop.sp and echolp_fd_clock_stop.sp) starts as the other datasheet runs do and feeds the clk pin from a clock of its own, through 1 kOhm with 20 ns edges. It is the frame's clock up to the stop, and then one level lasts 1 ms longer than its half period. The clock stops 12.0 ms after pd falls in echolp and 1.6 ms after in echolp_fd. The figures come from `make clock-stop-runs` on commit b8c078b (78 minutes), whose circuits, benches and simulator options are those of main at 313d04c. It ran
+The clock_stop bench (benches/datasheet/echolp_clock_stop.sp and echolp_fd_clock_stop.sp) starts as the other datasheet runs do and feeds the clk pin from a clock of its own, through 1 kOhm with 20 ns edges. It is the frame's clock up to the stop, and then one level lasts 1 ms longer than its half period. The clock stops 12.0 ms after pd falls in echolp and 1.6 ms after in echolp_fd. The figures come from `make clock-stop-runs` on commit b8c078b (78 minutes), whose cells, decks and simulator options are those of main at 2c45c30. It ran
 
 - `signoff sim benches/datasheet/echolp.toml clock_stop --corner tt,ff_hot --samples 0 --at stophigh=1,0 --out build/datasheet/clock-stop/echolp -j 2`
 - `signoff sim benches/datasheet/echolp_fd.toml clock_stop --corner tt,ff_hot --samples 0 --at stophigh=1,0 --out build/datasheet/clock-stop/echolp_fd -j 2`
