@@ -4,7 +4,7 @@ CI runs `make test` on 8 cores, with one ngspice thread a run. It draws both OTA
 
 ## Whole run
 
-The latest run of .ci/run on a clean clone with an empty HOME was on commit db1c636 (gear with chgtol=1e-16, the breakpoints, the mended clkgen and both kept ota operating points). It took 115 minutes (1:54:55 by /usr/bin/time) and exited with status 2. signoff/echolp.toml, signoff/ota.toml and signoff/ota_fd.toml ended SIGNOFF PASS with every planted fault caught, and signoff/echolp_fd.toml ended SIGNOFF FAIL on one item: its 6 ms sine at tt had not finished after its 45-minute time-out, so passband_tt gave no value. Every other item of echolp_fd passed, its two faults among them. Other simulation jobs of the project (a yield run, a datasheet run and input common-mode runs, three to eight ngspice processes) shared the eight cores for most of that run, and every run in it read two to three times its usual time; in the run on f137411 the same sine took 24 minutes. The sines' time-out is now 90 minutes, and no bench or option changed after that run.
+The latest run of .ci/run on a clean clone with an empty HOME was on commit db1c636 (gear with chgtol=1e-16, the breakpoints, the mended clkgen and both kept ota operating points). It took 115 minutes (1:54:55 by /usr/bin/time) and exited with status 2. signoff/echolp.toml, signoff/ota.toml and signoff/ota_fd.toml ended SIGNOFF PASS with every planted fault caught, and signoff/echolp_fd.toml ended SIGNOFF FAIL on one item: its 6 ms sine at tt had not finished after its 45-minute time-out, so passband_tt gave no value. Every other item of echolp_fd passed, its two faults among them. Other simulation jobs of the project (a yield run, a datasheet run and input common-mode runs, three to eight ngspice processes) shared the eight cores for most of that run, and every run in it read two to three times its usual time; in the run on f137411 the same sine took 24 minutes, and rerun alone on the circuits of db1c636 afterwards it took 16.5 minutes and read 0.173 dB. The sines' time-out is now 90 minutes, and no bench or option changed after that run.
 
 The run's work is what bounds it. /usr/bin/time counted 29,555 s of user and 145 s of system time over the whole of .ci/run, 495 core-minutes. On eight idle cores that is at least 62 minutes, and on two cores at least 248 minutes, twice CI's limit of 120 minutes. The earlier clean-clone runs took 60 minutes (f137411, exit status 0, every configuration SIGNOFF PASS), 61 minutes (739b535) and 51 minutes (2dd3744, before echolp_fd's model bench). Against those runs the kept ota operating points save about 45 core-minutes (section Operating point of the ota benches) and the breakpoints add time points to the clocked runs under gear with chgtol=1e-16 as well (echolp_fd's settle at ss_cold read 13,462 accepted points, where the median of its 31 runs at ss_cold without them was 12,687).
 
