@@ -76,7 +76,9 @@ def stops(spec_folders):
     total, stopped_total = 0, 0
     for spec_folder in spec_folders:
         runs = run_folders(spec_folder)
-        stopped = [f"{run.parent.name}/{run.name}" for run in runs if run_log(run) and run_stopped(run)]
+        for run in runs:
+            run_log(run)
+        stopped = [f"{run.parent.name}/{run.name}" for run in runs if run_stopped(run)]
         total, stopped_total = total + len(runs), stopped_total + len(stopped)
         lines.append(f"| {spec_folder} | {len(runs)} | {len(stopped)} | {', '.join(stopped)} |")
     lines.append(f"| all | {total} | {stopped_total} | |")

@@ -542,9 +542,9 @@ def step_predictions(units, corner, figures, caps=None, sides=1, parasitic=None)
 
     gm, the slew current in each direction and the non-dominant pole are taken at the block bias and scaled
     with the bias current. The pole comes from the follower's crossover and phase margin, and the summing
-    nodes' parasitic (F) from the bench integrator's crossover unless it is given. Each step slews in its own direction from the
-    error that the charge step leaves, and then settles with the two slowest modes of both OTA loops on the
-    network of the transfer phase. In echolp_fd the figures are differential, so each side slews at half
+    nodes' parasitic (F) from the bench integrator's crossover unless it is given. Each step slews in its
+    own direction from the error that the charge step leaves, and then settles with the two slowest modes of
+    both OTA loops on the network of the transfer phase. In echolp_fd the figures are differential, so each side slews at half
     the differential current, and the half circuit keeps gm and the capacitors of a side.
     """
     missing = [name for name in STEP_FIGURES if name not in figures]
